@@ -1,0 +1,161 @@
+# ============================================================================
+# measure.py  Edge, phase-error and duty-cycle measurements
+# ============================================================================
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, garbled or too short to measure."""
+
+
+# ---------------------------------------------------------------- input checks
+
+def checked(time, value):
+    """Both arrays as floats, or WaveformError for anything not measurable."""
+    if time is None or value is None:
+        raise WaveformError("waveform missing")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise WaveformError("time and value differ in shape")
+    if time.size < 3:
+        raise WaveformError("waveform has fewer than three points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+    return time, value
+
+
+# ---------------------------------------------------------------- edges
+
+def crossings(time, value, level, direction="rise"):
+    """Times at which value crosses level, interpolated linearly."""
+    time, value = checked(time, value)
+    above = value > level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"direction must be rise or fall, not {direction}")
+    v0 = value[index]
+    v1 = value[index + 1]
+    fraction = (level - v0) / (v1 - v0)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges(time, value, level, direction="rise", least=2):
+    """Crossings, failing where fewer than `least` are found."""
+    found = crossings(time, value, level, direction)
+    if found.size < least:
+        raise WaveformError(f"{found.size} {direction} edges found, {least} needed")
+    return found
+
+
+def period(edge_times):
+    """Mean period of an edge train."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size < 2:
+        raise WaveformError("a period needs two edges")
+    spacing = np.diff(edge_times)
+    if np.any(spacing <= 0):
+        raise WaveformError("edges out of order")
+    return float(np.mean(spacing))
+
+
+# ---------------------------------------------------------------- phase
+
+def wrap_degrees(angle):
+    """Angle folded into (-180, 180]."""
+    folded = np.mod(np.asarray(angle, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(folded == -180.0, 180.0, folded)
+
+
+def phase_lag_deg(leading, lagging):
+    """Mean phase by which the lagging train follows the leading one, 0 to 360."""
+    leading = np.asarray(leading, dtype=float)
+    lagging = np.asarray(lagging, dtype=float)
+    cycle = period(leading)
+    if lagging.size < 2:
+        raise WaveformError("lagging train has fewer than two edges")
+    if abs(period(lagging) - cycle) > 0.01 * cycle:
+        raise WaveformError("the two trains differ in frequency")
+    lags = []
+    for start in leading[:-1]:
+        later = lagging[lagging >= start]
+        if later.size:
+            lags.append((later[0] - start) / cycle)
+    if not lags:
+        raise WaveformError("no lagging edge follows a leading edge")
+
+    # Average on the circle so that lags near 0 and 360 degrees do not cancel
+    angle = 2 * np.pi * np.asarray(lags)
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return float(np.mod(np.degrees(mean), 360.0))
+
+
+def phase_error_deg(leading, lagging, expected_deg):
+    """Lag of one edge train behind another, less the expected lag, in (-180, 180]."""
+    return float(wrap_degrees(phase_lag_deg(leading, lagging) - expected_deg))
+
+
+def edge_offsets(reference, feedback):
+    """Feedback edge time less the nearest reference edge time, for each reference edge."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 2:
+        raise WaveformError("an edge train has fewer than two edges")
+    cycle = period(reference)
+    offsets = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) < cycle / 2:
+            offsets.append(nearest - edge)
+    if not offsets:
+        raise WaveformError("no feedback edge lies within half a cycle of a reference edge")
+    return np.asarray(offsets)
+
+
+# ---------------------------------------------------------------- duty cycle
+
+def duty_pct(time, value, level):
+    """Mean share of each whole cycle spent above level, in percent."""
+    rising = edges(time, value, level, "rise")
+    falling = crossings(time, value, level, "fall")
+    highs = []
+    for start, stop in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < stop)]
+        if inside.size != 1:
+            raise WaveformError("a cycle holds other than one falling edge")
+        highs.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(highs))
+
+
+# ---------------------------------------------------------------- worst case
+
+def worst(values, target=0.0):
+    """The value farthest from target, whichever order the values come in."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise WaveformError("no finite value to judge")
+    distance = [abs(value - target) for value in values]
+    farthest = max(distance)
+
+    # Ties go to the value above target, so the answer never depends on order
+    tied = [value for value, gap in zip(values, distance) if gap == farthest]
+    return max(tied)
+
+
+# ---------------------------------------------------------------- files
+
+def read_columns(path, columns):
+    """A wrdata file as (time, value) pairs, one for each vector."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 * columns:
+        raise WaveformError(f"{path} has {table.shape[1]} columns, {2 * columns} expected")
+    return [checked(table[:, 2 * k], table[:, 2 * k + 1]) for k in range(columns)]

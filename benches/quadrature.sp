@@ -1,0 +1,59 @@
+* Artoq quadrature bench, driver, polyphase network and four buffers
+* ============================================================================
+* quadrature.sp  Tank-driven driver, network and buffers
+* ============================================================================
+* The oscillator is stood in for by its own tank: the two coils, the rest of
+* the tank capacitance and a Norton current that sets 0.45 V peak a side at
+* resonance. The current follows the coil's series resistance over
+* temperature, as the amplitude loop would.
+
+.param fout   = 3.2e9
+.param period = {1/fout}
+.param omega  = {6.283185307*fout}
+
+* Tank, less the coil ends and the driver's input
+.param lcoil  = 3.715n
+.param rcoil  = 7.47
+.param wl     = {omega*lcoil}
+.param cdrive = 18f
+.param ctank  = {lcoil/(rcoil*rcoil + wl*wl) - 40f - cdrive}
+
+* Supply and bias
+vsupply  vdd    0  {vdd}
+idriver  ibias  0  50u
+
+* Tank, 0.45 V peak a side
+xcoil_p  tank_p  0  coil
+xcoil_n  tank_n  0  coil
+ctank_p  tank_p  0  {ctank}
+ctank_n  tank_n  0  {ctank}
+btank    tank_n  tank_p  I = 0.45*rcoil*(1 + 3.9e-3*(temper - 27))
++        / ((rcoil*(1 + 3.9e-3*(temper - 27)))**2 + wl*wl) * sin(omega*time)
+
+* Driver, network and buffers
+xdriver   tank_p tank_n drive_p drive_n ibias vdd 0 driver
+xnetwork  drive_p drive_n network_i network_q network_ib network_qb vdd 0 polyphase
+xi        network_i  out_i   vdd 0 buffer
+xq        network_q  out_q   vdd 0 buffer
+xib       network_ib out_ib  vdd 0 buffer
+xqb       network_qb out_qb  vdd 0 buffer
+
+* Divider input, its budget plus wire
+cdivide_p  drive_p  0  48f
+cdivide_n  drive_n  0  48f
+
+* Multiplexer inputs
+cload_i   out_i   0  20f
+cload_q   out_q   0  20f
+cload_ib  out_ib  0  20f
+cload_qb  out_qb  0  20f
+
+* The post script needs twelve rising edges, so fourteen settled cycles are kept
+.options method=trap
+.control
+tran 1p $&tstop $&tsave 6.25p
+wrdata outputs.txt v(out_i) v(out_q) v(out_ib) v(out_qb)
+.endc
+.csparam tstop = {48*period}
+.csparam tsave = {34*period}
+.end

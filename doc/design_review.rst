@@ -1,0 +1,108 @@
+=====================
+Artoq design review
+=====================
+
+1. Findings
+===========
+
+The plan was broken on purpose before design: concrete cases were worked
+through it by hand at the worst corner, and each fault that could be shown is
+kept below with its fix and the run that covers it. A run named here is a
+schematic simulation unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One MOS varactor's bell-shaped slope leaves 0.31 to 0.79 of the
+       mid-window gain 0.36 V away, so at ss the bandwidth falls to 0.73 to
+       1.29 MHz and the margin to 49 to 53 deg.
+     - serious
+     - Three varactor slices with gate biases about 0.3 V apart; the
+       locking band's gain held within 15% over 0.5 to 1.3 V.
+     - Oscillator bench (gain over each half-window, row gain_flatness).
+       The model's bandwidth and margin rows are not built yet.
+   * - R2
+     - The varactors' wells and the pump add about 0.23 pF to C2, and a
+       20 ns varactor bias pole sits near 8 MHz; margin falls to 50 to
+       55 deg.
+     - serious
+     - C2 is drawn as 0.79 pF less the node's own capacitance; Rb (Cs + Cv)
+       under 8 ns.
+     - Loop filter and oscillator netlists. The model's margin row is not
+       built yet.
+   * - R3
+     - Sampling fb/2 sees slips only; a loop held 20 MHz off reports lock.
+     - serious
+     - Phase window in the PFD (`outside`); lock after 64 good cycles, loss
+       on a slip or 4 of 16 cycles outside.
+     - PFD bench (outside at 0.5 and 2 ns offsets). The lock detector is
+       logic, not built yet.
+   * - R4
+     - A band 50 MHz short passes the search and then hangs.
+     - serious
+     - Search fails at a count error of 5 or more; release times out.
+     - Logic, not built yet.
+   * - R5
+     - A window synchronised to the feedback counts in twos.
+     - serious
+     - Count the 200 MHz tap in its own domain.
+     - The divider brings out the tap; the counter is logic, not built yet.
+   * - R6
+     - Tank readers with gates on a 0 V common mode have no headroom at ff
+       and hot.
+     - serious
+     - Driver and peak detector AC-coupled and biased at their own levels.
+     - Quadrature and peak detector benches; crossing runs not done yet.
+   * - R7
+     - 200 ohm stages load the followers to clipping; duty error up to 7%.
+     - serious
+     - Stages of about 500 ohm; followers at 3.0 mA; the bench drives the
+       network through the transistor driver.
+     - Rows iq_phase_error and duty_cycle.
+   * - R8
+     - A 2.0 mA tail cannot reach the 0.45 V set point when cold.
+     - serious
+     - Tail 1.2 mA nominal, trim 0.6 to 1.8 mA.
+     - Oscillator bench, amplitude at both trim ends.
+   * - R9
+     - CI would take about 41 minutes.
+     - serious
+     - The whole-loop deck runs 1.0 us after a 20 ns step-rate pilot.
+     - CI duration, recorded in the README.
+   * - R10
+     - Bank off-nodes pulled to VDD overstress the switch oxide at ff.
+     - minor
+     - Pull to vmid.
+     - Oscillator bench, largest off-switch drain-gate voltage.
+   * - R11
+     - Re-trimming after band search moves the frequency.
+     - minor
+     - Trim once, before the band search.
+     - Logic, not built yet.
+   * - R12
+     - Feedback-domain flops unknown in reset; COUNT too narrow.
+     - minor
+     - Asynchronous reset released through a synchroniser; signed COUNT.
+     - Logic, not built yet.
+   * - R13
+     - Static phase offset was not budgeted.
+     - minor
+     - 10 ps budget; pump mismatch under 2% over the window.
+     - Loop bench (static_offset_ps) and the pump mismatch target.
+   * - R14
+     - The idle-branch buffer must follow 0.5 to 1.3 V at 1.71 V.
+     - minor
+     - Rail-to-rail input.
+     - Pump mismatch target at 0.5 and 1.3 V, recorded.
+   * - R15
+     - Gain within 20% in every band is impossible (gain goes with f cubed).
+     - minor
+     - Gain is held for the band that locks near 3.2 GHz.
+     - Oscillator bench.

@@ -1,0 +1,179 @@
+# ============================================================================
+# test_measure.py  Known answers for the edge measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from artoq import measure
+from artoq.quadrature_post import figures
+
+FREQUENCY = 3.2e9
+PERIOD = 1 / FREQUENCY
+VDD = 1.8
+
+
+def clock(delay_deg=0.0, duty=0.5, cycles=20, frequency=FREQUENCY, points=400):
+    """A rail-to-rail clock with finite edges, delayed by a phase in degrees."""
+    time = np.linspace(0, cycles / frequency, cycles * points + 1)
+    phase = np.mod(time * frequency - delay_deg / 360.0, 1.0)
+    edge = 0.03
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty) / edge, 0, 1)
+    return time, VDD * (rise - fall)
+
+
+def rising(wave):
+    return measure.edges(*wave, VDD / 2)
+
+
+# ---------------------------------------------------------------- phase error
+
+def test_quadrature_lag_reads_zero_error():
+    error = measure.phase_error_deg(rising(clock(0)), rising(clock(90)), 90)
+    assert error == pytest.approx(0, abs=0.05)
+
+
+def test_known_error_has_its_sign():
+    late = measure.phase_error_deg(rising(clock(0)), rising(clock(97)), 90)
+    early = measure.phase_error_deg(rising(clock(0)), rising(clock(83)), 90)
+    assert late == pytest.approx(7, abs=0.05)
+    assert early == pytest.approx(-7, abs=0.05)
+
+
+def test_swapped_i_and_q_is_caught():
+    error = measure.phase_error_deg(rising(clock(90)), rising(clock(0)), 90)
+    assert abs(error) == pytest.approx(180, abs=0.05)
+
+
+def test_inverted_output_is_caught():
+    error = measure.phase_error_deg(rising(clock(0)), rising(clock(180)), 90)
+    assert error == pytest.approx(90, abs=0.05)
+
+
+def test_factor_of_two_in_phase():
+    error = measure.phase_error_deg(rising(clock(0)), rising(clock(45)), 90)
+    assert error == pytest.approx(-45, abs=0.05)
+
+
+def test_factor_of_two_in_frequency_fails():
+    doubled = clock(0, cycles=40, frequency=2 * FREQUENCY)
+    with pytest.raises(measure.WaveformError):
+        measure.phase_error_deg(rising(clock(0)), rising(doubled), 90)
+
+
+def test_lag_near_a_whole_cycle_does_not_cancel():
+    error = measure.phase_error_deg(rising(clock(0)), rising(clock(359.5)), 0)
+    assert error == pytest.approx(-0.5, abs=0.05)
+
+
+# ---------------------------------------------------------------- reference and feedback
+
+def test_edge_offsets_keep_sign_and_size():
+    reference = np.arange(10) * 10e-9
+    assert np.allclose(measure.edge_offsets(reference, reference + 12e-12), 12e-12)
+    assert np.allclose(measure.edge_offsets(reference, reference - 12e-12), -12e-12)
+
+
+def test_edge_offsets_fail_without_edges():
+    with pytest.raises(measure.WaveformError):
+        measure.edge_offsets(np.arange(10) * 10e-9, np.array([]))
+
+
+# ---------------------------------------------------------------- duty cycle
+
+@pytest.mark.parametrize("duty", [0.40, 0.50, 0.53])
+def test_duty_reads_its_value(duty):
+    time, value = clock(0, duty=duty)
+    assert measure.duty_pct(time, value, VDD / 2) == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_duty_of_inverted_clock_is_complement():
+    time, value = clock(0, duty=0.40)
+    assert measure.duty_pct(time, VDD - value, VDD / 2) == pytest.approx(60, abs=0.1)
+
+
+# ---------------------------------------------------------------- worst of several
+
+@pytest.mark.parametrize("values", [[1.0, -3.0, 2.5], [-3.0, 2.5, 1.0], [2.5, 1.0, -3.0]])
+def test_worst_phase_in_any_order(values):
+    assert measure.worst(values) == -3.0
+
+
+@pytest.mark.parametrize("values", [[49.0, 52.5], [52.5, 49.0]])
+def test_worst_duty_in_either_order(values):
+    assert measure.worst(values, target=50.0) == 52.5
+
+
+@pytest.mark.parametrize("values", [[47.0, 53.0], [53.0, 47.0]])
+def test_worst_tie_does_not_depend_on_order(values):
+    assert measure.worst(values, target=50.0) == 53.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.worst([])
+
+
+# ---------------------------------------------------------------- quadrature figures
+
+def quadrature(delays, duty=0.5):
+    return [clock(delay, duty=duty) for delay in delays]
+
+
+def test_quadrature_figures_of_ideal_outputs():
+    errors, duties = figures(quadrature([0, 90, 180, 270]), VDD)
+    assert np.allclose(errors, 0, atol=0.05)
+    assert np.allclose(duties, 50, atol=0.1)
+
+
+def test_quadrature_figures_catch_swapped_i_and_q():
+    errors, _ = figures(quadrature([90, 0, 180, 270]), VDD)
+    assert max(abs(error) for error in errors) > 80
+
+
+def test_quadrature_figures_report_each_pair():
+    errors, _ = figures(quadrature([0, 92, 180, 270]), VDD)
+    assert errors == pytest.approx([2, -2, 0, 0], abs=0.05)
+
+
+def test_quadrature_figures_report_each_duty():
+    waves = quadrature([0, 90, 180, 270])
+    waves[2] = clock(180, duty=0.46)
+    _, duties = figures(waves, VDD)
+    assert duties == pytest.approx([50, 50, 46, 50], abs=0.1)
+
+
+# ---------------------------------------------------------------- missing or garbled input
+
+@pytest.mark.parametrize("time, value", [
+    (None, None),
+    ([], []),
+    ([0, 1, 2], [0, 1]),
+    ([0, 1, 1, 2], [0, 1, 0, 1]),
+    ([0, 1, 2, 3], [0, np.nan, 0, 1]),
+])
+def test_garbled_waveform_fails(time, value):
+    with pytest.raises(measure.WaveformError):
+        measure.edges(time, value, 0.9)
+
+
+def test_flat_waveform_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.WaveformError):
+        measure.duty_pct(time, np.zeros_like(time), 0.9)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.read_columns("tests/cases/garbled_outputs.txt", 4)
+
+
+def test_short_file_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.read_columns("tests/cases/three_vectors.txt", 4)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.WaveformError):
+        measure.read_columns(tmp_path / "absent.txt", 4)

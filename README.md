@@ -1,0 +1,56 @@
+# Artoq
+
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. A constant-gm bias and a peak detector serve the calibration logic.
+
+The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu and Chuang), carried to SKY130 as `doc/adaptation.rst` describes.
+
+## 1. Block diagram
+
+```
+ ref 100 MHz --> pfd --up/dn--> chargepump --+--> loopfilter
+                 ^   \                       |
+                 |    outside              vctrl
+                 |                           v
+   divide16 <-- divide2 <--+-- driver <-- vco (pair, 3 varactor slices, bank) <--> coil x2
+   fb, tap                 |                 |
+                           v                 v
+                       polyphase        peakdetector --> high
+                           |
+                  4 x buffer --> I, Q, Ib, Qb (20 fF each)
+```
+
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/pll.spice` wires them together and is included by the decks.
+
+## 2. Results
+
+The figures below are schematic simulations of the transistor blocks on the kit's models, each named by the run that made it. The loop model, the calibration logic and the layout are not built yet, and their rows stand open in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+The main job runs the whole transistor loop at the typical corner and writes `plots/lock_transient.png`:
+
+    make lock
+
+The tests (pytest on the measurements, then `signoff run` on each configuration in `signoff/`, then the open items):
+
+    make check
+
+CI runs `.ci/run`, which installs the packages and calls `make check`. CI_DURATION
+
+Other targets: `make vco` and `make quadrature` run one sign-off bench at the typical corner, `make pump` records the pump's mismatch over the window in `runs/pump_mismatch.txt`, `make plots` redraws the tuning curves, and `make behavioural` runs the loop with the behavioural oscillator and dividers (`spice/behavioural/`).
+
+## 4. Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, the top wiring and the behavioural oscillator and dividers |
+| `benches/` | ngspice decks and their runners |
+| `artoq/` | measurements (edges, phase error, duty cycle), the loop bench and the plots |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `doc/` | adaptation note, design review and design failures |
+| `runs/`, `plots/` | recorded results and plots, each made by a committed script |
