@@ -23,10 +23,11 @@ WHOLE = 1.0e-6
 EARLY = 100e-12
 OFFSET = 0.020
 
-# Preset codes and lock voltage of the typical corner, from the oscillator
-# bench (benches/vco.sp at tt, schematic): the band nearest 3.2 GHz at 0.9 V.
+# Preset codes of the typical corner: band 3 and trim 7 are the oscillator
+# bench's calibration at tt (benches/vco.sp, schematic). The lock voltage is
+# where the whole loop itself settled at tt, 0.954 V.
 PRESET = {
-    "tt": {"band": 3, "trim": 7, "vlock": 0.853},
+    "tt": {"band": 3, "trim": 7, "vlock": 0.954},
 }
 
 

@@ -173,9 +173,11 @@ def drift(corner, vdd, coefficients=(0, 0, 0), block=False):
         check = next(checks) if any(v is not None for v in found) else None
         index = 0
         for vctrl, target, estimate in zip(LOCKS, lock["freq"], found):
-            row = {"corner": corner, "vdd": vdd, "from": COLD if temp == HOT else HOT, "to": temp,
+            start = COLD if temp == HOT else HOT
+            row = {"corner": corner, "vdd": vdd, "from": start, "to": temp,
                    "band": lock["band"], "trim": lock["trim"], "lock": vctrl, "freq": target,
-                   "lock_amplitude": lock["amplitude"][LOCKS.index(vctrl)], "needed": None}
+                   "lock_amplitude": lock["amplitude"][LOCKS.index(vctrl)], "needed": None,
+                   "tail": (currents[start]["ivco"] * 1e6, currents[temp]["ivco"] * 1e6)}
             if estimate is not None:
                 slope = np.interp(estimate, curve["vctrl"][1:], np.diff(curve["freq"]) / np.diff(curve["vctrl"]))
                 error = (target - check["freq"][index]) / slope
@@ -193,7 +195,7 @@ def shift_fit(rows):
     signed = [(row["needed"] - row["lock"]) * (1 if row["to"] == HOT else -1) for row in rows
               if row["needed"] is not None]
     if not signed:
-        return None, None
+        raise RuntimeError("no lock point reached at the other temperature")
     shift = -(max(signed) + min(signed)) / 2
     return shift / (HOT - COLD) * 1e3, (max(signed) - min(signed)) / 2 * 1e3
 
@@ -214,7 +216,8 @@ def gains(runs):
 
 def print_drift(title, rows):
     print(f"\n{title}")
-    print("case        lock at  band  trim  lock V  needed V  drift mV  amplitude V     check mV  settle MHz")
+    print("case        lock at  band  trim  lock V  needed V  drift mV  amplitude V    ibias_vco uA"
+          "  check mV  settle MHz")
     for row in rows:
         case = f"{row['corner']} {row['vdd']:.2f} V"
         start = f"{row['from']:>4} C"
@@ -226,6 +229,7 @@ def print_drift(title, rows):
         drifted = (row["needed"] - row["lock"]) * 1e3
         print(f"{case:<11} {start:>7}  {row['band']:>4}  {row['trim']:>4}  {row['lock']:6.2f}"
               f"  {row['needed']:8.3f}  {drifted:+8.0f}  {row['lock_amplitude']:5.3f} > {row['amplitude']:5.3f}"
+              f"  {row['tail'][0]:5.1f} > {row['tail'][1]:5.1f}"
               f"  {row['correction']:+8.1f}  {row['settling']:10.2f}")
     reached = [row for row in rows if row["needed"] is not None]
     if reached:
@@ -234,6 +238,7 @@ def print_drift(title, rows):
         print(f"drift_min_mv = {min(drifts):.1f}")
         print(f"needed_max_v = {max(row['needed'] for row in reached):.3f}")
         print(f"needed_min_v = {min(row['needed'] for row in reached):.3f}")
+        print(f"beyond_tolerance = {sum(abs(drifted) > TOLERANCE * 1e3 for drifted in drifts)}")
     print(f"not_reached = {len(rows) - len(reached)}")
 
 

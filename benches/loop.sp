@@ -44,6 +44,10 @@ cload_qb  out_qb  0  20f
 .ic v(xpll.xpfd.xfup.a_1108_47#)=0 v(xpll.xpfd.xfup.a_1283_21#)={vdd}
 .ic v(xpll.xpfd.xfdn.a_1108_47#)=0 v(xpll.xpfd.xfdn.a_1283_21#)={vdd}
 
+* Only what the figures need, since every node of the loop over 1 us would
+* take gigabytes
+.save v(ref) v(fb) v(vctrl) vsupply#branch
+
 .csparam tstop={tstop}
 .options method=trap
 .control

@@ -4,21 +4,17 @@ Artoq oscillator bench
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies and bias
+* The bias block feeds the oscillator as it does in the loop, so the
+* varactor taps, the tail's bias and vmid move with the corner as they will
+* there.
 Vdd       vdd        0          {vdd}
 Vss       vss        0          0
-Vmid      vmid       0          {vdd/2}
 Ven       en         0          {vdd}
-
-* Varactor biases are absolute. Taken as fixed fractions of vdd they would
-* move the slices' bells the wrong way at both extreme corners.
-Vvar0     vvar0      0          0.76
-Vvar1     vvar1      0          1.27
-Vvar2     vvar2      0          1.70
-
-* Bias currents, sunk from the vco and driver diodes, sourced into the divider's
-Ivco      ibias_vco  0          50u
-Idriver   ibias_drv  0          50u
-Idivide   vdd        ibias_div  50u
+Vamp0     amp0       0          0
+Vamp1     amp1       0          {vdd}
+Xbias     en ibias_vco ibias_drv ibias_div ibias_pd iref vmid vvar0 vvar1 vvar2
++         vset amp0 amp1 vdd vss bias
+Riref     iref       0          28.8k
 
 * ---------------------------------------------------------------- control and codes, set between runs
 Vctrl     vctrl      0          0.9
@@ -37,6 +33,7 @@ Xcoil_p   tank_p vss coil
 Xcoil_n   tank_n vss coil
 Xdriver   tank_p tank_n drive_p drive_n ibias_drv vdd vss driver
 Xdivide2  drive_p drive_n half ibias_div vdd vss divide2
+Xpeak     tank_p tank_n vset ibias_pd high vmid en vdd vss peakdetector
 
 * Wire loads as in the top level
 Cdrive_p  drive_p    0          8f

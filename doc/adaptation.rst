@@ -48,10 +48,11 @@ its reason.
        apart, so the summed gain stays flat over the 0.5 to 1.3 V window.
    * - Tank readers
      - Pair devices M3 and M4 as common-drain outputs
-     - A separate driver block of two PMOS source followers, AC-coupled from
-       the tank and replica-biased near 0.85 V, because the tank's common
-       mode is 0 V on SKY130's coil model and a DC-coupled reader has no
-       headroom there.
+     - A separate driver block of two low-Vt NMOS source followers at 3 mA,
+       AC-coupled from the tank and replica-biased with their sources near
+       0.5 V, because the tank's common mode is 0 V on the coil model and a
+       DC-coupled reader has no headroom there. PMOS followers with their
+       sources near 0.85 V were tried first and put 99 fF on each tank side.
    * - Outputs
      - Common-source buffers into 50 ohm
      - Four AC-coupled self-biased inverter buffers, each driving 20 fF of

@@ -26,8 +26,9 @@ schematic simulation unless it says otherwise.
      - serious
      - Three varactor slices with gate biases about 0.3 V apart; the
        locking band's gain held within 15% over 0.5 to 1.3 V.
-     - Oscillator bench (gain over each half-window, row gain_flatness).
-       The model's bandwidth and margin rows are not built yet.
+     - Oscillator bench, fed by the bias block: row gain_window on the local
+       gain at 0.54, 0.9 and 1.26 V. Met at tt and ff, missed at ss (121 to
+       175 MHz/V) because the varactor taps follow the supply; listed.
    * - R2
      - The varactors' wells and the pump add about 0.23 pF to C2, and a
        20 ns varactor bias pole sits near 8 MHz; margin falls to 50 to
@@ -75,7 +76,8 @@ schematic simulation unless it says otherwise.
      - CI would take about 41 minutes.
      - serious
      - The whole-loop deck runs 1.0 us after a 20 ns step-rate pilot.
-     - CI duration, recorded in the README.
+     - CI duration, recorded in the README. The whole-loop run itself takes
+       about 30 minutes on one core, over its 25-minute budget; listed.
    * - R10
      - Bank off-nodes pulled to VDD overstress the switch oxide at ff.
      - minor
@@ -106,3 +108,41 @@ schematic simulation unless it says otherwise.
      - minor
      - Gain is held for the band that locks near 3.2 GHz.
      - Oscillator bench.
+
+2. Second review
+================
+
+A second reading of the plan found the two cases below. Each was run in the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band is searched cold and locks near 1.26 V. Warming to 105 C
+       with the band fixed raises the coil's resistance and lowers the
+       frequency, so lock needs more than the window and the pump give.
+     - serious
+     - Held open. With the band and trim fixed, the lock voltage moves by
+       -168 to +151 mV over -40 to 105 C, mostly because the amplitude
+       falls at a fixed trim. A varactor bias coefficient of -0.5 mV/K holds
+       +-0.04 V at tt only, so the fix is an amplitude held over
+       temperature.
+     - benches/drift.py (schematic, five process and supply cases). The
+       model's case that searches at one extreme and holds at the other is
+       not built yet.
+   * - S2
+     - Bandwidth and margin judged only at the lock voltage each corner
+       happens to reach miss a die that locks at the edge of the window,
+       where the gain has sagged.
+     - serious
+     - The oscillator bench measures the locking band's local gain at 0.54,
+       0.9 and 1.26 V at every corner (row gain_window). The model must
+       report the worst bandwidth and margin of the three.
+     - Row gain_window (missed at ss, listed). The model is not built yet.

@@ -112,7 +112,86 @@ Every run named is a schematic simulation.
      - `*` is no inline comment in ngspice.
      - Reasons beside devices follow `$`.
 
-1.4 Whole loop
+1.4 Phase detector and pump
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The PFD's flip-flops oscillated after reset.
+     - The reset pulse was too short to clear the master latch.
+     - The reset releases slowly.
+   * - The reset overlap spread 2.2 times over the corners.
+     - It ran through the kit flip-flop's own reset-to-Q path.
+     - The up and down outputs are gated by the reset itself, with the
+       delay set by a short-channel pull-up.
+   * - -13 fC of net charge a cycle (about 130 ps of offset).
+     - Regular PMOS switches on a mid-rail node conducted only near the rail,
+       on a slow, heavily loaded node.
+     - A PMOS switch in its own well tied to its source, low-Vt NMOS
+       switches and a shared-drain cascode.
+   * - A steady +13 fC with the switches between the sources and their
+       cascodes.
+     - The idle cascode's source node decays and shares its charge when it
+       turns on.
+     - Switches back at the drains.
+   * - A residual +-2.5 fC that moved with the corner.
+     - A pass-gate output fed one switch and an inverter output the other,
+       so their edges differed in shape.
+     - Twin final inverters with equal loads and equal switch gate areas.
+   * - The pump's DC sweep needed gmin stepping at every point.
+     - A cascoded PMOS leg feeds the wide-swing NMOS diode.
+     - Not fixed. The sweep was coarsened to 20 mV steps.
+   * - The first phase-window RC set `outside` at only 0.5 to 0.8 ns at ff.
+     - The flip-flop's sampling delay adds to the RC.
+     - Resized by simulation to 34.5 kohm and 45 fF.
+
+1.5 Bias and peak detector
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Regular PMOS mirrors had no headroom.
+     - pfet_01v8 needs 1.1 to 1.5 V of gate drive at 10 uA with long
+       channels.
+     - Low-Vt mirrors and cascodes.
+   * - The bias drew 74 uA with en low.
+     - The iref amplifier's input pair conducted backwards from its
+       pulled-up output into its load.
+     - A switch on en cuts both loads at their common source.
+   * - The first rectifier had a 0.2 V offset and drifted -0.19 mV/K.
+     - It ran in strong inversion at the peak.
+     - A 4/0.15 um rectifier at 2.5 uA, with the replica's width chosen for
+       a flat temperature response.
+   * - The trip point was 0.441 V, not 0.45 V.
+     - It was set from the source amplitude, about 1% above the tank's
+       behind 1 kohm.
+     - Set again from the tank-side amplitude.
+   * - The divider taps were off by up to 24%.
+     - Each res_high_po segment carries about 300 ohm of contact head.
+     - Each segment is shortened by its head.
+   * - vmid was 0.7% low.
+     - 13 mV fell across the divider's supply switch.
+     - A 160/0.5 um switch, which also cut its off leakage at ff and hot
+       from 3.4 uA to 0.09 uA.
+   * - iref took about 400 ns to start.
+     - The amplifier slewed its 1.9 pF compensation capacitor.
+     - 1 pF, with about 95 deg of margin, and 237 ns.
+   * - Varactor taps at a third, half and two thirds of vdd moved the loop's
+       lock voltage to 0.63 V.
+     - The oscillator's slices were designed for 0.76, 1.27 and 1.70 V.
+     - The taps moved to 0.4222, 0.7056 and 0.9444 of vdd.
+
+1.6 Whole loop
 --------------
 
 .. list-table::
@@ -126,3 +205,14 @@ Every run named is a schematic simulation.
      - The operating point left the feedback flip-flop of the PFD set, so
        the pump ran down from t = 0.
      - The loop bench starts both phase flip-flops idle.
+   * - The first whole-loop run started 81 mV from lock, not 20 mV.
+     - The preset lock voltage came from the oscillator bench, whose ideal
+       bias sources, loads and varactor taps differ from the loop's own
+       blocks. The loop locked at 0.954 V on band 3, against 0.853 V on the
+       bench.
+     - The preset is the lock voltage of the loop's own run.
+   * - The whole-loop run takes about 30 minutes on one core, over its
+       25-minute budget.
+     - About 400 transistors at a 6.25 ps step cap; the phase detector's kit
+       flip-flops alone cost about 30% of the run.
+     - Not fixed yet. Only the figures the bench needs are saved.
