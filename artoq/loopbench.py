@@ -25,9 +25,11 @@ OFFSET = 0.020
 
 # Preset codes of the typical corner: band 3 and trim 7 are the oscillator
 # bench's calibration at tt (benches/vco.sp, schematic). The lock voltage is
-# where the whole loop itself settled at tt, 0.954 V.
+# the whole loop's own mean vctrl over its last 20 cycles at tt, 0.970 V; the
+# tank's second harmonic rides on vctrl at about 30 mV peak to peak, so a
+# single sample is no lock voltage.
 PRESET = {
-    "tt": {"band": 3, "trim": 7, "vlock": 0.954},
+    "tt": {"band": 3, "trim": 7, "vlock": 0.970},
 }
 
 
@@ -96,10 +98,14 @@ def lock_figures(waves, vdd):
     keep = (supply_time >= start) & (supply_time <= stop)
     charge = np.trapezoid(supply_current[keep], supply_time[keep])
     power = -vdd * charge / (supply_time[keep][-1] - supply_time[keep][0])
+    control_time, control = waves[2]
+    held = (control_time >= start) & (control_time <= stop)
+    vctrl = np.trapezoid(control[held], control_time[held]) / (stop - start)
     return {
         "lock_error_ps": float(np.max(np.abs(offsets))) * 1e12,
         "static_offset_ps": float(np.mean(offsets)) * 1e12,
         "power_mw": power * 1e3,
+        "vctrl_lock_v": float(vctrl),
         "points": time_axis.size,
     }
 
@@ -130,6 +136,7 @@ def main():
     print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
     print(f"static_offset_ps = {figures['static_offset_ps']:.3f}")
     print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
     print(f"run_minutes = {seconds / 60:.2f}")
     print(f"steps = {figures['points']}")
     return 0

@@ -26,9 +26,13 @@ def lock(folder, target):
               if np.min(np.abs(feedback - edge)) < measure.period(reference) / 2]
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    # Mean over each nanosecond: the tank's second harmonic rides on vctrl
+    # through the varactors at about 30 mV peak to peak
     time_axis, vctrl = waves[2]
-    upper.plot(time_axis * 1e9, vctrl, linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
+    grid = np.arange(time_axis[0], time_axis[-1], 1e-9)
+    mean = [np.mean(vctrl[(time_axis >= start) & (time_axis < start + 1e-9)]) for start in grid]
+    upper.plot((grid + 0.5e-9) * 1e9, mean, linewidth=0.8)
+    upper.set_ylabel("vctrl, 1 ns mean (V)")
     lower.plot(np.asarray(paired) * 1e9, offsets * 1e12, marker=".", linewidth=0.8)
     lower.axhline(0, color="grey", linewidth=0.5)
     lower.set_ylabel("fb - ref (ps)")

@@ -76,8 +76,8 @@ schematic simulation unless it says otherwise.
      - CI would take about 41 minutes.
      - serious
      - The whole-loop deck runs 1.0 us after a 20 ns step-rate pilot.
-     - CI duration, recorded in the README. The whole-loop run itself takes
-       about 30 minutes on one core, over its 25-minute budget; listed.
+     - CI duration and the whole-loop run's own time, recorded in the
+       README.
    * - R10
      - Bank off-nodes pulled to VDD overstress the switch oxide at ff.
      - minor

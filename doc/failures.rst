@@ -211,8 +211,14 @@ Every run named is a schematic simulation.
        blocks. The loop locked at 0.954 V on band 3, against 0.853 V on the
        bench.
      - The preset is the lock voltage of the loop's own run.
-   * - The whole-loop run takes about 30 minutes on one core, over its
+   * - The whole-loop run took 28 to 30 minutes on one core, over its
        25-minute budget.
-     - About 400 transistors at a 6.25 ps step cap; the phase detector's kit
-       flip-flops alone cost about 30% of the run.
-     - Not fixed yet. Only the figures the bench needs are saved.
+     - About 400 transistors at a 6.25 ps step cap, with SPARSE as the
+       solver; the phase detector's kit flip-flops alone cost about 30% of
+       the run.
+     - Only the figures the bench needs are saved, and the deck uses KLU,
+       which ran it in 22 minutes with lock figures within 0.1 ps of
+       SPARSE's.
+   * - The lock transient's vctrl looked like 30 mV of ripple.
+     - The tank's second harmonic couples onto vctrl through the varactors.
+     - The plot shows vctrl's mean over each nanosecond.

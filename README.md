@@ -25,7 +25,24 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 The figures below are schematic simulations of the transistor blocks on the kit's models, each named by the run that made it. The loop model, the calibration logic and the layout are not built yet, and their rows stand open in `signoff/pending`.
 
-RESULTS_TABLE
+The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "loop" is the loop bench at the typical corner, and "pump" is `make pump`.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency | at most 3.15 GHz | 2.918 | 2.775 | 3.059 | vco |
+| Highest frequency | at least 3.25 GHz | 3.472 | 3.336 | 3.603 | vco |
+| Band overlap | at least 1 MHz | 56.2 | 51.6 | 61.9 | vco |
+| Local gain of the locking band (own row) | 127.5 to 172.5 MHz/V | 153.7 to 171.2 | 120.9 to 175.2, missed | 137.1 to 144.9 | vco |
+| I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
+| I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
+| Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
+| Lock, last 20 cycles | at most 25 ps | LOCK_ERROR | not run | not run | loop |
+| Static phase offset | 10 ps budget | STATIC_OFFSET | not run | not run | loop |
+| Power, closed loop | at most 36 mW | POWER | not run | not run | loop |
+| Pump mismatch, 0.5 to 1.3 V | under 2% | 0.03 to 0.43 | -0.06 to 0.45 | 0.08 to 0.52 | pump |
+| Whole-loop run time, one core | 25 min budget | RUN_MINUTES | | | loop |
+
+The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl 20 mV above its 0.970 V lock voltage and the reference 100 ps early, for 1.0 us. The lock transient is in `plots/lock_transient.png` and the tuning curves in `plots/tuning_curves.png`. The reference spur, bandwidth, phase margin, control window, jitter and lock time are rows of the loop model, which is not built yet.
 
 ## 3. Use
 
