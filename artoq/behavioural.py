@@ -18,7 +18,7 @@ EARLY = 100e-12
 STOP = 1.0e-6
 
 
-def deck(corner, gain=150e6, vctrl_capacitance=0.2e-12):
+def deck(corner, gain=150e6, vctrl_capacitance=0.5e-12):
     """Models, blocks and parameters ahead of benches/behavioural_loop.sp."""
     frequency = 3.2e9
     divided = frequency / 32

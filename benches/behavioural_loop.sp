@@ -39,8 +39,13 @@ cwire_vctrl vctrl 0 {cvctrl}
 
 .ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
 
+* Phase flip-flops idle at t = 0, as in the whole loop
+.ic v(xpfd.xfup.a_1108_47#)=0 v(xpfd.xfup.a_1283_21#)={vdd}
+.ic v(xpfd.xfdn.a_1108_47#)=0 v(xpfd.xfdn.a_1283_21#)={vdd}
+
 .csparam tstop={tstop}
-.options method=trap
+.save v(ref) v(fb) v(vctrl) vsupply#branch
+.options method=trap klu
 .control
 tran 1p $&tstop 0 20p
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch

@@ -71,18 +71,20 @@ schematic simulation unless it says otherwise.
      - A 2.0 mA tail cannot reach the 0.45 V set point when cold.
      - serious
      - Tail 1.2 mA nominal, trim 0.6 to 1.8 mA.
-     - Oscillator bench, amplitude at both trim ends.
+     - Oscillator bench, amplitude at both trim ends (0.01 to 0.30 V at
+       code 0, 0.56 to 0.86 V at code 15 over tt, ss and ff).
    * - R9
      - CI would take about 41 minutes.
      - serious
      - The whole-loop deck runs 1.0 us after a 20 ns step-rate pilot.
-     - CI duration and the whole-loop run's own time, recorded in the
-       README.
+     - CI duration (23 minutes) and the whole-loop run's own time (21.8
+       minutes on one core), recorded in the README.
    * - R10
      - Bank off-nodes pulled to VDD overstress the switch oxide at ff.
      - minor
      - Pull to vmid.
-     - Oscillator bench, largest off-switch drain-gate voltage.
+     - Oscillator bench, largest off-switch drain-gate voltage (1.65 V at
+       ff).
    * - R11
      - Re-trimming after band search moves the frequency.
      - minor
@@ -97,7 +99,8 @@ schematic simulation unless it says otherwise.
      - Static phase offset was not budgeted.
      - minor
      - 10 ps budget; pump mismatch under 2% over the window.
-     - Loop bench (static_offset_ps) and the pump mismatch target.
+     - Loop bench (static offset -1.64 ps at tt in the clean-clone CI run)
+       and the pump mismatch target (0.03 to 0.52% over 0.5 to 1.3 V).
    * - R14
      - The idle-branch buffer must follow 0.5 to 1.3 V at 1.71 V.
      - minor

@@ -25,7 +25,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 The figures below are schematic simulations of the transistor blocks on the kit's models, each named by the run that made it. The loop model, the calibration logic and the layout are not built yet, and their rows stand open in `signoff/pending`.
 
-The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "loop" is the loop bench at the typical corner, and "pump" is `make pump`.
+The results are listed in the following table. "loop" is the loop bench in the `.ci/run` of a clean clone of this project on an 8-core machine; "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -33,16 +33,20 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | Highest frequency | at least 3.25 GHz | 3.472 | 3.336 | 3.603 | vco |
 | Band overlap | at least 1 MHz | 56.2 | 51.6 | 61.9 | vco |
 | Local gain of the locking band (own row) | 127.5 to 172.5 MHz/V | 153.7 to 171.2 | 120.9 to 175.2, missed | 137.1 to 144.9 | vco |
+| Tank amplitude at trim 0 and 15 | brackets 0.45 V | 0.18, 0.69 | 0.01, 0.56 | 0.30, 0.86 | vco |
+| Off-switch drain-gate voltage | under 1.95 V | 1.49 | 1.38 | 1.65 | vco |
 | I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
 | I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
-| Lock, last 20 cycles | at most 25 ps | LOCK_ERROR | not run | not run | loop |
-| Static phase offset | 10 ps budget | STATIC_OFFSET | not run | not run | loop |
-| Power, closed loop | at most 36 mW | POWER | not run | not run | loop |
-| Pump mismatch, 0.5 to 1.3 V | under 2% | 0.03 to 0.43 | -0.06 to 0.45 | 0.08 to 0.52 | pump |
-| Whole-loop run time, one core | 25 min budget | RUN_MINUTES | | | loop |
+| Lock, last 20 cycles | at most 25 ps | 2.85 | not run | not run | loop |
+| Static phase offset | 10 ps budget | -1.64 | not run | not run | loop |
+| Power, closed loop | at most 36 mW | 26.5 | not run | not run | loop |
+| Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
+| Whole-loop run time, one core | 25 min budget | 21.8 | | | loop |
 
-The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl 20 mV above its 0.970 V lock voltage and the reference 100 ps early, for 1.0 us. The lock transient is in `plots/lock_transient.png` and the tuning curves in `plots/tuning_curves.png`. The reference spur, bandwidth, phase margin, control window, jitter and lock time are rows of the loop model, which is not built yet.
+`make behavioural` closes the same PFD, pump, filter and bias on the behavioural oscillator (150 MHz/V, 0.5 pF on vctrl) and dividers at the typical corner: from 20 mV off lock and the reference 100 ps early it settles to 14.8 ps of largest error over its last 20 cycles, with a static offset of -14.3 ps that the transistor loop does not show (schematic blocks, behavioural oscillator and dividers).
+
+The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl 20 mV above its 0.970 V lock voltage and the reference 100 ps early, for 1.0 us. The lock transient of that run is in `plots/lock_transient.png` (it locked at 0.9696 V) and the tuning curves in `plots/tuning_curves.png`. The reference spur, bandwidth, phase margin, control window, jitter and lock time are rows of the loop model, which is not built yet.
 
 ## 3. Use
 
@@ -56,7 +60,7 @@ The tests (pytest on the measurements, then `signoff run` on each configuration 
 
     make check
 
-CI runs `.ci/run`, which installs the packages and calls `make check`. CI_DURATION
+CI runs `.ci/run`, which installs the packages and calls `make check`. On a clean clone on an 8-core machine it took 23 minutes, most of it the whole-loop run (21.8 minutes on one core) beside the other benches.
 
 Other targets: `make vco` and `make quadrature` run one sign-off bench at the typical corner, `make pump` records the pump's mismatch over the window in `runs/pump_mismatch.txt`, `make plots` redraws the tuning curves, and `make behavioural` runs the loop with the behavioural oscillator and dividers (`spice/behavioural/`).
 
