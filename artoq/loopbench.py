@@ -4,7 +4,6 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -59,17 +58,14 @@ def deck(header, netlist, preset, tstop, tref):
 
 
 def simulate(folder, text):
-    """One ngspice run; returns the waveforms and the CPU seconds it took."""
-    spice.prepare(folder)
-    (folder / "run.sp").write_text(text)
+    """One ngspice run; returns the waveforms and its wall-clock seconds on one thread."""
     began = time.time()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        spice.run(text, folder)
+    except RuntimeError as error:
+        raise LoopError(str(error)) from error
     elapsed = time.time() - began
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in result.stdout.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"ngspice failed in {folder}: {errors[:3]}")
-    waves = measure.read_columns(folder / "loop.txt", 4)
+    waves = measure.read_columns(pathlib.Path(folder) / "loop.txt", 4)
     return waves, elapsed
 
 
