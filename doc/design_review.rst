@@ -77,8 +77,10 @@ schematic simulation unless it says otherwise.
      - CI would take about 41 minutes.
      - serious
      - The whole-loop deck runs 1.0 us after a 20 ns step-rate pilot.
-     - CI duration (23 minutes) and the whole-loop run's own time (21.8
-       minutes on one core), recorded in the README.
+     - CI duration (23 and 27 minutes in two clean-clone runs) and the
+       whole-loop run's own time (21.8 and 25.2 minutes on one core, the
+       second with other simulations on the machine), recorded in the
+       README.
    * - R10
      - Bank off-nodes pulled to VDD overstress the switch oxide at ff.
      - minor

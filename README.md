@@ -42,7 +42,7 @@ The results are listed in the following table. "loop" is the loop bench in the `
 | Static phase offset | 10 ps budget | -1.64 | not run | not run | loop |
 | Power, closed loop | at most 36 mW | 26.5 | not run | not run | loop |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
-| Whole-loop run time, one core | 25 min budget | 21.8 | | | loop |
+| Whole-loop run time, one core | 25 min budget | 21.8; 25.2 with other work on the machine | | | loop |
 
 `make behavioural` closes the same PFD, pump, filter and bias on the behavioural oscillator (150 MHz/V, 0.5 pF on vctrl) and dividers at the typical corner: from 20 mV off lock and the reference 100 ps early it settles to 14.8 ps of largest error over its last 20 cycles, with a static offset of -14.3 ps that the transistor loop does not show (schematic blocks, behavioural oscillator and dividers).
 
@@ -60,7 +60,7 @@ The tests (pytest on the measurements, then `signoff run` on each configuration 
 
     make check
 
-CI runs `.ci/run`, which installs the packages and calls `make check`. On a clean clone on an 8-core machine it took 23 minutes, most of it the whole-loop run (21.8 minutes on one core) beside the other benches.
+CI runs `.ci/run`, which installs the packages and calls `make check`. On a clean clone on an 8-core machine it took 23 minutes, most of it the whole-loop run (21.8 minutes on one core) beside the other benches. A second clean-clone run, with other simulations on the machine, took 27 minutes, its whole-loop run 25.2 minutes, with the same figures.
 
 Other targets: `make vco` and `make quadrature` run one sign-off bench at the typical corner, `make pump` records the pump's mismatch over the window in `runs/pump_mismatch.txt`, `make plots` redraws the tuning curves, and `make behavioural` runs the loop with the behavioural oscillator and dividers (`spice/behavioural/`).
 
