@@ -78,6 +78,13 @@ def first_feedback_edge(waves, vdd, after=5e-9):
     return float(later[0])
 
 
+def mean_over(time_axis, value, start, stop):
+    """Time-weighted mean of a waveform between two times."""
+    keep = (time_axis >= start) & (time_axis <= stop)
+    span = time_axis[keep][-1] - time_axis[keep][0]
+    return float(np.trapezoid(value[keep], time_axis[keep]) / span)
+
+
 def lock_figures(waves, vdd):
     """Phase error, static offset and power over the last reference cycles."""
     time_axis = waves[0][0]
@@ -88,20 +95,14 @@ def lock_figures(waves, vdd):
     if offsets.size != LAST_CYCLES:
         raise LoopError(f"{offsets.size} of {LAST_CYCLES} reference edges have a feedback edge")
 
-    # Power over whole reference cycles ending at the last reference edge
+    # Power and vctrl over whole reference cycles ending at the last reference edge
     start, stop = last[0] - REFERENCE_PERIOD, last[-1]
-    supply_time, supply_current = waves[3]
-    keep = (supply_time >= start) & (supply_time <= stop)
-    charge = np.trapezoid(supply_current[keep], supply_time[keep])
-    power = -vdd * charge / (supply_time[keep][-1] - supply_time[keep][0])
-    control_time, control = waves[2]
-    held = (control_time >= start) & (control_time <= stop)
-    vctrl = np.trapezoid(control[held], control_time[held]) / (stop - start)
+    power = -vdd * mean_over(*waves[3], start, stop)
     return {
         "lock_error_ps": float(np.max(np.abs(offsets))) * 1e12,
         "static_offset_ps": float(np.mean(offsets)) * 1e12,
         "power_mw": power * 1e3,
-        "vctrl_lock_v": float(vctrl),
+        "vctrl_lock_v": mean_over(*waves[2], start, stop),
         "points": time_axis.size,
     }
 
