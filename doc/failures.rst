@@ -191,7 +191,36 @@ Every run named is a schematic simulation.
      - The oscillator's slices were designed for 0.76, 1.27 and 1.70 V.
      - The taps moved to 0.4222, 0.7056 and 0.9444 of vdd.
 
-1.6 Whole loop
+1.6 Temperature drift bench
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The frequency read 8 MHz low 10 ns after warming.
+     - A tank warmed at its cold trim grows slowly.
+     - 20 ns runs, with two 4 ns windows that must agree.
+   * - The drift read up to +256 mV, and at ff the lock was never reached.
+     - An ideal, flat 50 uA tail bias lets the amplitude collapse at 105 C.
+     - Drift is judged with the bias block's own current at each
+       temperature.
+   * - The required vctrl was off by up to 9.5 mV.
+     - Cubic interpolation on a 0.2 V grid.
+     - A run at the interpolated point, with a slope correction.
+   * - A varactor-bias coefficient of -0.65 mV/K dropped the gain at ss and
+       1.26 V to 124 MHz/V.
+     - It moves the top slice's bell down at 105 C.
+     - The coefficient is limited to -0.5 mV/K.
+   * - No varactor-bias coefficient holds the lock voltage within +-0.04 V
+       at ss and ff.
+     - The drift comes from the amplitude and spreads with process.
+     - None with the varactor biases; listed as open.
+
+1.7 Whole loop
 --------------
 
 .. list-table::
