@@ -7,7 +7,8 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
-.PHONY: lock check test signoff pending vco quadrature pump plots behavioural clean
+.PHONY: lock check test signoff pending vco quadrature model logic reset pump drift dividers \
+        crossings plots behavioural clean
 
 # Python packages, once
 build/.installed: requirements.txt
@@ -46,6 +47,16 @@ vco:
 quadrature:
 	signoff sim $(CONFIG) quadrature --corner tt
 
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+# Calibration logic in Icarus: its bench around the model, and the reset test
+logic: build/.installed
+	$(PYTHON) benches/logic/run.py logic
+
+reset: build/.installed
+	$(PYTHON) benches/logic/run.py reset
+
 # Pump mismatch over the window at each corner and at 1.71 V, recorded
 pump:
 	mkdir -p runs
@@ -53,6 +64,19 @@ pump:
 	  for corner in tt ss ff; do $(PYTHON) benches/pump.py --corner $$corner --vctrl 0.5 0.9 1.3; done; \
 	  for corner in tt ff; do $(PYTHON) benches/pump.py --corner $$corner --vdd 1.71 --vctrl 0.5 1.3; done; } \
 	  | tee runs/pump_mismatch.txt
+
+# Lock voltage drift of a fixed band over temperature
+drift:
+	$(PYTHON) benches/drift.py
+
+# Divide-by-2 sensitivity curve at the corners and crossings
+dividers:
+	$(PYTHON) benches/dividers.py
+
+# Each block's shortest bench at the crossings of the corners, recorded
+crossings:
+	mkdir -p runs
+	$(PYTHON) benches/crossings.py
 
 # Tuning curves from the oscillator bench
 plots:

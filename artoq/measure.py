@@ -148,6 +148,76 @@ def worst(values, target=0.0):
     return max(tied)
 
 
+# ---------------------------------------------------------------- spur and jitter
+
+def ripple_amplitudes(time, value, fundamental, harmonics=3, points=256):
+    """Peak amplitude of each harmonic of the fundamental, by a Hann-windowed DFT over the
+    last whole periods of the record, after the straight-line trend is removed."""
+    time, value = checked(time, value)
+    if not (np.isfinite(fundamental) and fundamental > 0):
+        raise WaveformError("fundamental must be a positive frequency")
+    periods = int(np.floor((time[-1] - time[0]) * fundamental * (1 + 1e-9)))
+    if periods < 2:
+        raise WaveformError("record holds fewer than two whole periods")
+    if time.size < 4 * harmonics * periods:
+        raise WaveformError("record too sparse for the harmonics asked")
+
+    # Uniform grid over whole periods, ending at the last sample
+    count = periods * points
+    grid = time[-1] - periods / fundamental + np.arange(count) * (1 / (fundamental * points))
+    sampled = np.interp(grid, time, value)
+    index = np.arange(count)
+    sampled = sampled - np.polyval(np.polyfit(index, sampled, 1), index)
+
+    # An exactly flat record is a node held by a source, not a quiet loop
+    if np.ptp(sampled) <= 1e-12 * (1 + np.max(np.abs(value))):
+        raise WaveformError("record is flat, no ripple to measure")
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * index / count)
+
+    amplitudes = []
+    for n in range(1, harmonics + 1):
+        turn = np.exp(-2j * np.pi * n * periods * index / count)
+        amplitudes.append(2 * abs(np.sum(window * sampled * turn)) / np.sum(window))
+    return np.asarray(amplitudes)
+
+
+def spur_dbc(time, vctrl, reference_hz, gain_hz_per_v, harmonics=3):
+    """Largest reference spur, dBc, from the settled control ripple by narrow-band FM.
+
+    Harmonic n of the ripple, of peak amplitude A_n, puts a sideband of
+    gain A_n / (2 n reference) at n x reference; the worst of harmonics 1 to 3 is returned.
+    """
+    if not (np.isfinite(gain_hz_per_v) and gain_hz_per_v > 0):
+        raise WaveformError("oscillator gain must be positive")
+    amplitudes = ripple_amplitudes(time, vctrl, reference_hz, harmonics)
+    orders = np.arange(1, harmonics + 1)
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(gain_hz_per_v * amplitudes / (2 * orders * reference_hz))
+    return float(np.max(levels))
+
+
+def integrated_jitter(frequency, phase_psd, low=10e3, high=50e6, carrier=3.2e9, per_decade=400):
+    """Rms jitter (s) from a one-sided phase PSD (rad^2/Hz), low to high.
+
+    The PSD is interpolated log-log onto a log grid and integrated by trapezoid.
+    """
+    frequency, phase_psd = checked(frequency, phase_psd)
+    if frequency[0] <= 0:
+        raise WaveformError("frequencies must be positive")
+    if np.any(phase_psd <= 0):
+        raise WaveformError("phase PSD must be positive")
+    if not (0 < low < high and carrier > 0):
+        raise WaveformError("band must have 0 < low < high and a positive carrier")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise WaveformError(f"PSD spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                            f"not {low:.3g} to {high:.3g} Hz")
+    points = int(np.ceil(np.log10(high / low) * per_decade)) + 1
+    grid = np.geomspace(low, high, points)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(phase_psd)))
+    variance = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(grid))
+    return float(np.sqrt(variance) / (2 * np.pi * carrier))
+
+
 # ---------------------------------------------------------------- files
 
 def read_columns(path, columns):

@@ -177,3 +177,97 @@ def test_short_file_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.WaveformError):
         measure.read_columns(tmp_path / "absent.txt", 4)
+
+
+# ---------------------------------------------------------------- reference spur
+
+REFERENCE = 100e6
+GAIN = 190e6
+
+
+def ripple(amplitudes, periods=20, points=300, offset=0.97, drift=0.0):
+    """Control voltage with a peak ripple at each harmonic of the reference, as listed."""
+    time = np.linspace(0, periods / REFERENCE, periods * points + 1)
+    value = offset + drift * time
+    for n, amplitude in enumerate(amplitudes, start=1):
+        value = value + amplitude * np.sin(2 * np.pi * n * REFERENCE * time + 0.3 * n)
+    return time, value
+
+
+def sideband(amplitude, n=1):
+    return 20 * np.log10(GAIN * amplitude / (2 * n * REFERENCE))
+
+
+def test_spur_of_a_known_ripple():
+    level = measure.spur_dbc(*ripple([1e-3]), REFERENCE, GAIN)
+    assert level == pytest.approx(-60.45, abs=0.02)
+    assert level == pytest.approx(sideband(1e-3), abs=0.02)
+
+
+def test_spur_ignores_sign_and_drift():
+    time, value = ripple([1e-3], drift=2e3)
+    assert measure.spur_dbc(time, 2 * 0.97 - value, REFERENCE, GAIN) == pytest.approx(sideband(1e-3), abs=0.05)
+
+
+def test_spur_of_a_harmonic_is_divided_by_its_order():
+    level = measure.spur_dbc(*ripple([0, 1e-3]), REFERENCE, GAIN)
+    assert level == pytest.approx(sideband(1e-3, 2), abs=0.02)
+
+
+@pytest.mark.parametrize("amplitudes, order", [([1e-3, 0, 0.2e-3], 1), ([0.2e-3, 0, 2e-3], 3)])
+def test_spur_takes_the_worst_harmonic_in_either_order(amplitudes, order):
+    level = measure.spur_dbc(*ripple(amplitudes), REFERENCE, GAIN)
+    assert level == pytest.approx(sideband(amplitudes[order - 1], order), abs=0.02)
+
+
+@pytest.mark.parametrize("time, value", [
+    (None, None),
+    ([0, 1e-9, 2e-9], [0.9, 0.9]),
+    (np.linspace(0, 15e-9, 200), np.sin(np.linspace(0, 15e-9, 200) * 1e9)),
+    (np.linspace(0, 50e-9, 200), np.full(200, 0.9)),
+    (np.linspace(0, 50e-9, 200), np.where(np.arange(200) == 7, np.nan, 0.9)),
+])
+def test_spur_of_a_garbled_ripple_fails(time, value):
+    with pytest.raises(measure.WaveformError):
+        measure.spur_dbc(time, value, REFERENCE, GAIN)
+
+
+def test_spur_without_a_gain_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.spur_dbc(*ripple([1e-3]), REFERENCE, 0.0)
+
+
+# ---------------------------------------------------------------- integrated jitter
+
+def test_jitter_of_a_flat_phase_psd():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    jitter = measure.integrated_jitter(frequency, np.full(61, 1e-14))
+    expected = np.sqrt(1e-14 * (50e6 - 10e3)) / (2 * np.pi * 3.2e9)
+    assert jitter == pytest.approx(expected, rel=1e-4)
+    assert jitter == pytest.approx(35.17e-15, rel=1e-3)
+
+
+def test_jitter_of_a_falling_phase_psd():
+    frequency = np.geomspace(1e3, 1e9, 25)
+    jitter = measure.integrated_jitter(frequency, 1e-2 / frequency ** 2)
+    expected = np.sqrt(1e-2 * (1 / 10e3 - 1 / 50e6)) / (2 * np.pi * 3.2e9)
+    assert jitter == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_counts_only_its_band():
+    frequency = np.geomspace(1e3, 1e9, 601)
+    bump = np.where((frequency > 60e6) & (frequency < 200e6), 1e-9, 1e-14)
+    flat = measure.integrated_jitter(frequency, np.full(601, 1e-14))
+    assert measure.integrated_jitter(frequency, bump) == pytest.approx(flat, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, psd", [
+    (np.geomspace(20e3, 1e9, 30), np.full(30, 1e-14)),
+    (np.geomspace(1e3, 10e6, 30), np.full(30, 1e-14)),
+    (np.geomspace(1e3, 1e9, 30), np.where(np.arange(30) == 9, -1e-14, 1e-14)),
+    (np.geomspace(1e3, 1e9, 30)[::-1], np.full(30, 1e-14)),
+    (None, None),
+])
+def test_jitter_of_a_garbled_psd_fails(frequency, psd):
+    with pytest.raises(measure.WaveformError):
+        measure.integrated_jitter(frequency, psd)

@@ -1,0 +1,289 @@
+# ============================================================================
+# test_model.py  Known answers for the loop model
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from artoq import measure, model
+
+PERIOD = 10e-9
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return model.nominal("tt")
+
+
+def shifted(parameters, offset):
+    """The same loop with every band moved by offset (Hz)."""
+    copy = model.nominal(parameters.corner)
+    copy.bands = parameters.bands + offset
+    return copy
+
+
+def run(plant, cycles, start=PERIOD):
+    """Reference edges from `start`; the first cycle also covers the plant's lead-in from 0."""
+    return [plant.cycle(start + k * PERIOD) for k in range(cycles)]
+
+
+def rising(cycle):
+    return [time for time, level in cycle.feedback_edges if level]
+
+
+# ---------------------------------------------------------------- linear loop
+
+def closed_form(gain, icp=100e-6, resistor=22.3e3, c1=16.0e-12, c2=0.84e-12,
+                rb=20e3, cs=170e-15, cv=100e-15, divide=32, period=PERIOD):
+    """Unity-gain frequency and margin of the third-order loop, by bisection on |G| = 1."""
+    series = c1 * c2 / (c1 + c2)
+
+    def magnitude(w):
+        filter_ = math.hypot(1, w * resistor * c1) / (w * (c1 + c2) * math.hypot(1, w * resistor * series))
+        tuning = math.hypot(1, w * rb * cs) / math.hypot(1, w * rb * (cs + cv))
+        return icp * gain * filter_ * tuning / (divide * w)
+
+    low, high = 2 * math.pi * 1e4, 2 * math.pi * 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    w = math.sqrt(low * high)
+    margin = (math.atan(w * resistor * c1) - math.atan(w * resistor * series)
+              + math.atan(w * rb * cs) - math.atan(w * rb * (cs + cv)) - w * period / 2)
+    return w / (2 * math.pi), math.degrees(margin)
+
+
+def test_nominal_bandwidth_and_margin(nominal):
+    bandwidth, margin = model.bandwidth_margin(nominal, 190e6)
+    expected_bandwidth, expected_margin = closed_form(190e6)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=1e-4)
+    assert margin == pytest.approx(expected_margin, abs=0.01)
+    assert 1.95e6 < bandwidth < 2.05e6
+    assert 58.0 <= margin <= 60.0
+
+
+@pytest.mark.parametrize("gain", [161.5e6, 218.5e6])
+def test_margin_over_the_gain_window(nominal, gain):
+    bandwidth, margin = model.bandwidth_margin(nominal, gain)
+    expected_bandwidth, expected_margin = closed_form(gain)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=1e-4)
+    assert margin == pytest.approx(expected_margin, abs=0.01)
+    assert 1.6e6 < bandwidth < 2.5e6
+    assert margin > 57.0
+
+
+def test_margin_without_delays_peaks_at_the_crossover():
+    parameters = model.nominal()
+    parameters.tuning_resistance = 0.0
+    parameters.reference_hz = 1e15
+    b = 1 + parameters.c1 / parameters.c2
+    _, margin = model.bandwidth_margin(parameters, 190e6)
+    assert margin == pytest.approx(math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), abs=0.1)
+
+
+def test_pump_code_scales_the_bandwidth(nominal):
+    slow, _ = model.bandwidth_margin(nominal, 190e6, scale=0.75)
+    fast, _ = model.bandwidth_margin(nominal, 190e6, scale=1.5)
+    assert slow < 2e6 < fast
+
+
+@pytest.mark.parametrize("at", [(0.54, 1.26), (1.26, 0.54)])
+def test_worst_bandwidth_and_margin_in_either_order(nominal, at):
+    gains = model.local_gains(nominal, 3, at)
+    figures = [model.bandwidth_margin(nominal, gain) for gain in gains]
+    bandwidth, margin = model.worst_bandwidth_margin(nominal, 3, at)
+    assert bandwidth == max((figure[0] for figure in figures), key=lambda value: abs(value - 2e6))
+    assert margin == min(figure[1] for figure in figures)
+
+
+def test_local_gain_near_plan(nominal):
+    gains = model.local_gains(nominal, 3)
+    assert gains[0] < gains[1] < gains[2]
+    assert gains[1] == pytest.approx(190e6 * (3.1867 / 3.2) ** 3, rel=0.01)
+
+
+# ---------------------------------------------------------------- table and search
+
+def test_lock_voltage_and_outside_table(nominal):
+    voltage = model.lock_voltage(nominal, 3)
+    assert voltage == pytest.approx(0.97, abs=0.002)
+    assert model.frequency(nominal, 3, voltage) == pytest.approx(3.2e9, rel=1e-9)
+    assert model.lock_voltage(nominal, 0, 2.0e9) is None
+
+
+def test_band_search_finds_the_nearest_band(nominal):
+    band, error = model.search_band(nominal)
+    assert (band, error) == (3, -3)
+
+
+@pytest.mark.parametrize("offset, band", [(1e9, 7), (-1e9, 0)])
+def test_band_search_reports_a_missed_set(nominal, offset, band):
+    found, error = model.search_band(shifted(nominal, offset))
+    assert found == band
+    assert abs(error) >= 8
+
+
+def test_parameters_round_trip(nominal, tmp_path):
+    path = tmp_path / "tt.json"
+    nominal.save(path)
+    loaded = model.Parameters.load(path)
+    assert np.array_equal(loaded.bands, nominal.bands)
+    assert loaded.resistor == nominal.resistor
+    assert model.bandwidth_margin(loaded, 190e6) == model.bandwidth_margin(nominal, 190e6)
+
+
+# ---------------------------------------------------------------- plant
+
+def between(cycles, kind, start, stop):
+    """Edges of one kind from start up to stop; in exact lock an edge on an interval's end
+    may come back in either cycle, so counts are taken between mid-cycle times."""
+    edges = [edge for cycle in cycles for edge in getattr(cycle, kind)]
+    return [(time, level) for time, level in edges if start <= time < stop]
+
+
+def test_locked_plant_counts_and_stays(nominal):
+    plant = model.Plant(nominal, vctrl=model.lock_voltage(nominal, 3))
+    plant.band = 3
+    cycles = run(plant, 130)
+    for k in range(1, 129):
+        feedback = between(cycles, "feedback_edges", (k + 0.1) * PERIOD, (k + 1.1) * PERIOD)
+        assert [level for _, level in feedback] == [0, 1]
+    assert len(between(cycles, "tap_edges", 1.1 * PERIOD, 129.1 * PERIOD)) == 512
+    assert max(abs(cycle.error) for cycle in cycles) < 1e-15
+    assert not any(cycle.outside for cycle in cycles)
+
+
+def test_tap_hooks(nominal):
+    counts = {}
+    for rate in (1.0, 0.5, 0.0):
+        plant = model.Plant(nominal, vctrl=model.lock_voltage(nominal, 3))
+        plant.band = 3
+        plant.tap_rate = rate
+        counts[rate] = len(between(run(plant, 18), "tap_edges", 1.1 * PERIOD, 17.1 * PERIOD))
+    assert counts == {1.0: 64, 0.5: 32, 0.0: 0}
+
+
+def test_tap_phase_moves_the_tap_edges(nominal):
+    plant = model.Plant(nominal, vctrl=model.lock_voltage(nominal, 3))
+    plant.band = 3
+    plant.tap_phase = 0.25
+    edges = [time for cycle in run(plant, 4) for time, _ in cycle.tap_edges]
+    assert np.mod(np.asarray(edges) / (PERIOD / 4), 1.0) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_disabled_plant_has_no_edges(nominal):
+    plant = model.Plant(nominal)
+    plant.enabled = False
+    plant.hold = True
+    cycles = run(plant, 4)
+    assert not any(cycle.feedback_edges or cycle.tap_edges or cycle.high for cycle in cycles)
+    assert cycles[-1].vctrl == pytest.approx(nominal.vmid)
+
+
+def test_peak_detector_follows_trim(nominal):
+    plant = model.Plant(nominal)
+    plant.trim = 0
+    assert not plant.cycle(PERIOD).high
+    plant.trim = 15
+    assert plant.cycle(2 * PERIOD).high
+
+
+def test_held_plant_20_mhz_fast_slips_and_sets_outside(nominal):
+    parameters = shifted(nominal, 3.22e9 - model.frequency(nominal, 3, nominal.vmid))
+    plant = model.Plant(parameters)
+    plant.band = 3
+    plant.hold = True
+    cycles = run(plant, 330)
+    edges = sum(len(rising(cycle)) for cycle in cycles)
+    assert edges == math.floor(331 * PERIOD * 3.22e9 / 32)
+    assert sum(len(rising(cycle)) == 2 for cycle in cycles[1:]) == 2
+    assert sum(cycle.outside for cycle in cycles) > 200
+    assert cycles[-1].vctrl == pytest.approx(parameters.vmid)
+
+
+def test_pinned_loop_20_mhz_slow_slips_and_sets_outside(nominal):
+    top = nominal.bands[3].max()
+    parameters = shifted(nominal, 3.18e9 - top)
+    plant = model.Plant(parameters, vctrl=1.3)
+    plant.band = 3
+    cycles = run(plant, 400)
+    late = cycles[-160:]
+    assert 158 <= sum(len(rising(cycle)) for cycle in late) <= 159
+    assert any(math.isnan(cycle.error) for cycle in late)
+    assert sum(cycle.outside for cycle in late) > 80
+    assert late[-1].vctrl > 1.6
+
+
+def test_acquires_from_20_mv_off(nominal):
+    voltage = model.lock_voltage(nominal, 3)
+    plant = model.Plant(nominal, vctrl=voltage + 0.02)
+    plant.band = 3
+    cycles = run(plant, 300)
+    assert max(abs(cycle.error) for cycle in cycles[-20:]) < 1e-12
+    assert cycles[-1].vctrl == pytest.approx(voltage, abs=1e-3)
+    assert cycles[-1].frequency == pytest.approx(3.2e9, rel=1e-5)
+
+
+def test_reference_before_the_plant_fails(nominal):
+    plant = model.Plant(nominal)
+    plant.cycle(PERIOD)
+    with pytest.raises(ValueError):
+        plant.cycle(1.5 * PERIOD)
+
+
+# ---------------------------------------------------------------- step response
+
+@pytest.mark.parametrize("step", [50e-12, -50e-12])
+def test_step_response_settles_with_its_sign(nominal, step):
+    errors = model.step_response(nominal, 3, model.lock_voltage(nominal, 3), step=step, cycles=300)
+    assert errors[0] == pytest.approx(-step, rel=1e-3)
+    assert np.all(np.isfinite(errors))
+    assert np.max(np.abs(errors[-20:])) < 0.01 * abs(step)
+
+    # Overshoot of a 59 deg loop, on the far side of zero
+    assert np.max(np.sign(step) * errors) > 0.05 * abs(step)
+
+
+# ---------------------------------------------------------------- noise
+
+def test_oscillator_noise_is_high_passed(nominal):
+    frequencies = np.array([1e4, 1e8])
+    sources = {"oscillator": ("oscillator", None, 1e-12)}
+    shaped = model.closed_loop_noise(nominal, 190e6, frequencies, sources)["oscillator"]
+    assert shaped[0] < 1e-3 * 1e-12
+    assert shaped[1] == pytest.approx(1e-12, rel=0.01)
+
+
+def test_pump_noise_in_band(nominal):
+    density = 1e-22
+    sources = {"pump": ("pump", None, density)}
+    shaped = model.closed_loop_noise(nominal, 190e6, np.array([1e3]), sources)["pump"]
+    share = nominal.reset_overlap * nominal.reference_hz
+    assert shaped[0] == pytest.approx(share * density * (2 * np.pi * 32 / 100e-6) ** 2, rel=1e-3)
+
+
+def test_control_noise_beyond_the_loop(nominal):
+    density = 1e-16
+    sources = {"control": ("control", None, density), "bias": ("bias", None, density)}
+    shaped = model.closed_loop_noise(nominal, 190e6, np.array([2e8]), sources)
+    free = density * (190e6 / 2e8) ** 2
+    pair = (1 + (2 * np.pi * 2e8 * 20e3 * 170e-15) ** 2) / (1 + (2 * np.pi * 2e8 * 20e3 * 270e-15) ** 2)
+    assert shaped["control"][0] == pytest.approx(free * pair, rel=0.01)
+    assert shaped["bias"][0] < shaped["control"][0]
+
+
+def test_unknown_noise_kind_fails(nominal):
+    with pytest.raises(ValueError):
+        model.closed_loop_noise(nominal, 190e6, np.array([1e6]), {"x": ("thermal", None, 1.0)})
+
+
+# ---------------------------------------------------------------- spur
+
+def test_spur_of_a_known_ripple_at_the_model_gain(nominal):
+    gain = model.local_gains(nominal, 3, at=(model.lock_voltage(nominal, 3),))[0]
+    time = np.linspace(0, 20 * PERIOD, 20 * 400 + 1)
+    vctrl = 0.97 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
+    expected = 20 * np.log10(gain * 0.5e-3 / (2 * 100e6))
+    assert measure.spur_dbc(time, vctrl, 100e6, gain) == pytest.approx(expected, abs=0.02)
