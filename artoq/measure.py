@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py  Edge, phase-error and duty-cycle measurements
+# measure.py  Edge, phase, duty, spur and jitter measurements
 # ============================================================================
 
 import numpy as np

@@ -19,6 +19,9 @@ ARRAYS = ("controls", "bands", "pump_controls", "pump_up", "pump_down", "pump_le
 TARGET = 3.2e9
 COUNT_CYCLES = 128
 COUNT_NOMINAL = 512
+CHECK_CYCLES = 256
+CHECK_NOMINAL = 1024
+CHECK_LIMIT = 16                        # check counts that fail the search, 50 MHz
 SUBSTEPS = 64
 
 
@@ -483,12 +486,14 @@ def band_count(parameters, band):
 
 
 def search_band(parameters):
-    """Band search as the logic does it: (band, count less 512).
+    """Band search as the logic does it: (band, check count less 1024).
 
-    Successive approximation from the top bit keeps a bit while the count is still at or
-    above 512 (frequency falls as the code rises). The neighbour on the other side of the
-    target (band + 1 for a count above 512, band - 1 below) is then counted, and the band
-    with the smaller count error kept; a tie keeps the first.
+    Successive approximation from the top bit keeps a bit while the 128-cycle count is
+    still at or above 512 (frequency falls as the code rises). The neighbour on the other
+    side of the target (band + 1 for a count above 512, band - 1 below) is then counted,
+    and the band with the smaller count error kept; a tie keeps the lower code. The band
+    kept is counted again over 256 cycles (3.125 MHz a count), and the search fails when
+    that error is CHECK_LIMIT or more either way.
     """
     bands = parameters.bands.shape[0]
     band = 0
@@ -501,9 +506,13 @@ def search_band(parameters):
     neighbour = band + 1 if error > 0 else band - 1
     if error != 0 and 0 <= neighbour < bands:
         other = band_count(parameters, neighbour) - COUNT_NOMINAL
-        if abs(other) < abs(error):
-            band, error = neighbour, other
-    return band, error
+        if abs(other) < abs(error) or (abs(other) == abs(error) and neighbour < band):
+            band = neighbour
+
+    # Check of the band kept
+    window = CHECK_CYCLES / parameters.reference_hz
+    edges = math.floor(frequency(parameters, band, parameters.vmid) * window / (parameters.divide / 4))
+    return band, edges - CHECK_NOMINAL
 
 
 # ---------------------------------------------------------------- step response

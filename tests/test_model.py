@@ -115,14 +115,39 @@ def test_lock_voltage_and_outside_table(nominal):
 
 def test_band_search_finds_the_nearest_band(nominal):
     band, error = model.search_band(nominal)
-    assert (band, error) == (3, -3)
+    assert (band, error) == (3, -5)
 
 
 @pytest.mark.parametrize("offset, band", [(1e9, 7), (-1e9, 0)])
 def test_band_search_reports_a_missed_set(nominal, offset, band):
     found, error = model.search_band(shifted(nominal, offset))
     assert found == band
-    assert abs(error) >= 8
+    assert abs(error) >= model.CHECK_LIMIT
+
+
+def near(parameters, offset):
+    """Bands moved so that the outermost band at vmid is offset (Hz) from the target."""
+    edge = 7 if offset > 0 else 0
+    return shifted(parameters, model.TARGET + offset - model.frequency(parameters, edge, parameters.vmid))
+
+
+@pytest.mark.parametrize("offset, error, fails", [
+    (45e6, 14, False), (-45e6, -15, False), (56e6, 17, True), (-56e6, -18, True),
+    (46.8e6, 14, False), (-46.8e6, -15, False), (53.2e6, 17, True), (-53.2e6, -18, True)])
+def test_band_search_check_separates_near_misses(nominal, offset, error, fails):
+    found, count = model.search_band(near(nominal, offset))
+    assert found == (7 if offset > 0 else 0)
+    assert count == error
+    assert (abs(count) >= model.CHECK_LIMIT) == fails
+
+
+def test_band_search_tie_keeps_the_lower_code(nominal):
+    parameters = shifted(nominal, 0.0)
+    parameters.bands[2] = 3.2e9 + 10 * 6.25e6 + 1e3
+    parameters.bands[3] = 3.2e9 - 10 * 6.25e6 + 1e3
+    assert model.band_count(parameters, 2) - 512 == 10
+    assert model.band_count(parameters, 3) - 512 == -10
+    assert model.search_band(parameters) == (2, 20)
 
 
 def test_parameters_round_trip(nominal, tmp_path):

@@ -1,0 +1,531 @@
+# ============================================================================
+# cases.py  Logic bench cases around the loop model
+# ============================================================================
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge
+
+from artoq import model
+from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, CONTROL, COUNT, IDENTITY, LOST, PARKED, PUMP,
+                     RELEASE, RELOCK, SEARCH, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE,
+                     TRIMMING, Checks, Loop, closest_band, lowest_trim, shifted, signed8)
+
+LIMIT = 2500             # cycles to lock or park, 25 us
+HOLD_CYCLES = 200        # cycles watched after an outcome
+LOCK_LIMIT_US = 20.0     # lock time from reset
+TRIAL_CYCLES = 154       # settle 20, window 128, read 6
+CHECK_CYCLES = 282       # settle 20, window 256, read 6
+CHECK_COUNT_HZ = 3.125e6
+FULL_SEQUENCE = ["bias", "start", "trim", "search", "release", "locked"]
+
+RESET_VALUES = {"bias_enable": 0, "oscillator_enable": 0, "band": 4, "trim": 15,
+                "amplitude": 2, "pump": 1, "hold": 1, "locked": 0, "search_fail": 0,
+                "lock_fail": 0, "lock_lost": 0, "rdata": 0}
+
+
+# ---------------------------------------------------------------- helpers
+
+def nominal():
+    return model.nominal("tt")
+
+
+def settled(record):
+    return record["locked"] == 1 or record["search_fail"] == 1 or record["lock_fail"] == 1
+
+
+def step_names(loop):
+    return [STEP_NAMES[step] for step, _, _ in loop.steps()]
+
+
+def first_step(loop, step):
+    """Index of the first record after release that shows a step, or None."""
+    for record in loop.since_release():
+        if record["step"] == step:
+            return record["index"]
+    return None
+
+
+def known(loop, checks):
+    checks.check("outputs_known", not loop.unknown,
+                 "unknown: " + " ".join(sorted(loop.unknown)) if loop.unknown else "")
+
+
+def held_after(loop, start):
+    rows = loop.records[start:]
+    return bool(rows) and all(row["hold"] == 1 for row in rows)
+
+
+async def lock(loop):
+    """The record at lock, or None; the bus's STATUS lags by a cycle, so a few more run."""
+    record = await loop.until(lambda record: record["locked"] == 1, LIMIT)
+    await loop.cycles(4)
+    return record
+
+
+# ---------------------------------------------------------------- nominal
+
+@cocotb.test()
+async def nominal_lock(dut):
+    checks = Checks("nominal_lock", [
+        "sequence", "durations", "trim_result", "trim_before_search", "band_result", "hold",
+        "lock_time", "lock_held", "flags_clear", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        await loop.start()
+        locked = await lock(loop)
+        await loop.cycles(HOLD_CYCLES)
+        rows = loop.since_release()
+
+        names = step_names(loop)
+        checks.check("sequence", names == FULL_SEQUENCE, " ".join(names))
+
+        lengths = {STEP_NAMES[step]: cycles for step, _, cycles in loop.steps()}
+        expected = {"bias": 100, "start": 50, "trim": 120, "search": 4 * TRIAL_CYCLES + CHECK_CYCLES}
+        checks.check("durations", all(abs(lengths.get(name, 0) - cycles) <= 3
+                                      for name, cycles in expected.items()),
+                     ", ".join(f"{name} {lengths.get(name)}" for name in expected) + " cycles")
+
+        search = first_step(loop, SEARCH)
+        trim = loop.records[search]["trim"] if search is not None else None
+        checks.check("trim_result", trim == lowest_trim(parameters),
+                     f"trim {trim}, lowest code over the set point {lowest_trim(parameters)}")
+
+        changes = [row["index"] for previous, row in zip(rows, rows[1:]) if row["trim"] != previous["trim"]]
+        inside = all(any(loop.records[index + lag]["step"] == TRIMMING for lag in range(3))
+                     for index in changes)
+        after = search is not None and all(row["trim"] == trim for row in loop.records[search:])
+        checks.check("trim_before_search", bool(changes) and inside and after,
+                     f"{len(changes)} trim changes, all in the trim step: {inside}, none after: {after}")
+
+        band = locked["band"] if locked else None
+        checks.check("band_result", band == closest_band(parameters),
+                     f"band {band}, closest at vmid {closest_band(parameters)}")
+
+        release = first_step(loop, RELEASE)
+        hold_ok = release is not None and all(row["hold"] == 1 for row in loop.records[loop.release_cycle:release - 1]) \
+            and all(row["hold"] == 0 for row in loop.records[release - 1:])
+        checks.check("hold", hold_ok, "held through the search, released with the loop")
+
+        time = loop.microseconds(locked) if locked else None
+        checks.check("lock_time", time is not None and time <= LOCK_LIMIT_US,
+                     f"{time:.2f} us" if time is not None else "never locked")
+
+        after_lock = loop.records[locked["index"]:] if locked else []
+        checks.check("lock_held", bool(after_lock) and all(row["locked"] == 1 and row["lock_lost"] == 0
+                                                           for row in after_lock),
+                     f"{len(after_lock)} cycles after lock")
+        checks.check("flags_clear", loop.status & 0x1e == 0, f"STATUS 0x{loop.status:02x}")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+# ---------------------------------------------------------------- missed bands
+
+async def missed(dut, case, hertz, band):
+    checks = Checks(case, ["search_fail", "band", "loop_held", "parked", "no_lock", "outputs_known"])
+    try:
+        loop = Loop(dut, shifted(nominal(), hertz))
+        await loop.start()
+        outcome = await loop.until(settled, LIMIT)
+        await loop.cycles(HOLD_CYCLES)
+        last = loop.records[-1]
+        checks.check("search_fail", outcome is not None and outcome["search_fail"] == 1)
+        checks.check("band", last["band"] == band, f"band {last['band']}")
+        checks.check("loop_held", held_after(loop, loop.release_cycle), "hold on from reset to the end")
+        checks.check("parked", last["step"] == PARKED, f"step {STEP_NAMES[last['step']]}")
+        checks.check("no_lock", all(row["locked"] == 0 and row["lock_fail"] == 0 for row in loop.records))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def bands_high(dut):
+    await missed(dut, "bands_high", 600e6, 7)
+
+
+@cocotb.test()
+async def bands_low(dut):
+    await missed(dut, "bands_low", -600e6, 0)
+
+
+# ---------------------------------------------------------------- near misses
+
+def near(offset):
+    """Bands moved so that the nearest one at vmid is offset (Hz) from the target."""
+    parameters = nominal()
+    edge = 7 if offset > 0 else 0
+    return shifted(parameters, model.TARGET + offset - model.frequency(parameters, edge, parameters.vmid))
+
+
+async def near_miss(dut, case, offset, passes, eighths=0):
+    """Nearest band offset (Hz) from the target, tap moved by eighths of its period.
+
+    An eighth of the tap's period is a quarter of its edge spacing, so the variants put
+    the check window's ends at four places between two tap edges.
+    """
+    checks = Checks(case, ["outcome", "band", "count", "outputs_known"])
+    try:
+        parameters = near(offset)
+        band = closest_band(parameters)
+        loop = Loop(dut, parameters, tap_phase=eighths / 8)
+        await loop.start()
+        outcome = await loop.until(settled, LIMIT)
+        count = await loop.read(COUNT)
+        count = signed8(count) if count is not None else None
+        expected = offset / CHECK_COUNT_HZ
+        if passes:
+            checks.check("outcome", outcome is not None and outcome["locked"] == 1,
+                         "locked" if outcome and outcome["locked"] else "did not lock")
+        else:
+            checks.check("outcome", outcome is not None and outcome["search_fail"] == 1 and
+                         held_after(loop, outcome["index"]), "search_fail with the loop held")
+        checks.check("band", loop.records[-1]["band"] == band, f"band {loop.records[-1]['band']}, nearest {band}")
+        checks.check("count", count is not None and abs(count - expected) < 1,
+                     f"COUNT {count}, {expected:+.2f} expected")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def near_high_45(dut):
+    await near_miss(dut, "near_high_45", 45e6, True)
+
+
+@cocotb.test()
+async def near_high_56(dut):
+    await near_miss(dut, "near_high_56", 56e6, False)
+
+
+@cocotb.test()
+async def near_low_45(dut):
+    await near_miss(dut, "near_low_45", -45e6, True)
+
+
+@cocotb.test()
+async def near_low_56(dut):
+    await near_miss(dut, "near_low_56", -56e6, False)
+
+
+# Tap phase variants
+for _side, _sign in (("high", 1), ("low", -1)):
+    for _megahertz, _passes in ((45, True), (56, False)):
+        for _eighths in (1, 2, 3):
+            _name = f"near_{_side}_{_megahertz}_phase_{_eighths}"
+
+            async def _case(dut, name=_name, offset=_sign * _megahertz * 1e6, passes=_passes,
+                            eighths=_eighths):
+                await near_miss(dut, name, offset, passes, eighths)
+
+            _case.__name__ = _case.__qualname__ = _name
+            globals()[_name] = cocotb.test()(_case)
+
+
+# ---------------------------------------------------------------- tap phase
+
+async def tap_phase(dut, quarter):
+    """Band 4 at 3206.25 MHz gives 513 tap edges a trial window, so every sum is odd,
+    and 1026 over the check window."""
+    case = f"tap_phase_{quarter}"
+    checks = Checks(case, ["first_window_odd", "neighbour_window_odd", "check_window", "band",
+                           "outputs_known"])
+    try:
+        parameters = nominal()
+        parameters = shifted(parameters, 3206.25e6 - model.frequency(parameters, 4, parameters.vmid))
+        loop = Loop(dut, parameters, tap_phase=quarter / 4)
+        await loop.start()
+        record = await loop.until(lambda record: record["step"] == SEARCH, LIMIT)
+        entry = record["index"] - 1 if record else None
+        counts = []
+        if entry is not None:
+            await loop.watch(COUNT)
+            await loop.cycles(4 * TRIAL_CYCLES + CHECK_CYCLES + 20)
+            counts = [loop.records[entry + TRIAL_CYCLES * (window + 1) + 10]["count"] for window in range(4)]
+            counts.append(loop.records[entry + 4 * TRIAL_CYCLES + CHECK_CYCLES + 10]["count"])
+        sums = [target + count if count is not None else None
+                for target, count in zip((512, 512, 512, 512, 1024), counts)]
+        detail = "sums " + " ".join(str(value) for value in sums)
+        checks.check("first_window_odd", len(sums) == 5 and sums[0] == 513, detail)
+        checks.check("neighbour_window_odd", len(sums) == 5 and sums[3] == 513, detail)
+        checks.check("check_window", len(sums) == 5 and sums[4] == 1026, detail)
+        await loop.watch(STATUS)
+        outcome = await loop.until(settled, LIMIT)
+        checks.check("band", outcome is not None and outcome["band"] == 4,
+                     f"band {outcome['band']}" if outcome else "no outcome")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def tap_phase_0(dut):
+    await tap_phase(dut, 0)
+
+
+@cocotb.test()
+async def tap_phase_1(dut):
+    await tap_phase(dut, 1)
+
+
+@cocotb.test()
+async def tap_phase_2(dut):
+    await tap_phase(dut, 2)
+
+
+@cocotb.test()
+async def tap_phase_3(dut):
+    await tap_phase(dut, 3)
+
+
+# ---------------------------------------------------------------- broken tap
+
+async def broken_tap(dut, case, rate):
+    checks = Checks(case, ["search_fail", "count_saturated", "loop_held", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal(), tap_rate=rate)
+        await loop.start()
+        outcome = await loop.until(settled, LIMIT)
+        count = await loop.read(COUNT)
+        await loop.cycles(HOLD_CYCLES)
+        checks.check("search_fail", outcome is not None and outcome["search_fail"] == 1)
+        checks.check("count_saturated", count is not None and signed8(count) == -128,
+                     f"COUNT {signed8(count) if count is not None else 'unknown'}")
+        checks.check("loop_held", held_after(loop, loop.release_cycle))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def dead_tap(dut):
+    await broken_tap(dut, "dead_tap", 0.0)
+
+
+@cocotb.test()
+async def half_rate_tap(dut):
+    await broken_tap(dut, "half_rate_tap", 0.5)
+
+
+# ---------------------------------------------------------------- lock loss
+
+async def swallowed_pulse(dut, case, relock):
+    """One feedback pulse dropped on the logic's input, as a divider glitch would."""
+    names = ["locked_first", "held_before_slip", "loss_on_slip"]
+    names += ["relocked", "loss_reported"] if relock else ["sticky", "restart_clears"]
+    checks = Checks(case, names + ["outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        if relock:
+            await loop.write(CONTROL, RELOCK)
+        locked = await lock(loop)
+        checks.check("locked_first", locked is not None)
+        await loop.cycles(100)
+        slip = len(loop.records) + 5
+        loop.swallowed.add(slip)
+        lost = await loop.until(lambda record: record["locked"] == 0, 30)
+        checks.check("held_before_slip", lost is not None and lost["index"] > slip,
+                     f"lock fell at cycle {lost['index'] - slip if lost else None} from the slip")
+        checks.check("loss_on_slip", lost is not None and lost["index"] - slip <= 4 and lost["lock_lost"] == 1,
+                     f"{lost['index'] - slip} cycles" if lost else "lock kept")
+        if relock:
+            again = await loop.until(lambda record: record["locked"] == 1, 300)
+            checks.check("relocked", again is not None,
+                         f"after {again['index'] - lost['index']} cycles" if again and lost else "")
+            await loop.cycles(50)
+            checks.check("loss_reported", loop.records[-1]["lock_lost"] == 1)
+        else:
+            await loop.cycles(300)
+            last = loop.records[-1]
+            checks.check("sticky", last["locked"] == 0 and last["lock_lost"] == 1 and last["step"] == LOST,
+                         f"step {STEP_NAMES[last['step']]}")
+            await loop.write(CONTROL, START)
+            again = await lock(loop)
+            checks.check("restart_clears", again is not None and again["lock_lost"] == 0,
+                         "CONTROL start, locked again with lock_lost clear" if again else "no lock after start")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def slip(dut):
+    await swallowed_pulse(dut, "slip", False)
+
+
+@cocotb.test()
+async def relock(dut):
+    await swallowed_pulse(dut, "relock", True)
+
+
+@cocotb.test()
+async def slipping_loop(dut):
+    """Locked loop forced three bands slower, beyond its control range."""
+    checks = Checks("slipping_loop", ["locked_first", "loop_slipped", "lost", "sticky", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        locked = await lock(loop)
+        checks.check("locked_first", locked is not None)
+        await loop.cycles(50)
+        start = len(loop.records)
+        band = min(7, loop.records[-1]["band"] + 3)
+        await loop.write(BAND, band)
+        await loop.write(CONTROL, BAND_OVERRIDE)
+        lost = await loop.until(lambda record: record["lock_lost"] == 1, 300)
+        await loop.cycles(300)
+        slipped = [row["index"] for row in loop.records[start:] if row["feedback_edges"] < 2]
+        checks.check("loop_slipped", bool(slipped), f"{len(slipped)} cycles with a missing feedback pulse")
+        checks.check("lost", lost is not None, f"{lost['index'] - start} cycles after the band step" if lost else "")
+        last = loop.records[-1]
+        checks.check("sticky", last["locked"] == 0 and last["lock_lost"] == 1 and last["step"] == LOST,
+                     f"step {STEP_NAMES[last['step']]}")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def outside_pattern(dut):
+    """Window flag forced in 3 of 16 cycles (kept), then 4 of 16 (lost)."""
+    checks = Checks("outside_pattern", ["locked_first", "three_of_sixteen_kept", "four_of_sixteen_lost",
+                                        "sticky", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        locked = await lock(loop)
+        checks.check("locked_first", locked is not None)
+        start = len(loop.records)
+        loop.outside_forced = lambda index: (index - start) % 6 == 0
+        await loop.cycles(300)
+        kept = all(row["locked"] == 1 for row in loop.records[start:])
+        checks.check("three_of_sixteen_kept", kept, "300 cycles")
+        start = len(loop.records)
+        loop.outside_forced = lambda index: (index - start) % 4 == 0
+        lost = await loop.until(lambda record: record["locked"] == 0, 40)
+        checks.check("four_of_sixteen_lost", lost is not None and lost["lock_lost"] == 1,
+                     f"{lost['index'] - start} cycles" if lost else "lock kept")
+        loop.outside_forced = None
+        await loop.cycles(200)
+        last = loop.records[-1]
+        checks.check("sticky", last["locked"] == 0 and last["lock_lost"] == 1 and last["step"] == LOST,
+                     f"step {STEP_NAMES[last['step']]}")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def outside_held(dut):
+    """A pump leakage of 15 uA holds the loop 1.5 ns off, outside the window, without slipping."""
+    checks = Checks("outside_held", ["steady_outside", "no_lock", "lock_fail", "loop_held", "outputs_known"])
+    try:
+        parameters = nominal()
+        parameters.pump_leakage = np.full_like(parameters.pump_controls, 15e-6)
+        loop = Loop(dut, parameters)
+        await loop.start()
+        outcome = await loop.until(settled, 3000)
+        release = first_step(loop, RELEASE)
+        await loop.cycles(HOLD_CYCLES)
+        last = loop.records[outcome["index"] - 200:outcome["index"]] if outcome and release else []
+        steady = bool(last) and all(row["feedback_edges"] == 2 and row["outside"] for row in last)
+        offset = np.nanmean([abs(row["error"]) for row in last]) * 1e9 if last else float("nan")
+        checks.check("steady_outside", steady,
+                     f"one feedback pulse and the window flag in each of the last 200 cycles, "
+                     f"mean offset {offset:.2f} ns")
+        checks.check("no_lock", all(row["locked"] == 0 for row in loop.records))
+        timeout = outcome["index"] - release if outcome and release else None
+        checks.check("lock_fail", outcome is not None and outcome["lock_fail"] == 1 and
+                     timeout is not None and abs(timeout - 800) <= 3, f"after {timeout} cycles of release")
+        checks.check("loop_held", outcome is not None and held_after(loop, outcome["index"] + 1))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+# ---------------------------------------------------------------- amplitude
+
+@cocotb.test()
+async def amplitude_short(dut):
+    """Amplitude below the set point at every trim code: top code kept, flagged, search goes on."""
+    checks = Checks("amplitude_short", ["trim_top", "flagged", "sequence", "locked", "outputs_known"])
+    try:
+        parameters = nominal()
+        parameters.amplitude = np.linspace(0.10, 0.40, 16)
+        loop = Loop(dut, parameters)
+        await loop.start()
+        locked = await lock(loop)
+        search = first_step(loop, SEARCH)
+        trims = {row["trim"] for row in loop.records[search:]} if search else set()
+        checks.check("trim_top", trims == {15}, f"trim {sorted(trims)} from the search on")
+        checks.check("flagged", bool(loop.status & 0x10), f"STATUS 0x{loop.status:02x}")
+        names = step_names(loop)
+        checks.check("sequence", names == FULL_SEQUENCE, " ".join(names))
+        checks.check("locked", locked is not None and locked["band"] == closest_band(parameters))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+# ---------------------------------------------------------------- overrides
+
+@cocotb.test()
+async def overrides(dut):
+    checks = Checks("overrides", ["outputs_follow", "steps_skipped", "locked", "readback", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        await loop.write(BAND, 3)
+        await loop.write(TRIM, 9)
+        await loop.write(AMPLITUDE, 3)
+        await loop.write(PUMP, 2)
+        await loop.write(CONTROL, BAND_OVERRIDE | TRIM_OVERRIDE)
+        written = len(loop.records)
+        locked = await lock(loop)
+        rows = loop.records[written + 1:]
+        follow = all((row["band"], row["trim"], row["amplitude"], row["pump"]) == (3, 9, 3, 2) for row in rows)
+        checks.check("outputs_follow", follow, "band 3, trim 9, amplitude 3, pump 2")
+        names = step_names(loop)
+        checks.check("steps_skipped", names == ["bias", "start", "release", "locked"], " ".join(names))
+        checks.check("locked", locked is not None)
+        values = [await loop.read(address) for address in (BAND, TRIM, AMPLITUDE, PUMP, CONTROL, IDENTITY)]
+        checks.check("readback", values == [3, 9, 3, 2, 0x0c, 0x32],
+                     " ".join("x" if value is None else f"0x{value:02x}" for value in values))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+# ---------------------------------------------------------------- reset
+
+@cocotb.test()
+async def reset_in_search(dut):
+    checks = Checks("reset_in_search", ["reset_values", "restarted", "same_result", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        await loop.start()
+        await loop.until(lambda record: record["step"] == SEARCH, LIMIT)
+        await loop.cycles(200)
+        await FallingEdge(dut.reference)
+        dut.reset_n.value = 0
+        during = await loop.cycles(3)
+        await FallingEdge(dut.reference)
+        dut.reset_n.value = 1
+        loop.release_cycle = len(loop.records)
+        await loop.cycles(3)
+        wrong = [name for name, value in RESET_VALUES.items() if during[name] != value]
+        checks.check("reset_values", not wrong, "differ: " + " ".join(wrong) if wrong else "")
+        locked = await lock(loop)
+        names = step_names(loop)
+        checks.check("restarted", names == FULL_SEQUENCE, " ".join(names))
+        result = (locked["band"], locked["trim"]) if locked else None
+        checks.check("same_result", result == (closest_band(parameters), lowest_trim(parameters)),
+                     f"band and trim {result}")
+        known(loop, checks)
+    finally:
+        checks.save()

@@ -1,0 +1,93 @@
+// ============================================================================
+// lock_detector.sv  Cycle slip, phase window and lock run counts
+// ============================================================================
+
+module lock_detector (
+    input  logic reference,
+    input  logic reset_n,
+    input  logic raw_reset_n,
+    input  logic feedback,
+    input  logic outside,
+    input  logic clear,
+    output logic achieved,
+    output logic slip,
+    output logic crowded
+);
+
+    localparam int LOCK_CYCLES   = 64;
+    localparam int OUTSIDE_LIMIT = 4;
+
+    logic        feedback_reset_n;
+    logic        half;
+    logic        half_sample;
+    logic        outside_sample;
+    logic        half_last;
+    logic        outside_cycle;
+    logic [6:0]  run;
+    logic [15:0] history;
+    logic [4:0]  outside_count;
+
+    // Feedback divided by two
+    synchroniser release_reset (
+        .clock        (feedback),
+        .reset_n      (raw_reset_n),
+        .data         (1'b1),
+        .synchronised (feedback_reset_n)
+    );
+
+    always_ff @(posedge feedback or negedge feedback_reset_n) begin
+        if (!feedback_reset_n)
+            half <= 1'b0;
+        else
+            half <= ~half;
+    end
+
+    // Samples on the falling reference edge, half a cycle from the
+    // feedback's edge when locked
+    always_ff @(negedge reference or negedge reset_n) begin
+        if (!reset_n) begin
+            half_sample    <= 1'b0;
+            outside_sample <= 1'b0;
+        end else begin
+            half_sample    <= half;
+            outside_sample <= outside;
+        end
+    end
+
+    // A slip leaves two equal samples in a row
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n) begin
+            half_last     <= 1'b0;
+            slip          <= 1'b0;
+            outside_cycle <= 1'b0;
+        end else begin
+            half_last     <= half_sample;
+            slip          <= (half_sample == half_last);
+            outside_cycle <= outside_sample;
+        end
+    end
+
+    // Consecutive good cycles and outside cycles among the last 16
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n) begin
+            run           <= '0;
+            history       <= '0;
+            outside_count <= '0;
+        end else if (clear) begin
+            run           <= '0;
+            history       <= '0;
+            outside_count <= '0;
+        end else begin
+            if (slip || outside_cycle)
+                run <= '0;
+            else if (run != 7'(LOCK_CYCLES))
+                run <= run + 7'd1;
+            history       <= {history[14:0], outside_cycle};
+            outside_count <= outside_count + {4'd0, outside_cycle} - {4'd0, history[15]};
+        end
+    end
+
+    assign achieved = (run == 7'(LOCK_CYCLES));
+    assign crowded  = (outside_count >= 5'(OUTSIDE_LIMIT));
+
+endmodule

@@ -1,0 +1,286 @@
+// ============================================================================
+// sequencer.sv  Start-up, amplitude trim, band search and lock states
+// ============================================================================
+
+module sequencer (
+    input  logic        reference,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic        high,
+    input  logic        relock,
+    input  logic        band_override,
+    input  logic        trim_override,
+    input  logic [10:0] total,
+    input  logic        achieved,
+    input  logic        slip,
+    input  logic        crowded,
+    output logic        bias_enable,
+    output logic        oscillator_enable,
+    output logic [2:0]  band,
+    output logic [3:0]  trim,
+    output logic        hold,
+    output logic        window,
+    output logic        detector_clear,
+    output logic        locked,
+    output logic        search_fail,
+    output logic        lock_fail,
+    output logic        lock_lost,
+    output logic        amplitude_short,
+    output logic [2:0]  step,
+    output logic [7:0]  count
+);
+
+    // Steps, as read in STATUS
+    localparam logic [2:0] BIAS    = 3'd0;
+    localparam logic [2:0] START   = 3'd1;
+    localparam logic [2:0] TRIM    = 3'd2;
+    localparam logic [2:0] SEARCH  = 3'd3;
+    localparam logic [2:0] RELEASE = 3'd4;
+    localparam logic [2:0] LOCKED  = 3'd5;
+    localparam logic [2:0] LOST    = 3'd6;
+    localparam logic [2:0] PARKED  = 3'd7;
+
+    // Durations in reference cycles
+    localparam logic [9:0] BIAS_CYCLES    = 10'd100;
+    localparam logic [9:0] START_CYCLES   = 10'd50;
+    localparam logic [9:0] TRIM_CYCLES    = 10'd30;
+    localparam logic [9:0] SETTLE_CYCLES  = 10'd20;
+    localparam logic [9:0] TRIAL_CYCLES   = 10'd128;
+    localparam logic [9:0] CHECK_CYCLES   = 10'd256;
+    localparam logic [9:0] READ_CYCLES    = 10'd6;
+    localparam logic [9:0] RELEASE_CYCLES = 10'd800;
+
+    // Band search passes: three trial bits, the neighbour, the check
+    localparam logic [2:0] NEIGHBOUR_PASS = 3'd3;
+    localparam logic [2:0] CHECK_PASS     = 3'd4;
+
+    // Both-edge counts at 3.2 GHz
+    localparam logic [10:0] TRIAL_TARGET = 11'd512;
+    localparam logic [10:0] CHECK_TARGET = 11'd1024;
+
+    // Check error that fails the search, 50 MHz at 3.125 MHz a count
+    localparam logic [11:0] CHECK_LIMIT = 12'd16;
+
+    logic [9:0]         timer;
+    logic [1:0]         position;
+    logic [2:0]         pass;
+    logic [2:0]         prefix;
+    logic [2:0]         last_band;
+    logic signed [11:0] last_error;
+    logic signed [11:0] error;
+    logic [11:0]        magnitude;
+    logic [11:0]        last_magnitude;
+    logic               kept;
+    logic               better;
+    logic [3:0]         trim_result;
+    logic [2:0]         neighbour;
+    logic               checking;
+    logic [10:0]        target;
+    logic [9:0]         window_end;
+    logic [9:0]         read_end;
+
+    // Window of this pass
+    assign checking   = (pass == CHECK_PASS);
+    assign target     = checking ? CHECK_TARGET : TRIAL_TARGET;
+    assign window_end = SETTLE_CYCLES + (checking ? CHECK_CYCLES : TRIAL_CYCLES) - 10'd1;
+    assign read_end   = window_end + READ_CYCLES;
+
+    // Count error, full width
+    assign error          = $signed({1'b0, total}) - $signed({1'b0, target});
+    assign magnitude      = error[11] ? 12'(-error) : 12'(error);
+    assign last_magnitude = last_error[11] ? 12'(-last_error) : 12'(last_error);
+    assign kept           = !error[11];
+    assign better         = magnitude < last_magnitude
+                         || (magnitude == last_magnitude && band < last_band);
+
+    // Trim bit kept cleared when the amplitude still reaches the set point
+    assign trim_result = high ? trim : (trim | (4'd1 << position));
+
+    // Neighbour of the last trial, across the target
+    assign neighbour = kept ? ((band == 3'd7) ? 3'd6 : band + 3'd1) : band - 3'd1;
+
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n) begin
+            step              <= BIAS;
+            timer             <= '0;
+            bias_enable       <= 1'b0;
+            oscillator_enable <= 1'b0;
+            band              <= 3'd4;
+            trim              <= 4'd15;
+            hold              <= 1'b1;
+            window            <= 1'b0;
+            detector_clear    <= 1'b1;
+            locked            <= 1'b0;
+            search_fail       <= 1'b0;
+            lock_fail         <= 1'b0;
+            lock_lost         <= 1'b0;
+            amplitude_short   <= 1'b0;
+            position          <= 2'd3;
+            pass              <= 3'd0;
+            prefix            <= 3'd0;
+            last_band         <= 3'd0;
+            last_error        <= '0;
+            count             <= '0;
+        end else if (start) begin
+            step              <= BIAS;
+            timer             <= '0;
+            bias_enable       <= 1'b1;
+            oscillator_enable <= 1'b0;
+            band              <= 3'd4;
+            trim              <= 4'd15;
+            hold              <= 1'b1;
+            window            <= 1'b0;
+            detector_clear    <= 1'b1;
+            locked            <= 1'b0;
+            search_fail       <= 1'b0;
+            lock_fail         <= 1'b0;
+            lock_lost         <= 1'b0;
+            amplitude_short   <= 1'b0;
+        end else begin
+            bias_enable    <= 1'b1;
+            timer          <= timer + 10'd1;
+            detector_clear <= !(step == RELEASE || step == LOCKED);
+
+            case (step)
+
+                // Bias alone
+                BIAS: begin
+                    if (timer == BIAS_CYCLES - 1) begin
+                        step              <= START;
+                        timer             <= '0;
+                        oscillator_enable <= 1'b1;
+                    end
+                end
+
+                // Oscillator at the top trim code and the middle band
+                START: begin
+                    if (timer == START_CYCLES - 1) begin
+                        timer           <= '0;
+                        amplitude_short <= !high;
+                        if (!trim_override) begin
+                            step     <= TRIM;
+                            trim     <= 4'b0111;
+                            position <= 2'd3;
+                        end else if (!band_override) begin
+                            step   <= SEARCH;
+                            band   <= 3'b100;
+                            prefix <= 3'b000;
+                            pass   <= 3'd0;
+                        end else begin
+                            step           <= RELEASE;
+                            hold           <= 1'b0;
+                            detector_clear <= 1'b1;
+                        end
+                    end
+                end
+
+                // Lowest trim code that reaches the set point, from the top
+                TRIM: begin
+                    if (timer == TRIM_CYCLES - 1) begin
+                        timer <= '0;
+                        if (position != 2'd0) begin
+                            trim     <= trim_result & ~(4'd1 << (position - 2'd1));
+                            position <= position - 2'd1;
+                        end else begin
+                            trim <= trim_result;
+                            if (!band_override) begin
+                                step   <= SEARCH;
+                                band   <= 3'b100;
+                                prefix <= 3'b000;
+                                pass   <= 3'd0;
+                            end else begin
+                                step           <= RELEASE;
+                                hold           <= 1'b0;
+                                detector_clear <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                // Three trials, then the neighbour band; frequency falls as
+                // the code rises, so a count at or above target keeps the
+                // trial bit. A tie between the two goes to the lower code.
+                // The band kept is counted again over the longer check
+                // window, whose error alone decides search_fail.
+                // The count is read 6 cycles after the window closes, since
+                // both counters' acknowledgements take about 4 to fall at
+                // 200 MHz; a counter not yet stopped then reads as zero.
+                SEARCH: begin
+                    if (timer == SETTLE_CYCLES - 1)
+                        window <= 1'b1;
+                    if (timer == window_end)
+                        window <= 1'b0;
+                    if (timer == read_end) begin
+                        timer <= '0;
+                        pass  <= pass + 3'd1;
+
+                        // COUNT, error against this window's target
+                        if (error > 12'sd127)
+                            count <= 8'sd127;
+                        else if (error < -12'sd128)
+                            count <= -8'sd128;
+                        else
+                            count <= error[7:0];
+
+                        case (pass)
+                            3'd0, 3'd1: begin
+                                prefix <= kept ? band : prefix;
+                                band   <= (kept ? band : prefix) | (3'b010 >> pass[1:0]);
+                            end
+                            3'd2: begin
+                                last_band  <= band;
+                                last_error <= error;
+                                band       <= neighbour;
+                            end
+                            NEIGHBOUR_PASS: begin
+                                if (!better)
+                                    band <= last_band;
+                            end
+                            default: begin
+                                if (magnitude >= CHECK_LIMIT) begin
+                                    step        <= PARKED;
+                                    search_fail <= 1'b1;
+                                end else begin
+                                    step           <= RELEASE;
+                                    hold           <= 1'b0;
+                                    detector_clear <= 1'b1;
+                                end
+                            end
+                        endcase
+                    end
+                end
+
+                // Loop acquires
+                RELEASE: begin
+                    if (achieved && !detector_clear) begin
+                        step   <= LOCKED;
+                        locked <= 1'b1;
+                    end else if (timer == RELEASE_CYCLES - 1) begin
+                        step      <= PARKED;
+                        lock_fail <= 1'b1;
+                        hold      <= 1'b1;
+                    end
+                end
+
+                // Loss is sticky; relock only when enabled
+                LOCKED: begin
+                    if (slip || crowded) begin
+                        locked    <= 1'b0;
+                        lock_lost <= 1'b1;
+                        if (relock) begin
+                            step           <= RELEASE;
+                            timer          <= '0;
+                            detector_clear <= 1'b1;
+                        end else begin
+                            step <= LOST;
+                        end
+                    end
+                end
+
+                default: ;
+
+            endcase
+        end
+    end
+
+endmodule
