@@ -78,8 +78,8 @@ crossings:
 	mkdir -p runs
 	$(PYTHON) benches/crossings.py
 
-# Tuning curves from the oscillator bench
-plots:
+# Tuning curves: the oscillator bench's calibration at tt, then nine points a band
+plots: vco
 	$(PYTHON) -m artoq.plots tuning $(RUNS)/pll.sim.vco/spec/vco/tt plots/tuning_curves.png
 
 # Loop on behavioural oscillator and dividers

@@ -2,7 +2,9 @@
 # plots.py  Lock transient and tuning-curve plots from bench runs
 # ============================================================================
 
+import importlib.util
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -13,6 +15,7 @@ import numpy as np
 
 from artoq import measure
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 1.8
 
 
@@ -43,20 +46,30 @@ def lock(folder, target):
 
 
 def tuning(folder, target):
-    """Frequency against vctrl for every band."""
-    rows = [line.split()[1:] for line in (pathlib.Path(folder) / "run.log").read_text().splitlines()
-            if line.startswith("tuning ")]
-    if not rows:
-        raise measure.WaveformError(f"no tuning lines in {folder}/run.log")
-    table = np.asarray(rows, dtype=float)
+    """Frequency against vctrl for every band, at the trim code the oscillator bench calibrated."""
+    log = (pathlib.Path(folder) / "run.log").read_text()
+    found = re.search(r"^trim code (\S+), locking band (\S+)\s*$", log, re.M)
+    if not found:
+        raise measure.WaveformError(f"no calibrated trim code in {folder}/run.log")
+    trim, locked = (int(float(value)) for value in found.groups())
+
+    # Nine control points a band, from the drift bench's deck at the typical corner
+    loader = importlib.util.spec_from_file_location("drift", ROOT / "benches" / "drift.py")
+    drift = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(drift)
+    drift.RUNS = ROOT / "build" / "tuning"
+    points = np.round(np.arange(0.5, 1.301, 0.1), 3)
+    jobs = [((f"band{band}", "tt", VDD, 27, points), {"band": band, "trim": trim}) for band in range(8)]
+    curves = drift.parallel(jobs)
+
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
-    for band in np.unique(table[:, 0]):
-        rows = table[table[:, 0] == band]
-        axes.plot(rows[:, 1], rows[:, 2], marker="o", label=f"band {int(band)}")
+    for band, curve in enumerate(curves):
+        axes.plot(curve["vctrl"], curve["freq"], marker="o", markersize=3,
+                  linewidth=1.6 if band == locked else 0.8, label=f"band {band}")
     axes.axhspan(3.15, 3.25, color="grey", alpha=0.2)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning, typical corner (schematic)")
+    axes.set_title(f"Oscillator tuning, typical corner, trim {trim} (schematic)")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(target)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bias.py  Bias and peak detector benches at one corner
+# bias.py  Bias and peak detector benches, corner or sweep
 # ============================================================================
-"""Bias block and peak detector figures at one corner, from schematic simulation."""
+"""Bias block and peak detector figures at one corner or over a sweep, from schematic simulation."""
 
 import argparse
 import concurrent.futures
@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from artoq import spice  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/runs/bias")
+RUNS = ROOT / "build" / "bias"
 FREQ = 3.2e9
 CODES = {0: 0.35, 1: 0.40, 2: 0.45, 3: 0.50}
 SPAN = 0.05
@@ -27,10 +27,12 @@ NUMBER = re.compile(r"^\s*([A-Za-z_][\w()\[\].]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 # ---------------------------------------------------------------- decks
 
-def deck(name, corner, temp, vdd, params):
+def deck(name, corner, temp, vdd, params, overrides=None):
     """One bench deck with the corner's header, the blocks and parameters."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     blocks = "".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in ("bias", "peakdetector"))
+    # a later .param replaces the block file's own value
+    blocks += "".join(f".param {key} = {value}\n" for key, value in (overrides or {}).items())
     text = text.replace("*@header\n", spice.header(corner, temp=temp, vdd=vdd) + blocks)
     for key, value in params.items():
         text, count = re.subn(rf"^(\.param .*\b{key}\s*=\s*)\S+", rf"\g<1>{value}", text, flags=re.M)
@@ -82,11 +84,11 @@ def settled(time, wave, final, start, stop, band=0.01):
     return time[index[-1] + 1] - start
 
 
-def bias_bench(corner, temp, vdd, folder):
-    log, cpu = run(deck("bias", corner, temp, vdd, {}), folder)
+def bias_bench(corner, temp, vdd, folder, overrides=None):
+    log, cpu = run(deck("bias", corner, temp, vdd, {}, overrides), folder)
     found = values(log)
     names = ["i(vmv)", "i(vmd)", "i(vmi)", "i(vmp)", "i(vmr)", "i(vdd)", "v(vmid)", "v(vvar0)",
-             "v(vvar1)", "v(vvar2)", "v(vset)", "zmid"]
+             "v(vvar1)", "v(vvar2)", "v(vset)", "zmid", "zvar0", "zvar1", "zvar2"]
     op = dict(zip(names, require(found, names, folder)))
     meas = ["off_idd", "on_idd", "fin_vco", "fin_drv", "fin_div", "fin_pd", "fin_ref", "fin_mid",
             "fin_var0", "fin_var2", "set_00", "set_01", "set_10", "set_11"]
@@ -173,7 +175,8 @@ def report_bias(label, result):
           f"   vvar1 {op['v(vvar1)']:.4f} V   vvar2 {op['v(vvar2)']:.4f} V")
     print(f"  vset less vmid        00 {tran['set_00'] - tran['fin_mid']:.4f} V   01 {tran['set_01'] - tran['fin_mid']:.4f} V"
           f"   10 {tran['set_10'] - tran['fin_mid']:.4f} V   11 {tran['set_11'] - tran['fin_mid']:.4f} V")
-    print(f"  vmid source impedance {op['zmid'] / 1e3:.2f} kohm")
+    print(f"  source impedance      vmid {op['zmid']:.0f} ohm   vvar0 {op['zvar0']:.0f} ohm"
+          f"   vvar1 {op['zvar1']:.0f} ohm   vvar2 {op['zvar2']:.0f} ohm (1 kHz)")
     print(f"  supply, outputs in    {-op['i(vdd)'] * 1e6:.1f} uA on, {-tran['off_idd'] * 1e9:.2f} nA off")
     print(f"  start-up to 1%        {result['startup'] * 1e9:.0f} ns from en")
     for name, (low, high, start, stop) in result["compliance"].items():
@@ -197,6 +200,108 @@ def report_detector(label, results):
     print(f"  CPU {max(result['cpu'] for result in results.values()):.1f} s per code")
 
 
+# ---------------------------------------------------------------- sweep
+
+SWEEP_CORNERS = ("tt", "ss", "ff")
+SWEEP_TEMPS = (-40.0, 27.0, 105.0)
+SWEEP_SUPPLIES = (1.71, 1.89)
+# detector at the set point of 0.45 V: both supplies at both ends at tt, the
+# slow and fast corners, and both crossings
+DETECTOR_POINTS = [("tt", -40.0, 1.71), ("tt", -40.0, 1.89), ("tt", 105.0, 1.71),
+                   ("tt", 105.0, 1.89), ("ss", 105.0, 1.71), ("ff", -40.0, 1.89),
+                   ("ss", -40.0, 1.71), ("ff", 105.0, 1.71)]
+DETECTOR_CODE = 2
+
+
+def folder_name(corner, temp, vdd, slope=None):
+    name = f"{corner}_{temp:.0f}C_{vdd:.2f}V".replace("-", "m")
+    return name if slope is None else f"{name}_slope{slope:+.1f}".replace("-", "m").replace("+", "p")
+
+
+def sweep(slope, detector):
+    """Bias bench over corners, temperatures and supplies; detector at its points."""
+    points = [(corner, temp, vdd) for corner in SWEEP_CORNERS for temp in SWEEP_TEMPS
+              for vdd in SWEEP_SUPPLIES]
+    points += [("tt", temp, 1.8) for temp in (17.0, 27.0, 37.0)]
+    overrides = None if slope is None else {"vvar_slope": slope}
+    base = RUNS / "sweep"
+    # two ngspice processes at most
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        jobs = {point: pool.submit(bias_bench, *point, base / folder_name(*point, slope), overrides)
+                for point in points}
+        if detector:
+            for point in DETECTOR_POINTS:
+                jobs[("pd", *point)] = pool.submit(detector_bench, *point, DETECTOR_CODE,
+                                                   base / f"pd_{folder_name(*point)}")
+        results, failures = {}, {}
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except RuntimeError as error:
+                failures[key] = str(error)
+    report_sweep(results, slope)
+    for key, reason in failures.items():
+        print(f"  FAILED {' '.join(str(part) for part in key)}: {reason}")
+    if failures:
+        sys.exit(1)
+
+
+def report_sweep(results, slope):
+    label = "vvar_slope as in spice/bias.spice" if slope is None else f"vvar_slope {slope:+.2f} mV/K"
+    print(f"bias sweep, {label} (benches/bias.sp, schematic)")
+    print("  corner  temp   vdd    vmid    vvar0   vvar1   vvar2   ibias_vco  ibias_drv  iref"
+          "     supply  start-up")
+    rows = {key: value for key, value in results.items() if key[0] != "pd"}
+    for (corner, temp, vdd), result in rows.items():
+        op = result["op"]
+        print(f"  {corner:6s} {temp:5.0f} {vdd:5.2f}  {op['v(vmid)']:.4f}  {op['v(vvar0)']:.4f}"
+              f"  {op['v(vvar1)']:.4f}  {op['v(vvar2)']:.4f}  {op['i(vmv)'] * 1e6:6.2f} uA"
+              f"  {op['i(vmd)'] * 1e6:6.2f} uA  {op['i(vmr)'] * 1e6:6.2f} uA"
+              f"  {-op['i(vdd)'] * 1e6:5.1f} uA  {result['startup'] * 1e9:4.0f} ns")
+    grid = {key: value for key, value in rows.items() if key[2] in SWEEP_SUPPLIES}
+    mids = [result["op"]["v(vmid)"] for result in grid.values()]
+    print(f"  vmid {min(mids):.4f} to {max(mids):.4f} V, {1e3 * (min(mids) - 0.9):+.1f} to"
+          f" {1e3 * (max(mids) - 0.9):+.1f} mV from 0.9 V")
+    for name in ("vvar0", "vvar1", "vvar2"):
+        parts = []
+        for temp in SWEEP_TEMPS:
+            level = [result["op"][f"v({name})"] for key, result in grid.items() if key[1] == temp]
+            parts.append(f"{temp:.0f} C {min(level):.4f} to {max(level):.4f}")
+        print(f"  {name}  " + ",  ".join(parts) + " V")
+    for corner in SWEEP_CORNERS:
+        for vdd in SWEEP_SUPPLIES:
+            if any((corner, temp, vdd) not in grid for temp in SWEEP_TEMPS):
+                continue
+            tail = [grid[(corner, temp, vdd)]["op"]["i(vmv)"] for temp in SWEEP_TEMPS]
+            print(f"  ibias_vco {corner} {vdd:.2f} V: " + ", ".join(
+                f"{temp:.0f} C {current * 1e6:.2f} uA" for temp, current in zip(SWEEP_TEMPS, tail))
+                  + f", mean coefficient {(tail[2] - tail[0]) / (145 * tail[1]) * 1e3:.2f}e-3/K")
+    if all(("tt", temp, 1.8) in rows for temp in (17.0, 27.0, 37.0)):
+        tail = [rows[("tt", temp, 1.8)]["op"]["i(vmv)"] for temp in (17.0, 27.0, 37.0)]
+        print(f"  ibias_vco tt 1.80 V: {tail[1] * 1e6:.2f} uA at 27 C, coefficient"
+              f" {(tail[2] - tail[0]) / (20 * tail[1]) * 1e3:.2f}e-3/K from 17 and 37 C")
+    for corner in SWEEP_CORNERS:
+        currents = {vdd: [grid[(corner, temp, vdd)]["op"]["i(vmr)"] for temp in SWEEP_TEMPS
+                          if (corner, temp, vdd) in grid] for vdd in SWEEP_SUPPLIES}
+        if not all(currents.values()):
+            continue
+        print(f"  iref {corner}: " + ",  ".join(
+            f"{vdd:.2f} V {min(value) * 1e6:.2f} to {max(value) * 1e6:.2f} uA"
+            for vdd, value in currents.items()))
+    print(f"  supply at most {max(-r['op']['i(vdd)'] for r in grid.values()) * 1e6:.1f} uA,"
+          f" start-up at most {max(r['startup'] for r in grid.values()) * 1e9:.0f} ns,"
+          f" source impedance at most vmid {max(r['op']['zmid'] for r in grid.values()):.0f} ohm,"
+          f" vvar {max(max(r['op'][f'zvar{k}'] for k in range(3)) for r in grid.values()):.0f} ohm")
+    detector = {key[1:]: value for key, value in results.items() if key[0] == "pd"}
+    if detector:
+        nominal = CODES[DETECTOR_CODE]
+        print(f"peak detector, code {DETECTOR_CODE:02b}, set {nominal:.2f} V peak"
+              " (benches/peakdetector.sp, schematic)")
+        for (corner, temp, vdd), result in detector.items():
+            print(f"  {corner:6s} {temp:5.0f} C {vdd:5.2f} V: trip {result['trip']:.4f} V peak"
+                  f" ({(result['trip'] / nominal - 1) * 100:+.2f}%), ramp lag {result['lag'] * 1e3:.1f} mV")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
@@ -204,7 +309,15 @@ def main():
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
     parser.add_argument("--only", choices=["bias", "pd"])
     parser.add_argument("--codes", default="0,1,2,3", help="peak detector codes")
+    parser.add_argument("--sweep", action="store_true",
+                        help="bias over corners, -40/27/105 C and 1.71/1.89 V")
+    parser.add_argument("--detector", action="store_true", help="with --sweep, the detector too")
+    parser.add_argument("--slope", type=float, help="override vvar_slope, mV/K")
     args = parser.parse_args()
+    if args.sweep:
+        sweep(args.slope, args.detector)
+        return
+    overrides = None if args.slope is None else {"vvar_slope": args.slope}
 
     label = args.corner
     if args.temp is not None:
@@ -218,7 +331,8 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         jobs = {}
         if args.only != "pd":
-            jobs["bias"] = pool.submit(bias_bench, args.corner, args.temp, args.vdd, base / "bias")
+            jobs["bias"] = pool.submit(bias_bench, args.corner, args.temp, args.vdd, base / "bias",
+                                       overrides)
         if args.only != "bias":
             for code in codes:
                 jobs[code] = pool.submit(detector_bench, args.corner, args.temp, args.vdd, code,

@@ -1,13 +1,14 @@
 Artoq bias block bench
 * ============================================================================
-* bias.sp  Bias outputs into loads, compliance and start-up
+* bias.sp  Bias outputs into loads, impedances, compliance and start-up
 * ============================================================================
 * The corner's model header and the block are placed at the marker by
 * benches/bias.py, which also reads the measurements.
 
 *@header
 
-.options method=trap
+* Gear: trap leaves a 1% error in the tail current that only a breakpoint clears.
+.options method=gear
 
 * supply and controls
 * en is high and the code is 10 for the operating point. In the transient
@@ -38,8 +39,12 @@ XLp   lp     lp     0      0      sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0
 Vmr   iref   lr     0
 XLr   lr     lr     0      0      sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* vmid source impedance
+* source impedances
+* One test current at a time is switched on by the control block.
 Itest 0      vmid   dc 0 ac 1
+Itv0  0      vvar0  dc 0 ac 0
+Itv1  0      vvar1  dc 0 ac 0
+Itv2  0      vvar2  dc 0 ac 0
 
 * compliance copy
 * A second instance drives its outputs into one swept source.
@@ -60,10 +65,26 @@ op
 print i(vmv) i(vmd) i(vmi) i(vmp) i(vmr) i(vdd)
 print v(ivco) v(idrv) v(idiv) v(ipd) v(iref) v(vmid) v(vvar0) v(vvar1) v(vvar2) v(vset)
 
-* vmid source impedance
+* source impedances at 1 kHz
 ac lin 1 1k 1k
 let zmid = mag(v(vmid))
 print zmid
+alter Itest acmag=0
+alter Itv0 acmag=1
+ac lin 1 1k 1k
+let zvar0 = mag(v(vvar0))
+print zvar0
+alter Itv0 acmag=0
+alter Itv1 acmag=1
+ac lin 1 1k 1k
+let zvar1 = mag(v(vvar1))
+print zvar1
+alter Itv1 acmag=0
+alter Itv2 acmag=1
+ac lin 1 1k 1k
+let zvar2 = mag(v(vvar2))
+print zvar2
+alter Itv2 acmag=0
 
 * compliance over each receiving node's range
 dc vout 0.2 1.7 0.01

@@ -19,28 +19,30 @@ sys.path.insert(0, str(ROOT))
 from artoq import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "drift.sp"
-RUNS = pathlib.Path("/tmp/runs/vco2/drift")
+RUNS = ROOT / "build" / "drift"
+BIAS = ROOT / "spice" / "bias.spice"
 BLOCKS = ["vco", "coil", "driver", "divide2"]
 
 COLD = -40
 HOT = 105
 REFERENCE = 27
-VVAR = (0.76, 1.27, 1.70)
-IDEAL = {"ivco": 50e-6, "idrv": 50e-6, "idiv": 50e-6}
+TAIL = 50e-6
+TAIL_COEFFICIENT = 3.3e-3
+FLAT = {"idrv": 50e-6, "idiv": 50e-6}
 
 # Process corners with both supplies
 CASES = [("tt", 1.8), ("ss", 1.71), ("ss", 1.89), ("ff", 1.89), ("ff", 1.71)]
 
-# Plan limits of the lock point, and the window's margin beyond them
-LOCKS = (0.54, 1.26)
-TOLERANCE = 0.04
+# Lock points, and the largest drift the window allows
+LOCKS = (0.54, 0.90, 1.26)
+LIMIT = 0.12
 
 # Control points at the other temperature, and for the gain
 GRID = np.round(np.arange(0.1, 1.71, 0.2), 3)
 GAIN_GRID = np.round(np.arange(0.50, 1.301, 0.04), 3)
 GAIN_AT = (0.54, 0.90, 1.26)
 GAIN_CORNERS = [("tt", 1.8, 27), ("ss", 1.71, 105), ("ff", 1.89, -40)]
-GAIN = 150
+GAIN = 190
 GAIN_SPREAD = 0.15
 
 # The oscillator, driver and divider as the bias block's loads
@@ -88,23 +90,34 @@ def bias_currents(corner, vdd, temp):
     return currents
 
 
-def varactor_biases(temp, coefficients):
-    """vvar0..2 at this temperature, from their 27 C values and mV/K coefficients."""
-    return [bias + slope * 1e-3 * (temp - REFERENCE) for bias, slope in zip(VVAR, coefficients)]
+def bias_settings():
+    """Varactor biases at 27 C (V) and their common slope (mV/K), from the bias block's line."""
+    found = re.search(r"^\.param\s+vvar0_v\s*=\s*(\S+)\s+vvar1_v\s*=\s*(\S+)\s+vvar2_v\s*=\s*(\S+)"
+                      r"\s+vvar_slope\s*=\s*(\S+)\s*$", BIAS.read_text(), re.M)
+    if not found:
+        raise RuntimeError(f"no varactor bias line in {BIAS}")
+    values = [float(value) for value in found.groups()]
+    return tuple(values[:3]), values[3]
 
 
-def measure(name, corner, vdd, temp, points, band=-1, trim=-1, coefficients=(0, 0, 0),
-            currents=IDEAL):
-    """Frequency and amplitude at evenly spaced control points; band -1 searches."""
+def varactor_biases(temp, slope):
+    """vvar0..2 at this temperature."""
+    return [bias + slope * 1e-3 * (temp - REFERENCE) for bias in bias_settings()[0]]
+
+
+def ideal_currents(temp):
+    """The tail reference rising like the coil's loss, flat driver and divider references."""
+    return {"ivco": TAIL * (1 + TAIL_COEFFICIENT * (temp - REFERENCE)), **FLAT}
+
+
+def measure(name, corner, vdd, temp, points, band=-1, trim=-1, slope=0.0, currents=None):
+    """Frequency and amplitude at the control points; band -1 searches."""
     points = np.atleast_1d(np.asarray(points, dtype=float))
-    step = points[1] - points[0] if len(points) > 1 else 0.0
-    if len(points) > 2 and not np.allclose(np.diff(points), step):
-        raise ValueError("control points must be evenly spaced")
-    parameters = {"band": band, "trim": trim, "start": round(points[0], 6), "step": round(step, 6),
-                  "count": len(points), **currents}
-    for index, bias in enumerate(varactor_biases(temp, coefficients)):
+    parameters = {"band": band, "trim": trim, "count": len(points), **(currents or ideal_currents(temp))}
+    for index, bias in enumerate(varactor_biases(temp, slope)):
         parameters[f"vvar{index}"] = round(bias, 6)
     title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("CONTROL_POINTS", " ".join(f"{point:.6g}" for point in points))
     lines = [title, header(corner, vdd, temp, BLOCKS)]
     lines += [f".param {key}={value}" for key, value in parameters.items()]
     log = spice.run("\n".join(lines) + "\n" + body, RUNS / name)
@@ -123,8 +136,8 @@ def measure(name, corner, vdd, temp, points, band=-1, trim=-1, coefficients=(0, 
 
 
 def parallel(jobs):
-    """At most two ngspice runs at a time."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    """At most three ngspice runs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(measure, *arguments, **options) for arguments, options in jobs]
         return [future.result() for future in futures]
 
@@ -146,11 +159,12 @@ def crossing(vctrl, freq, target):
     return vctrl[low] + span * (target - freq[low]) / (freq[low + 1] - freq[low])
 
 
-def drift(corner, vdd, coefficients=(0, 0, 0), block=False):
-    """Locks at both plan limits, cold and hot, and the control each needs at the other end."""
-    label = f"{corner}_{vdd:g}_{'block' if block else 'ideal'}_{'_'.join(f'{k:g}' for k in coefficients)}"
-    currents = {temp: bias_currents(corner, vdd, temp) if block else IDEAL for temp in (COLD, HOT)}
-    common = {"coefficients": coefficients}
+def drift(corner, vdd, slope=0.0, block=False):
+    """Locks searched at each temperature end, and the control each needs at the other end."""
+    label = f"{corner}_{vdd:g}_{'block' if block else 'ideal'}_{slope:g}"
+    currents = {temp: bias_currents(corner, vdd, temp) if block else ideal_currents(temp)
+                for temp in (COLD, HOT)}
+    common = {"slope": slope}
 
     locks = parallel([((f"{label}_lock_{temp}", corner, vdd, temp, LOCKS),
                        {**common, "currents": currents[temp]}) for temp in (COLD, HOT)])
@@ -202,8 +216,8 @@ def shift_fit(rows):
 
 def gains(runs):
     """Centred gains of the locking band, searched at each corner as the calibration does."""
-    jobs = [((f"gain_{corner}_{vdd:g}_{temp}_{slopes[0]:g}", corner, vdd, temp, GAIN_GRID),
-             {"coefficients": slopes}) for corner, vdd, temp, slopes in runs]
+    jobs = [((f"gain_{corner}_{vdd:g}_{temp}_{slope:g}", corner, vdd, temp, GAIN_GRID),
+             {"slope": slope}) for corner, vdd, temp, slope in runs]
     results = []
     middle = GAIN_GRID[1:-1]
     for curve in parallel(jobs):
@@ -238,75 +252,49 @@ def print_drift(title, rows):
         print(f"drift_min_mv = {min(drifts):.1f}")
         print(f"needed_max_v = {max(row['needed'] for row in reached):.3f}")
         print(f"needed_min_v = {min(row['needed'] for row in reached):.3f}")
-        print(f"beyond_tolerance = {sum(abs(drifted) > TOLERANCE * 1e3 for drifted in drifts)}")
+        print(f"beyond_limit = {sum(abs(drifted) > LIMIT * 1e3 for drifted in drifts)}")
     print(f"not_reached = {len(rows) - len(reached)}")
 
 
 def print_gains(runs, measured):
-    print("\ncorner  temp  coefficient mV/K  band  trim  gain at 0.54 / 0.90 / 1.26 V  window min..max MHz/V")
-    for (corner, vdd, temp, slopes), (curve, at, centred) in zip(runs, measured):
-        print(f"{corner:<6}  {temp:>4}  {slopes[0]:+16.2f}  {curve['band']:>4}  {curve['trim']:>4}"
-              f"  {at[0.54]:7.1f} {at[0.90]:7.1f} {at[1.26]:7.1f}"
-              f"        {centred.min():6.1f}..{centred.max():.1f}")
-
-
-def gain_bound(measured, fitted):
-    """The coefficient nearest the fit that keeps every gain in its band, by linear interpolation."""
     low, high = GAIN * (1 - GAIN_SPREAD), GAIN * (1 + GAIN_SPREAD)
-    allowed = fitted
-    for (_, before, _), (_, after, _) in zip(measured[0::2], measured[1::2]):
-        for at in GAIN_AT:
-            for bound in (low, high):
-                if (after[at] - bound) * (before[at] - bound) < 0:
-                    limit = fitted * (before[at] - bound) / (before[at] - after[at])
-                    allowed = limit if abs(limit) < abs(allowed) else allowed
-    return allowed
+    print(f"\nLocking band's gain, {low:.1f} to {high:.1f} MHz/V at 0.54, 0.90 and 1.26 V")
+    print("corner  temp  slope mV/K  band  trim  gain at 0.54 / 0.90 / 1.26 V  window min..max MHz/V")
+    for (corner, vdd, temp, slope), (curve, at, centred) in zip(runs, measured):
+        outside = sum(not low <= at[point] <= high for point in GAIN_AT)
+        print(f"{corner:<6}  {temp:>4}  {slope:+10.2f}  {curve['band']:>4}  {curve['trim']:>4}"
+              f"  {at[0.54]:7.1f} {at[0.90]:7.1f} {at[1.26]:7.1f}"
+              f"        {centred.min():6.1f}..{centred.max():.1f}{'  missed' if outside else ''}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="process corner, tt ss or ff (repeatable)")
-    parser.add_argument("--coefficient", type=float, help="common vvar coefficient to verify, mV/K")
-    parser.add_argument("--skip-ideal", action="store_true", help="leave out the ideal 50 uA currents")
+    parser.add_argument("--slope", type=float, help="common vvar slope, mV/K (default: the bias block's line)")
+    parser.add_argument("--tail", choices=("ideal", "block"), default="ideal",
+                        help="oscillator tail reference: ideal, rising 3.3e-3/K, or the bias block's")
+    parser.add_argument("--gains", action="store_true", help="also sweep the locking band's gain at each corner")
     arguments = parser.parse_args()
     cases = [case for case in CASES if not arguments.corner or case[0] in arguments.corner]
+    biases, slope = bias_settings()
+    slope = slope if arguments.slope is None else arguments.slope
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Fixed varactor biases
-    if not arguments.skip_ideal:
-        rows = [row for corner, vdd in cases for row in drift(corner, vdd)]
-        print_drift("Bias currents ideal, 50 uA at every temperature; vvar fixed", rows)
-    rows = [row for corner, vdd in cases for row in drift(corner, vdd, block=True)]
-    print_drift("Bias currents from the bias block at each temperature; vvar fixed", rows)
-    for limit in LOCKS:
-        fitted, worst = shift_fit([row for row in rows if row["lock"] == limit])
-        print(f"fit at {limit} V alone: {fitted:+.2f} mV/K, drift within +-{worst:.0f} mV")
-    fitted, worst = shift_fit(rows)
-    print(f"fit_coefficient_mv_per_k = {fitted:.3f}")
-    print(f"fit_drift_mv = {worst:.1f}")
-
-    # Gain at the fit, and the coefficient that the gain allows, in 0.05 mV/K steps
-    if arguments.coefficient is None:
-        runs = [(corner, vdd, temp, slopes) for corner, vdd, temp in GAIN_CORNERS
-                for slopes in ((0, 0, 0), (round(fitted, 2),) * 3)]
-        measured = gains(runs)
-        print_gains(runs, measured)
-        allowed = gain_bound(measured, round(fitted, 2))
-        chosen = np.trunc(allowed / 0.05) * 0.05
-        print(f"gain_bound_mv_per_k = {allowed:.3f}")
-    else:
-        chosen = arguments.coefficient
-    coefficients = (round(float(chosen), 2),) * 3
-    print(f"coefficient_mv_per_k = {coefficients[0]:.2f}")
+    print(f"vvar0..2 at 27 C: {', '.join(f'{bias:.3f}' for bias in biases)} V, slope {slope:+.2f} mV/K")
     for temp in (COLD, HOT):
-        biases = ", ".join(f"{bias:.3f}" for bias in varactor_biases(temp, coefficients))
-        print(f"vvar0..2 at {temp} C: {biases} V")
+        print(f"vvar0..2 at {temp} C: {', '.join(f'{bias:.3f}' for bias in varactor_biases(temp, slope))} V")
+    tail = "the bias block's tail reference" if arguments.tail == "block" else \
+        f"ideal tail reference, {TAIL * 1e6:.0f} uA at 27 C rising {TAIL_COEFFICIENT:.1e}/K"
+    rows = [row for corner, vdd in cases for row in drift(corner, vdd, slope, block=arguments.tail == "block")]
+    print_drift(f"Band and trim searched at one end, held at the other; {tail}", rows)
+    fitted, worst = shift_fit(rows)
+    print(f"centring_slope_mv_per_k = {slope + fitted:.3f}")
+    print(f"centred_drift_mv = {worst:.1f}")
 
-    # That coefficient on vvar0..2, by simulation
-    rows = [row for corner, vdd in cases for row in drift(corner, vdd, coefficients, block=True)]
-    print_drift(f"Bias currents from the bias block; vvar at {coefficients[0]:+.2f} mV/K from 27 C", rows)
-    runs = [(corner, vdd, temp, coefficients) for corner, vdd, temp in GAIN_CORNERS]
-    print_gains(runs, gains(runs))
+    if arguments.gains:
+        runs = [(corner, vdd, temp, slope) for corner, vdd, temp in GAIN_CORNERS
+                if not arguments.corner or corner in arguments.corner]
+        print_gains(runs, gains(runs))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"\ncpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")

@@ -7,8 +7,6 @@ Artoq oscillator drift bench
 * Band -1 runs the calibration's trim and band searches first.
 .csparam fixed_band  = {band}
 .csparam fixed_trim  = {trim}
-.csparam sweep_start = {start}
-.csparam sweep_step  = {step}
 .csparam sweep_count = {count}
 .csparam supply      = {vdd}
 
@@ -56,6 +54,9 @@ Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
 set num_threads=1
 save tank_p tank_n
 
+* The runner writes the control points in place of the word below
+compose points values CONTROL_POINTS
+
 * 20 ns where the oscillator bench takes 10: a tank warmed at its cold trim
 * code grows slowly, and at 10 ns its frequency is still up to 8 MHz low.
 let setpoint  = 0.45
@@ -101,7 +102,7 @@ while run lt runs
         let measure = seen[band] lt 0
       else
         let setting = band
-        let vc      = sweep_start + sweep_step*(run - 8)
+        let vc      = points[run - 8]
         let code    = trim
       end
     end

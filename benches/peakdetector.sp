@@ -12,11 +12,12 @@ Artoq peak detector bench
 .param alow = 0.40   ahigh = 0.50
 
 * supplies and controls
-* The bias starts at 10 ns and the detector at 250 ns. Both are high and
-* the tank is still for the operating point.
+* The bias runs from the operating point on, since its references take
+* about 0.6 us to settle at -40 C; the detector is enabled at 250 ns. The
+* tank is still for the operating point.
 Vdd   vdd    0      {vdd}
 Vddp  vddp   0      {vdd}
-Ven   enin   0      dc {vdd}  pwl(0 0 10n 0 10.05n {vdd})
+Ven   enin   0      dc {vdd}
 Vpe   pein   0      dc {vdd}  pwl(0 0 250n 0 250.05n {vdd})
 Va0   a0in   0      {vdd*(code-2*floor(code/2))}
 Va1   a1in   0      {vdd*floor(code/2)}

@@ -5,8 +5,8 @@ Artoq oscillator bench
 
 * ---------------------------------------------------------------- supplies and bias
 * The bias block feeds the oscillator as it does in the loop, so the
-* varactor taps, the tail's bias and vmid move with the corner as they will
-* there.
+* varactor biases, the tail's bias and vmid move with the corner as they
+* will there.
 Vdd       vdd        0          {vdd}
 Vss       vss        0          0
 Ven       en         0          {vdd}
@@ -43,6 +43,12 @@ Chalf     half       0          4f
 * ---------------------------------------------------------------- start-up kick
 * About 20 fC into tank_p, so each run leaves its balanced operating point.
 Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
+
+* At ff and -40 C the operating point fails gmin and source stepping at
+* some codes, and the transient operating point that follows does not
+* finish. A hint on the bias block's outputs brings the first codes through.
+.nodeset v(vmid)=0.9 v(vvar0)=0.70 v(vvar1)=1.2 v(vvar2)=1.65 v(ibias_vco)=1.05 v(ibias_drv)=1.2
++        v(ibias_div)=0.78 v(ibias_pd)=0.79 v(vset)=1.3 v(iref)=0.9
 
 .options method=trap
 

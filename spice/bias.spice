@@ -1,73 +1,112 @@
 * ============================================================================
-* bias.spice  Constant-gm bias, V/R pump reference, dividers
+* bias.spice  Bandgap, PTAT tail, constant-gm, references, V/R pump current
 * ============================================================================
+
+.param vvar0_v = 0.70  vvar1_v = 1.20  vvar2_v = 1.65  vvar_slope = 0
 
 .subckt bias en ibias_vco ibias_drv ibias_div ibias_pd iref vmid vvar0 vvar1 vvar2
 + vset amp0 amp1 vdd vss
 
-* divider taps, fractions of vdd
+* resistor lengths
 * Each segment's body is shortened by its contact head (about 300 ohm at
-* w=1), so the taps hold their ratios at every resistor corner. The set
-* points put the detector's replica gate above vmid by 0.889 of the wanted
-* amplitude less the rectifier's offset, as found on the detector bench. The
-* varactor taps give 0.76, 1.27 and 1.70 V at 1.8 V.
+* w=1), so the ladders hold their ratios at every resistor corner.
 .param rsq     = 325      rhead   = 299
-.param rmid    = 36k      rvar    = 90k      rref    = 180k
-.param tap0    = 0.4222   tap1    = 0.7056   tap2    = 0.9444
-.param set0    = 0.1767   setstep = 0.02469
-.param refpt   = 0.4      riref   = 28.55k
+
+* core, 5 uA a branch
+* rsplit across the single pnp takes 8% of its branch, which lifts the
+* current's coefficient from 2.8e-3/K (PTAT over res_high_po) to 3.3e-3/K.
+* rgap sets vbg flat over -40 to 105 C; divpt sets vmid to 0.9 V.
+.param rptat   = 10.14k   rsplit  = 1.63meg
+.param rgap    = 97.2k    rdiv    = 1.2meg    divpt   = 0.8276
+
+* ladder A, vmid and set points, volts and amps
+* The set points put the detector's replica gate above vmid by 0.889 of the
+* wanted amplitude less the rectifier's offset, as found on the detector bench.
+.param vtopa   = 1.45     vmid_v  = 0.9      ila     = 10u
+.param set0_v  = 0.3181   step_v  = 0.04444
+
+* ladder B, varactor biases
+* iunit is a core branch at 27 C. A core copy J into a res_high_po R gives
+* a slope J R tcore, tcore being the straight-line fit from -40 to 105 C on
+* the bias bench. The ladder's own current stays ilb because the reference
+* and the bottom segment carry the same slope.
+.param iunit   = 4.85u    tcore   = 3.34e-3  ilb     = 10u
+.param rth     = 120k     kbase   = 1
+.param slope   = {vvar_slope*1e-3/tcore}
+.param vthb    = {vvar0_v-slope}
+.param rb0     = {vthb/ilb}
+.param kref    = {slope/(rth*iunit)}
+.param kbot    = {slope/(rb0*iunit)}
+
+* pump reference
+.param refpt   = 0.4      riref   = 28.55k   rref    = 180k
 
 * enable
 XMIp  enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ slow edge into XMPt is harmless
 XMIn  enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 
-* constant-gm core, 10 uA a branch
-XMN1  vn     vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58        $ unit, 10 uA
-XMN2  vp     vn     ns     vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=4  $ 4x the unit
-XRs   ns     vss    vss    sky130_fd_pr__res_high_po   w=1    l=25.1                                        $ 8.5 kohm, core at 10.7 uA
-XMP1  vn     vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit, 10 uA
-XMP2  vp     vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit, 10 uA
+* ---------------------------------------------------------------- bandgap core
+* The amplifier holds qa and qb equal: the 8x pnp carries the branch's
+* delta-Vbe across rptat. Both pnp collectors and bases are on vss.
+XQ1   vss    vss    qa     sky130_fd_pr__pnp_05v5_W3p40L3p40                                                $ unit
+XQ2   vss    vss    qc     sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8                                            $ 8 units, 54 mV delta-Vbe
+XR1   qb     qc     vss    sky130_fd_pr__res_high_po   w=1    l={(rptat-rhead)/rsq-0.247}                   $ sets the branch current
+XR2   qa     vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rsplit-rhead)/rsq-0.247}                  $ lifts the coefficient to 3.3e-3/K
+XMPa  qa     vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ half unit, 5 uA
+XMPb  qb     vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ half unit, 5 uA
 
-* start-up
+* core amplifier
+* NMOS inputs, because qa is up to 0.84 V at -40 C and a PMOS pair's tail
+* would not fit under 1.71 V. The mirror's diode is on the qb side.
+XMA1  vgp    qa     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ weak inversion, low Vgs
+XMA2  a1     qb     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ weak inversion, low Vgs
+XMA3  a1     a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMA4  vgp    a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMA5  ta     np     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half of np, 2.5 uA
+XCa   vgp    vdd    sky130_fd_pr__cap_mim_m3_1  w=15   l=15                                                    $ 0.5 pF, dominant pole
+
+* core start-up
+* With no current the amplifier has no tail and vgp floats; st pulls it down
+* until the PTAT sink outruns the weak pull-up.
 XMS1  st     enb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, about 1 uA
-XMS2  st     vn     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ outruns XMS1 once the core runs
-XMS3  vp     st     vn     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ kick from vp into vn
+XMS2  st     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA once the core runs
+XMS3  vgp    st     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pulls the core on
 XMS4  st     enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds XMS3 off when disabled
 
-* off switches
-XMNo  vn     enb    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the NMOS gates
-XMPo  vp     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the PMOS gates
+* core off switches
+XMGo  vgp    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the core's gates
+XMNp  np     enb    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the PTAT sinks
 
-* cascode gates
-XMP3  vcn    vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit, 10 uA
-XRcn  vcn    vcnd   vss    sky130_fd_pr__res_high_po   w=1    l=60                                        $ 0.2 V above a unit Vgs
-XMN3  vcnd   vcnd   vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ unit
-XMN4  vcp    vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ unit, 10 uA
-XRcp  vcpd   vcp    vss    sky130_fd_pr__res_high_po   w=1    l=60                                        $ 0.2 V below a unit Vgs
-XMP4  vcpd   vcpd   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit
+* PTAT sink reference
+XMPd  np     vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ half unit, 5 uA
+XMNd  np     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ half unit, 5 uA
 
-* sinks, 50 uA each
-XMN5  nvco   vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ 5 units
-XMN6  ibias_vco vcn nvco   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
-XMN7  ndrv   vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ 5 units
-XMN8  ibias_drv vcn ndrv   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
+* bandgap voltage
+* vbg is a pnp's Vbe plus the core current through rgap; rdiv takes vref
+* off it at divpt.
+XMPc  vbg    vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ half unit, 5 uA
+XR3   vbg    qg     vss    sky130_fd_pr__res_high_po   w=1    l={(rgap-rhead)/rsq-0.247}                    $ PTAT part of vbg
+XQ3   vss    vss    qg     sky130_fd_pr__pnp_05v5_W3p40L3p40                                                $ unit
+XRd1  vbg    vref   vss    sky130_fd_pr__res_high_po   w=1    l={((1-divpt)*rdiv-rhead)/rsq-0.247}          $ 1 uA divider
+XRd2  vref   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(divpt*rdiv-rhead)/rsq-0.247}              $ 1 uA divider
 
-* sources, 50 uA and 10 uA
-XMP5  pdiv   vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  m=5  $ 5 units
-XMP6  ibias_div vcp pdiv   vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  m=5  $ cascode
-XMP7  ppd    vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit
-XMP8  ibias_pd  vcp ppd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58       $ cascode
-
-* divider supply
-XMPt  vtop   enb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=160  l=0.5  ad=46.4   as=46.4   pd=320.58 ps=320.58 $ 5 mV drop at 80 uA, long against off leakage
-
-* vmid and set points
-XRm0  vmid   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(0.5*rmid-rhead)/rsq-0.247}                $ 9 kohm seen from vmid
-XRm1  set0   vmid   vss    sky130_fd_pr__res_high_po   w=1    l={(set0*rmid-rhead)/rsq-0.247}               $ 0.35 V peak
-XRm2  set1   set0   vss    sky130_fd_pr__res_high_po   w=1    l={(setstep*rmid-rhead)/rsq-0.247}            $ 50 mV steps
-XRm3  set2   set1   vss    sky130_fd_pr__res_high_po   w=1    l={(setstep*rmid-rhead)/rsq-0.247}            $ 50 mV steps
-XRm4  set3   set2   vss    sky130_fd_pr__res_high_po   w=1    l={(setstep*rmid-rhead)/rsq-0.247}            $ 50 mV steps
-XRm5  vtop   set3   vss    sky130_fd_pr__res_high_po   w=1    l={((0.5-set0-3*setstep)*rmid-rhead)/rsq-0.247} $ rest of rmid
+* ---------------------------------------------------------------- ladder A, vmid and set points
+* The amplifier holds vmid on vref, so vmid is a low-impedance node and the
+* taps above it are fixed fractions of a supply-independent voltage.
+XMB1  ga     vref   tb     vss    sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ input pair
+XMB2  b1     vmid   tb     vss    sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ input pair
+XMB3  b1     b1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMB4  ga     b1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMB5  tb     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews vtopa at 20 V/us
+XMBp  vtopa  ga     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ pass, 0.26 V across at 1.71 V
+XCb   ga     vtopa  sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
+XMBo  ga     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pass off when disabled
+XRm0  vmid   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(vmid_v/ila-rhead)/rsq-0.247}              $ 10 uA ladder
+XRm1  set0   vmid   vss    sky130_fd_pr__res_high_po   w=1    l={(set0_v/ila-rhead)/rsq-0.247}              $ 0.35 V peak
+XRm2  set1   set0   vss    sky130_fd_pr__res_high_po   w=1    l={(step_v/ila-rhead)/rsq-0.247}              $ 50 mV steps
+XRm3  set2   set1   vss    sky130_fd_pr__res_high_po   w=1    l={(step_v/ila-rhead)/rsq-0.247}              $ 50 mV steps
+XRm4  set3   set2   vss    sky130_fd_pr__res_high_po   w=1    l={(step_v/ila-rhead)/rsq-0.247}              $ 50 mV steps
+XRm5  vtopa  set3   vss    sky130_fd_pr__res_high_po   w=1    l={((vtopa-vmid_v-set0_v-3*step_v)/ila-rhead)/rsq-0.247} $ rest of vtopa
 
 * set point select
 XMA0p amp0b  amp0   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ minimum inverter
@@ -81,24 +120,84 @@ XMX3  selhi  amp0b  set3   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0
 XMX4  vset   amp1   sello  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ static
 XMX5  vset   amp1b  selhi  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ static
 
-* varactor ladder
-XRv0  vvar0  vss    vss    sky130_fd_pr__res_high_po   w=1    l={(tap0*rvar-rhead)/rsq-0.247}               $ 20 uA string
-XRv1  vvar1  vvar0  vss    sky130_fd_pr__res_high_po   w=1    l={((tap1-tap0)*rvar-rhead)/rsq-0.247}        $ 20 uA string
-XRv2  vvar2  vvar1  vss    sky130_fd_pr__res_high_po   w=1    l={((tap2-tap1)*rvar-rhead)/rsq-0.247}        $ 20 uA string
-XRv3  vtop   vvar2  vss    sky130_fd_pr__res_high_po   w=1    l={((1-tap2)*rvar-rhead)/rsq-0.247}           $ 20 uA string
+* ---------------------------------------------------------------- ladder B, varactor biases
+* vrb is a divider of vtopa with Thevenin level vthb and resistance rth plus
+* kref core units; the amplifier holds vvar0 on it. kbot units into vvar0
+* give the bottom segment the same slope, so the ladder current stays ilb.
+* Each injection is a source less a sink, so either sign of the slope is
+* set by m alone; m scales whole units, so the ratio holds across the kit's
+* width bins, and a layout rounds it to the nearest quarter unit.
+XRt1  vtopa  vrb    vss    sky130_fd_pr__res_high_po   w=1    l={(rth*vtopa/vthb-rhead)/rsq-0.247}          $ Thevenin rth
+XRt2  vrb    vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rth*vtopa/(vtopa-vthb)-rhead)/rsq-0.247}  $ Thevenin rth
+XMJr  vrb    vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kref,0)} $ kbase plus kref units
+XMKr  vrb    np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kref,0)} $ kbase less kref units
+XMC1  gb     vrb    tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair, vvar0 as low as 0.68 V
+XMC2  c1     vvar0  tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair
+XMC3  c1     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMC4  gb     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
+XMC5  tc     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews vvar2 at 20 V/us
+XMCp  vvar2  gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ pass, 0.18 V across at 1.71 V and 105 C
+XCc   gb     vvar2  sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
+XMCo  gb     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pass off when disabled
+XRv2  vvar2  vvar1  vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
+XRv1  vvar1  vvar0  vss    sky130_fd_pr__res_high_po   w=1    l={((vvar1_v-vvar0_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
+XRv0  vvar0  vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rb0-rhead)/rsq-0.247}                     $ 10 uA plus the injection
+XMJb  vvar0  vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kbot,0)} $ kbase plus kbot units
+XMKb  vvar0  np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kbot,0)} $ kbase less kbot units
 
-* pump reference, V/R
+* ---------------------------------------------------------------- oscillator tail reference
+* Eleven PTAT units, cascoded from the constant-gm generator.
+XMN5  nvco   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m=11 $ 11 units, 50 uA with nvco below np
+XMN6  ibias_vco vcn nvco   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
+
+* ---------------------------------------------------------------- constant-gm core, 10 uA a branch
+XMN1  vn     vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58        $ unit, 10 uA
+XMN2  vp     vn     ns     vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=4  $ 4x the unit
+XRs   ns     vss    vss    sky130_fd_pr__res_high_po   w=1    l=25.1                                        $ 8.5 kohm, core at 10.7 uA
+XMP1  vn     vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit, 10 uA
+XMP2  vp     vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit, 10 uA
+
+* start-up
+XMU1  sg     enb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, about 1 uA
+XMU2  sg     vn     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ outruns XMU1 once the core runs
+XMU3  vp     sg     vn     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ kick from vp into vn
+XMU4  sg     enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds XMU3 off when disabled
+
+* off switches
+XMNo  vn     enb    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the NMOS gates
+XMPo  vp     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ clamps the PMOS gates
+
+* cascode gates
+XMP3  vcn    vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit, 10 uA
+XRcn  vcn    vcnd   vss    sky130_fd_pr__res_high_po   w=1    l=60                                        $ 0.2 V above a unit Vgs
+XMN3  vcnd   vcnd   vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ unit
+XMN4  vcp    vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ unit, 10 uA
+XRcp  vcpd   vcp    vss    sky130_fd_pr__res_high_po   w=1    l=60                                        $ 0.2 V below a unit Vgs
+XMP4  vcpd   vcpd   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit
+
+* sink, 50 uA
+XMN7  ndrv   vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ 5 units
+XMN8  ibias_drv vcn ndrv   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
+
+* sources, 50 uA and 10 uA
+XMP5  pdiv   vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  m=5  $ 5 units
+XMP6  ibias_div vcp pdiv   vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58  m=5  $ cascode
+XMP7  ppd    vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58       $ unit
+XMP8  ibias_pd  vcp ppd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58       $ cascode
+
+* ---------------------------------------------------------------- pump reference, V/R
 * The OTA holds 0.4 vdd across XRi, a res_high_po like the loop filter's,
 * so the pump current times the filter resistor moves only with vdd.
-XRr0  vref   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(refpt*rref-rhead)/rsq-0.247}              $ 10 uA string, gates only
-XRr1  vtop   vref   vss    sky130_fd_pr__res_high_po   w=1    l={((1-refpt)*rref-rhead)/rsq-0.247}          $ 10 uA string, gates only
+XMPt  vtop   enb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=20   l=0.5  ad=5.8    as=5.8    pd=40.58 ps=40.58  $ 1 mV drop at 10 uA, long against off leakage
+XRr0  vpump  vss    vss    sky130_fd_pr__res_high_po   w=1    l={(refpt*rref-rhead)/rsq-0.247}              $ 10 uA string, gates only
+XRr1  vtop   vpump  vss    sky130_fd_pr__res_high_po   w=1    l={((1-refpt)*rref-rhead)/rsq-0.247}          $ 10 uA string, gates only
 XMT   otail  vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ half unit, 5 uA
 XMI1  oa1    vx     otail  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ input pair
-XMI2  oa     vref   otail  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ input pair
+XMI2  oa     vpump  otail  vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ input pair
 XML1  oa1    oa1    oload  vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ load mirror
 XML2  oa     oa1    oload  vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ load mirror
 XMLs  oload  en     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ common to both loads, no offset
-XCc   oa     vdd    sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                                    $ 1 pF, dominant pole
+XCo   oa     vdd    sky130_fd_pr__cap_mim_m3_1  w=22   l=22                                                    $ 1 pF, dominant pole
 * Disabled, the input pair conducts backwards from the pulled-up output, so
 * the loads are cut off at their sources as well.
 XMPo2 oa     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ turns the pass devices off

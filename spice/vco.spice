@@ -39,30 +39,33 @@ Xpair_n    tank_n  tank_p  tail    vdd   sky130_fd_pr__pfet_01v8      w=48   l=0
 * ---------------------------------------------------------------- varactor slices
 * Each slice is a series MIM into the gate of a pfet whose source, drain
 * and well sit on vctrl, so the wells carry no tank swing. A slice's slope
-* against vctrl is a bell about 0.6 V wide that moves down about 1.7 mV/K,
-* and a low slice turns negative near the top of the window as its channel
-* inverts. Slices 0 and 2 are therefore the large ones, and slice 1 only
-* fills the middle. Rb (Cs + Cv) is 5.5 ns, 6.9 ns at the slow corner.
-Xseries0_p tank_p  var0_p                sky130_fd_pr__cap_mim_m3_1   w=8.85  l=8.85                                                     $ 162 fF, 1.6x the gate in accumulation
-Xseries0_n tank_n  var0_n                sky130_fd_pr__cap_mim_m3_1   w=8.85  l=8.85                                                     $ as Xseries0_p
-Xvar0_p    vctrl   var0_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=24   l=0.5   nf=12 ad=3.48  as=4.06  pd=27.48  ps=32.06          $ 12 um2, low window
-Xvar0_n    vctrl   var0_n  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=24   l=0.5   nf=12 ad=3.48  as=4.06  pd=27.48  ps=32.06          $ as Xvar0_p
-Xbias0_p   var0_p  vvar0   vss           sky130_fd_pr__res_high_po    w=0.35 l=20.1                                                      $ 21 kOhm
-Xbias0_n   var0_n  vvar0   vss           sky130_fd_pr__res_high_po    w=0.35 l=20.1                                                      $ 21 kOhm
+* against vctrl is a bell about 0.6 V wide, peaking near its vvar less
+* 0.26 V, that moves down about 1.7 mV/K, and it turns negative about
+* 0.34 V above its vvar as the channel inverts. Between -40 and 105 C the
+* bells move by about 0.25 V, so the top slice sits high enough that its
+* bell still covers 1.26 V when hot, and the low slice's inversion, which
+* pulls the top down when hot, is kept to what 0.54 V needs. Every MIM is
+* 1.6x its gate in accumulation, and Rb (Cs + Cv) is 5.5 ns.
+Xseries0_p tank_p  var0_p                sky130_fd_pr__cap_mim_m3_1   w=9.21  l=9.21                                                     $ 176 fF
+Xseries0_n tank_n  var0_n                sky130_fd_pr__cap_mim_m3_1   w=9.21  l=9.21                                                     $ as Xseries0_p
+Xvar0_p    vctrl   var0_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=26   l=0.5   nf=13 ad=4.06  as=4.06  pd=32.06  ps=32.06          $ 13 um2, holds 0.54 V at cold
+Xvar0_n    vctrl   var0_n  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=26   l=0.5   nf=13 ad=4.06  as=4.06  pd=32.06  ps=32.06          $ as Xvar0_p
+Xbias0_p   var0_p  vvar0   vss           sky130_fd_pr__res_high_po    w=0.35 l=18.37                                                     $ 19 kOhm
+Xbias0_n   var0_n  vvar0   vss           sky130_fd_pr__res_high_po    w=0.35 l=18.37                                                     $ 19 kOhm
 
-Xseries1_p tank_p  var1_p                sky130_fd_pr__cap_mim_m3_1   w=7.14  l=7.14                                                     $ 106 fF, same ratio
-Xseries1_n tank_n  var1_n                sky130_fd_pr__cap_mim_m3_1   w=7.14  l=7.14                                                     $ as Xseries1_p
-Xvar1_p    vctrl   var1_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=16   l=0.5   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9           $ 8 um2, mid window
+Xseries1_p tank_p  var1_p                sky130_fd_pr__cap_mim_m3_1   w=7.23  l=7.23                                                     $ 108 fF
+Xseries1_n tank_n  var1_n                sky130_fd_pr__cap_mim_m3_1   w=7.23  l=7.23                                                     $ as Xseries1_p
+Xvar1_p    vctrl   var1_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=16   l=0.5   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9           $ 8 um2, fills the middle
 Xvar1_n    vctrl   var1_n  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=16   l=0.5   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9           $ as Xvar1_p
-Xbias1_p   var1_p  vvar1   vss           sky130_fd_pr__res_high_po    w=0.35 l=31.13                                                     $ 32 kOhm
-Xbias1_n   var1_n  vvar1   vss           sky130_fd_pr__res_high_po    w=0.35 l=31.13                                                     $ 32 kOhm
+Xbias1_p   var1_p  vvar1   vss           sky130_fd_pr__res_high_po    w=0.35 l=30.41                                                     $ 31 kOhm
+Xbias1_n   var1_n  vvar1   vss           sky130_fd_pr__res_high_po    w=0.35 l=30.41                                                     $ 31 kOhm
 
-Xseries2_p tank_p  var2_p                sky130_fd_pr__cap_mim_m3_1   w=10.91 l=10.91                                                    $ 245 fF, same ratio
-Xseries2_n tank_n  var2_n                sky130_fd_pr__cap_mim_m3_1   w=10.91 l=10.91                                                    $ as Xseries2_p
-Xvar2_p    vctrl   var2_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=36   l=0.5   nf=18 ad=5.22  as=5.8   pd=41.22  ps=45.8           $ 18 um2, high window
-Xvar2_n    vctrl   var2_n  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=36   l=0.5   nf=18 ad=5.22  as=5.8   pd=41.22  ps=45.8           $ as Xvar2_p
-Xbias2_p   var2_p  vvar2   vss           sky130_fd_pr__res_high_po    w=0.35 l=13.08                                                     $ 14 kOhm
-Xbias2_n   var2_n  vvar2   vss           sky130_fd_pr__res_high_po    w=0.35 l=13.08                                                     $ 14 kOhm
+Xseries2_p tank_p  var2_p                sky130_fd_pr__cap_mim_m3_1   w=12.47 l=12.47                                                    $ 322 fF
+Xseries2_n tank_n  var2_n                sky130_fd_pr__cap_mim_m3_1   w=12.47 l=12.47                                                    $ as Xseries2_p
+Xvar2_p    vctrl   var2_p  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=48   l=0.5   nf=24 ad=6.96  as=7.54  pd=54.96  ps=59.54          $ 24 um2, top of the window
+Xvar2_n    vctrl   var2_n  vctrl   vctrl sky130_fd_pr__pfet_01v8      w=48   l=0.5   nf=24 ad=6.96  as=7.54  pd=54.96  ps=59.54          $ as Xvar2_p
+Xbias2_p   var2_p  vvar2   vss           sky130_fd_pr__res_high_po    w=0.35 l=9.58                                                      $ 10.5 kOhm
+Xbias2_n   var2_n  vvar2   vss           sky130_fd_pr__res_high_po    w=0.35 l=9.58                                                      $ 10.5 kOhm
 
 * ---------------------------------------------------------------- band bank
 * Unit k is MIM - switch - MIM across the tank. Off, its inner nodes are
@@ -96,8 +99,7 @@ Xlevel2_up level2  band2   vmid    vmid  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0
 Xlevel2_dn level2  band2   vss     vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42           $ drives 100 kOhm loads only
 
 * ---------------------------------------------------------------- fixed tank capacitance
-* Centres the eight bands on 2.93 to 3.47 GHz.
-Xfixed_p   tank_p  vss                   sky130_fd_pr__cap_mim_m3_1   w=11.78 l=11.78                                                    $ 285 fF
-Xfixed_n   tank_n  vss                   sky130_fd_pr__cap_mim_m3_1   w=11.78 l=11.78                                                    $ 285 fF
+Xfixed_p   tank_p  vss                   sky130_fd_pr__cap_mim_m3_1   w=11.1  l=11.1                                                     $ 253 fF, band 3 locks at typical
+Xfixed_n   tank_n  vss                   sky130_fd_pr__cap_mim_m3_1   w=11.1  l=11.1                                                     $ as Xfixed_p
 
 .ends vco
