@@ -48,6 +48,14 @@ Chalf     half       0          4f
 * ---------------------------------------------------------------- start-up kick
 Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
 
+* operating point hints
+* The bank's inner nodes hang on 100 kOhm pulls and the switches alone.
+* Unhinted, the oscillator bench's operating point fails gmin and source
+* stepping at some codes at ff and -40 C, and the transient operating point
+* runs for half an hour. The same 0 V hint as there, right for the on units.
+.nodeset v(xvco.inner0_p)=0 v(xvco.inner0_n)=0 v(xvco.inner1_p)=0 v(xvco.inner1_n)=0
++        v(xvco.inner2_p)=0 v(xvco.inner2_n)=0
+
 .options method=trap
 
 .control

@@ -44,9 +44,14 @@ Chalf     half       0          4f
 * About 20 fC into tank_p, so each run leaves its balanced operating point.
 Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
 
-* At ff and -40 C the operating point fails gmin and source stepping at
-* some codes, and the transient operating point that follows does not
-* finish. A hint on the bias block's outputs brings the first codes through.
+* operating point hints
+* The bank's inner nodes hang on 100 kOhm pulls and the switches alone.
+* Without a hint on them, at ff and -40 C gmin and source stepping fail at
+* some codes and the transient operating point runs for half an hour; a
+* hint on the bias block's nodes does not help. A hint of 0 V on all six,
+* right for the on units, brings every code through gmin stepping.
+.nodeset v(xvco.inner0_p)=0 v(xvco.inner0_n)=0 v(xvco.inner1_p)=0 v(xvco.inner1_n)=0
++        v(xvco.inner2_p)=0 v(xvco.inner2_n)=0
 .nodeset v(vmid)=0.9 v(vvar0)=0.70 v(vvar1)=1.2 v(vvar2)=1.65 v(ibias_vco)=1.05 v(ibias_drv)=1.2
 +        v(ibias_div)=0.78 v(ibias_pd)=0.79 v(vset)=1.3 v(iref)=0.9
 
