@@ -15,10 +15,10 @@ MODELS = ("oscillator", "dividers")
 
 FIRST_EDGE = 5e-9
 EARLY = 100e-12
-STOP = 1.0e-6
+STOP = 1.5e-6
 
 
-def deck(corner, gain=150e6, vctrl_capacitance=0.5e-12):
+def deck(corner, gain=190e6, vctrl_capacitance=0.69e-12, lock=0.9, sharp=90, drive=200, stop=STOP):
     """Models, blocks and parameters ahead of benches/behavioural_loop.sp."""
     frequency = 3.2e9
     divided = frequency / 32
@@ -27,10 +27,11 @@ def deck(corner, gain=150e6, vctrl_capacitance=0.5e-12):
     lines += [f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS]
     lines += [f".include {ROOT / 'spice' / 'behavioural' / model}.spice" for model in MODELS]
     lines += [
-        f".param f0={frequency:.6e} gain={gain:.6e}",
+        f".param f0={frequency:.6e} gain={gain:.6e} v0={lock:.4f}",
+        f".param sharp={sharp:g} drive={drive:g}",
         f".param start={-2 * math.pi * divided * FIRST_EDGE:.9f}",
-        f".param tstop={STOP:.6e} tref={FIRST_EDGE - EARLY:.6e}",
-        f".param vstart={0.9 + loopbench.OFFSET:.4f} cvctrl={vctrl_capacitance:.4e}",
+        f".param tstop={stop:.6e} tref={FIRST_EDGE - EARLY:.6e}",
+        f".param vstart={lock + loopbench.OFFSET:.4f} cvctrl={vctrl_capacitance:.4e}",
     ]
     return "\n".join(lines) + "\n" + DECK.read_text().split("\n", 1)[1]
 
@@ -40,8 +41,11 @@ def main(corner="tt"):
     waves, seconds = loopbench.simulate(folder, deck(corner))
     vdd = spice.corners()[corner]["vdd"]
     figures = loopbench.lock_figures(waves, vdd)
+    offset = loopbench.static_offset(waves, vdd)
     print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
-    print(f"static_offset_ps = {figures['static_offset_ps']:.3f}")
+    print(f"tail_mean_ps = {figures['tail_mean_ps']:.3f}")
+    print(f"static_offset_ps = {offset['static_offset_ps']:.3f}")
+    print(f"tail_tau_ns = {offset['tail_tau_ns']:.1f}")
     print(f"run_minutes = {seconds / 60:.2f}")
     return 0
 

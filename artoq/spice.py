@@ -22,12 +22,13 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(corner, temp=None, vdd=None):
-    """Model includes for one corner, in the continuous form (no 12 s .lib call)."""
+def header(corner, temp=None, vdd=None, process=None, res=None, cap=None):
+    """Model includes for one corner, in the continuous form (no 12 s .lib call).
+    Any of temp, vdd, process, res and cap overrides the corner's own, for a crossing."""
     spec = corners()[corner]
-    process = spec["process"]
-    res = spec.get("res", "typ")
-    cap = spec.get("cap", "typ")
+    process = spec["process"] if process is None else process
+    res = spec.get("res", "typ") if res is None else res
+    cap = spec.get("cap", "typ") if cap is None else cap
     temp = spec["temp"] if temp is None else temp
     vdd = spec["vdd"] if vdd is None else vdd
     nominal = {"typ": "nom"}

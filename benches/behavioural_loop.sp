@@ -3,7 +3,8 @@
 * behavioural_loop.sp  Loop sign and settling, behavioural oscillator
 * ============================================================================
 * artoq/behavioural.py puts the corner's models, the blocks and these
-* parameters ahead of this text: tstop, tref, vstart, f0, gain.
+* parameters ahead of this text: tstop, tref, vstart, f0, gain, v0, sharp,
+* drive.
 
 * Supply and control
 vsupply  vdd    0  {vdd}
@@ -32,8 +33,8 @@ xsource_div ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0
 xsource_pd  ibias_pd  ibias_pd  0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Behavioural oscillator and dividers
-xoscillator vctrl phase_cos phase_sin oscillator_model f0={f0} gain={gain} start={start}
-xdividers   phase_cos phase_sin fb tap vdd 0 dividers_model
+xoscillator vctrl phase_cos phase_sin oscillator_model f0={f0} gain={gain} v0={v0} start={start}
+xdividers   phase_cos phase_sin fb tap vdd 0 dividers_model sharp={sharp} drive={drive}
 cwire_fb    fb 0 6f
 cwire_vctrl vctrl 0 {cvctrl}
 

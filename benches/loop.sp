@@ -36,6 +36,15 @@ cload_ib  out_ib  0  20f
 cload_qb  out_qb  0  20f
 
 * Start 20 mV off lock with the tank kicked
+* At ff and -40 C gmin and source stepping once both failed and ngspice's
+* transient fallback dropped the .ic values without an error (vctrl started
+* at 0 V). The .nodeset gives the operating point its start near the .ic
+* values, and artoq/loopbench.py fails a run whose vctrl at t = 0 is off.
+.nodeset v(vctrl)={vstart} v(xpll.xfilter.zero)={vstart}
+* The bank switches' inner nodes hang on 100 kOhm pulls; without a start
+* on them the ff operating point fails both gmin and source stepping.
+.nodeset v(xpll.xvco.inner0_p)=0 v(xpll.xvco.inner0_n)=0 v(xpll.xvco.inner1_p)=0
++        v(xpll.xvco.inner1_n)=0 v(xpll.xvco.inner2_p)=0 v(xpll.xvco.inner2_n)=0
 .ic v(vctrl)={vstart} v(xpll.xfilter.zero)={vstart} v(xpll.tank_p)=5m v(xpll.tank_n)=-5m
 
 * Phase flip-flops idle at t = 0
@@ -56,5 +65,6 @@ cload_qb  out_qb  0  20f
 .control
 tran 1p $&tstop 0 6.25p
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
+rusage trantime
 .endc
 .end

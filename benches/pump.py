@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from artoq import spice  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/runs/pump")
+RUNS = ROOT / "build" / "pump"
 
 # Stand-ins for the PFD's own CPU time: the steering switches' gate load and
 # an ideal filter

@@ -43,18 +43,23 @@ schematic simulation unless it says otherwise.
      - serious
      - Phase window in the PFD (`outside`); lock after 64 good cycles, loss
        on a slip or 4 of 16 cycles outside.
-     - PFD bench (outside at 0.5 and 2 ns offsets). The lock detector is
-       logic, not built yet.
+     - PFD bench (outside at 0.5 and 2 ns offsets). Logic bench cases
+       slip, relock, slipping_loop, outside_pattern (3 of 16 keeps lock,
+       4 of 16 loses it) and outside_held (a loop held 1.5 ns off without
+       slipping never locks and ends in lock_fail).
    * - R4
      - A band 50 MHz short passes the search and then hangs.
      - serious
-     - Search fails at a count error of 5 or more; release times out.
-     - Logic, not built yet.
+     - Search fails 50 MHz off (see R18); release times out after 8 us
+       with lock_fail.
+     - Logic bench cases bands_high, bands_low, near_high_56, near_low_56
+       and outside_held (lock_fail).
    * - R5
      - A window synchronised to the feedback counts in twos.
      - serious
      - Count the 200 MHz tap in its own domain.
-     - The divider brings out the tap; the counter is logic, not built yet.
+     - Logic bench cases tap_phase_0 to tap_phase_3 (odd sums at each
+       quarter of a tap period).
    * - R6
      - Tank readers with gates on a 0 V common mode have no headroom at ff
        and hot.
@@ -96,7 +101,8 @@ schematic simulation unless it says otherwise.
      - Feedback-domain flops unknown in reset; COUNT too narrow.
      - minor
      - Asynchronous reset released through a synchroniser; signed COUNT.
-     - Logic, not built yet.
+     - Row logic_reset (reset test, tap and fb stopped: no unknown
+       output), logic bench case reset_in_search.
    * - R13
      - Static phase offset was not budgeted.
      - minor

@@ -8,46 +8,60 @@
 .subckt divide2 in_p in_n out ibias vdd vss
 
 * ---------------------------------------------------------------- bias
-* The bias block sources ibias_div (50 uA) into this diode, and every tail
-* copies it. The clock gates sit one replica Vgs above a 0.3 V tail drain.
-XMdiode       ibias        ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58   $ 50 uA unit, 0.15 V overdrive
-XMsink        mirror       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ half unit, about 22 uA
-XMmirror_in   mirror       mirror       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 22 uA at Vsg about 1.2 V
+* The diode takes the bias block's ibias_div and a local 40 uA. ibias_div is
+* constant-gm: 50 uA nominal, but 33 uA with res high and cold and 83 uA with
+* res low and hot, which moved the latches' free run by 2.5x. The local
+* current falls when hot, so the sum moves 0.67 to 1.27x. Each tail copies
+* 8x the diode. The clock gates sit one replica Vgs above the tail drain.
+XMdiode       ibias        ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=16   l=0.5  nf=2  ad=2.32  as=4.64  pd=16.58 ps=33.16   $ two units, about 95 uA
+XMlocal       ibias        vss          vdd          vdd  sky130_fd_pr__pfet_01v8     w=9    l=4    nf=1  ad=2.61  as=2.61  pd=18.58 ps=18.58   $ 42 uA at tt, 29 to 54 uA
+XMsink        mirror       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ quarter of the diode, about 25 uA
+XMmirror_in   mirror       mirror       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 24 uA at Vsg about 1.2 V
 XMmirror_out  clock_bias   mirror       vdd          vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58    $ 1:1 copy into the replica
-XMreplica     clock_bias   clock_bias   replica_tail vss  sky130_fd_pr__nfet_01v8_lvt w=0.7  l=0.15 nf=1  ad=0.203 as=0.203 pd=1.98  ps=1.98    $ clock device's density at balance
-XRreplica     replica_tail vss          vss               sky130_fd_pr__res_high_po   w=0.35 l=12                                               $ about 0.3 V for the tails
+XMreplica     clock_bias   clock_bias   replica_tail vss  sky130_fd_pr__nfet_01v8_lvt w=0.7  l=0.15 nf=1  ad=0.203 as=0.203 pd=1.98  ps=1.98    $ sets the clock gates' bias
+XRreplica     replica_tail vss          vss               sky130_fd_pr__res_high_po   w=0.35 l=12                                               $ tail drains near 0.25 V
 
 * ---------------------------------------------------------------- clock coupling
-* Each MIM feeds two clock gates of about 20 fF, so the driver's 0.35 V
-* reaches them at 0.3 V and the driver sees about 18 fF a side.
-XCclock_p     in_p         clock_p                        sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5                                              $ 150 fF, 7x the gate load
-XCclock_n     in_n         clock_n                        sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5                                              $ 150 fF, 7x the gate load
+* Each MIM feeds two clock gates of about 25 fF, so 86% of the followers'
+* swing (0.19 V peak at the set amplitude) reaches them and the driver sees
+* about 20 fF a side.
+XCclock_p     in_p         clock_p                        sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5                                              $ 150 fF, 6x the gate load
+XCclock_n     in_n         clock_n                        sky130_fd_pr__cap_mim_m3_1  w=8.5  l=8.5                                              $ 150 fF, 6x the gate load
 XRclock_p     clock_bias   clock_p      vss               sky130_fd_pr__res_high_po   w=0.35 l=20                                               $ 21 kOhm, corner near 45 MHz
 XRclock_n     clock_bias   clock_n      vss               sky130_fd_pr__res_high_po   w=0.35 l=20                                               $ 21 kOhm, corner near 45 MHz
 
 * ---------------------------------------------------------------- master latch
 * Transparent while clock_p is high, taking the slave's output inverted.
-XMtail_m      tail_m       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=96   l=0.5  nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06  $ 12 units, 0.55 mA
-XMclock_mt    track_m      clock_p      tail_m       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ steers the tail on 0.3 V of clock
-XMclock_mh    hold_m       clock_n      tail_m       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ steers the tail on 0.3 V of clock
-XMtrack_mp    master_n     slave_n      track_m      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 70 uA/um at the full tail
-XMtrack_mn    master_p     slave_p      track_m      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 70 uA/um at the full tail
-XMhold_mp     master_n     master_p     hold_m       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ as the track pair, for start-up at ss
-XMhold_mn     master_p     master_n     hold_m       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ as the track pair, for start-up at ss
+* The load MIMs and the strong hold pair set the self-oscillation at 1.5 to
+* 2.6 GHz over the corners and crossings (none at ss and cold), near half
+* the input, so half the nominal drive (95 mV peak) still locks the divider
+* from 2.8 to 3.6 GHz. With the latches' own capacitance alone it ran at 6
+* to 7 GHz, and a weak input at 2.8 GHz left it chattering.
+XMtail_m      tail_m       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=128  l=0.5  nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ 8x the diode, 0.75 mA at tt
+XMclock_mt    track_m      clock_p      tail_m       vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16   $ wider for a weak clock, 1.25x the track pair
+XMclock_mh    hold_m       clock_n      tail_m       vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16   $ wider for a weak clock, 1.25x the track pair
+XMtrack_mp    master_n     slave_n      track_m      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 95 uA/um at the full tail
+XMtrack_mn    master_p     slave_p      track_m      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 95 uA/um at the full tail
+XMhold_mp     master_n     master_p     hold_m       vss  sky130_fd_pr__nfet_01v8_lvt w=11   l=0.15 nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16   $ 1.4x the track pair, locks far below the free run
+XMhold_mn     master_p     master_n     hold_m       vss  sky130_fd_pr__nfet_01v8_lvt w=11   l=0.15 nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16   $ 1.4x the track pair, locks far below the free run
 XRload_mp     vdd          master_p     vss               sky130_fd_pr__res_high_po   w=2    l=4.5                                              $ 0.93 kOhm, about 0.5 V swing
 XRload_mn     vdd          master_n     vss               sky130_fd_pr__res_high_po   w=2    l=4.5                                              $ 0.93 kOhm, about 0.5 V swing
+XCload_mp     master_p     vss                            sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                               $ 53 fF, free run near half the input
+XCload_mn     master_n     vss                            sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                               $ 53 fF, free run near half the input
 
 * ---------------------------------------------------------------- slave latch
 * Transparent while clock_n is high, following the master.
-XMtail_s      tail_s       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=96   l=0.5  nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06  $ 12 units, 0.55 mA
-XMclock_st    track_s      clock_n      tail_s       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ steers the tail on 0.3 V of clock
-XMclock_sh    hold_s       clock_p      tail_s       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ steers the tail on 0.3 V of clock
-XMtrack_sp    slave_n      master_p     track_s      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 70 uA/um at the full tail
-XMtrack_sn    slave_p      master_n     track_s      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 70 uA/um at the full tail
-XMhold_sp     slave_n      slave_p      hold_s       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ as the track pair, for start-up at ss
-XMhold_sn     slave_p      slave_n      hold_s       vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ as the track pair, for start-up at ss
+XMtail_s      tail_s       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=128  l=0.5  nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ 8x the diode, 0.75 mA at tt
+XMclock_st    track_s      clock_n      tail_s       vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16   $ wider for a weak clock, 1.25x the track pair
+XMclock_sh    hold_s       clock_p      tail_s       vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16   $ wider for a weak clock, 1.25x the track pair
+XMtrack_sp    slave_n      master_p     track_s      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 95 uA/um at the full tail
+XMtrack_sn    slave_p      master_n     track_s      vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   $ about 95 uA/um at the full tail
+XMhold_sp     slave_n      slave_p      hold_s       vss  sky130_fd_pr__nfet_01v8_lvt w=11   l=0.15 nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16   $ 1.4x the track pair, locks far below the free run
+XMhold_sn     slave_p      slave_n      hold_s       vss  sky130_fd_pr__nfet_01v8_lvt w=11   l=0.15 nf=2  ad=1.595 as=3.19  pd=11.58 ps=23.16   $ 1.4x the track pair, locks far below the free run
 XRload_sp     vdd          slave_p      vss               sky130_fd_pr__res_high_po   w=2    l=4.5                                              $ 0.93 kOhm, about 0.5 V swing
 XRload_sn     vdd          slave_n      vss               sky130_fd_pr__res_high_po   w=2    l=4.5                                              $ 0.93 kOhm, about 0.5 V swing
+XCload_sp     slave_p      vss                            sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                               $ 53 fF, free run near half the input
+XCload_sn     slave_n      vss                            sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                               $ 53 fF, free run near half the input
 
 * ---------------------------------------------------------------- CML to CMOS
 * One side only. The self-biased inverter sits at its own trip point, so the

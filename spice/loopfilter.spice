@@ -4,28 +4,31 @@
 
 .subckt loopfilter vctrl vdd vss
 
-* zero resistor, 29 kOhm in four segments
-XR1     vctrl   zero_1  vss  sky130_fd_pr__res_high_po  w=1.41 l=30.3   $ 7.25 kOhm a segment
-XR2     zero_1  zero_2  vss  sky130_fd_pr__res_high_po  w=1.41 l=30.3   $ 7.25 kOhm a segment
-XR3     zero_2  zero_3  vss  sky130_fd_pr__res_high_po  w=1.41 l=30.3   $ 7.25 kOhm a segment
-XR4     zero_3  zero    vss  sky130_fd_pr__res_high_po  w=1.41 l=30.3   $ 7.25 kOhm a segment
+* zero resistor, 22.3 kOhm in four segments
+* res_high_po at w=1.41 measures 230 ohm a micron of length plus 278 ohm of
+* heads at tt, so each segment is 5.575 kOhm.
+XR1     vctrl   zero_1  vss  sky130_fd_pr__res_high_po  w=1.41 l=23.0   $ 5.575 kOhm a segment
+XR2     zero_1  zero_2  vss  sky130_fd_pr__res_high_po  w=1.41 l=23.0   $ 5.575 kOhm a segment
+XR3     zero_2  zero_3  vss  sky130_fd_pr__res_high_po  w=1.41 l=23.0   $ 5.575 kOhm a segment
+XR4     zero_3  zero    vss  sky130_fd_pr__res_high_po  w=1.41 l=23.0   $ 5.575 kOhm a segment
 
-* C1, 10.3 pF in ten units
-XC1a    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1b    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1c    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1d    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1e    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1f    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1g    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1h    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1i    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
-XC1j    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=22.54 l=22.54  $ 1.03 pF unit
+* C1, 16.0 pF in ten units
+XC1a    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1b    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1c    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1d    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1e    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1f    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1g    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1h    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1i    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
+XC1j    zero    vss  sky130_fd_pr__cap_mim_m3_1  w=28.13 l=28.13  $ 1.60 pF unit
 
-* C2, 0.79 pF less the node's own capacitance
-* The node already carries about 0.54 pF: 0.46 pF of varactor gates reached
-* through their bias resistors and about 0.05 pF of wells in the oscillator,
-* 0.03 pF of pump output and 0.01 pF of wire, so 0.25 pF is drawn.
-XC2     vctrl   vss  sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0   $ 0.25 pF
+* C2, 0.84 pF less the node's own capacitance
+* The rest of vctrl takes 0.69 pF at the 0.94 V lock point with the
+* oscillator running (benches/vctrl_node.sp, tt, 40 to 60 ns after a 10 mV
+* step): varactor gates through their bias resistors, wells, the idle
+* pump's output and wire.
+XC2     vctrl   vss  sky130_fd_pr__cap_mim_m3_1  w=8.40  l=8.40   $ 0.15 pF
 
 .ends loopfilter

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_loopbench.py  Known answers for the loop bench's lock figures
+# test_loopbench.py  Known answers for the loop bench's figures
 # ============================================================================
 
 import numpy as np
@@ -9,9 +9,10 @@ from artoq import loopbench, measure
 
 VDD = 1.8
 PERIOD = 10e-9
+OSCILLATOR = 3.2e9
 
 
-def clock(delay, cycles=30):
+def clock(delay, cycles=60):
     """100 MHz clock with 50 ps edges, delayed by `delay` seconds."""
     time = np.linspace(0, cycles * PERIOD, cycles * 2000 + 1)
     phase = np.mod((time - delay) / PERIOD, 1.0)
@@ -28,11 +29,13 @@ def waves(late, current=-10e-3, vctrl=0.97):
     return [reference, feedback, (time, np.full_like(time, vctrl)), (time, np.full_like(time, current))]
 
 
+# ---------------------------------------------------------------- lock figures
+
 @pytest.mark.parametrize("late", [12e-12, -12e-12])
 def test_lock_figures_keep_sign_and_size(late):
     figures = loopbench.lock_figures(waves(late), VDD)
     assert figures["lock_error_ps"] == pytest.approx(12, abs=0.05)
-    assert figures["static_offset_ps"] == pytest.approx(late * 1e12, abs=0.05)
+    assert figures["tail_mean_ps"] == pytest.approx(late * 1e12, abs=0.05)
 
 
 def test_power_and_lock_voltage():
@@ -45,11 +48,11 @@ def test_worst_cycle_is_taken_not_the_mean():
     data = waves(0)
     time, value = data[1]
     late = clock(1e-9 + 30e-12)[1]
-    window = (time > 25 * PERIOD) & (time < 26 * PERIOD)
+    window = (time > 55 * PERIOD) & (time < 56 * PERIOD)
     data[1] = (time, np.where(window, late, value))
     figures = loopbench.lock_figures(data, VDD)
     assert figures["lock_error_ps"] == pytest.approx(30, abs=0.1)
-    assert figures["static_offset_ps"] == pytest.approx(1.5, abs=0.1)
+    assert figures["tail_mean_ps"] == pytest.approx(1.5, abs=0.1)
 
 
 def test_missing_feedback_fails():
@@ -58,3 +61,109 @@ def test_missing_feedback_fails():
     data[1] = (time, np.zeros_like(time))
     with pytest.raises(measure.WaveformError):
         loopbench.lock_figures(data, VDD)
+
+
+# ---------------------------------------------------------------- tail fit
+
+@pytest.mark.parametrize("constant, amplitude", [(-0.6e-12, -4.0e-12), (0.6e-12, 4.0e-12), (-1.2e-12, 3.0e-12)])
+def test_tail_fit_finds_the_constant_not_the_mean(constant, amplitude):
+    times = 600e-9 + PERIOD * np.arange(40)
+    errors = constant + amplitude * np.exp(-(times - times[0]) / 150e-9)
+    found, scale, tau, residual = loopbench.tail_fit(times, errors)
+    assert found == pytest.approx(constant, abs=0.02e-12)
+    assert tau == pytest.approx(150e-9, rel=0.02)
+    assert abs(np.mean(errors) - constant) > 0.5e-12
+    assert residual < 1e-15
+
+
+def test_static_offset_fits_a_settling_tail():
+    data = waves(0)
+    time, value = data[1]
+    shifted = np.zeros_like(value)
+    for k in range(60):
+        delay = 1e-9 + (-0.8e-12 - 4e-12 * np.exp(-k * PERIOD / 150e-9))
+        cycle = (time >= k * PERIOD) & (time < (k + 1) * PERIOD)
+        shifted[cycle] = clock(delay)[1][cycle]
+    data[1] = (time, shifted)
+    found = loopbench.static_offset(data, VDD)
+    assert found["static_offset_ps"] == pytest.approx(-0.8, abs=0.1)
+
+
+def test_tail_fit_fails_on_a_tail_still_falling():
+    times = 600e-9 + PERIOD * np.arange(40)
+    with pytest.raises(measure.WaveformError):
+        loopbench.tail_fit(times, -20e-12 + 1e-3 * (times - times[0]))
+
+
+def test_tail_fit_needs_points():
+    with pytest.raises(measure.WaveformError):
+        loopbench.tail_fit([0.0, 1e-8], [1e-12, 0.0])
+
+
+# ---------------------------------------------------------------- ten cycles
+
+def tank(frequencies, start=0.0, step=2e-12, stop=None):
+    """Tank difference whose frequency is frequencies(t), integrated as phase."""
+    stop = start + 12 * PERIOD if stop is None else stop
+    time = np.arange(start, stop, step)
+    phase = 2 * np.pi * np.cumsum(frequencies(time)) * step
+    return time, 0.4 * np.sin(phase - phase[0] + 0.3)
+
+
+def feedback_edges(time, value, divide=32, first=20):
+    """Every divide-th rising crossing of the tank, from the first-th on."""
+    crossings = measure.crossings(time, value, 0.0, "rise")
+    return crossings[first::divide] + 300e-12
+
+
+def test_counts_are_exactly_the_division_ratio():
+    time, value = tank(lambda t: np.full_like(t, OSCILLATOR))
+    edges = feedback_edges(time, value)[:11]
+    assert loopbench.cycle_counts(time, value, edges) == [32] * 10
+
+
+def test_a_wrong_division_is_counted():
+    time, value = tank(lambda t: np.full_like(t, OSCILLATOR))
+    edges = feedback_edges(time, value, divide=31)[:11]
+    assert loopbench.cycle_counts(time, value, edges) == [31] * 10
+
+
+def test_counts_need_the_tank_over_every_cycle():
+    time, value = tank(lambda t: np.full_like(t, OSCILLATOR))
+    edges = feedback_edges(time, value)[:11]
+    keep = time < edges[5]
+    with pytest.raises(measure.WaveformError):
+        loopbench.cycle_counts(time[keep], value[keep], edges)
+
+
+@pytest.mark.parametrize("rise", [600e3, -600e3])
+def test_correction_keeps_sign_and_size(rise):
+    reference = 8e-9
+    time, value = tank(lambda t: OSCILLATOR + rise * (t > reference + 2e-9))
+    edges = feedback_edges(time, value, first=27)[:11]
+    found, before, after = loopbench.correction(time, value, edges, reference)
+    assert found == pytest.approx(rise, abs=20e3)
+    assert before == pytest.approx(OSCILLATOR, rel=1e-5)
+
+
+# ---------------------------------------------------------------- settling run
+
+def test_reference_steps_after_its_cycle():
+    text = loopbench.reference_source(VDD, 5e-9, 2, 50e-12, 4).split()
+    pairs = np.asarray(text, dtype=float).reshape(-1, 2)
+    rising = pairs[1::4][:, 0] + 25e-12
+    assert rising == pytest.approx([5e-9, 15e-9, 25.05e-9, 35.05e-9], abs=1e-16)
+
+
+def test_agreement_is_the_largest_difference_either_way():
+    model = -50e-12 * np.exp(-np.arange(300) / 40.0)
+    for sign in (1, -1):
+        run = model.copy()
+        run[7] += sign * 4e-12
+        assert loopbench.agreement(run, model) == pytest.approx(8.0, rel=1e-9)
+        assert loopbench.agreement(model, run) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_agreement_needs_three_microseconds():
+    with pytest.raises(measure.WaveformError):
+        loopbench.agreement(np.zeros(100), np.zeros(300))

@@ -1,0 +1,903 @@
+# ============================================================================
+# modelbench.py  Block measurements, fitted loop model and its figures
+# ============================================================================
+
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy import optimize
+
+from artoq import measure, model, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+WIRING = ROOT / "spice" / "pll.spice"
+LOGIC = ROOT / "benches" / "logic" / "run.py"
+
+WORKERS = 3
+BANDS = 8
+TRIMS = 16
+TARGET = model.TARGET
+REFERENCE = 100e6
+
+# Control points of the band table. Pairs 0.08 V wide are centred on 0.54,
+# 0.9 and 1.26 V, so the model's local gains there are the slopes that the
+# oscillator bench takes.
+CONTROLS = (0.50, 0.58, 0.72, 0.86, 0.94, 1.08, 1.22, 1.30)
+GAIN_AT = (0.54, 0.9, 1.26)
+WINDOW = (0.5, 1.3)
+PINNED = (0.4, 1.4)
+COLD, HOT = -40, 105
+SEARCH_BAND = 4
+PUMP_CONTROLS = np.round(np.arange(0.4, 1.4001, 0.05), 4)
+SHIFT = 0.02
+
+# Lock runs of the PFD bench
+CYCLE = 1 / REFERENCE
+FIRST_EDGE = 2e-9
+OVERLAP_CYCLES = 3
+SPUR_CYCLES = 4
+SPUR_FROM = 12e-9
+NODE_AT = 2e6
+
+# Charge kicks
+KICKS = 20
+KICK_SPACING = 10
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 4e-12
+SETTLE = 10e-9
+PHASES = 12
+STEPS_PER_CYCLE = 200
+
+JITTER_LOW, JITTER_HIGH = 10e3, 50e6
+NOISE_GRID = np.geomspace(1e3, 1e8, 401)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or printed something that can't be read."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: str
+    netlist: str
+    folder: pathlib.Path
+
+
+# ---------------------------------------------------------------- decks
+
+def compose(name, values):
+    """A control-language vector; each value in parentheses so a sign is never read as an operator."""
+    return f"compose {name} values " + " ".join(f"({value:.6g})" for value in values)
+
+
+def wire_load():
+    """The vctrl wire load of the top wiring, as a bench element."""
+    found = re.search(r"^Cwire_vctrl\s+vctrl\s+vss\s+(\S+)", WIRING.read_text(), re.MULTILINE)
+    if not found:
+        raise BenchError(f"no Cwire_vctrl on vctrl in {WIRING}")
+    return f"Cwire_vctrl vctrl 0 {found.group(1)}"
+
+
+def bits(name, code, width):
+    return {f"{name}{k}": (int(code) >> k) & 1 for k in range(width)}
+
+
+def deck(name, corner, temperature, parameters=(), table=None, lines=()):
+    """A bench of benches/model with the corner's includes and parameters after its title."""
+    title, body = (DECKS / name).read_text().split("\n", 1)
+    if table is not None:
+        if "* run table\n" not in body:
+            raise BenchError(f"{name} has no run table marker")
+        body = body.replace("* run table\n", "\n".join(table) + "\n", 1)
+    head = [title, f".include {corner.header}", f".include {corner.netlist}", f".temp {temperature}",
+            *lines]
+    head += [f".param {key}={value}" for key, value in dict(parameters).items()]
+    return "\n".join(head) + "\n" + body
+
+
+def simulate(folder, text, done=None):
+    """One ngspice run in its own folder; its log, or BenchError."""
+    try:
+        log = spice.run(text, folder)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
+    if done is not None and not re.search(rf"^{done}\s*$", log, re.MULTILINE):
+        raise BenchError(f"{folder}: the run stopped before '{done}'")
+    return log
+
+
+def printed(log, tag, columns):
+    """Rows of numbers printed after a tag at the start of a line."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith(tag + " "):
+            fields = line.split()[1:]
+            if len(fields) != columns:
+                raise BenchError(f"unreadable line: {line!r}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise BenchError(f"unreadable line: {line!r}") from error
+    return np.asarray(rows, dtype=float).reshape(-1, columns)
+
+
+def table_file(path, columns):
+    """A wrdata file; each vector is its scale and one value, or two for a complex one."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} is not a table of {columns} columns")
+    return data
+
+
+# ---------------------------------------------------------------- oscillator
+
+def oscillator(corner, folder, temperature, runs, searching=False):
+    """Frequency (Hz) and amplitude (V peak) for each (band, trim, control, slice) run.
+
+    With searching, the deck first searches the trim code at band 4 and vmid as the
+    calibration does, and a trim of -1 takes that code. A control of -1 is the bias
+    block's vmid.
+    """
+    runs = np.asarray(runs, dtype=float).reshape(-1, 4)
+    if runs.shape[0] < 2:
+        raise BenchError("a run table needs two runs, since ngspice reads one value as a scalar")
+    if not searching and np.any(runs[:, 1] < 0):
+        raise BenchError("a searched trim code needs the search")
+    table = [compose("bands", runs[:, 0]), compose("trims", runs[:, 1]),
+             compose("controls", runs[:, 2]), compose("slices", runs[:, 3])]
+    text = deck("oscillator.sp", corner, temperature, {"shift": SHIFT, "searching": int(searching)}, table)
+    log = simulate(folder, text)
+    points = printed(log, "point", 6)
+    trim = printed(log, "searched", 1)
+    vmid = printed(log, "midlevel", 1)
+    if points.shape[0] != runs.shape[0] or trim.shape[0] != 1 or vmid.shape[0] != 1:
+        raise BenchError(f"{folder}: {points.shape[0]} of {runs.shape[0]} points printed")
+    given = runs[:, 2] >= 0
+    if (not np.allclose(points[:, [0, 3]], runs[:, [0, 3]], atol=1e-6)
+            or not np.allclose(points[given, 2], runs[given, 2], atol=1e-6)):
+        raise BenchError(f"{folder}: points out of order")
+    if np.any(points[:, 4] <= 0):
+        raise BenchError(f"{folder}: a run did not oscillate")
+    return {"trim": int(trim[0, 0]), "vmid": float(vmid[0, 0]), "trims": points[:, 1].astype(int),
+            "frequency": points[:, 4] * 1e9, "amplitude": points[:, 5]}
+
+
+def calibrated_trim(amplitude, setpoint=0.45):
+    """Trim code by successive approximation from the top bit, as the calibration does:
+    a bit is kept while the amplitude stays at or below the set point."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if amplitude.shape != (TRIMS,) or not np.all(np.isfinite(amplitude)):
+        raise BenchError("the amplitude table needs one finite value for each trim code")
+    code = 0
+    for weight in (8, 4, 2, 1):
+        if amplitude[code + weight] <= setpoint:
+            code += weight
+    return code
+
+
+def band_runs(bands, controls, trim=-1):
+    return [(band, trim, control, -1) for band in bands for control in controls]
+
+
+def share_runs(trim, at=GAIN_AT, band=SEARCH_BAND):
+    """Base and one run with each slice's bias raised, at each voltage."""
+    return [(band, trim, control, slice_) for control in at for slice_ in (-1, 0, 1, 2)]
+
+
+def shares(result, offset, at=GAIN_AT):
+    """Each slice's share of the gain at each voltage, from the raised-bias runs.
+
+    Raising a slice's gate bias by the shift moves its bell as lowering vctrl would, so
+    the share is the frequency's fall over the shift against the local gain, which is
+    the sum of the shares' slopes.
+    """
+    frequency = result["frequency"][offset:offset + 4 * len(at)].reshape(len(at), 4)
+    slopes = (frequency[:, 0:1] - frequency[:, 1:]) / SHIFT
+    total = slopes.sum(axis=1, keepdims=True)
+    if np.any(total <= 0):
+        raise BenchError("the slices' summed slope is not positive")
+    return slopes / total, total[:, 0]
+
+
+# ---------------------------------------------------------------- pump, filter, node
+
+def pump(corner, folder):
+    simulate(folder, deck("pump.sp", corner, corner.temp), done="pump done")
+    curves = {}
+    for name in ("up", "down", "idle"):
+        data = table_file(folder / f"{name}.txt", 2)
+        if data.shape[0] != PUMP_CONTROLS.size or not np.allclose(data[:, 0], PUMP_CONTROLS, atol=1e-6):
+            raise BenchError(f"{folder}/{name}.txt does not hold the control sweep")
+        curves[name] = data[:, 1]
+    return curves
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 of Y = s C2 + s C1 / (1 + s R C1), by least squares on the relative error."""
+    s = 2j * np.pi * frequency
+
+    def error(logs):
+        resistor, c1, c2 = np.exp(logs)
+        ratio = (s * c2 + s * c1 / (1 + s * resistor * c1)) / admittance - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    total = admittance[0].imag / (2 * np.pi * frequency[0])
+    c2 = admittance[-1].imag / (2 * np.pi * frequency[-1])
+    resistor = 1 / admittance[-1].real
+    if not (total > c2 > 0 and resistor > 0):
+        raise BenchError("filter admittance is not an R-C1 branch beside C2")
+    found = optimize.least_squares(error, np.log([resistor, total - c2, c2]), xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(error(found.x))))
+    if worst > 0.02:
+        raise BenchError(f"filter fit misses the admittance by {100 * worst:.1f}%")
+    resistor, c1, c2 = np.exp(found.x)
+    return float(resistor), float(c1), float(c2)
+
+
+def fit_pair(frequency, response):
+    """Time constants of (1 + s tz)/(1 + s tp) fitted to a measured response, and the
+    largest relative miss."""
+    s = 2j * np.pi * frequency
+
+    def error(logs):
+        zero, pole = np.exp(logs)
+        ratio = (1 + s * zero) / (1 + s * pole) / response - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    found = optimize.least_squares(error, np.log([3e-9, 6e-9]), xtol=1e-12, ftol=1e-12)
+    zero, pole = np.exp(found.x)
+    return float(zero), float(pole), float(np.max(np.abs(error(found.x))))
+
+
+# The tuning pair is fitted from well below the loop's 2 MHz crossover to
+# 5 MHz. A varactor bias with a resonant output impedance puts a peak above
+# that, which no pole-zero pair follows; it is printed on its own.
+PAIR_BAND = (0.1e6, 5e6)
+PEAK_BAND = (0.1e6, 50e6)
+SPLIT_AT = 300e6
+
+
+def node(corner, folder, band, trim):
+    """Filter impedance, vctrl node capacitance and the slices' tuning paths at GAIN_AT.
+
+    Each slice's tuning response is vctrl less its gate's response, over vctrl, which is
+    (1 + s Rb Cs)/(1 + s Rb (Cs + Cv)) for a gate biased through Rb from a stiff source.
+    Rb and Cs + Cv come from the slice's own admittance at 20 MHz, and the split from the
+    gate's response far above the pair, Cv/(Cs + Cv).
+    """
+    parameters = {**bits("band", band, 3), **bits("trim", trim, 4)}
+    simulate(folder, deck("node.sp", corner, corner.temp, parameters, lines=[wire_load()]),
+             done="node done")
+    data = table_file(folder / "filter.txt", 3)
+    resistor, c1, c2 = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+    result = {"resistor": resistor, "c1": c1, "c2": c2, "node": [], "slices": []}
+    for k, _ in enumerate(GAIN_AT):
+        data = table_file(folder / f"node{k}", 12)
+        frequency = data[:, 0]
+        admittance = data[:, 1] + 1j * data[:, 2]
+        capacitance = admittance.imag / (2 * np.pi * frequency)
+        result["node"].append(float(np.interp(np.log(NODE_AT), np.log(frequency), capacitance)))
+        inside = (frequency >= PAIR_BAND[0]) & (frequency <= PAIR_BAND[1])
+        wide = (frequency >= PEAK_BAND[0]) & (frequency <= PEAK_BAND[1])
+        far = int(np.argmin(abs(frequency - SPLIT_AT)))
+        slices = []
+        for j in range(3):
+            gate = data[:, 3 * j + 4] + 1j * data[:, 3 * j + 5]
+            own = table_file(folder / f"slice{j}_{k}", 6)
+            index = int(np.argmin(abs(own[:, 0] - 20e6)))
+            entry = (own[index, 1] + 1j * own[index, 2]) / (own[index, 4] + 1j * own[index, 5])
+            impedance = 2 / entry
+            total = float(-1 / (2 * np.pi * own[index, 0] * impedance.imag))
+            varactor = total * float(gate[far].real)
+            slices.append({"frequency": frequency[inside], "response": 1 - gate[inside],
+                           "wide_frequency": frequency[wide], "wide_response": 1 - gate[wide],
+                           "rb": float(impedance.real), "capacitance": total,
+                           "series": total - varactor, "varactor": varactor})
+        result["slices"].append(slices)
+    return result
+
+
+def match_pair(frequency, value):
+    """Time constants of the pair (1 + s tz)/(1 + s tp) that equals value at one frequency,
+    or None where no pair with positive time constants does."""
+    omega = 2 * np.pi * frequency
+    if abs(value.imag) < 1e-9:
+        return None
+    pole = (value.real - 1) / (omega * value.imag)
+    zero = value.imag / omega + pole * value.real
+    if pole <= 0 or zero <= 0:
+        return None
+    return float(zero), float(pole)
+
+
+def tuning_pair(node_result, index, weights):
+    """One pole-zero pair for the slices together, from their measured responses weighted
+    by their shares of the gain, and its largest relative miss over PAIR_BAND.
+
+    The pair matches the response at the crossover (NODE_AT) where a pair with positive
+    time constants can, and is a least-squares fit over PAIR_BAND where none can. Returns
+    the model's resistance, series and varactor capacitance: the slices' summed
+    capacitance, and a resistance and split that give the pair's time constants.
+    """
+    slices = node_result["slices"][index]
+    weights = np.asarray(weights, dtype=float)
+    frequency = slices[0]["frequency"]
+    response = sum(weight * entry["response"] for weight, entry in zip(weights, slices)) / weights.sum()
+    at = complex(np.interp(np.log(NODE_AT), np.log(frequency), response.real),
+                 np.interp(np.log(NODE_AT), np.log(frequency), response.imag))
+    matched = match_pair(NODE_AT, at)
+    if matched is None:
+        zero, pole, miss = fit_pair(frequency, response)
+    else:
+        zero, pole = matched
+        s = 2j * np.pi * frequency
+        miss = float(np.max(np.abs((1 + s * zero) / (1 + s * pole) / response - 1)))
+    capacitance = sum(entry["capacitance"] for entry in slices)
+    resistance = pole / capacitance
+    series = zero / resistance
+    return resistance, series, capacitance - series, miss
+
+
+def tuning_peak(node_result, index, weights):
+    """Largest gain of the weighted tuning response over PEAK_BAND: (dB, Hz)."""
+    slices = node_result["slices"][index]
+    weights = np.asarray(weights, dtype=float)
+    response = sum(weight * entry["wide_response"] for weight, entry in zip(weights, slices)) / weights.sum()
+    largest = int(np.argmax(np.abs(response)))
+    return float(20 * np.log10(abs(response[largest]))), float(slices[0]["wide_frequency"][largest])
+
+
+# ---------------------------------------------------------------- PFD, pump and filter in lock
+
+def pfd(corner, folder, vstart, offset, cycles):
+    """PFD, pump and filter from vctrl at vstart, the feedback `offset` late, for `cycles`
+    reference cycles after the first edge."""
+    tstop = FIRST_EDGE + cycles * CYCLE
+    parameters = {"vstart": f"{vstart:.5f}", "offset": f"{offset:.4e}", "tstop": f"{tstop:.4e}"}
+    simulate(folder, deck("pfd.sp", corner, corner.temp, parameters, lines=[wire_load()]),
+             done="pfd done")
+    data = table_file(folder / "pfd.txt", 8)
+    return {"time": data[:, 0], "up": data[:, 1], "down": data[:, 3], "vctrl": data[:, 5],
+            "current": data[:, 7]}
+
+
+def single_pulse(time, wave, level, start, stop):
+    inside = (time >= start) & (time <= stop)
+    rising = measure.crossings(time[inside], wave[inside], level, "rise")
+    falling = measure.crossings(time[inside], wave[inside], level, "fall")
+    if rising.size != 1 or falling.size != 1 or falling[0] <= rising[0]:
+        raise measure.WaveformError(f"no single pulse between {start:.3e} and {stop:.3e} s")
+    return rising[0], falling[0]
+
+
+def lock_cycles(run, vdd, first=1):
+    """Overlap of the up and down pulses and the pump's net charge, each cycle from `first`."""
+    time, current = run["time"], run["current"]
+    overlaps, charges = [], []
+    k = first
+    while FIRST_EDGE + (k + 1) * CYCLE - 2e-9 <= time[-1] + 1e-15:
+        start = FIRST_EDGE + k * CYCLE - 2e-9
+        stop = start + CYCLE
+        up = single_pulse(time, run["up"], vdd / 2, start, stop)
+        down = single_pulse(time, run["down"], vdd / 2, start, stop)
+        overlaps.append(min(up[1], down[1]) - max(up[0], down[0]))
+        inside = (time >= start) & (time <= stop)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+        k += 1
+    if len(overlaps) < 2:
+        raise measure.WaveformError("fewer than two whole cycles in the PFD run")
+    return np.asarray(overlaps), np.asarray(charges)
+
+
+# ---------------------------------------------------------------- impulse sensitivity
+
+def kicks(period):
+    """Kick start times: one every KICK_SPACING cycles plus 1/KICKS of a cycle."""
+    spacing = (KICK_SPACING + 1 / KICKS) * period
+    return SETTLE + spacing * np.arange(KICKS)
+
+
+def kick_sources(starts):
+    """Triangular current pulses of KICK_CHARGE into tank_p and out of tank_n."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = []
+    for start in starts:
+        points += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}",
+                   f"{start + KICK_WIDTH:.6e} 0"]
+    listing = " ".join(points)
+    return [f"Ikick_p 0 tank_p pwl({listing})", f"Ikick_n tank_n 0 pwl({listing})"]
+
+
+def isf(corner, folder, band, trim, control):
+    """The oscillator at a band, trim and control voltage under the kicks, measured."""
+    period = 1 / TARGET
+    starts = kicks(period)
+    tstop = starts[-1] + KICK_SPACING * period
+    parameters = {**bits("band", band, 3), **bits("trim", trim, 4), "control": f"{control:.5f}",
+                  "tstop": f"{tstop:.6e}", "tmax": f"{period / STEPS_PER_CYCLE:.4e}"}
+    simulate(folder, deck("isf.sp", corner, corner.temp, parameters, lines=kick_sources(starts)),
+             done="isf done")
+    data = table_file(folder / "isf.txt", 4)
+    return sensitivity(data[:, 0], data[:, 1], data[:, 3], starts)
+
+
+def sensitivity(time, high, low, starts, charge=KICK_CHARGE, width=KICK_WIDTH):
+    """Phase step per unit charge (rad/C) at each kick's phase, and one clean cycle.
+
+    The phase counts from the rising zero crossing of high - low. Crossings over four
+    cycles before each kick and from five to nine and a half cycles after it, when the
+    amplitude has settled again, are fitted by one period and a step; a late crossing
+    is a phase lag.
+    """
+    crossing = measure.crossings(time, high - low, 0.0, "rise")
+    if crossing.size < 10:
+        raise measure.WaveformError("the oscillator made fewer than ten cycles")
+    period = float(np.median(np.diff(crossing[crossing > SETTLE / 2])))
+    phases, steps = [], []
+    for start in starts:
+        centre = start + width / 2
+        before = np.nonzero((crossing > centre - 4.2 * period) & (crossing < start))[0]
+        after = np.nonzero((crossing > centre + 5 * period) & (crossing < centre + 9.5 * period))[0]
+        if before.size < 3 or after.size < 3:
+            raise measure.WaveformError(f"too few crossings around the kick at {start:.3e} s")
+        index = np.concatenate([before, after]).astype(float)
+        design = np.column_stack([np.ones_like(index), index,
+                                  np.r_[np.zeros(before.size), np.ones(after.size)]])
+        (_, fitted_period, step), *_ = np.linalg.lstsq(design, crossing[index.astype(int)], rcond=None)
+        phases.append(2 * np.pi * ((centre - crossing[before[-1]]) / fitted_period % 1.0))
+        steps.append(-2 * np.pi * step / fitted_period / charge)
+
+    # One cycle before the first kick, for the noise runs' bias points
+    last = crossing[crossing < starts[0]]
+    if last.size < 2:
+        raise measure.WaveformError("no whole cycle before the first kick")
+    grid = last[-2] + (last[-1] - last[-2]) * np.arange(PHASES) / PHASES
+    return {"phase": np.asarray(phases), "sensitivity": np.asarray(steps), "period": period,
+            "high": np.interp(grid, time, high), "low": np.interp(grid, time, low)}
+
+
+def white_phase_noise(phase, sensitivity, noise_phase, density):
+    """Phase PSD times f^2 (rad^2 Hz) from the kicks and the current PSD at each bias point."""
+    order = np.argsort(noise_phase)
+    at = np.interp(np.mod(phase, 2 * np.pi), noise_phase[order], density[order], period=2 * np.pi)
+    return float(np.mean(sensitivity ** 2 * at)) / (2 * np.pi) ** 2
+
+
+def tank_noise(corner, folder, band, trim, control, cycle, weights):
+    """Noise densities with the tank held at the cycle's points (A^2/Hz at the carrier),
+    the tail current at the trim codes either side, and the tail and gate spectra."""
+    codes = [max(trim - 1, 0), trim, min(trim + 1, TRIMS - 1)]
+    parameters = {**bits("band", band, 3), **bits("trim", trim, 4), "control": f"{control:.5f}",
+                  "carrier": f"{TARGET:.6e}", **{f"w{k}": f"{weight:.5f}" for k, weight in enumerate(weights)}}
+    table = [compose("high", cycle["high"]), compose("low", cycle["low"]), compose("codes", codes)]
+    log = simulate(folder, deck("tank_noise.sp", corner, corner.temp, parameters, table),
+                   done="noise done")
+    tank = printed(log, "density_at", 2)
+    tail = printed(log, "tail_current", 2)
+    if tank.shape[0] != PHASES or tail.shape[0] != 3 or np.any(tank[:, 1] <= 0):
+        raise BenchError(f"{folder}: tank or tail lines missing")
+    return {"tank": tank[:, 1] ** 2, "codes": tail[:, 0].astype(int), "tail_current": tail[:, 1],
+            "gate": table_file(folder / "gate.txt", 2), "tail": table_file(folder / "tail.txt", 2)}
+
+
+def control_noise(corner, folder, control):
+    """Short-circuit current noise spectra of the pump, both sides on, and of the filter."""
+    simulate(folder, deck("control_noise.sp", corner, corner.temp, {"control": f"{control:.5f}"}),
+             done="noise done")
+    return {"pump": table_file(folder / "pump_noise.txt", 2),
+            "filter": table_file(folder / "filter_noise.txt", 2)}
+
+
+# ---------------------------------------------------------------- scheduling
+
+def schedule(tasks, workers=WORKERS, light=()):
+    """Run named tasks, each once its inputs are done, at most `workers` simulations at a time.
+
+    tasks maps a name to (function, inputs); the function gets the inputs' results as a
+    dict. A free worker takes the first ready task in the order given, so a task on the
+    critical path is listed early. Tasks named in `light` run no ngspice and take no
+    worker. The first failure is raised.
+    """
+    results, pending = {}, dict(tasks)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers + len(light)) as pool:
+        running = {}
+        while pending or running:
+            busy = sum(name not in light for name in running.values())
+            for name in [name for name, (_, inputs) in pending.items()
+                         if all(key in results for key in inputs)]:
+                if name not in light:
+                    if busy >= workers:
+                        continue
+                    busy += 1
+                function, inputs = pending.pop(name)
+                running[pool.submit(function, {key: results[key] for key in inputs})] = name
+            if not running:
+                raise BenchError(f"tasks wait on missing inputs: {sorted(pending)}")
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                try:
+                    results[name] = future.result()
+                except Exception:
+                    for other in running:
+                        other.cancel()
+                    raise
+    return results
+
+
+PARTS = ((0, 1, 2), (3, 4, 5), (6, 7))
+AMPLITUDE_PARTS = (range(0, 6), range(6, 11), range(11, 16))
+SHARE_PART = 2
+
+
+def fit_tasks(corner):
+    """The block measurements of fit(), as tasks: the amplitude against trim first, then
+    the bands at the trim code calibration takes, split three ways."""
+    folder = corner.folder
+    tasks = {}
+    for k, trims in enumerate(AMPLITUDE_PARTS):
+        runs = [(SEARCH_BAND, trim, -1, -1) for trim in trims]
+        tasks[f"amplitude{k}"] = (lambda _, k=k, runs=runs:
+                                  oscillator(corner, folder / f"amplitude{k}", corner.temp, runs), ())
+    tasks["trim"] = (lambda inputs: trim_of(inputs), tuple(f"amplitude{k}" for k in range(len(AMPLITUDE_PARTS))))
+    for k, bands in enumerate(PARTS):
+        def part(inputs, k=k, bands=bands):
+            trim = inputs["trim"]["trim"]
+            runs = band_runs(bands, CONTROLS, trim) + (share_runs(trim) if k == SHARE_PART else [])
+            return oscillator(corner, folder / f"oscillator{k}", corner.temp, runs)
+        tasks[f"part{k}"] = (part, ("trim",))
+    tasks["overlap"] = (lambda _: pfd(corner, folder / "overlap", 0.9, 0.0, OVERLAP_CYCLES), ())
+    tasks["node"] = (lambda _: node(corner, folder / "node", 0, 0), ())
+    tasks["pump"] = (lambda _: pump(corner, folder / "pump"), ())
+    return tasks
+
+
+def trim_of(inputs):
+    parts = [inputs[f"amplitude{k}"] for k in range(len(AMPLITUDE_PARTS))]
+    amplitude = np.concatenate([part["amplitude"] for part in parts])
+    return {"trim": calibrated_trim(amplitude), "amplitude": amplitude, "vmid": parts[0]["vmid"]}
+
+
+def build(corner, results):
+    """Parameters from the block measurements, and the details the figures need."""
+    parts = [results[f"part{k}"] for k in range(len(PARTS))]
+    trim = results["trim"]["trim"]
+    amplitude = results["trim"]["amplitude"]
+    bands = np.zeros((BANDS, len(CONTROLS)))
+    for bands_of_part, part in zip(PARTS, parts):
+        count = len(bands_of_part) * len(CONTROLS)
+        bands[list(bands_of_part)] = part["frequency"][:count].reshape(len(bands_of_part), len(CONTROLS))
+    gain_shares, gains = shares(parts[SHARE_PART], len(PARTS[SHARE_PART]) * len(CONTROLS))
+
+    curves = results["pump"]
+    node_result = results["node"]
+    overlaps, charges = lock_cycles(results["overlap"], corner.vdd)
+    middle = GAIN_AT.index(0.9)
+    resistance, series, varactor, miss = tuning_pair(node_result, middle, gain_shares[middle])
+    parameters = model.Parameters(
+        corner=corner.name, vdd=corner.vdd, reference_hz=REFERENCE,
+        controls=np.asarray(CONTROLS), bands=bands,
+        pump_controls=PUMP_CONTROLS, pump_up=curves["up"], pump_down=curves["down"],
+        pump_leakage=curves["idle"],
+        reset_overlap=float(np.mean(overlaps)),
+        resistor=node_result["resistor"], c1=node_result["c1"],
+        c2=node_result["c2"] + node_result["node"][middle],
+        tuning_resistance=resistance, tuning_series=series, tuning_varactor=varactor,
+        amplitude=amplitude, vmid=results["trim"]["vmid"])
+    details = {"trim": trim, "shares": gain_shares, "share_gains": gains, "node": node_result,
+               "pair_miss": miss, "peak": tuning_peak(node_result, middle, gain_shares[middle]),
+               "charge": float(np.mean(charges)), "overlaps": overlaps}
+    return parameters, details
+
+
+def fit(corner, vdd, temp, header, netlist, folder):
+    """Measure the blocks on transistors at one corner and build the loop model's Parameters."""
+    context = Corner(corner, float(vdd), float(temp), str(header), str(netlist), pathlib.Path(folder).resolve())
+    return build(context, schedule(fit_tasks(context), light=("trim",)))[0]
+
+
+def at_voltage(parameters, details, index):
+    """Parameters with the node capacitance and tuning pair measured at GAIN_AT[index]."""
+    node_result = details["node"]
+    resistance, series, varactor, _ = tuning_pair(node_result, index, details["shares"][index])
+    return dataclasses.replace(parameters, c2=node_result["c2"] + node_result["node"][index],
+                               tuning_resistance=resistance, tuning_series=series,
+                               tuning_varactor=varactor)
+
+
+# ---------------------------------------------------------------- control window
+
+def held_voltage(parameters, band, row=None):
+    """Lock voltage of a band; the nearer window end pushed outside when it can't reach 3.2 GHz."""
+    if row is not None:
+        parameters = dataclasses.replace(parameters, bands=np.where(
+            np.arange(BANDS)[:, None] == band, row[None, :], parameters.bands))
+    voltage = model.lock_voltage(parameters, band)
+    if voltage is not None:
+        return voltage
+    rates = parameters.bands[band]
+    return PINNED[0] if np.all(rates > TARGET) else PINNED[1]
+
+
+def other_search(corner, temperature):
+    """Trim search and every band at vmid at another temperature, as calibration there."""
+    return oscillator(corner, corner.folder / f"search{temperature:+d}", temperature,
+                      [(band, -1, -1, -1) for band in range(BANDS)], searching=True)
+
+
+def searched_band(parameters, result):
+    """The band that the model's search picks from a table of each band at vmid alone."""
+    searched = dataclasses.replace(parameters, controls=np.array([result["vmid"]]),
+                                   bands=result["frequency"].reshape(BANDS, 1), vmid=result["vmid"])
+    return model.search_band(searched)[0]
+
+
+# ---------------------------------------------------------------- figures
+
+def lock_point(corner, results):
+    """Parameters, the searched band, its lock voltage and gain, from the block measurements."""
+    parameters, details = build(corner, results)
+    band, count_error = model.search_band(parameters)
+    vlock = held_voltage(parameters, band)
+    if not WINDOW[0] - 0.1 < vlock < WINDOW[1] + 0.1:
+        raise BenchError(f"the searched band {band} has no lock voltage near the window")
+    gain = float(model.local_gains(parameters, band, [vlock])[0])
+    return {"parameters": parameters, "details": details, "band": band, "count_error": count_error,
+            "vlock": vlock, "gain": gain, "trim": details["trim"]}
+
+
+def hold(corner, temperature, lock, search):
+    """The band and trim searched at another temperature, over the window at `temperature`."""
+    band = searched_band(lock["parameters"], search)
+    if temperature == corner.temp and search["trim"] == lock["trim"]:
+        row = None
+    else:
+        row = oscillator(corner, corner.folder / f"hold{temperature:+g}", temperature,
+                         band_runs([band], CONTROLS, search["trim"]))["frequency"]
+    return {"band": band, "trim": search["trim"], "vlock": held_voltage(lock["parameters"], band, row)}
+
+
+# Calibration at one end of the temperature range, then held at the other
+ENDS = {"tt": ((COLD, HOT), (HOT, COLD)), "ss": ((COLD, HOT),), "ff": ((HOT, COLD),)}
+
+
+def run(corner):
+    """Every figure of the model bench at one corner, as (name, value) pairs in print order."""
+    began = time.time()
+    folder = corner.folder
+    ends = ENDS.get(corner.name, ())
+    blocks = tuple(fit_tasks(corner))
+
+    def at_lock(function):
+        return lambda inputs: function(inputs["lock"])
+
+    tasks = dict(fit_tasks(corner))
+    tasks["lock"] = (lambda inputs: lock_point(corner, inputs), blocks)
+    tasks["isf"] = (at_lock(lambda lock: isf(corner, folder / "isf", lock["band"], lock["trim"],
+                                             lock["vlock"])), ("lock",))
+    tasks["prelude"] = (at_lock(lambda lock: oscillator(corner, folder / "prelude", corner.temp,
+                                                        prelude_runs(lock))), ("lock",))
+    tasks["noise"] = (lambda inputs: tank_noise(
+        corner, folder / "tank_noise", inputs["lock"]["band"], inputs["lock"]["trim"],
+        inputs["lock"]["vlock"], inputs["isf"], prelude_shares(inputs["prelude"], inputs["lock"]["gain"])),
+        ("lock", "isf", "prelude"))
+    tasks["spur"] = (at_lock(lambda lock: pfd(corner, folder / "spur", lock["vlock"],
+                                              static_offset(lock["parameters"], lock["details"],
+                                                            lock["vlock"]), SPUR_CYCLES)), ("lock",))
+    tasks["control"] = (at_lock(lambda lock: control_noise(corner, folder / "control_noise",
+                                                           lock["vlock"])), ("lock",))
+    for searched, held in ends:
+        tasks[f"search{searched}"] = (lambda _, t=searched: other_search(corner, t), ())
+        tasks[f"hold{held}"] = (lambda inputs, t=searched, h=held: hold(corner, h, inputs["lock"],
+                                                                       inputs[f"search{t}"]),
+                                ("lock", f"search{searched}"))
+    tasks["cold"] = (lambda inputs: cold_start(inputs["lock"]["parameters"], corner), ("lock",))
+    results = schedule(tasks, light=("trim", "lock", "cold"))
+
+    lock = results["lock"]
+    parameters, details = lock["parameters"], lock["details"]
+    figures = spur_figures(results["spur"], corner, lock["gain"])
+    figures += margin_figures(parameters, details, lock["band"])
+    figures.append(("vctrl_lock_v", lock["vlock"]))
+    for searched, held in ends:
+        result = results[f"hold{held}"]
+        end = "cold" if searched == COLD else "hot"
+        figures += [("vctrl_lock_v", result["vlock"]), (f"band_searched_{end}", result["band"]),
+                    (f"trim_searched_{end}", result["trim"])]
+    figures += jitter_figures(parameters, results, lock["gain"], corner)
+    figures += results["cold"]
+    figures += [("model_band", lock["band"]), ("model_trim", lock["trim"]), ("model_vlock", lock["vlock"]),
+                ("model_count_error", lock["count_error"])]
+    figures += detail_figures(parameters, details, lock["band"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures += [("run_minutes", (time.time() - began) / 60),
+                ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
+    return figures
+
+
+def prelude_runs(lock):
+    """At the lock point: base, each slice's bias raised, and the trim codes either side."""
+    band, trim, vlock = lock["band"], lock["trim"], lock["vlock"]
+    return ([(band, trim, vlock, slice_) for slice_ in (-1, 0, 1, 2)]
+            + [(band, code, vlock, -1) for code in (max(trim - 1, 0), min(trim + 1, TRIMS - 1))])
+
+
+def prelude_shares(prelude, gain):
+    frequency = prelude["frequency"]
+    slopes = (frequency[0] - frequency[1:4]) / SHIFT
+    if not np.all(np.isfinite(slopes)) or gain <= 0:
+        raise BenchError("the slices' shares at the lock voltage can't be read")
+    return slopes / gain
+
+
+def static_offset(parameters, details, vlock):
+    """Feedback delay that cancels the pump's net charge a cycle at the lock voltage.
+
+    The net charge measured at zero offset and 0.9 V is moved to the lock voltage by the
+    DC mismatch of the two currents over the overlap.
+    """
+    up = np.interp(vlock, parameters.pump_controls, parameters.pump_up)
+    down = np.interp(vlock, parameters.pump_controls, parameters.pump_down)
+    mismatch = (up - down) - (np.interp(0.9, parameters.pump_controls, parameters.pump_up)
+                              - np.interp(0.9, parameters.pump_controls, parameters.pump_down))
+    charge = details["charge"] + mismatch * parameters.reset_overlap
+    return -charge / (0.5 * (up + down))
+
+
+def spur_figures(run_result, corner, gain):
+    overlaps, charges = lock_cycles(run_result, corner.vdd)
+    keep = run_result["time"] >= SPUR_FROM
+    spur = measure.spur_dbc(run_result["time"][keep], run_result["vctrl"][keep], REFERENCE, gain)
+    return [("spur_dbc", spur), ("spur_net_charge_fc", float(np.mean(charges[1:])) * 1e15)]
+
+
+def margin_figures(parameters, details, band):
+    bandwidths, margins = [], []
+    for index, voltage in enumerate(GAIN_AT):
+        bandwidth, margin = model.worst_bandwidth_margin(at_voltage(parameters, details, index), band,
+                                                         at=(voltage,))
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+    return [("bandwidth_mhz", measure.worst(bandwidths, target=2e6) / 1e6),
+            ("phase_margin_deg", min(margins))]
+
+
+def jitter_figures(parameters, results, gain, corner):
+    kicked = results["isf"]
+    noise = results["noise"]
+    prelude = results["prelude"]
+    control = results["control"]
+    frequency = NOISE_GRID
+
+    # Tank: kicks against the differential noise current at each bias point
+    noise_phase = 2 * np.pi * np.arange(PHASES) / PHASES
+    white = white_phase_noise(kicked["phase"], kicked["sensitivity"], noise_phase, noise["tank"])
+
+    # Tail: the trim's frequency step against its current step, on the tail's own noise
+    tail_rise = noise["tail_current"][2] - noise["tail_current"][0]
+    frequency_rise = prelude["frequency"][5] - prelude["frequency"][4]
+    if tail_rise <= 0:
+        raise BenchError("the tail current does not rise with the trim code")
+    pushing = frequency_rise / tail_rise
+    tail_density = np.exp(np.interp(np.log(frequency), np.log(noise["tail"][:, 0]),
+                                    np.log(noise["tail"][:, 1] ** 2)))
+    gate_density = np.exp(np.interp(np.log(frequency), np.log(noise["gate"][:, 0]),
+                                    np.log(noise["gate"][:, 1] ** 2)))
+
+    # Filter: short-circuit current noise over its own admittance
+    filter_current = np.exp(np.interp(np.log(frequency), np.log(control["filter"][:, 0]),
+                                      np.log(control["filter"][:, 1] ** 2)))
+    s = 2j * np.pi * frequency
+    admittance = s * parameters.c2 + s * parameters.c1 / (1 + s * parameters.resistor * parameters.c1)
+    filter_voltage = filter_current / np.abs(admittance) ** 2
+
+    sources = {
+        "oscillator": ("oscillator", frequency, white / frequency ** 2 + pushing ** 2 * tail_density / frequency ** 2),
+        "pump": ("pump", control["pump"][:, 0], control["pump"][:, 1] ** 2),
+        "filter": ("control", frequency, filter_voltage),
+        "bias": ("oscillator", frequency, gain ** 2 * gate_density / frequency ** 2),
+    }
+    shaped = model.closed_loop_noise(parameters, gain, frequency, sources)
+    total = sum(shaped.values())
+    jitter = measure.integrated_jitter(frequency, total, JITTER_LOW, JITTER_HIGH, TARGET)
+    figures = [("jitter_ps", jitter * 1e12)]
+    for name, density in shaped.items():
+        figures.append((f"jitter_share_{name}_ps",
+                        measure.integrated_jitter(frequency, density, JITTER_LOW, JITTER_HIGH, TARGET) * 1e12))
+    figures.append(("isf_rms_per_fc", float(np.sqrt(np.mean(kicked["sensitivity"] ** 2))) * 1e-15))
+    figures.append(("tail_pushing_mhz_per_ma", pushing / 1e6 * 1e-3))
+    if os.environ.get("ARTOQ_PLOTS") == "1":
+        plot_noise(frequency, shaped, ROOT / "plots" / "phase_noise.png", corner.name)
+    return figures
+
+
+def plot_noise(frequency, shaped, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=90)
+    for name, density in shaped.items():
+        axes.semilogx(frequency, 10 * np.log10(density / 2), label=name)
+    axes.semilogx(frequency, 10 * np.log10(sum(shaped.values()) / 2), "k", label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, {corner}, estimate")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def cold_start(parameters, corner):
+    """Lock time from cold start: the logic in Icarus around the fitted model."""
+    if not LOGIC.exists():
+        raise BenchError(f"{LOGIC} is missing, so the cold start can't run")
+    path = corner.folder / "parameters.json"
+    parameters.save(path)
+    result = subprocess.run([sys.executable, str(LOGIC), "cold", "--parameters", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    (corner.folder / "cold_start.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^lock_time_us\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        raise BenchError("the cold start run failed; see cold_start.log")
+    return [("lock_time_us", float(found[0]))]
+
+
+def detail_figures(parameters, details, band):
+    node_result = details["node"]
+    middle = GAIN_AT.index(0.9)
+    figures = [("filter_r_kohm", parameters.resistor / 1e3), ("filter_c1_pf", parameters.c1 * 1e12),
+               ("filter_c2_drawn_pf", node_result["c2"] * 1e12)]
+    figures += [("vctrl_node_pf", capacitance * 1e12) for capacitance in node_result["node"]]
+    for k, entry in enumerate(node_result["slices"][middle]):
+        figures += [(f"slice{k}_rb_kohm", entry["rb"] / 1e3), (f"slice{k}_cs_ff", entry["series"] * 1e15),
+                    (f"slice{k}_cv_ff", entry["varactor"] * 1e15),
+                    (f"slice{k}_rb_c_ns", entry["rb"] * entry["capacitance"] * 1e9)]
+    figures += [("tuning_fit_miss_pct", 100 * details["pair_miss"]),
+                ("tuning_peak_db", details["peak"][0]), ("tuning_peak_mhz", details["peak"][1] / 1e6),
+                ("tuning_zero_ns", parameters.tuning_resistance * parameters.tuning_series * 1e9),
+                ("tuning_pole_ns", parameters.tuning_resistance
+                 * (parameters.tuning_series + parameters.tuning_varactor) * 1e9),
+                ("reset_overlap_ps", parameters.reset_overlap * 1e12),
+                ("pump_up_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_up)) * 1e6),
+                ("pump_down_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_down)) * 1e6),
+                ("vmid_v", parameters.vmid)]
+    figures += [("gain_mhz_per_v", gain / 1e6) for gain in model.local_gains(parameters, band, GAIN_AT)]
+    return figures
+
+
+def main():
+    corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                    float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
+                    os.environ["SIGNOFF_NETLIST"], pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
+    print("* jitter_ps is an estimate: kicked-transient impulse sensitivity and .noise "
+          "densities through the linear loop, not a noise transient", flush=True)
+    for name, value in run(corner):
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.WaveformError, KeyError, ValueError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        sys.exit(1)

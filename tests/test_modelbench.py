@@ -1,0 +1,213 @@
+# ============================================================================
+# test_modelbench.py  Known answers for the model bench's measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from artoq import measure, model, modelbench
+
+VDD = 1.8
+PERIOD = 1 / 3.2e9
+
+
+# ---------------------------------------------------------------- filter and tuning fits
+
+def filter_admittance(resistor, c1, c2, frequency):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * resistor * c1)
+
+
+def test_filter_fit_recovers_its_values():
+    frequency = np.geomspace(1e3, 1e9, 121)
+    found = modelbench.fit_filter(frequency, filter_admittance(22.3e3, 16e-12, 0.25e-12, frequency))
+    assert found == pytest.approx((22.3e3, 16e-12, 0.25e-12), rel=1e-4)
+
+
+def test_filter_fit_sees_a_doubled_resistor():
+    frequency = np.geomspace(1e3, 1e9, 121)
+    found = modelbench.fit_filter(frequency, filter_admittance(44.6e3, 16e-12, 0.25e-12, frequency))
+    assert found[0] == pytest.approx(44.6e3, rel=1e-4)
+
+
+def test_filter_fit_fails_on_a_garbled_admittance():
+    frequency = np.geomspace(1e3, 1e9, 121)
+    admittance = filter_admittance(22.3e3, 16e-12, 0.25e-12, frequency)
+    admittance[::7] *= -1
+    with pytest.raises(modelbench.BenchError):
+        modelbench.fit_filter(frequency, admittance)
+
+
+def test_pair_fit_keeps_zero_below_pole_apart():
+    frequency = np.geomspace(1e5, 1e9, 81)
+    s = 2j * np.pi * frequency
+    zero, pole, miss = modelbench.fit_pair(frequency, (1 + s * 4e-9) / (1 + s * 9e-9))
+    assert (zero, pole) == pytest.approx((4e-9, 9e-9), rel=1e-4)
+    assert miss < 1e-6
+
+
+# ---------------------------------------------------------------- gain shares
+
+def test_shares_follow_each_slice_fall():
+    # Base 3.2 GHz; raising slices 0, 1 and 2 by 20 mV drops 1, 2 and 1 MHz
+    base = 3.2e9
+    frequency = np.array([base, base - 1e6, base - 2e6, base - 1e6] * 3)
+    found, gains = modelbench.shares({"frequency": frequency}, 0)
+    assert found[0] == pytest.approx([0.25, 0.5, 0.25])
+    assert gains[0] == pytest.approx(4e6 / modelbench.SHIFT)
+
+
+def test_shares_fail_when_the_gain_has_the_wrong_sign():
+    base = 3.2e9
+    frequency = np.array([base, base + 1e6, base + 2e6, base + 1e6] * 3)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.shares({"frequency": frequency}, 0)
+
+
+# ---------------------------------------------------------------- PFD pulses
+
+def lock_record(overlap, current, cycles=4):
+    time = np.arange(0, modelbench.FIRST_EDGE + cycles * modelbench.CYCLE, 1e-12)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    pump = np.zeros_like(time)
+    for k in range(cycles):
+        edge = modelbench.FIRST_EDGE + k * modelbench.CYCLE
+        up[(time >= edge) & (time < edge + overlap)] = VDD
+        down[(time >= edge + 10e-12) & (time < edge + overlap + 30e-12)] = VDD
+        pump[(time >= edge) & (time < edge + 100e-12)] = current
+    return {"time": time, "up": up, "down": down, "vctrl": np.full_like(time, 0.9), "current": pump}
+
+
+@pytest.mark.parametrize("current", [10e-6, -10e-6])
+def test_lock_cycles_overlap_and_charge_sign(current):
+    overlaps, charges = modelbench.lock_cycles(lock_record(200e-12, current), VDD)
+    assert overlaps == pytest.approx(np.full(overlaps.size, 190e-12), abs=2e-12)
+    assert charges == pytest.approx(np.full(charges.size, current * 100e-12), rel=0.02)
+
+
+def test_lock_cycles_fail_on_a_missing_pulse():
+    record = lock_record(200e-12, 10e-6)
+    record["down"][:] = 0
+    with pytest.raises(measure.WaveformError):
+        modelbench.lock_cycles(record, VDD)
+
+
+# ---------------------------------------------------------------- impulse sensitivity
+
+def kicked_tank(strength):
+    """Tank whose phase steps by strength x cos(phase) x charge at each kick."""
+    starts = modelbench.kicks(PERIOD)
+    time = np.arange(0, starts[-1] + 10 * PERIOD, 0.5e-12)
+    omega = 2 * np.pi / PERIOD
+    phase = omega * time
+    expected = []
+    for start in starts:
+        centre = start + modelbench.KICK_WIDTH / 2
+        at = np.mod(np.interp(centre, time, phase), 2 * np.pi)
+        step = strength * np.cos(at) * modelbench.KICK_CHARGE
+        expected.append((at, step / modelbench.KICK_CHARGE))
+        phase = phase + step * (time >= centre)
+    high = 0.45 * np.sin(phase)
+    return time, high, -high, starts, np.asarray(expected)
+
+
+@pytest.mark.parametrize("strength", [2e12, -2e12])
+def test_sensitivity_recovers_the_kicks_with_their_sign(strength):
+    time, high, low, starts, expected = kicked_tank(strength)
+    found = modelbench.sensitivity(time, high, low, starts)
+    assert found["period"] == pytest.approx(PERIOD, rel=1e-4)
+    assert np.allclose(np.cos(found["phase"]), np.cos(expected[:, 0]), atol=0.01)
+    assert np.allclose(found["sensitivity"], expected[:, 1], rtol=0.02, atol=0.02 * abs(strength))
+    assert found["high"][0] == pytest.approx(0.0, abs=0.01)
+    assert found["high"][3] == pytest.approx(0.45, rel=0.01)
+
+
+def test_sensitivity_fails_without_oscillation():
+    time = np.arange(0, 80e-9, 1e-12)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.WaveformError):
+        modelbench.sensitivity(time, flat, flat, modelbench.kicks(PERIOD))
+
+
+def test_white_phase_noise_known_answer():
+    phase = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    sensitivity = np.full(20, 1e12)
+    noise_phase = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    density = np.full(12, 4e-23)
+    found = modelbench.white_phase_noise(phase, sensitivity, noise_phase, density)
+    assert found == pytest.approx(1e24 * 4e-23 / (2 * np.pi) ** 2)
+
+
+def test_white_phase_noise_weights_the_noisy_phase():
+    # Sensitive only where the noise is: the product, not the two means
+    phase = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    sensitivity = np.where(phase < np.pi, 2e12, 0.0)
+    noise_phase = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    density = np.where(noise_phase < np.pi, 4e-23, 1e-30)
+    found = modelbench.white_phase_noise(phase, sensitivity, noise_phase, density)
+    assert found == pytest.approx(0.5 * 4e24 * 4e-23 / (2 * np.pi) ** 2, rel=0.15)
+
+
+# ---------------------------------------------------------------- control window
+
+def table_parameters(rows):
+    parameters = model.nominal("tt")
+    controls = np.asarray(modelbench.CONTROLS)
+    return parameters.__class__(**{**parameters.__dict__, "controls": controls,
+                                   "bands": np.asarray(rows, dtype=float)})
+
+
+def test_held_voltage_interpolates_inside_the_window():
+    controls = np.asarray(modelbench.CONTROLS)
+    rows = [3.2e9 + 150e6 * (controls - 0.9) + 75e6 * (3 - k) for k in range(8)]
+    assert modelbench.held_voltage(table_parameters(rows), 3) == pytest.approx(0.9, abs=1e-9)
+    assert modelbench.held_voltage(table_parameters(rows), 4) == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset, pinned", [(+300e6, 0.4), (-300e6, 1.4)])
+def test_held_voltage_pins_a_band_that_misses(offset, pinned):
+    controls = np.asarray(modelbench.CONTROLS)
+    rows = [3.2e9 + offset + 150e6 * (controls - 0.9) for _ in range(8)]
+    assert modelbench.held_voltage(table_parameters(rows), 2) == pinned
+
+
+# ---------------------------------------------------------------- reading runs
+
+def test_printed_rows_and_a_garbled_line():
+    log = "point 3 7 0.5 -1 3.13 0.44\nother\npoint 3 7 0.9 -1 3.19 0.45\n"
+    rows = modelbench.printed(log, "point", 6)
+    assert rows.shape == (2, 6) and rows[1, 4] == 3.19
+    with pytest.raises(modelbench.BenchError):
+        modelbench.printed("point 3 7 0.5 x 3.13 0.44\n", "point", 6)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.printed("point 3 7 0.5\n", "point", 6)
+
+
+def test_compose_keeps_negative_values_apart():
+    assert modelbench.compose("trims", [-1, -1, 7]) == "compose trims values (-1) (-1) (7)"
+
+
+# ---------------------------------------------------------------- trim
+
+def test_calibrated_trim_takes_the_last_code_under_the_set_point():
+    amplitude = 0.20 + 0.04 * np.arange(16)
+    assert modelbench.calibrated_trim(amplitude) == 6
+    assert modelbench.calibrated_trim(amplitude[::-1]) == 0
+
+
+def test_calibrated_trim_fails_on_a_short_table():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.calibrated_trim(np.linspace(0.2, 0.8, 15))
+
+
+def test_match_pair_recovers_a_lag_and_a_lead():
+    for zero, pole in ((4e-9, 9e-9), (30e-9, 25e-9)):
+        s = 2j * np.pi * 2e6
+        found = modelbench.match_pair(2e6, (1 + s * zero) / (1 + s * pole))
+        assert found == pytest.approx((zero, pole), rel=1e-6)
+
+
+def test_match_pair_refuses_a_response_no_pair_gives():
+    # Gain above one with a lag: a pair with positive time constants can't
+    assert modelbench.match_pair(2e6, 1.1 * np.exp(-0.1j)) is None

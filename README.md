@@ -21,7 +21,62 @@ The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based
 
 Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/pll.spice` wires them together and is included by the decks.
 
-## 2. Results
+## 2. Calibration logic
+
+The logic in `rtl/` (top module `calibration`, one module a file) is clocked by the 100 MHz reference. After reset it enables the bias, starts the oscillator at trim 15 and band 4 with vctrl held at vmid, trims the tail against the peak detector, searches the band by counting both edges of the 200 MHz tap, releases the loop and declares lock after 64 good cycles. Each tap edge has its own counter and its own window synchroniser, so the sum of the two counts can be odd and a count is worth 6.25 MHz over 128 reference cycles. The chosen band is counted once more over 256 cycles (3.125 MHz a count), and the search fails when that count is 16 or more (50 MHz) from 3.2 GHz. A good cycle has no slip (fb/2 sampled on the reference's falling edge) and `outside` low. Lock is lost on the first slip or when `outside` is high in 4 of 16 cycles, and the loss is sticky unless relock is enabled. Every flop of the tap and feedback domains resets asynchronously and is released through a synchroniser of its own domain.
+
+The sequence is given in the following table, in reference cycles of 10 ns.
+
+| Step | Action | Cycles |
+|---|---|---|
+| Bias | bias enabled, fixed wait | 100 |
+| Start | oscillator on at trim 15, band 4, hold on | 50 |
+| Trim | successive approximation over 4 bits: from 15, each bit from the top is cleared and stays cleared while `high` holds after 0.3 us | 4 x 30 |
+| Band trials | successive approximation over 3 bits, then the neighbour across the target; the smaller error wins, a tie goes to the lower code (20 settling, 128 counting, 6 reading) | 4 x 154 |
+| Band check | the chosen band counted over 256 cycles; 16 counts or more sets `search_fail` and parks with hold on | 282 |
+| Release | hold off, pump on; `lock_fail` and park after 800 cycles without lock | up to 800 |
+| Lock | 64 consecutive good cycles | 64 |
+
+Release starts 11.68 us after reset, and `lock_fail` comes at 19.68 us at the latest. If `high` is still low at trim 15, STATUS bit 4 is set, the trim stays at 15 and the sequence goes on, since a dead oscillator is then caught by the count.
+
+The ports of `calibration` are listed in the following table.
+
+| Port | Direction | Width | Reset | Meaning |
+|---|---|---|---|---|
+| reference | in | 1 | | 100 MHz reference clock |
+| reset_n | in | 1 | | asynchronous reset, active low, released in each domain through its own synchroniser |
+| tap | in | 1 | | 200 MHz tap of divide16, both edges counted |
+| feedback | in | 1 | | fb, 100 MHz |
+| high | in | 1 | | peak detector, amplitude above the set point |
+| outside | in | 1 | | PFD phase window, sampled on the reference's falling edge |
+| addr, wdata, write | in | 3, 8, 1 | | register bus |
+| bias_enable | out | 1 | 0 | bias on |
+| oscillator_enable | out | 1 | 0 | oscillator on, from the start step |
+| band | out | 3 | 4 | band in use |
+| trim | out | 4 | 15 | tail trim code in use |
+| amplitude | out | 2 | 2 | peak detector set point (0.35, 0.40, 0.45, 0.50 V) |
+| pump | out | 2 | 1 | pump current (0.75, 1.0, 1.25, 1.5 x 100 uA) |
+| hold | out | 1 | 1 | vctrl held at vmid, pump idle |
+| locked | out | 1 | 0 | 64 good cycles seen and no loss since |
+| search_fail | out | 1 | 0 | the chosen band is 50 MHz or more off; parked with hold on |
+| lock_fail | out | 1 | 0 | no lock within 8 us of release; parked with hold on |
+| lock_lost | out | 1 | 0 | lock lost, held until reset or a start |
+| rdata | out | 8 | 0 | register read data, one cycle after addr |
+
+The registers sit on a synchronous bus in the reference domain, as listed in the following table. Writes are taken from the third reference cycle after reset_n rises.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 start, 1 relock, 2 band override, 3 trim override | 0x00 | start (reads 0) restarts from the bias step and clears the flags |
+| 1 | BAND | 2:0 | 4 | write: override value; read: band in use |
+| 2 | TRIM | 3:0 | 15 | write: override value; read: trim in use |
+| 3 | AMPLITUDE | 1:0 | 2 | set point code |
+| 4 | PUMP | 1:0 | 1 | pump code |
+| 5 | STATUS | 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short, 7:5 step | 0x00 | steps: 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost, 7 parked |
+| 6 | COUNT | 7:0 | 0x00 | signed error of the last window, saturating at -128 and +127: count less 512 after a trial, count less 1024 after the check |
+| 7 | ID | 7:0 | 0x32 | constant |
+
+## 3. Results
 
 The figures below are schematic simulations of the transistor blocks on the kit's models, each named by the run that made it. The loop model, the calibration logic and the layout are not built yet, and their rows stand open in `signoff/pending`.
 
@@ -48,7 +103,7 @@ The results are listed in the following table. "loop" is the loop bench in the `
 
 The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl 20 mV above its 0.970 V lock voltage and the reference 100 ps early, for 1.0 us. The lock transient of that run is in `plots/lock_transient.png` (it locked at 0.9696 V) and the tuning curves in `plots/tuning_curves.png`. The reference spur, bandwidth, phase margin, control window, jitter and lock time are rows of the loop model, which is not built yet.
 
-## 3. Use
+## 4. Use
 
 The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
@@ -64,7 +119,7 @@ CI runs `.ci/run`, which installs the packages and calls `make check`. On a clea
 
 Other targets: `make vco` and `make quadrature` run one sign-off bench at the typical corner, `make pump` records the pump's mismatch over the window in `runs/pump_mismatch.txt`, `make plots` redraws the tuning curves, and `make behavioural` runs the loop with the behavioural oscillator and dividers (`spice/behavioural/`).
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 | Folder | Contents |
 |---|---|
