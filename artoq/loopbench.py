@@ -83,15 +83,6 @@ def bits(name, code, width):
     return [f".param {name}{k}={(code >> k) & 1}" for k in range(width)]
 
 
-def cells_text(netlist):
-    """Includes for the cells, adding the kit's standard cells where the netlist lacks them."""
-    lines = [f".include {netlist}"]
-    text = pathlib.Path(netlist).read_text().lower()
-    if f".subckt {FLIP_FLOP}" not in text and str(spice.kit_cells()).lower() not in text:
-        lines.insert(0, f".include {spice.kit_cells()}")
-    return lines
-
-
 def body(path):
     """A deck's text after its title line."""
     return path.read_text().split("\n", 1)[1]
@@ -103,7 +94,7 @@ def deck(header, netlist, preset, tstop, tref, vstart=None):
     lines = [
         "* Artoq whole loop",
         f".include {header}",
-        *cells_text(netlist),
+        *spice.cell_includes(netlist, FLIP_FLOP),
         f".include {WIRING}",
         f".param tstop={tstop:.6e}",
         f".param tref={tref:.6e}",
@@ -120,7 +111,7 @@ def cycles_deck(header, netlist, preset, tstop, tref, kick):
     lines = [
         "* Artoq ten cycles",
         f".include {header}",
-        *cells_text(netlist),
+        *spice.cell_includes(netlist, FLIP_FLOP),
         f".include {WIRING}",
         f".param tstop={tstop:.6e}",
         f".param tref={tref:.6e}",
@@ -383,7 +374,7 @@ def settling_deck(header, netlist, parameters, band, drawn_c2, rise, step=STEP, 
     lines = [
         "* Artoq settling run",
         f".include {header}",
-        *cells_text(netlist),
+        *spice.cell_includes(netlist, FLIP_FLOP),
         *(f".include {BEHAVIOURAL / name}.spice" for name in ("fitted", "dividers")),
         f".param tstop={tstop:.6e} tmax={largest:.3e} vstart={vlock:.5f} cvctrl={node:.4e}",
         f".param start={start:.9f} tuning={tuning:.4e} share={share:.5f} sharp={sharpness(rise):.3f}",
@@ -437,7 +428,7 @@ def node_deck(header, netlist, preset, vnode, vstep):
     lines = [
         "* Artoq vctrl node",
         f".include {header}",
-        *cells_text(netlist),
+        *spice.cell_includes(netlist, FLIP_FLOP),
         f".param vnode={vnode:.4f} vstep={vstep:g}",
         *bits("band", preset["band"], 3),
         *bits("trim", preset["trim"], 4),
@@ -553,7 +544,7 @@ def drawn_capacitance(header, netlist, folder):
     lines = [
         "* Artoq drawn C2",
         f".include {header}",
-        *cells_text(netlist),
+        *spice.cell_includes(netlist, FLIP_FLOP),
         "vnode node 0 dc 0.9 ac 1",
         "xfilter node 0 0 loopfilter",
         ".control",

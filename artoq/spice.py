@@ -62,6 +62,15 @@ def kit_cells():
     return PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
+def cell_includes(netlist, marker="sky130_fd_sc_hd__dfrtp_1"):
+    """Includes for a cell netlist, with the kit's standard cells ahead where it lacks them."""
+    lines = [f".include {netlist}"]
+    text = pathlib.Path(netlist).read_text().lower()
+    if f".subckt {marker}" not in text and str(kit_cells()).lower() not in text:
+        lines.insert(0, f".include {kit_cells()}")
+    return lines
+
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
