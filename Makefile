@@ -16,10 +16,11 @@ build/.installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Main job: typical closed loop and its lock transient plot
+# Main job: the typical whole loop from its preset, run whatever its length,
+# and its lock transient plot
 lock: build/.installed
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m artoq.plots lock $(RUNS)/pll.sim.loop/spec/loop/tt/whole plots/lock_transient.png
+	$(PYTHON) -m artoq.loopbench tt whole
+	$(PYTHON) -m artoq.plots lock build/loop/tt/whole plots/lock_transient.png
 
 # Tests: measurements, then the whole sign-off of each configuration, then
 # the open items; every step runs, and any failure fails the target

@@ -27,8 +27,7 @@ schematic simulation unless it says otherwise.
      - Three varactor slices with gate biases about 0.3 V apart; the
        locking band's gain held within 15% over 0.5 to 1.3 V.
      - Oscillator bench, fed by the bias block: row gain_window on the local
-       gain at 0.54, 0.9 and 1.26 V. Met at tt and ff, missed at ss (121 to
-       175 MHz/V) because the varactor taps follow the supply; listed.
+       gain at 0.54, 0.9 and 1.26 V, now 190 MHz/V +-15% (see R17).
    * - R2
      - The varactors' wells and the pump add about 0.23 pF to C2, and a
        20 ns varactor bias pole sits near 8 MHz; margin falls to 50 to
@@ -140,14 +139,14 @@ shortest simulation that shows it.
        with the band fixed raises the coil's resistance and lowers the
        frequency, so lock needs more than the window and the pump give.
      - serious
-     - Held open. With the band and trim fixed, the lock voltage moves by
-       -168 to +151 mV over -40 to 105 C, mostly because the amplitude
-       falls at a fixed trim. A varactor bias coefficient of -0.5 mV/K holds
-       +-0.04 V at tt only, so the fix is an amplitude held over
-       temperature.
-     - benches/drift.py (schematic, five process and supply cases). The
-       model's case that searches at one extreme and holds at the other is
-       not built yet.
+     - The tail reference rises with temperature like the coil's loss
+       (PTAT, 3.3e-3/K), and the varactor biases are fixed voltages with no
+       slope; lock points at 0.54, 0.9 and 1.26 V.
+     - make drift (benches/drift.py --tail block, schematic, five process
+       and supply cases): the lock voltage of a fixed band moves -110.7 to
+       +92.8 mV from one temperature end to the other, within +-120 mV.
+       Row control_window on the model bench, searched at one end and held
+       at the other.
    * - S2
      - Bandwidth and margin judged only at the lock voltage each corner
        happens to reach miss a die that locks at the edge of the window,
@@ -156,4 +155,95 @@ shortest simulation that shows it.
      - The oscillator bench measures the locking band's local gain at 0.54,
        0.9 and 1.26 V at every corner (row gain_window). The model must
        report the worst bandwidth and margin of the three.
-     - Row gain_window (missed at ss, listed). The model is not built yet.
+     - Row gain_window; rows bandwidth and phase_margin on the model
+       bench, worst of the three gains.
+
+3. Third review
+===============
+
+The changes after the first loop (temperature, supply-independent references, 190 MHz/V, both tap edges counted, the loop at every corner) were reviewed again by hand from the plan and the first loop's figures. Each finding below names the run or test that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Both edge counts are always equal: a window synchronised to one
+       tap edge makes every sum even, so a count is worth 12.5 MHz.
+     - serious
+     - Each counter has its own window synchroniser on its own edge.
+     - Logic bench cases tap_phase_0 to tap_phase_3 (odd sums, 513 and
+       1026); the planted fault logic_shared_window, which shares one
+       synchroniser, is caught.
+   * - R17
+     - vmid and the varactor biases follow the supply (vmid 0.855 V at
+       1.71 V); the 67 MHz band step was no bound.
+     - serious
+     - vmid and the varactor biases from a pnp bandgap, independent of
+       the supply; gain raised to 190 MHz/V.
+     - Bias bench: vmid 0.896 to 0.908 V over 1.71 to 1.89 V, -40 to 105
+       C and the three corners. Row gain_window (161.5 to 218.5 MHz/V) on
+       the oscillator bench at tt, ss and ff; row control_window on the
+       model bench, at each corner and searched at the other end of the
+       temperature range. vvar2 at 1.65 V still moves 5 to 17 mV with the
+       supply (listed in the failures).
+   * - R18
+     - At 10 counts a band 55 MHz off passes; an 8-bit COUNT wraps, so a
+       dead or half-rate tap reads on target.
+     - serious
+     - Fail at 50 MHz (a 256-cycle check of the chosen band, 16 counts of
+       3.125 MHz, so quantisation cannot move 45 or 56 MHz across it);
+       full-width compares; COUNT saturates.
+     - Logic bench cases near_high_45, near_low_45, near_high_56 and
+       near_low_56, each at four tap phases, dead_tap and half_rate_tap
+       (COUNT -128).
+   * - R19
+     - A start from the oscillator bench's lock voltage spends the
+       settling budget (121 mV off at tt).
+     - serious
+     - Each corner's whole loop starts from its own recorded lock
+       voltage.
+     - Row lock_every_corner. Not met: the whole loop on the new blocks
+       is recorded at 42 to 49 minutes a corner, over its limit, and the
+       presets come from 400 ns runs at tt and ss and from the model at
+       ff; listed.
+   * - R20
+     - The CPU budget does not close on 2 cores.
+     - serious
+     - Recorded presets so the whole loop starts at once; CPU sum
+       recorded with each CI run.
+     - CI's CPU sum in the README. Not met while the whole loop, the loop
+       bench's model fit and the settling run each take 20 to 50 minutes
+       a corner; listed.
+   * - R21
+     - The first loop's filter (b = 14) leaves 55.0 deg once the PFD's
+       sampling and the tuning pole-zero pair are counted.
+     - serious
+     - b = 20: R 22.3 kOhm, C1 16.0 pF, C2 0.84 pF in total (0.151 pF
+       drawn beside 0.689 pF of node capacitance at tt).
+     - Row phase_margin on the model bench, worst of the gains at 0.54,
+       0.9 and 1.26 V, with both delays and the measured node
+       capacitance.
+   * - R22
+     - Warmed from a cold calibration at ff and 1.71 V, the CML divide-
+       by-2 chattered and the feedback counted 14 to 16.
+     - serious
+     - Tank amplitude held over temperature by a PTAT tail (3.3e-3/K);
+       divide-by-2 mended to divide from half the nominal drive up.
+     - Divider sensitivity bench (make dividers) at the corners and
+       crossings; ten transistor cycles (row lock_count) at every corner;
+       make crossings (runs/crossings.txt).
+   * - R23
+     - At ff and -40 C the loop deck's operating point fails and the
+       transient fallback drops the .ic values.
+     - serious
+     - A nodeset on vctrl, the filter node and the bank switches' inner
+       nodes; the loop bench prints vctrl at t = 0 and fails when it is 5
+       mV off.
+     - The ff pilot converges by dynamic gmin stepping and starts at
+       0.746 V for a 0.746 V preset (loop bench pilot, ff, schematic).

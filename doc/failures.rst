@@ -19,7 +19,7 @@ Every run named is a schematic simulation.
      - Cause
      - Fix
    * - A pfet_01v8 tail mirror left the tail no headroom.
-     - |Vt| is about 1.1 V at l of 0.5 um and more in these models.
+     - The threshold is about 1.1 V at l of 0.5 um and more in these models.
      - Low-Vt mirror units at l = 1 um.
    * - A tail of 0.6 + 0.08 mA a code could not reach the 0.45 V set point
        at ff and -40 C (0.44 to 0.47 V at code 0).
@@ -47,6 +47,36 @@ Every run named is a schematic simulation.
    * - The oscillator bench printed stray figures.
      - A `meas` in control mode prints its result as `name = value`.
      - Crossings computed with vector arithmetic.
+   * - With the top varactor bias at 1.45 V the local gain of the locking
+       band could not be held within 15% of 190 MHz/V at all three
+       corners (best about +-20 to 25%).
+     - The slices' bells move about 0.25 V between ff cold and ss hot;
+       hot, the top bell sits below 1.26 V, and slice 0's inversion pulls
+       the top of the window down at ss.
+     - Biases 0.70, 1.20 and 1.65 V, slices of 13, 8 and 24 um2.
+   * - A common varactor-bias slope of +1.2 mV/K moved the fixed-band
+       lock point by +93 to +372 mV at tt.
+     - Hot, the coil's loss and the lower amplitude take about 30 MHz
+       off, which the bells' own movement already cancels.
+     - No slope (0 mV/K).
+   * - The larger slices moved the locking band to 2 at tt and 0 at ss.
+     - Their added capacitance.
+     - Fixed tank MIM cut from 285 to 253 fF a side.
+   * - The oscillator bench at ff and -40 C never finished: the operating
+       point failed gmin and source stepping at band 4, trims 0, 6, 10
+       and 12, and the transient fallback ran past 30 minutes.
+     - The bank switches' inner nodes hang on 100 kOhm pulls and the
+       switch alone. A nodeset on all 79 nodes of the bias block did not
+       help; one on the switched-on unit's inner nodes did.
+     - A nodeset of 0 V on the six inner nodes in the oscillator, drift
+       and loop decks; every code converges by dynamic gmin stepping.
+   * - Integrated jitter of 4.0 to 6.5 ps (model bench, estimate),
+       against 1.5 ps.
+     - Noise of the new varactor bias references reaches the varactor
+       gates above the loop bandwidth (about 0.6 uV/sqrt(Hz) at 1 MHz at
+       tt).
+     - Open: an RC low-pass on each varactor bias output is the first
+       attempt.
 
 1.2 Driver, network and buffers
 -------------------------------
@@ -251,3 +281,135 @@ Every run named is a schematic simulation.
    * - The lock transient's vctrl looked like 30 mV of ripple.
      - The tank's second harmonic couples onto vctrl through the varactors.
      - The plot shows vctrl's mean over each nanosecond.
+
+1.8 Bias references
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The bandgap core came up with its pnp emitter at 0 V.
+     - Resistors written 1.08M and 1.2M, which ngspice reads as
+       milliohms.
+     - Written 1.08meg and 1.2meg.
+   * - vvar levels were 45 mV low, with a slope error that moved with
+       temperature.
+     - The slope injection mirrors were sized by width and fell in other
+       kit width bins than their references.
+     - The mirrors keep the unit width and scale by m.
+   * - ibias_vco rose 3.58e-3/K at 300 K.
+     - The split resistor took 12% of the core branch.
+     - 1.63 MOhm, 8% of the branch, 3.36e-3/K.
+   * - Bias start-up took over 1.2 us at -40 C and 1.71 V.
+     - Both regulation loops slewed at 5 V/us (2.5 uA into 0.5 pF), and
+       the varactor ladder's loop waited for vmid's.
+     - 5 uA tails and 0.25 pF Miller capacitors: 788 ns at worst.
+   * - The tail current read as never settling at tt.
+     - Trap integration left a 1% step that only the next breakpoint
+       cleared.
+     - The bias bench runs gear.
+   * - vvar2 at 1.65 V moves 5 to 17 mV between 1.71 and 1.89 V, and its
+       output impedance rises to 2.3 to 5.4 kOhm at 1.71 V.
+     - Its pass device has only 60 mV across it at 1.71 V.
+     - Open: a wider pass device, or the top slice moved lower.
+   * - The peak detector's trip is 2.6 to 3.5% low at ff.
+     - The detector's own process spread.
+     - Open.
+
+1.9 Calibration logic
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The logic bench's band 45 MHz above target failed its search
+       instead of locking.
+     - 45 MHz is 7.2 counts of 6.25 MHz, and with one count of
+       quantisation the reading is 7 or 8 depending on where the tap's
+       edges fall in the window, so the 8-count threshold fell anywhere
+       from 43.75 to 50 MHz.
+     - The chosen band is counted again over 256 reference cycles (3.125
+       MHz a count) and fails at 16 counts; 45 and 56 MHz now come out
+       right on both sides at four tap phases.
+   * - A count read a fixed two cycles after its window closed could tear
+       on a slow tap (255 to 256 read as 511).
+     - No handshake from the tap domain.
+     - The count is read six cycles after the window, and only from a
+       counter whose acknowledgement has fallen.
+
+1.10 Loop model
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The model bench at a corner ran 8.7 to 13.3 minutes (19 to 26 CPU
+       minutes), against 6.
+     - About 150 oscillator transients of 10 ns, with the impulse-
+       sensitivity and PFD transients.
+     - Open; reduced to 8 control points and shorter PFD runs so far.
+   * - The tuning path's pole-zero fit missed by 21 to 76%.
+     - The amplifier-driven varactor bias peaks the gate response by 4 to
+       8 dB at 5 to 8 MHz.
+     - The pair is matched at 2 MHz and the peak printed beside it.
+   * - The model bench failed under signoff with an unknown kit inverter.
+     - The sign-off netlist carries no standard cells, and the bench had
+       been tried on a hand-made netlist that did.
+     - The bench includes the kit's standard cells where the netlist
+       lacks them, as the loop bench does.
+   * - A PFD bench with a 100 ps step cap gave -0.93 fC of net charge
+       against +0.30 fC at 6.25 ps.
+     - Large steps miss the charge at the pulse edges.
+     - 6.25 ps kept.
+
+1.11 Loop benches
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The behavioural loop locked with fb 14 ps early.
+     - The behavioural fb edge rose in 88 ps against the transistor
+       divider's 39 ps, and the PFD's flip-flop delays a slower clock
+       edge by about 0.25 ps for each ps of rise.
+     - A sharper behavioural edge (sharp = 90, 43 ps), and the settling
+       run copies the transistor fb rise measured on the pilot; -1.7 ps
+       at tt.
+   * - The ten-cycle correction read the oscillator's start-up as a
+       falling frequency.
+     - The varactors' mean charge lifts vctrl by 10.3 mV as the tank's
+       swing grows.
+     - vctrl starts lower by the kick measured on the pilot.
+   * - Settling-run fb edges were misplaced by up to 20 ps with 100 ps
+       steps.
+     - A trap-integrated rotor runs slow and 6 fF holds too little charge
+       for the step check.
+     - Phase integrated exactly against the reference, step-control
+       copies of the edges, 20 ps steps.
+   * - The whole loop on the new blocks is predicted at 42 to 68 minutes
+       a corner, over its 30-minute limit.
+     - The bandgap bias block, larger varactors and the load of the other
+       benches; the first loop ran 21.8 minutes.
+     - Open: the loop bench skips the whole loop on its recorded time,
+       and its rows stay listed.
+   * - The 400 ns recording runs at tt and ss had not settled (-70 and
+       -76 ps at 400 ns).
+     - They started 35 mV above the lock voltage, because the start was
+       estimated from the tank's frequency before the first fb edge.
+     - Open: the presets come from those runs and may be a few mV off.
