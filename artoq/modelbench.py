@@ -101,7 +101,7 @@ def deck(name, corner, temperature, parameters=(), table=None, lines=()):
         if "* run table\n" not in body:
             raise BenchError(f"{name} has no run table marker")
         body = body.replace("* run table\n", "\n".join(table) + "\n", 1)
-    head = [title, f".include {corner.header}", *spice.cell_includes(corner.netlist), f".temp {temperature}",
+    head = [title, f".include {corner.header}", *spice.cell_includes(corner.netlist, "sky130_fd_sc_hd__inv_1"), f".temp {temperature}",
             *lines]
     head += [f".param {key}={value}" for key, value in dict(parameters).items()]
     return "\n".join(head) + "\n" + body
