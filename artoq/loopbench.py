@@ -2,6 +2,7 @@
 # loopbench.py  Whole loop, ten cycles and settling at one corner
 # ============================================================================
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -602,19 +603,26 @@ def main():
 def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
     """What runs beside the whole loop: blocks and model, ten cycles, settling."""
 
-    # Blocks and model
-    parameters = fitted(corner, vdd, temp, header, netlist, folder / "model")
-    band, trim, vlock = model_codes(parameters)
-    print(f"* recorded band {preset['band']}, trim {preset['trim']}, lock {preset['vlock']:.3f} V;"
-          f" model band {band}, trim {trim}, lock {vlock if vlock is None else round(vlock, 3)} V")
-    print(f"model_band = {band}")
-    print(f"model_trim = {trim}")
-    if vlock is not None:
-        print(f"model_vctrl_lock_v = {vlock:.4f}")
+    # Ten cycles and drawn C2 beside the block measurements, which they do not need
+    def early():
+        ten_cycles(header, netlist, preset, folder / "cycles", vdd, kick)
+        return drawn_capacitance(header, netlist, folder / "drawn")
 
-    # Ten cycles and the settling run
-    ten_cycles(header, netlist, preset, folder / "cycles", vdd, kick)
-    drawn = drawn_capacitance(header, netlist, folder / "drawn")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(early)
+
+        # Blocks and model
+        parameters = fitted(corner, vdd, temp, header, netlist, folder / "model")
+        band, trim, vlock = model_codes(parameters)
+        print(f"* recorded band {preset['band']}, trim {preset['trim']}, lock {preset['vlock']:.3f} V;"
+              f" model band {band}, trim {trim}, lock {vlock if vlock is None else round(vlock, 3)} V")
+        print(f"model_band = {band}")
+        print(f"model_trim = {trim}")
+        if vlock is not None:
+            print(f"model_vctrl_lock_v = {vlock:.4f}")
+        drawn = pending.result()
+
+    # Settling run
     settling(header, netlist, parameters, preset["band"], folder / "settling", vdd, drawn, rise)
     if corner == "tt" and settling_plot.wanted():
         settling_plot.plot(folder / "settling")

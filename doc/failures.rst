@@ -75,8 +75,13 @@ Every run named is a schematic simulation.
      - Noise of the new varactor bias references reaches the varactor
        gates above the loop bandwidth (about 0.6 uV/sqrt(Hz) at 1 MHz at
        tt).
-     - Open: an RC low-pass on each varactor bias output is the first
-       attempt.
+     - Open. Attempt 1: an RC low-pass on each varactor bias output
+       (100 kOhm res_high_po, 2.9 pF MIM, 550 kHz) left the DC levels
+       unchanged and gave 2.87 ps at tt (bias share 2.48 ps, margin
+       60.8 deg; model bench by hand, schematic blocks). It is not in the
+       design: the outputs then settle in 2.4 to 3.2 us at ss, and ss and
+       ff were not run. What remains is the reference and amplifier noise
+       near the loop bandwidth.
 
 1.2 Driver, network and buffers
 -------------------------------

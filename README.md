@@ -1,6 +1,6 @@
 # Artoq
 
-Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. A constant-gm bias and a peak detector serve the calibration logic.
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
 
 The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu and Chuang), carried to SKY130 as `doc/adaptation.rst` describes.
 
@@ -105,28 +105,40 @@ The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl
 
 ## 4. Use
 
-The project needs ngspice 45, Python 3.11 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
-The main job runs the whole transistor loop at the typical corner and writes `plots/lock_transient.png`:
-
-    make lock
-
-The tests (pytest on the measurements, then `signoff run` on each configuration in `signoff/`, then the open items):
+The tests (pytest on the measurements, the model and the RTL, then `signoff run` on each configuration in `signoff/`, then the open items):
 
     make check
 
-CI runs `.ci/run`, which installs the packages and calls `make check`. On a clean clone on an 8-core machine it took 23 minutes, most of it the whole-loop run (21.8 minutes on one core) beside the other benches. A second clean-clone run, with other simulations on the machine, took 27 minutes, its whole-loop run 25.2 minutes, with the same figures.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran.
 
-Other targets: `make vco` and `make quadrature` run one sign-off bench at the typical corner, `make pump` records the pump's mismatch over the window in `runs/pump_mismatch.txt`, `make plots` redraws the tuning curves, and `make behavioural` runs the loop with the behavioural oscillator and dividers (`spice/behavioural/`).
+The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
+
+    make lock
+
+Other targets run one bench or record a sweep, as listed in the following table.
+
+| Target | Runs |
+|---|---|
+| `make vco`, `make quadrature`, `make model` | one sign-off bench at the typical corner |
+| `make logic`, `make reset` | the logic bench around the loop model, and the reset test, in Icarus |
+| `make drift` | the lock voltage of a fixed band from one temperature end to the other, five process and supply cases |
+| `make dividers` | the divide-by-2's sensitivity curve at the corners and crossings |
+| `make crossings` | each block's shortest bench at the crossings of the corners, recorded in `runs/crossings.txt` |
+| `make pump` | the pump's mismatch over the window, recorded in `runs/pump_mismatch.txt` |
+| `make plots` | the tuning curves, nine points a band at the oscillator bench's calibration |
+| `make behavioural` | the loop with the behavioural oscillator and dividers |
 
 ## 5. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the top wiring and the behavioural oscillator and dividers |
-| `benches/` | ngspice decks and their runners |
-| `artoq/` | measurements (edges, phase error, duty cycle), the loop bench and the plots |
+| `rtl/` | the calibration logic, one module a file |
+| `benches/` | ngspice decks and their runners; the model bench's decks in `benches/model/`, the cocotb logic bench in `benches/logic/` |
+| `artoq/` | the loop model, measurements (edges, phase error, duty cycle, spur, jitter), the model and loop benches and the plots |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | adaptation note, design review and design failures |
 | `runs/`, `plots/` | recorded results and plots, each made by a committed script |
