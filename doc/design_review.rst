@@ -235,9 +235,12 @@ The changes after the first loop (temperature, supply-independent references, 19
      - serious
      - Tank amplitude held over temperature by a PTAT tail (3.3e-3/K);
        divide-by-2 mended to divide from half the nominal drive up.
-     - Divider sensitivity bench (make dividers) at the corners and
-       crossings; ten transistor cycles (row lock_count) at every corner;
-       make crossings (runs/crossings.txt).
+     - Divider bench (python3 benches/dividers.py --short, schematic, bias
+       block in the bench): no failure at 0.095, 0.19 and 0.34 V from 2.8
+       to 3.6 GHz at tt, ss, ff and the four crossings, divide16 exact;
+       the full sensitivity curve below half drive was not run on the
+       final divider. Ten transistor cycles (row lock_count) at every
+       corner.
    * - R23
      - At ff and -40 C the loop deck's operating point fails and the
        transient fallback drops the .ic values.

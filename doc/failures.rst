@@ -146,6 +146,26 @@ Every run named is a schematic simulation.
    * - ngspice refused device lines ("unknown parameter").
      - `*` is no inline comment in ngspice.
      - Reasons beside devices follow `$`.
+   * - divide2 failed at 95 mV of drive from 2.8 to 3.4 GHz at ff, 105 C
+       and 1.71 V, its output at the input rate or irregular.
+     - With only their own capacitance the latches free-ran at 6 to 7
+       GHz, so a weak clock could not lock them, and the converter
+       squared the chatter.
+     - 53 fF MIM on each latch output and hold pairs 1.4 times the track
+       pairs: free run 1.5 to 2.6 GHz, near half the input.
+   * - With the bias block's current in place of an ideal 50 uA, divide2
+       failed at 95 mV at 2.8 GHz (ff hot at 1.71 V; ss with res and cap
+       low) and at 3.6 GHz (ss cold at 1.71 V).
+     - The constant-gm current runs 33 to 83 uA over the crossings and
+       moved the free run 2.5 times.
+     - A local pfet current that falls when hot added at the diode (tails
+       move 0.67 to 1.27 times), clock devices from 8 to 10 um.
+   * - The dividers bench hid the divider's sensitivity.
+     - It drove 0.35 V through 200 ohm from an ideal bias and counted
+       only an average ratio.
+     - Drive from the measured follower level and impedance (0.19 V
+       nominal, 50 ohm), the bias block in the bench, every output period
+       checked against two input cycles.
 
 1.4 Phase detector and pump
 ---------------------------

@@ -78,30 +78,39 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 
 ## 3. Results
 
-The figures below are schematic simulations of the transistor blocks on the kit's models, each named by the run that made it. The loop model, the calibration logic and the layout are not built yet, and their rows stand open in `signoff/pending`.
+Every figure below names the run that made it and is a schematic simulation of the transistor blocks on the kit's models unless it is marked model (the loop model fitted to the blocks at that corner). The layout is not drawn yet, so nothing is extracted.
 
-The results are listed in the following table. "loop" is the loop bench in the `.ci/run` of a clean clone of this project on an 8-core machine; "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "pump" is `make pump` (`runs/pump_mismatch.txt`).
+The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is the model bench run by hand at each corner with the sign-off environment, "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest frequency | at most 3.15 GHz | 2.918 | 2.775 | 3.059 | vco |
-| Highest frequency | at least 3.25 GHz | 3.472 | 3.336 | 3.603 | vco |
-| Band overlap | at least 1 MHz | 56.2 | 51.6 | 61.9 | vco |
-| Local gain of the locking band (own row) | 127.5 to 172.5 MHz/V | 153.7 to 171.2 | 120.9 to 175.2, missed | 137.1 to 144.9 | vco |
-| Tank amplitude at trim 0 and 15 | brackets 0.45 V | 0.18, 0.69 | 0.01, 0.56 | 0.30, 0.86 | vco |
-| Off-switch drain-gate voltage | under 1.95 V | 1.49 | 1.38 | 1.65 | vco |
+| Lowest frequency | at most 3.15 GHz | 2.918 | 2.775 | 3.062 | vco |
+| Highest frequency | at least 3.25 GHz | 3.495 | 3.358 | 3.630 | vco |
+| Band overlap | at least 1 MHz | 67.9 | 60.9 | 77.5 | vco |
+| Local gain of the locking band (own row) | 161.5 to 218.5 MHz/V | 173.0 to 214.8 | 174.4 to 182.0 | 167.6 to 173.3 | vco |
+| Band and trim calibrated | | 3, 7 | 1, 12 | 6, 4 | vco |
+| Tank amplitude at trim 0 and 15 | brackets 0.45 V | 0.16, 0.67 | 0.02, 0.58 | 0.22, 0.74 | vco |
+| Off-switch drain-gate voltage | under 1.95 V | 1.48 | 1.41 | 1.51 | vco |
 | I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
 | I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
-| Lock, last 20 cycles | at most 25 ps | 2.85 | not run | not run | loop |
-| Static phase offset | 10 ps budget | -1.64 | not run | not run | loop |
-| Power, closed loop | at most 36 mW | 26.5 | not run | not run | loop |
+| Reference spur (model) | at most -40 dBc | -75.4 | -73.5 | -68.7 | model |
+| Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.37 | 1.74 | 2.16 | model |
+| Phase margin, worst of three gains (model) | at least 55 deg | 58.8 | 56.4 | 59.0 | model |
+| Lock voltage after band search (model) | 0.5 to 1.3 V | 0.884 | 0.892 | 0.726 | model |
+| Same, searched at the other temperature end (model) | 0.5 to 1.3 V | 0.866, 0.941 | 0.892 | 0.689 | model |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (model) | at most 1.5 ps | 6.52, missed | 6.33, missed | 3.97, missed | model |
+| Lock from cold start, logic in Icarus (model) | at most 20 us | 12.35 | 12.43 | 13.21 | model |
+| Logic bench failures | 0 | 0 of 33 cases | | | logic |
+| Outputs unknown after reset | 0 | 0 | | | reset |
+| Lock voltage drift of a fixed band, -40 to 105 C | within 0.12 V | -44 to +40 mV | -23 to +1 mV | -111 to +93 mV | drift |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
-| Whole-loop run time, one core | 25 min budget | 21.8; 25.2 with other work on the machine | | | loop |
 
-`make behavioural` closes the same PFD, pump, filter and bias on the behavioural oscillator (150 MHz/V, 0.5 pF on vctrl) and dividers at the typical corner: from 20 mV off lock and the reference 100 ps early it settles to 14.8 ps of largest error over its last 20 cycles, with a static offset of -14.3 ps that the transistor loop does not show (schematic blocks, behavioural oscillator and dividers).
+The model bench's tt figures were taken with 0.36 pF of drawn C2, before the filter's final 0.15 pF; with the final filter the tt bandwidth and margin recompute to 2.44 MHz and 61.4 deg (model). Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the bias share, 6.35 ps at tt, is the noise of the varactor bias references, and it stands open (`signoff/pending`). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The loop bench runs the whole transistor loop from band 3 and trim 7, with vctrl 20 mV above its 0.970 V lock voltage and the reference 100 ps early, for 1.0 us. The lock transient of that run is in `plots/lock_transient.png` (it locked at 0.9696 V) and the tuning curves in `plots/tuning_curves.png`. The reference spur, bandwidth, phase margin, control window, jitter and lock time are rows of the loop model, which is not built yet.
+The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner, and their figures are those of the sign-off run (section 4).
+
+`make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
 ## 4. Use
 
