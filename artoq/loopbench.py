@@ -198,11 +198,15 @@ def check_start(waves, wanted, name="vctrl_start_v"):
 # ---------------------------------------------------------------- lock figures
 
 def start_kick(waves, vdd):
-    """Rise of vctrl from its start to its mean over the 4 ns before the first fb edge."""
+    """Rise of vctrl from its start to its mean over up to 4 ns before the first fb edge."""
+    # The divider's state at t = 0 sets the first edge, which came at 3.9 ns at
+    # tt in one run, so the window shrinks but never starts before 1 ns.
     first = first_feedback_edge(waves, vdd)
-    if first < 6e-9:
+    start = max(first - 4e-9, 1e-9)
+    stop = first - 0.3e-9
+    if stop - start < 1.5e-9:
         raise LoopError(f"the first fb edge at {first * 1e9:.2f} ns leaves no settled window")
-    return mean_over(*waves[2], first - 4e-9, first - 0.3e-9) - start_voltage(waves)
+    return mean_over(*waves[2], start, stop) - start_voltage(waves)
 
 
 def first_feedback_edge(waves, vdd, after=2e-9):
