@@ -43,6 +43,10 @@ cload_qb  out_qb  0  20f
 * starts that much low, so the oscillator runs at its lock frequency before
 * the first reference edge.
 .nodeset v(vctrl)={vstart} v(xpll.xfilter.zero)={vzero}
+* The bank switches' inner nodes hang on 100 kOhm pulls; without a start
+* on them the ff operating point fails both gmin and source stepping.
+.nodeset v(xpll.xvco.inner0_p)=0 v(xpll.xvco.inner0_n)=0 v(xpll.xvco.inner1_p)=0
++        v(xpll.xvco.inner1_n)=0 v(xpll.xvco.inner2_p)=0 v(xpll.xvco.inner2_n)=0
 .ic v(vctrl)={vstart} v(xpll.xfilter.zero)={vzero} v(xpll.tank_p)=5m v(xpll.tank_n)=-5m
 
 * Phase flip-flops idle at t = 0
