@@ -48,6 +48,8 @@ cwire_vctrl vctrl 0 {cvctrl}
 .save v(ref) v(fb) v(vctrl) vsupply#branch
 .options method=trap klu
 .control
+* wrdata's default precision merges time points a femtosecond apart
+set numdgt=12
 tran 1p $&tstop 0 20p
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
 .endc

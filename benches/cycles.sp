@@ -58,6 +58,8 @@ cload_qb  out_qb  0  20f
 .csparam tstop={tstop}
 .options method=trap klu
 .control
+* wrdata's default precision merges time points a femtosecond apart
+set numdgt=12
 tran 1p $&tstop 0 6.25p
 wrdata cycles.txt v(ref) v(fb) v(vctrl) vsupply#branch v(xpll.tank_p)-v(xpll.tank_n)
 .endc

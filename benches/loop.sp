@@ -63,6 +63,8 @@ cload_qb  out_qb  0  20f
 * figures within 0.1 ps of each other. It is not for .noise.
 .options method=trap klu
 .control
+* wrdata's default precision merges time points a femtosecond apart
+set numdgt=12
 tran 1p $&tstop 0 6.25p
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
 rusage trantime

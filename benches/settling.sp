@@ -60,6 +60,8 @@ cwire_fb    fb 0 6f
 .save v(ref) v(fb) v(vctrl) vsupply#branch
 .options method=trap klu
 .control
+* wrdata's default precision merges time points a femtosecond apart
+set numdgt=12
 tran 1p $&tstop 0 $&tmax
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
 .endc
