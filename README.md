@@ -80,7 +80,7 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 
 Every figure below names the run that made it and is a schematic simulation of the transistor blocks on the kit's models unless it is marked model (the loop model fitted to the blocks at that corner). The layout is not drawn yet, so nothing is extracted.
 
-The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is the model bench run by hand at each corner with the sign-off environment, "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
+The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is the model bench in a `.ci/run` of a clean clone of this project on the 8-core machine (about 19 minutes a corner with the other benches beside it), "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -94,21 +94,21 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
 | I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
-| Reference spur (model) | at most -40 dBc | -75.4 | -73.5 | -68.7 | model |
-| Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.37 | 1.74 | 2.16 | model |
-| Phase margin, worst of three gains (model) | at least 55 deg | 58.8 | 56.4 | 59.0 | model |
+| Reference spur (model) | at most -40 dBc | -72.7 | -73.5 | -68.7 | model |
+| Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.44 | 1.74 | 2.16 | model |
+| Phase margin, worst of three gains (model) | at least 55 deg | 61.4 | 56.4 | 59.0 | model |
 | Lock voltage after band search (model) | 0.5 to 1.3 V | 0.884 | 0.892 | 0.726 | model |
 | Same, searched at the other temperature end (model) | 0.5 to 1.3 V | 0.866, 0.941 | 0.892 | 0.689 | model |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (model) | at most 1.5 ps | 6.52, missed | 6.33, missed | 3.97, missed | model |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (model) | at most 1.5 ps | 6.30, missed | 6.33, missed | 3.97, missed | model |
 | Lock from cold start, logic in Icarus (model) | at most 20 us | 12.35 | 12.43 | 13.21 | model |
 | Logic bench failures | 0 | 0 of 33 cases | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | reset |
 | Lock voltage drift of a fixed band, -40 to 105 C | within 0.12 V | -44 to +40 mV | -23 to +1 mV | -111 to +93 mV | drift |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
 
-The model bench's tt figures were taken with 0.36 pF of drawn C2, before the filter's final 0.15 pF; with the final filter the tt bandwidth and margin recompute to 2.44 MHz and 61.4 deg (model). Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the bias share, 6.35 ps at tt, is the noise of the varactor bias references, and it stands open (`signoff/pending`). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
+Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the bias share, 6.14 ps at tt, is the noise of the varactor bias references, and it stands open (`signoff/pending`). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner, and their figures are those of the sign-off run (section 4).
+The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner. The ten cycles counted 32 oscillator cycles in every reference cycle at each corner, and the oscillator's frequency rose by 16.2 MHz (tt), 2.8 MHz (ss) and 8.3 MHz (ff) against a 100 kHz limit (`python3 -m artoq.loopbench CORNER cycles` at tt and ff, the loop bench in a clean-clone `.ci/run` at ss, schematic). Each started below its lock frequency (3.185, 3.199 and 3.191 GHz at the first reference edge), because the presets come from unsettled runs, so most of that rise is the loop pulling in, not the 50 ps late edge alone. The settling run and its comparison with the model did not complete in a sign-off run of this revision (see section 4), so those two rows have no figure here.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
@@ -120,7 +120,7 @@ The tests (pytest on the measurements, the model and the RTL, then `signoff run`
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this revision on the 8-core machine, with other simulations beside it, did not reach its end before the revision was written: its spec check took 45 minutes, the model bench 19 minutes a corner (21 to 24 CPU minutes), and it stopped the loop bench on three faults of the bench that were mended after it (an early first feedback edge at tt, a ten-cycle deck without the bank's nodeset at ff, and time points merged in the settling run's output at ss). So neither CI's time nor its CPU sum is recorded for this revision, and the budget of half the CPU sum plus the longest bench under 100 minutes stands open in `signoff/pending`.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
