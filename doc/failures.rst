@@ -438,3 +438,18 @@ Every run named is a schematic simulation.
      - They started 35 mV above the lock voltage, because the start was
        estimated from the tank's frequency before the first fb edge.
      - Open: the presets come from those runs and may be a few mV off.
+   * - In the first clean-clone sign-off run the loop bench stopped at
+       tt: the first fb edge came at 3.91 ns and left no window for the
+       start kick.
+     - The divider's state at t = 0 sets the first edge, and the bench
+       wanted 4 ns before it.
+     - The window shrinks to what lies after 1 ns, and fails only under
+       1.5 ns (6.6 mV of kick at tt).
+   * - The ten-cycle deck hung at ff in the transient operating point.
+     - It lacked the bank switches' nodeset that the loop deck has.
+     - The same nodeset; the ff run then counted 32 in every cycle.
+   * - The settling run at ss failed on its own output: time does not
+       increase.
+     - wrdata's default precision printed time points a femtosecond apart
+       alike.
+     - The loop decks set numdgt to 12.
