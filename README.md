@@ -108,7 +108,7 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 
 Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the bias share, 6.14 ps at tt, is the noise of the varactor bias references, and it stands open (`signoff/pending`). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner. The ten cycles counted 32 oscillator cycles in every reference cycle at each corner, and the oscillator's frequency rose by 16.2 MHz (tt), 2.8 MHz (ss) and 8.3 MHz (ff) against a 100 kHz limit (`python3 -m artoq.loopbench CORNER cycles` at tt and ff, the loop bench in a clean-clone `.ci/run` at ss, schematic). Each started below its lock frequency (3.185, 3.199 and 3.191 GHz at the first reference edge), because the presets come from unsettled runs, so most of that rise is the loop pulling in, not the 50 ps late edge alone. The settling run and its comparison with the model did not complete in a sign-off run of this revision (see section 4), so those two rows have no figure here.
+The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner. The ten cycles counted 32 oscillator cycles in every reference cycle at each corner, and the oscillator's frequency rose by 16.2 MHz (tt), 2.8 MHz (ss) and 8.3 MHz (ff) against a 100 kHz limit (`python3 -m artoq.loopbench CORNER cycles` at tt and ff, the loop bench in a clean-clone `.ci/run` at ss, schematic). Each started below its lock frequency (3.185, 3.199 and 3.191 GHz at the first reference edge), because the presets come from unsettled runs, so most of that rise is the loop pulling in, not the 50 ps late edge alone. The settling run and its comparison with the model did not complete in a sign-off run of this revision (see section 4), so those two rows have no sign-off figure here.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
@@ -120,7 +120,7 @@ The tests (pytest on the measurements, the model and the RTL, then `signoff run`
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this revision on the 8-core machine, with other simulations beside it, did not reach its end before the revision was written: its spec check took 45 minutes, the model bench 19 minutes a corner (21 to 24 CPU minutes), and it stopped the loop bench on three faults of the bench that were mended after it (an early first feedback edge at tt, a ten-cycle deck without the bank's nodeset at ff, and time points merged in the settling run's output at ss). So neither CI's time nor its CPU sum is recorded for this revision, and the budget of half the CPU sum plus the longest bench under 100 minutes stands open in `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of the revision before the last loop-bench repairs, on the 8-core machine with other simulations beside it, took 65 minutes and 239 CPU minutes (its `times` line). Its spec check took 45 minutes, the model bench 19 minutes a corner (21 to 24 CPU minutes), and its faults check caught all three planted faults in 17 minutes. It failed on three defects of the loop bench, mended after it: an early first feedback edge at tt, a ten-cycle deck without the bank's nodeset at ff, and time points merged in the settling run's output at ss. A settling run at ss on the mended deck, with the model's nominal parameters in place of the fitted ones, settled to 9.25 ps with the model within 5.2% of it (`artoq.loopbench.settling`, schematic blocks, behavioural oscillator). The final revision's clean-clone run was not made, so its time and CPU sum are not recorded, and half the CPU sum plus the longest bench (about 165 minutes in the run above) stands open against its 100-minute budget in `signoff/pending`.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
