@@ -273,15 +273,21 @@ def tail_fit(times, errors):
     return float(constant) * 1e-12, float(amplitude) * 1e-12, float(tau) * 1e-9, residual * 1e-12
 
 
+def last_offsets(waves, vdd, count):
+    """The last count reference edges and the feedback offset at each."""
+    reference = measure.edges(*waves[0], vdd / 2, least=count + 1)
+    feedback = measure.edges(*waves[1], vdd / 2, least=count + 1)
+    last = reference[-count:]
+    offsets = measure.edge_offsets(last, feedback)
+    if offsets.size != count:
+        raise LoopError(f"{offsets.size} of {count} reference edges have a feedback edge")
+    return last, offsets
+
+
 def static_offset(waves, vdd):
     """Static phase offset, the constant of an exponential fitted to the last
     TAIL_CYCLES errors, which are still settling after 1 us; with its time constant."""
-    reference = measure.edges(*waves[0], vdd / 2, least=TAIL_CYCLES + 1)
-    feedback = measure.edges(*waves[1], vdd / 2, least=TAIL_CYCLES + 1)
-    tail = reference[-TAIL_CYCLES:]
-    offsets = measure.edge_offsets(tail, feedback)
-    if offsets.size != TAIL_CYCLES:
-        raise LoopError(f"{offsets.size} of {TAIL_CYCLES} reference edges have a feedback edge")
+    tail, offsets = last_offsets(waves, vdd, TAIL_CYCLES)
     constant, _, tau, residual = tail_fit(tail, offsets)
     return {"static_offset_ps": constant * 1e12, "tail_tau_ns": tau * 1e9, "tail_residual_ps": residual * 1e12}
 
@@ -289,12 +295,7 @@ def static_offset(waves, vdd):
 def lock_figures(waves, vdd):
     """Largest and mean phase error, power and vctrl over the last reference cycles."""
     time_axis = waves[0][0]
-    reference = measure.edges(*waves[0], vdd / 2, least=LAST_CYCLES + 1)
-    feedback = measure.edges(*waves[1], vdd / 2, least=LAST_CYCLES + 1)
-    last = reference[-LAST_CYCLES:]
-    offsets = measure.edge_offsets(last, feedback)
-    if offsets.size != LAST_CYCLES:
-        raise LoopError(f"{offsets.size} of {LAST_CYCLES} reference edges have a feedback edge")
+    last, offsets = last_offsets(waves, vdd, LAST_CYCLES)
 
     # Power and vctrl over whole reference cycles ending at the last reference edge
     start, stop = last[0] - REFERENCE_PERIOD, last[-1]
