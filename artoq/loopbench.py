@@ -47,7 +47,7 @@ STEP = 50e-12
 COMPARED = 300
 BEFORE = 20
 SETTLING_FIRST = 5e-9
-SETTLING_STEP = 20e-12
+SETTLING_STEP = 100e-12
 
 # Preset codes and lock voltages, each corner's from its own whole-loop run.
 # Band and trim are the oscillator bench's calibration at that corner
@@ -411,17 +411,22 @@ def agreement(run_errors, model_errors, step=STEP):
     return float(np.max(np.abs(difference)) / abs(step) * 100)
 
 
-def settling_figures(waves, vdd, parameters, band, vlock):
-    """settle_error_ps, model_error_pct and both responses."""
-    reference, offsets = settling_errors(waves, vdd)
-    baseline = float(np.mean(offsets[BEFORE // 2:BEFORE]))
-    response = offsets[BEFORE:BEFORE + COMPARED] - baseline
-    stepped = model.step_response(parameters, band, vlock, step=STEP, cycles=COMPARED)
-    still = model.step_response(parameters, band, vlock, step=0.0, cycles=COMPARED)
-    predicted = stepped - still
+def settling_figures(stepped, still, vdd, parameters, band, vlock):
+    """settle_error_ps, model_error_pct and both responses.
+
+    The response is the stepped run less the still one, cycle by cycle, as the model's
+    is: a start in lock is not the loop's settled state (the transistor PFD and pump
+    hold a static offset that takes the integral path's time to build), and that slow
+    transient must not be read as the step's.
+    """
+    _, offsets = settling_errors(stepped, vdd)
+    _, resting = settling_errors(still, vdd)
+    response = offsets[BEFORE:BEFORE + COMPARED] - resting[BEFORE:BEFORE + COMPARED]
+    predicted = (model.step_response(parameters, band, vlock, step=STEP, cycles=COMPARED)
+                 - model.step_response(parameters, band, vlock, step=0.0, cycles=COMPARED))
     return {
         "settle_error_ps": float(np.max(np.abs(offsets[-LAST_CYCLES:]))) * 1e12,
-        "settle_offset_ps": baseline * 1e12,
+        "settle_offset_ps": float(np.mean(resting[-LAST_CYCLES:])) * 1e12,
         "model_error_pct": agreement(response, predicted),
         "response": response,
         "predicted": predicted,
@@ -531,17 +536,24 @@ def ten_cycles(header, netlist, preset, folder, vdd, kick):
 
 
 def settling(header, netlist, parameters, band, folder, vdd, drawn_c2, rise):
-    text, vlock = settling_deck(header, netlist, parameters, band, drawn_c2, rise)
-    waves, seconds = simulate(folder, text)
-    figures = settling_figures(waves, vdd, parameters, band, vlock)
-    print(f"settling_fb_rise_ps = {rise_time(waves, vdd) * 1e12:.2f}")
+    folder = pathlib.Path(folder)
+    decks = {name: settling_deck(header, netlist, parameters, band, drawn_c2, rise, step=step)
+             for name, step in (("stepped", STEP), ("still", 0.0))}
+    vlock = decks["stepped"][1]
+
+    # Stepped and still runs side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(simulate, folder / name, text) for name, (text, _) in decks.items()}
+        (stepped, seconds), (still, _) = runs["stepped"].result(), runs["still"].result()
+    figures = settling_figures(stepped, still, vdd, parameters, band, vlock)
+    print(f"settling_fb_rise_ps = {rise_time(stepped, vdd) * 1e12:.2f}")
     print(f"settle_error_ps = {figures['settle_error_ps']:.3f}")
     print(f"settle_offset_ps = {figures['settle_offset_ps']:.3f}")
     print(f"model_error_pct = {figures['model_error_pct']:.2f}")
     print(f"settling_minutes = {seconds / 60:.2f}")
-    np.savetxt(pathlib.Path(folder) / "responses.txt",
+    np.savetxt(folder / "responses.txt",
                np.column_stack([figures["response"], figures["predicted"]]),
-               header="settling run, model: fb less reference after the step (s)")
+               header="settling run, model: stepped less still, fb less reference after the step (s)")
     return figures
 
 

@@ -45,6 +45,8 @@ class Parameters:
     pump_down: np.ndarray               # switched down current out of vctrl at code 1, A
     pump_leakage: np.ndarray            # net current into vctrl, switches off, A
     reset_overlap: float                # both switches on after each comparison, s
+    gain_up: float = 1.0                # charge per offset over Icp, reference leading
+    gain_down: float = 1.0              # the same, feedback leading
     window: float = 1e-9                # longer PFD pulse sets outside, s
     resistor: float                     # filter zero resistor, ohm
     c1: float                           # filter zero capacitor, F
@@ -195,6 +197,8 @@ class Plant:
         self.up = False
         self.down = False
         self.reset_end = None
+        self.lead_end = None
+        self.lead_up = False
         self.pulse_start = None
         self.reference_time = None
         self.feedback_time = None
@@ -337,8 +341,28 @@ class Plant:
     def _pulse_ended(self, cycle):
         if self.time - self.pulse_start > self.parameters.window:
             cycle.outside = True
+
+        # Leading switch held past the reset
+        if self.lead_end is not None and self.lead_end > self.time:
+            leading, self.lead_end = self.lead_end, None
+            if self.lead_up:
+                self.down = False
+            else:
+                self.up = False
+            self.reset_end = leading
+            return
         self.up = self.down = False
-        self.reset_end = self.pulse_start = None
+        self.reset_end = self.pulse_start = self.lead_end = None
+
+    def _compared(self, offset, lead_up):
+        """Both switches on: the reset follows after the overlap. The transistor PFD ends
+        the leading pulse later than the trailing one, by (gain - 1) of the offset, which
+        puts on vctrl the charge that the PFD and pump bench measures."""
+        p = self.parameters
+        self.reset_end = self.time + p.reset_overlap
+        extension = ((p.gain_up if lead_up else p.gain_down) - 1.0) * abs(offset)
+        self.lead_up = lead_up if extension >= 0 else not lead_up
+        self.lead_end = self.reset_end + abs(extension) if extension != 0 else None
 
     def _reference_edge(self, cycle, when):
         if self.reset_end is not None or self.up:
@@ -346,7 +370,7 @@ class Plant:
         self.up = True
         if self.down:
             cycle.error = self.feedback_time - when
-            self.reset_end = self.time + self.parameters.reset_overlap
+            self._compared(cycle.error, lead_up=False)
         else:
             self.pulse_start = self.reference_time = when
             self.reference_cycle = cycle
@@ -356,8 +380,8 @@ class Plant:
         if self.up:
             if self.reference_cycle is cycle:
                 cycle.error = self.time - self.reference_time
+            self._compared(self.time - self.reference_time, lead_up=True)
             self.reference_cycle = None
-            self.reset_end = self.time + self.parameters.reset_overlap
         else:
             self.pulse_start = self.feedback_time = self.time
 
@@ -395,11 +419,13 @@ class Plant:
 
 # ---------------------------------------------------------------- linear loop
 
-def _pump_current(parameters, vctrl=None, scale=1.0):
+def _detector_current(parameters, vctrl=None, scale=1.0):
+    """Charge per second of edge offset: the pump's mean current times the PFD's
+    pulse-width gain."""
     voltage = parameters.vmid if vctrl is None else vctrl
     up = np.interp(voltage, parameters.pump_controls, parameters.pump_up)
     down = np.interp(voltage, parameters.pump_controls, parameters.pump_down)
-    return scale * 0.5 * float(up + down)
+    return scale * 0.5 * float(parameters.gain_up * up + parameters.gain_down * down)
 
 
 def _time_constants(parameters):
@@ -419,7 +445,7 @@ def open_loop(parameters, gain, frequencies, vctrl=None, scale=1.0):
     filter_ = (1 + s * tau["zero"]) / (s * (p.c1 + p.c2) * (1 + s * tau["pole"]))
     tuning = (1 + s * tau["tuning_zero"]) / (1 + s * tau["tuning_pole"])
     delay = np.exp(-s / (2 * p.reference_hz))
-    return _pump_current(p, vctrl, scale) * gain * filter_ * tuning * delay / (p.divide * s)
+    return _detector_current(p, vctrl, scale) * gain * filter_ * tuning * delay / (p.divide * s)
 
 
 def _phase_deg(parameters, frequency_hz):
@@ -567,7 +593,7 @@ def closed_loop_noise(parameters, gain, frequencies, sources, pump_share=None):
       oscillator  free-running oscillator phase PSD (rad^2/Hz), shaped by 1/(1 + G)
       pump        pump output current PSD while its switches conduct (A^2/Hz), weighted by
                   pump_share (default reset_overlap x reference) and referred to the input as
-                  2 pi i / Icp, then through N G/(1 + G)
+                  2 pi i / (gain Icp), then through N G/(1 + G)
       control     voltage PSD at vctrl (V^2/Hz), through the tuning pair and 2 pi Kvco/s,
                   shaped by 1/(1 + G)
       resistor    the filter resistor's series voltage PSD (4 k T R), onto vctrl through the
@@ -584,7 +610,7 @@ def closed_loop_noise(parameters, gain, frequencies, sources, pump_share=None):
     tau = _time_constants(p)
     tuned = (gain / frequencies) ** 2 * high_pass
     share = p.reset_overlap * p.reference_hz if pump_share is None else pump_share
-    icp = _pump_current(p)
+    icp = _detector_current(p)
 
     result = {}
     for name, (kind, source_frequencies, density) in sources.items():

@@ -58,7 +58,11 @@ cwire_fb    fb 0 6f
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .save v(ref) v(fb) v(vctrl) vsupply#branch
-.options method=trap klu
+* The transistor pump's charge sits in the pulse edges, which the default
+* truncation check steps over: at ff and 20 ps steps the static offset after
+* a step settled 12 ps away from the still run's. trtol=1 holds each edge to
+* its own step and lets the quiet 9 ns of a cycle take 100 ps steps.
+.options method=trap klu trtol=1
 .control
 * wrdata's default precision merges time points a femtosecond apart
 set numdgt=12

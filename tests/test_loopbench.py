@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from artoq import loopbench, measure
+from artoq import loopbench, measure, model
 
 VDD = 1.8
 PERIOD = 10e-9
@@ -167,3 +167,46 @@ def test_agreement_is_the_largest_difference_either_way():
 def test_agreement_needs_three_microseconds():
     with pytest.raises(measure.WaveformError):
         loopbench.agreement(np.zeros(100), np.zeros(300))
+
+
+def train(edges, spacing=10e-12, ramp=100e-12):
+    """Clock with linear 100 ps edges rising at `edges`, each high for half a period."""
+    time = np.arange(0.0, edges[-1] + PERIOD, spacing)
+    value = np.zeros_like(time)
+    for edge in edges:
+        first, last = np.searchsorted(time, [edge - ramp, edge + PERIOD / 2 + ramp])
+        window = time[first:last]
+        rise = np.clip((window - edge) / ramp + 0.5, 0, 1)
+        fall = np.clip((window - edge - PERIOD / 2) / ramp + 0.5, 0, 1)
+        value[first:last] = VDD * (rise - fall)
+    return time, value
+
+
+def settling_waves(offsets, step):
+    cycles = offsets.size
+    reference = 5e-9 + PERIOD * np.arange(cycles) + step * (np.arange(cycles) >= loopbench.BEFORE)
+    time, value = train(reference)
+    feedback = train(reference + offsets)
+    return [(time, value), feedback]
+
+
+def test_settling_takes_the_still_run_off_the_stepped_one():
+    parameters = model.nominal("tt")
+    band = 3
+    vlock = model.lock_voltage(parameters, band)
+    cycles = loopbench.BEFORE + loopbench.COMPARED + 2
+    predicted = (model.step_response(parameters, band, vlock, 50e-12, loopbench.COMPARED)
+                 - model.step_response(parameters, band, vlock, 0.0, loopbench.COMPARED))
+    # A static offset still building, as from a start in lock
+    drift = 20e-12 * (1 - np.exp(-np.arange(cycles) / 40.0))
+    response = np.concatenate([np.zeros(loopbench.BEFORE), predicted, np.zeros(2)])
+    still = settling_waves(drift, 0.0)
+    stepped = settling_waves(drift + response, 50e-12)
+    figures = loopbench.settling_figures(stepped, still, VDD, parameters, band, vlock)
+    assert figures["model_error_pct"] < 0.2
+    assert figures["settle_offset_ps"] == pytest.approx(20, abs=0.1)
+    # A 5 ps miss in one cycle is 10% of the step
+    response[loopbench.BEFORE + 30] += 5e-12
+    stepped = settling_waves(drift + response, 50e-12)
+    figures = loopbench.settling_figures(stepped, still, VDD, parameters, band, vlock)
+    assert figures["model_error_pct"] == pytest.approx(10, abs=0.2)

@@ -2,6 +2,7 @@
 # test_model.py  Known answers for the loop model
 # ============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -269,6 +270,50 @@ def test_step_response_settles_with_its_sign(nominal, step):
 
     # Overshoot of a 59 deg loop, on the far side of zero
     assert np.max(np.sign(step) * errors) > 0.05 * abs(step)
+
+
+
+def charge_of_one_comparison(parameters, offset):
+    """Charge put on vctrl by one comparison with fb `offset` late, the oscillator off."""
+    plant = model.Plant(parameters, vctrl=0.9)
+    plant.enabled = False
+    cycle = model.Cycle()
+    if offset > 0:
+        plant._reference_edge(cycle, 0.0)
+        plant._run(offset, cycle)
+        plant._feedback_edge(cycle)
+    else:
+        plant._feedback_edge(cycle)
+        plant._run(-offset, cycle)
+        plant._reference_edge(cycle, -offset)
+    plant._run(2e-6, cycle)
+    assert not plant.up and not plant.down
+    return (plant.vctrl - 0.9) * (parameters.c1 + parameters.c2)
+
+
+@pytest.mark.parametrize("offset", [40e-12, -40e-12])
+def test_pfd_gain_adds_to_the_charge_of_an_offset(nominal, offset):
+    """A 1.25 pulse-width gain puts 1.25 times an offset's charge on vctrl, either sign."""
+    quiet = dataclasses.replace(nominal, pump_leakage=np.zeros_like(nominal.pump_controls))
+    plain = charge_of_one_comparison(quiet, offset)
+    raised = charge_of_one_comparison(dataclasses.replace(quiet, gain_up=1.25, gain_down=1.25), offset)
+    assert plain == pytest.approx(100e-6 * offset, rel=1e-3)
+    assert raised == pytest.approx(1.25 * 100e-6 * offset, rel=1e-3)
+
+
+def test_pfd_gain_of_the_leading_side_only(nominal):
+    """Feedback late: the up pulse leads, so only the up side's gain acts."""
+    quiet = dataclasses.replace(nominal, pump_leakage=np.zeros_like(nominal.pump_controls))
+    late = charge_of_one_comparison(dataclasses.replace(quiet, gain_up=1.2, gain_down=0.9), 40e-12)
+    early = charge_of_one_comparison(dataclasses.replace(quiet, gain_up=1.2, gain_down=0.9), -40e-12)
+    assert late == pytest.approx(1.2 * 100e-6 * 40e-12, rel=1e-3)
+    assert early == pytest.approx(-0.9 * 100e-6 * 40e-12, rel=1e-3)
+
+
+def test_pfd_gain_scales_the_bandwidth(nominal):
+    plain, _ = model.bandwidth_margin(nominal, 190e6)
+    raised, _ = model.bandwidth_margin(dataclasses.replace(nominal, gain_up=1.25, gain_down=1.25), 190e6)
+    assert raised / plain == pytest.approx(1.2, abs=0.08)
 
 
 # ---------------------------------------------------------------- noise
