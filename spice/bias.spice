@@ -122,7 +122,7 @@ XMX5  vset   amp1b  selhi  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0
 
 * ---------------------------------------------------------------- ladder B, varactor biases
 * vrb is a divider of vtopa with Thevenin level vthb and resistance rth plus
-* kref core units; the amplifier holds vvar0 on it. kbot units into vvar0
+* kref core units; the amplifier holds tap0 on it. kbot units into tap0
 * give the bottom segment the same slope, so the ladder current stays ilb.
 * Each injection is a source less a sink, so either sign of the slope is
 * set by m alone; m scales whole units, so the ratio holds across the kit's
@@ -131,19 +131,54 @@ XRt1  vtopa  vrb    vss    sky130_fd_pr__res_high_po   w=1    l={(rth*vtopa/vthb
 XRt2  vrb    vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rth*vtopa/(vtopa-vthb)-rhead)/rsq-0.247}  $ Thevenin rth
 XMJr  vrb    vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kref,0)} $ kbase plus kref units
 XMKr  vrb    np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kref,0)} $ kbase less kref units
-XMC1  gb     vrb    tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair, vvar0 as low as 0.68 V
-XMC2  c1     vvar0  tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair
+XMC1  gb     vrb    tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair, tap0 as low as 0.68 V
+XMC2  c1     tap0   tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ input pair
 XMC3  c1     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMC4  gb     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
-XMC5  tc     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews vvar2 at 20 V/us
-XMCp  vvar2  gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ pass, 0.18 V across at 1.71 V and 105 C
-XCc   gb     vvar2  sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
+XMC5  tc     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews tap2 at 20 V/us
+XMCp  tap2   gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ pass, 0.18 V across at 1.71 V and 105 C
+XCc   gb     tap2   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
 XMCo  gb     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pass off when disabled
-XRv2  vvar2  vvar1  vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
-XRv1  vvar1  vvar0  vss    sky130_fd_pr__res_high_po   w=1    l={((vvar1_v-vvar0_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
-XRv0  vvar0  vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rb0-rhead)/rsq-0.247}                     $ 10 uA plus the injection
-XMJb  vvar0  vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kbot,0)} $ kbase plus kbot units
-XMKb  vvar0  np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kbot,0)} $ kbase less kbot units
+XRv2  tap2   tap1   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
+XRv1  tap1   tap0   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar1_v-vvar0_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
+XRv0  tap0   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rb0-rhead)/rsq-0.247}                     $ 10 uA plus the injection
+XMJb  tap0   vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kbot,0)} $ kbase plus kbot units
+XMKb  tap0   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kbot,0)} $ kbase less kbot units
+
+* varactor bias filters
+* The core's noise (0.6 uV/rtHz at 1 MHz at tt) reached the varactor gates
+* above the loop bandwidth, so each tap is a 27 kHz low-pass. Its 6 us time
+* constant would outlast calibration, so a switch shorts the 4 Mohm part
+* after en until the timer runs out. rentry keeps the caps off the
+* amplifier's loop. At 1.71 V the amplifier has no headroom to charge tap0
+* faster than the ladder's RC does, so the caps are small. The gates draw
+* no DC current, so the levels are the ladder's.
+.param rentry = 20k      rfilter = 4meg     rsqn = 348
+XRe0  tap0   feed0  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the amplifier from the cap
+XRf0  feed0  vvar0  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
+XMF0  feed0  fast   vvar0  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, least injected charge
+XCf0  vvar0  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
+XRe1  tap1   feed1  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the ladder from the cap
+XRf1  feed1  vvar1  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
+XMF1  feed1  timer  vvar1  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt, conducts at 1.2 V
+XCf1  vvar1  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
+XRe2  tap2   feed2  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the amplifier from the cap
+XRf2  feed2  vvar2  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
+XMF2  feed2  timer  vvar2  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt, as XMF1
+XCf2  vvar2  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
+
+* filter start-up timer
+* A 1/32 copy of a constant-gm unit charges XCw from en. The nfet switch
+* opens as fast falls, about 3 us after en; the pfet switches take the ramp
+* itself and let go slowly, so their channel charge returns to the taps.
+* The taps settle within 2 us of en at every corner. The copy hangs on vp,
+* a diode node: the drain's step into triode at the top of the ramp would
+* kick vgp, the bandgap amplifier's output, and with it every level.
+XMWc  timer  vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/32 unit, 0.3 uA
+XMWr  timer  enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties the timer when disabled
+XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF, about 3 us
+XMW1p fast   timer  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
+XMW1n fast   timer  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
 
 * ---------------------------------------------------------------- oscillator tail reference
 * Eleven PTAT units, cascoded from the constant-gm generator.
