@@ -181,8 +181,15 @@ XMW1p fast   timer  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0
 XMW1n fast   timer  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
 
 * ---------------------------------------------------------------- oscillator tail reference
-* Eleven PTAT units, cascoded from the constant-gm generator.
-XMN5  nvco   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m=11 $ 11 units, 50 uA with nvco below np
+* Eleven PTAT units, cascoded from the constant-gm generator. The core's
+* noise on np (0.7 nA/rtHz at 1 MHz in the tail at ff) moved the tank's
+* amplitude and so its frequency, so their gates sit behind a low-pass,
+* shorted like the varactor filters until the timer runs out. np carries
+* 5 uA, so a larger cap would hold the tail back when the trim starts.
+XRq   np     quiet  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 22 kHz with 1.46 pF and the gates
+XMFq  np     fast   quiet  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, least injected charge
+XCq   quiet  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
+XMN5  nvco   quiet  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m=11 $ 11 units, 50 uA with nvco below np
 XMN6  ibias_vco vcn nvco   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
 
 * ---------------------------------------------------------------- constant-gm core, 10 uA a branch
