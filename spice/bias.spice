@@ -152,7 +152,8 @@ XMKb  tap0   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0
 * after en until the timer runs out. rentry keeps the caps off the
 * amplifier's loop. At 1.71 V the amplifier has no headroom to charge tap0
 * faster than the ladder's RC does, so the caps are small. The gates draw
-* no DC current, so the levels are the ladder's.
+* no DC current, so the levels are the ladder's. rsqn is res_high_po's
+* ohms a square at w=0.35, 7% above rsq.
 .param rentry = 20k      rfilter = 4meg     rsqn = 348
 XRe0  tap0   feed0  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the amplifier from the cap
 XRf0  feed0  vvar0  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
@@ -169,11 +170,12 @@ XCf2  vvar2  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                     
 
 * filter start-up timer
 * A 1/32 copy of a constant-gm unit charges XCw from en. The nfet switch
-* opens as fast falls, about 3 us after en; the pfet switches take the ramp
-* itself and let go slowly, so their channel charge returns to the taps.
-* The taps settle within 2 us of en at every corner. The copy hangs on vp,
-* a diode node: the drain's step into triode at the top of the ramp would
-* kick vgp, the bandgap amplifier's output, and with it every level.
+* opens as fast falls, 2.5 to 3.6 us after en; the pfet switches take the
+* ramp itself and let go slowly, so their channel charge returns to the
+* taps. Each vvar is within 0.2 mV of its level 2.7 us after en at every
+* corner. The copy hangs on vp, a diode node: the drain's step into triode
+* at the top of the ramp would kick vgp, the bandgap amplifier's output,
+* and with it every level.
 XMWc  timer  vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/32 unit, 0.3 uA
 XMWr  timer  enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties the timer when disabled
 XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF, about 3 us
