@@ -72,16 +72,24 @@ Every run named is a schematic simulation.
        and loop decks; every code converges by dynamic gmin stepping.
    * - Integrated jitter of 4.0 to 6.5 ps (model bench, estimate),
        against 1.5 ps.
-     - Noise of the new varactor bias references reaches the varactor
-       gates above the loop bandwidth (about 0.6 uV/sqrt(Hz) at 1 MHz at
-       tt).
-     - Open. Attempt 1: an RC low-pass on each varactor bias output
-       (100 kOhm res_high_po, 2.9 pF MIM, 550 kHz) left the DC levels
-       unchanged and gave 2.87 ps at tt (bias share 2.48 ps, margin
-       60.8 deg; model bench by hand, schematic blocks). It is not in the
-       design: the outputs then settle in 2.4 to 3.2 us at ss, and ss and
-       ff were not run. What remains is the reference and amplifier noise
-       near the loop bandwidth.
+     - Noise of the bandgap core (0.63 uV/sqrt(Hz) at 1 MHz at tt)
+       reached the varactor gates above the loop bandwidth.
+     - Attempt 1: an RC low-pass on each varactor bias output
+       (100 kOhm, 2.9 pF, 550 kHz): 2.87 ps at tt, bias share 2.48 ps,
+       and the outputs settled in 2.4 to 3.2 us at ss; not kept.
+       Attempt 2: a 27 kHz low-pass (20 kOhm and 4 MOhm res_high_po,
+       1.46 pF) on each varactor bias, shorted by MOS switches until a
+       timer from en runs out 2.5 to 3.6 us later: 1.47, 0.95 and
+       1.70 ps (tt, ss, ff), bias share 0.12 to 0.19 ps.
+   * - Jitter 1.70 ps at ff after attempt 2, the oscillator share alone
+       1.63 ps.
+     - Tail noise of 0.72 nA/sqrt(Hz) at 1 MHz from the bandgap core
+       through np, turned into frequency through the amplitude
+       (56 MHz/mA).
+     - Attempt 3: a 22 kHz low-pass (4 MOhm, 1.46 pF) on the tail
+       reference mirror's gates, shorted by the same timer: 0.66, 0.75
+       and 0.57 ps (model bench by hand, schematic blocks; oscillator
+       share 0.21 to 0.31 ps).
 
 1.2 Driver, network and buffers
 -------------------------------
@@ -344,6 +352,25 @@ Every run named is a schematic simulation.
    * - The peak detector's trip is 2.6 to 3.5% low at ff.
      - The detector's own process spread.
      - Open.
+   * - With 3 pF filter capacitors vvar2 was still 7 mV off 2.6 us after
+       en at ss.
+     - At 1.71 V the amplifier has about 50 mV of headroom, so the
+       capacitors charge at the ladder's RC.
+     - 1.46 pF with 4 MOhm, and a fast-charge switch.
+   * - A timer copied from vgp moved vmid and the varactor biases by
+       0.4 mV 6 to 7 us after en.
+     - The copy's drain entered triode at the top of its ramp and kicked
+       vgp.
+     - The copy is taken from vp, a diode node.
+   * - PMOS fast-charge switches on a sharp inverter edge left 0.3 to
+       0.4 mV on vvar1 and vvar2.
+     - Their channel charge went to the filter capacitors.
+     - Their gates take the timer's ramp.
+   * - A 5.8 pF capacitor on the tail reference's gates held the
+       oscillator's bias 3.7 mV off at ss 1.5 us after en, when the trim
+       starts.
+     - np carries 5 uA and slewed the capacitor.
+     - 1.46 pF.
 
 1.9 Calibration logic
 ---------------------
