@@ -50,27 +50,28 @@ SETTLING_FIRST = 5e-9
 SETTLING_STEP = 20e-12
 
 # Preset codes and lock voltages, each corner's from its own whole-loop run.
-# Band and trim are the oscillator bench's calibration at that corner
-# (benches/vco.sp, schematic). vlock is the mean vctrl over the last 20
-# reference cycles of that corner's whole transistor loop, started from those
-# codes 20 mV above an estimate and with the reference 100 ps early
-# (python3 -m artoq.loopbench CORNER whole BAND TRIM ESTIMATE 400e-9,
-# schematic, frozen circuits, 400 ns): tt from 0.938 V, ss from 0.948 V. Both
-# runs still carried -70 to -76 ps of phase error at 400 ns, so vlock may be
-# a few mV from the settled value. The tank's second harmonic rides on vctrl
-# at about 30 mV peak to peak, so a single sample is no lock voltage.
-# ff has no whole-loop run of its own yet: its codes and lock voltage are the
-# model bench's band search at ff (python3 -m artoq.modelbench, schematic
-# blocks).
-# minutes is the recorded time of a 1.0 us run on one core, with the load of
-# the other benches beside it: tt and ss scaled from their 400 ns runs (19.7
-# and 18.5 minutes), ff the prediction of its own pilot. A corner recorded
-# over LONGEST_MINUTES skips its whole loop, so the bench's outcome does not
-# hang on the machine's load on the day.
+# Band and trim are the oscillator bench's calibration at tt and ss
+# (benches/vco.sp, schematic) and the model bench's band search at ff.
+# vlock is the mean vctrl over the last 100 ns of a 1.0 us whole transistor
+# loop from those codes, started 20 mV above the earlier preset with the
+# reference 100 ps early (python3 -m artoq.loopbench CORNER whole BAND TRIM
+# VLOCK, schematic). lock_error_ps is the largest phase error over the last
+# 20 reference cycles of a second such run started 20 mV above vlock itself,
+# as the bench starts it, and minutes that run's wall-clock time on one core,
+# the three corners side by side with other benches beside them (load 6 to
+# 14 on 8 cores). ss had not settled at 1.0 us (feedback 12.9 ps early,
+# closing 0.3 ps a cycle), so its second run went on to 1.5 us
+# (python3 -m artoq.loopbench ss whole 1 12 0.9433 1.5e-6), which ended 5.2 ps
+# early and closing: its vlock is that run's last 100 ns, its lock_error_ps
+# that run's at 1.0 us, and its minutes the first 1.0 us run's.
+# The tank's second harmonic rides on vctrl at about 30 mV peak to peak, so
+# a single sample is no lock voltage. A corner recorded over LONGEST_MINUTES
+# skips its whole loop, so the bench's outcome does not hang on the
+# machine's load on the day.
 PRESET = {
-    "tt": {"band": 3, "trim": 7, "vlock": 0.923, "minutes": 49.0},
-    "ss": {"band": 1, "trim": 12, "vlock": 0.941, "minutes": 46.0},
-    "ff": {"band": 5, "trim": 4, "vlock": 0.726, "minutes": 42.5},
+    "tt": {"band": 3, "trim": 7, "vlock": 0.9261, "minutes": 40.5, "lock_error_ps": 5.18},
+    "ss": {"band": 1, "trim": 12, "vlock": 0.9437, "minutes": 38.1, "lock_error_ps": 20.85},
+    "ff": {"band": 5, "trim": 4, "vlock": 0.7572, "minutes": 43.0, "lock_error_ps": 4.06},
 }
 
 

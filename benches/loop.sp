@@ -59,12 +59,17 @@ cload_qb  out_qb  0  20f
 
 .csparam tstop={tstop}
 
-* KLU ran the typical loop in 22 minutes against SPARSE's 28, with lock
-* figures within 0.1 ps of each other. It is not for .noise.
+* KLU took 63 steps a second on the 20 ns pilot against SPARSE's 44, run
+* beside each other. It is not for .noise. bypass=1 saved no load time.
 .options method=trap klu
 .control
 * wrdata's default precision merges time points a femtosecond apart
 set numdgt=12
+* The 6.25 ps cap sets every step, not the error control (with a 100 ps
+* cap it takes 14 ps steps and rejects one in three). The trapezoidal rule
+* slows the tank by (w h)^2 / 12, 0.13% or about 22 mV of vctrl here; a
+* 3.125 ps cap shortened the pilot's feedback period by 0.1% and took twice
+* the time. The cap is the lock voltage's accuracy and is not raised.
 tran 1p $&tstop 0 6.25p
 wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
 rusage trantime
