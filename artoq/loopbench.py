@@ -28,6 +28,7 @@ FLIP_FLOP = "sky130_fd_sc_hd__dfrtp_1"
 REFERENCE_PERIOD = 10e-9
 DIVIDE = 32
 LAST_CYCLES = 20
+FLAT_PS = 0.1                          # drift of a settled tail, below the edge noise
 TAIL_CYCLES = 40
 PILOT = 20e-9
 WHOLE = 1.0e-6
@@ -243,7 +244,8 @@ def mean_over(time_axis, value, start, stop):
 
 
 def tail_fit(times, errors):
-    """Constant, amplitude and time constant of errors = c + a exp(-(t - t0) / tau), in s."""
+    """Constant, amplitude and time constant of errors = c + a exp(-(t - t0) / tau), in s;
+    a settled tail gives its mean with no amplitude or time constant."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.size < 8 or times.size != errors.size:
@@ -252,6 +254,12 @@ def tail_fit(times, errors):
     # Fitted in ns and ps, where the solver's tolerances suit the numbers
     elapsed = (times - times[0]) * 1e9
     picoseconds = errors * 1e12
+
+    # A settled tail has no decay to fit: its mean, when its drift is within its noise
+    line = np.polyfit(elapsed, picoseconds, 1)
+    noise = float(np.sqrt(np.mean((np.polyval(line, elapsed) - picoseconds) ** 2)))
+    if abs(line[0]) * elapsed[-1] < max(2 * noise, FLAT_PS):
+        return float(np.mean(errors)), 0.0, 0.0, noise * 1e-12
 
     def law(t, constant, amplitude, tau):
         return constant + amplitude * np.exp(-t / tau)

@@ -95,6 +95,14 @@ def test_tail_fit_fails_on_a_tail_still_falling():
         loopbench.tail_fit(times, -20e-12 + 1e-3 * (times - times[0]))
 
 
+def test_tail_fit_takes_a_settled_tail_as_its_mean():
+    times = 600e-9 + PERIOD * np.arange(40)
+    noise = 0.15e-12 * np.sin(np.arange(40) * 2.1)
+    found, scale, tau, residual = loopbench.tail_fit(times, 3.9e-12 + noise)
+    assert found == pytest.approx(3.9e-12 + np.mean(noise), abs=1e-18)
+    assert scale == 0.0 and tau == 0.0
+
+
 def test_tail_fit_needs_points():
     with pytest.raises(measure.WaveformError):
         loopbench.tail_fit([0.0, 1e-8], [1e-12, 0.0])
