@@ -44,6 +44,7 @@ SHIFT = 0.02
 CYCLE = 1 / REFERENCE
 FIRST_EDGE = 2e-9
 OVERLAP_CYCLES = 3
+SWING = 30e-12                          # feedback offset of the charge-gain runs
 SPUR_CYCLES = 4
 SPUR_FROM = 12e-9
 NODE_AT = 2e6
@@ -405,6 +406,19 @@ def lock_cycles(run, vdd, first=1):
     return np.asarray(overlaps), np.asarray(charges)
 
 
+def charge_gains(zero, late, early, curves, swing=SWING):
+    """Charge a second of feedback offset over the pump's current at 0.9 V, from the
+    charges of cycles at zero offset and at `swing` late and early, each in a run of
+    its own: a cycle's charge depends on the cycle before, and a run that alternates
+    the offsets read 4 to 7% less at tt. Returns (up leading, down leading)."""
+    up = float(np.interp(0.9, PUMP_CONTROLS, curves["up"]))
+    down = float(np.interp(0.9, PUMP_CONTROLS, curves["down"]))
+    if min(len(zero), len(late), len(early)) < 1 or min(up, down) <= 0:
+        raise BenchError("the charge gains need each run's cycles and both pump currents")
+    return (float((np.mean(late) - np.mean(zero)) / (swing * up)),
+            float((np.mean(zero) - np.mean(early)) / (swing * down)))
+
+
 # ---------------------------------------------------------------- impulse sensitivity
 
 def kicks(period):
@@ -563,6 +577,9 @@ def fit_tasks(corner):
             return oscillator(corner, folder / f"oscillator{k}", corner.temp, runs)
         tasks[f"part{k}"] = (part, ("trim",))
     tasks["overlap"] = (lambda _: pfd(corner, folder / "overlap", 0.9, 0.0, OVERLAP_CYCLES), ())
+    for name, offset in (("late", SWING), ("early", -SWING)):
+        tasks[f"overlap_{name}"] = (lambda _, name=name, offset=offset:
+                                    pfd(corner, folder / f"overlap_{name}", 0.9, offset, OVERLAP_CYCLES), ())
     tasks["node"] = (lambda _: node(corner, folder / "node", 0, 0), ())
     tasks["pump"] = (lambda _: pump(corner, folder / "pump"), ())
     return tasks
@@ -588,6 +605,8 @@ def build(corner, results):
     curves = results["pump"]
     node_result = results["node"]
     overlaps, charges = lock_cycles(results["overlap"], corner.vdd)
+    gains_up_down = charge_gains(charges, *(lock_cycles(results[f"overlap_{name}"], corner.vdd)[1]
+                                            for name in ("late", "early")), curves)
     middle = GAIN_AT.index(0.9)
     resistance, series, varactor, miss = tuning_pair(node_result, middle, gain_shares[middle])
     parameters = model.Parameters(
@@ -596,6 +615,7 @@ def build(corner, results):
         pump_controls=PUMP_CONTROLS, pump_up=curves["up"], pump_down=curves["down"],
         pump_leakage=curves["idle"],
         reset_overlap=float(np.mean(overlaps)),
+        gain_up=gains_up_down[0], gain_down=gains_up_down[1],
         resistor=node_result["resistor"], c1=node_result["c1"],
         c2=node_result["c2"] + node_result["node"][middle],
         tuning_resistance=resistance, tuning_series=series, tuning_varactor=varactor,
@@ -877,6 +897,7 @@ def detail_figures(parameters, details, band):
                 ("tuning_pole_ns", parameters.tuning_resistance
                  * (parameters.tuning_series + parameters.tuning_varactor) * 1e9),
                 ("reset_overlap_ps", parameters.reset_overlap * 1e12),
+                ("charge_gain_up", parameters.gain_up), ("charge_gain_down", parameters.gain_down),
                 ("pump_up_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_up)) * 1e6),
                 ("pump_down_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_down)) * 1e6),
                 ("vmid_v", parameters.vmid)]

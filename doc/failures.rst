@@ -454,17 +454,29 @@ Every run named is a schematic simulation.
        for the step check.
      - Phase integrated exactly against the reference, step-control
        copies of the edges, 20 ps steps.
-   * - The whole loop on the new blocks is predicted at 42 to 68 minutes
-       a corner, over its 30-minute limit.
-     - The bandgap bias block, larger varactors and the load of the other
-       benches; the first loop ran 21.8 minutes.
-     - Open: the loop bench skips the whole loop on its recorded time,
-       and its rows stay listed.
+   * - The whole loop on the new blocks needs 38 to 43 minutes a corner
+       (measured, three corners side by side), over its 30-minute limit.
+     - The 6.25 ps step cap, which holds the trapezoidal rule's frequency
+       error to 0.13% (about 22 mV of vctrl), sets all 161,200 steps;
+       each takes 3.7 Newton iterations of about 3 ms, 76% of it in the
+       433 kit MOS devices.
+     - Open. Attempts on the 20 ns pilot at tt: bypass on (no gain),
+       SPARSE in place of KLU (30% slower), Gear (75% slower and 0.38%
+       off in frequency), a 100 ps cap (faster, 0.54% off, about 100 mV
+       of vctrl), a 3.125 ps cap (twice the time). The loop bench skips
+       the run on its recorded time and its rows stay listed.
    * - The 400 ns recording runs at tt and ss had not settled (-70 and
-       -76 ps at 400 ns).
-     - They started 35 mV above the lock voltage, because the start was
-       estimated from the tank's frequency before the first fb edge.
-     - Open: the presets come from those runs and may be a few mV off.
+       -76 ps at 400 ns), and ff's preset came from the model's band
+       search, 31 mV below the transistor loop's.
+     - They started 35 mV above the lock voltage; the model's table is
+       not the transistor loop.
+     - Presets from 1.0 us whole runs: 0.9261 V (tt, 5.18 ps), 0.9437 V
+       (ss, from a run on to 1.5 us; 20.85 ps at 1.0 us) and 0.7572 V
+       (ff, 4.06 ps).
+   * - The tail fit rejected the ff whole run's tail, which was already
+       flat.
+     - A flat tail has no decay to fit.
+     - A tail whose drift lies within its noise gives its mean.
    * - In the first clean-clone sign-off run the loop bench stopped at
        tt: the first fb edge came at 3.91 ns and left no window for the
        start kick.
@@ -480,3 +492,27 @@ Every run named is a schematic simulation.
      - wrdata's default precision printed time points a femtosecond apart
        alike.
      - The loop decks set numdgt to 12.
+   * - Model agreement 11.9, 23.0 and 25.4% (tt, ss, ff) in the sign-off
+       run, against 20.
+     - The run starts in lock at zero phase error, which is not the loop's
+       settled state; its static offset builds over the integral path's
+       time, and the pre-step baseline read that transient as the step's.
+     - A still run beside the stepped one; the response is their
+       difference, as the model's is. 11.8, 22.0 and 26.9% (fitted
+       parameters of the sign-off run, 20 ps steps).
+   * - At ff the static offset after the step settled 12 ps away from the
+       still run's, and a 10 ps cap moved it by 6 ps more.
+     - The default truncation check steps over the pump's charge in the
+       pulse edges.
+     - trtol=1, with 100 ps steps between the edges: the stepped run
+       returns to the still run's offset, 100 and 20 ps caps agree within
+       0.3 ps, and the run takes 94,000 points for 3.2 us against 178,000.
+   * - The transistor loop answered the step 20 to 30% faster than the
+       model (ss).
+     - The PFD ends the leading pulse later than the trailing one, by 6
+       to 27% of the phase offset: the charge a second of offset is 1.23
+       and 1.27 times Icp at tt (up and down leading), 1.23 and 1.23 at
+       ss, 1.06 and 1.22 at ff (PFD and pump bench at 0 and +-30 ps).
+     - The model carries both measured gains: agreement 3.3, 11.8 and
+       2.9% (tt, ss, ff; settling runs by hand on the sign-off run's
+       fitted blocks).

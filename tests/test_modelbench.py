@@ -211,3 +211,23 @@ def test_match_pair_recovers_a_lag_and_a_lead():
 def test_match_pair_refuses_a_response_no_pair_gives():
     # Gain above one with a lag: a pair with positive time constants can't
     assert modelbench.match_pair(2e6, 1.1 * np.exp(-0.1j)) is None
+
+
+# ---------------------------------------------------------------- charge gains
+
+def test_charge_gains_on_each_side():
+    curves = {"up": np.full(modelbench.PUMP_CONTROLS.size, 100e-6),
+              "down": np.full(modelbench.PUMP_CONTROLS.size, 80e-6)}
+    zero = [0.2e-15, 0.2e-15]
+    late = [0.2e-15 + 1.2 * 100e-6 * 30e-12]
+    early = [0.2e-15 - 1.1 * 80e-6 * 30e-12]
+    up, down = modelbench.charge_gains(zero, late, early, curves)
+    assert up == pytest.approx(1.2, rel=1e-9)
+    assert down == pytest.approx(1.1, rel=1e-9)
+
+
+def test_charge_gains_need_every_run():
+    curves = {"up": np.full(modelbench.PUMP_CONTROLS.size, 100e-6),
+              "down": np.full(modelbench.PUMP_CONTROLS.size, 100e-6)}
+    with pytest.raises(modelbench.BenchError):
+        modelbench.charge_gains([0.0], [], [-3e-15], curves)
