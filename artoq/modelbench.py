@@ -37,6 +37,13 @@ WINDOW = (0.5, 1.3)
 PINNED = (0.4, 1.4)
 COLD, HOT = -40, 105
 SEARCH_BAND = 4
+
+# Oscillator runs: a 40 fC differential start-up kick, 5 ns, frequency and
+# amplitude over the last 2 ns (about 6 cycles of interpolated crossings)
+START_CHARGE = 40e-15
+START_EDGES = 20e-12
+RUN_TIME = 5e-9
+COUNT_TIME = 2e-9
 PUMP_CONTROLS = np.round(np.arange(0.4, 1.4001, 0.05), 4)
 SHIFT = 0.02
 
@@ -53,7 +60,7 @@ KICKS = 20
 KICK_SPACING = 10
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 4e-12
-SETTLE = 10e-9
+SETTLE = 5e-9
 PHASES = 12
 STEPS_PER_CYCLE = 200
 
@@ -160,7 +167,9 @@ def oscillator(corner, folder, temperature, runs, searching=False):
         raise BenchError("a searched trim code needs the search")
     table = [compose("bands", runs[:, 0]), compose("trims", runs[:, 1]),
              compose("controls", runs[:, 2]), compose("slices", runs[:, 3])]
-    text = deck("oscillator.sp", corner, temperature, {"shift": SHIFT, "searching": int(searching)}, table)
+    parameters = {"shift": SHIFT, "searching": int(searching), "kick": f"{2 * START_CHARGE / START_EDGES:.4e}",
+                  "tstop": f"{RUN_TIME:.4e}", "window": f"{COUNT_TIME:.4e}"}
+    text = deck("oscillator.sp", corner, temperature, parameters, table)
     log = simulate(folder, text)
     points = printed(log, "point", 6)
     trim = printed(log, "searched", 1)
@@ -430,6 +439,7 @@ def isf(corner, folder, band, trim, control):
     starts = kicks(period)
     tstop = starts[-1] + KICK_SPACING * period
     parameters = {**bits("band", band, 3), **bits("trim", trim, 4), "control": f"{control:.5f}",
+                  "kick": f"{2 * START_CHARGE / START_EDGES:.4e}",
                   "tstop": f"{tstop:.6e}", "tmax": f"{period / STEPS_PER_CYCLE:.4e}"}
     simulate(folder, deck("isf.sp", corner, corner.temp, parameters, lines=kick_sources(starts)),
              done="isf done")
@@ -577,19 +587,25 @@ def trim_of(inputs):
 def build(corner, results):
     """Parameters from the block measurements, and the details the figures need."""
     parts = [results[f"part{k}"] for k in range(len(PARTS))]
-    trim = results["trim"]["trim"]
-    amplitude = results["trim"]["amplitude"]
     bands = np.zeros((BANDS, len(CONTROLS)))
     for bands_of_part, part in zip(PARTS, parts):
         count = len(bands_of_part) * len(CONTROLS)
         bands[list(bands_of_part)] = part["frequency"][:count].reshape(len(bands_of_part), len(CONTROLS))
     gain_shares, gains = shares(parts[SHARE_PART], len(PARTS[SHARE_PART]) * len(CONTROLS))
+    middle = GAIN_AT.index(0.9)
+    parameters, details = assemble(corner, results, bands, results["trim"]["amplitude"],
+                                   results["trim"]["vmid"], gain_shares[middle])
+    details.update({"trim": results["trim"]["trim"], "shares": gain_shares, "share_gains": gains})
+    return parameters, details
 
+
+def assemble(corner, results, bands, amplitude, vmid, middle_shares):
+    """Parameters from a band table, the amplitudes and the pump, node and overlap runs."""
     curves = results["pump"]
     node_result = results["node"]
     overlaps, charges = lock_cycles(results["overlap"], corner.vdd)
     middle = GAIN_AT.index(0.9)
-    resistance, series, varactor, miss = tuning_pair(node_result, middle, gain_shares[middle])
+    resistance, series, varactor, miss = tuning_pair(node_result, middle, middle_shares)
     parameters = model.Parameters(
         corner=corner.name, vdd=corner.vdd, reference_hz=REFERENCE,
         controls=np.asarray(CONTROLS), bands=bands,
@@ -599,17 +615,45 @@ def build(corner, results):
         resistor=node_result["resistor"], c1=node_result["c1"],
         c2=node_result["c2"] + node_result["node"][middle],
         tuning_resistance=resistance, tuning_series=series, tuning_varactor=varactor,
-        amplitude=amplitude, vmid=results["trim"]["vmid"])
-    details = {"trim": trim, "shares": gain_shares, "share_gains": gains, "node": node_result,
-               "pair_miss": miss, "peak": tuning_peak(node_result, middle, gain_shares[middle]),
+        amplitude=amplitude, vmid=vmid)
+    details = {"node": node_result, "pair_miss": miss, "peak": tuning_peak(node_result, middle, middle_shares),
                "charge": float(np.mean(charges)), "overlaps": overlaps}
     return parameters, details
 
 
-def fit(corner, vdd, temp, header, netlist, folder):
-    """Measure the blocks on transistors at one corner and build the loop model's Parameters."""
+def row_tasks(corner, band, trim):
+    """The lighter fit's measurements: one band's table at a given trim code, the slices'
+    shares at 0.9 V, and the pump, node and overlap runs."""
+    blocks = fit_tasks(corner)
+    runs = band_runs([band], CONTROLS, trim) + share_runs(trim, at=(0.9,))
+    tasks = {"row": (lambda _: oscillator(corner, corner.folder / "oscillator", corner.temp, runs), ())}
+    tasks.update({name: blocks[name] for name in ("overlap", "node", "pump")})
+    return tasks
+
+
+def build_row(corner, results, band):
+    """Parameters of the lighter fit. The other bands' rows and the amplitude table are
+    not measured and hold NaN, so a band search or trim search on them fails."""
+    row = results["row"]
+    bands = np.full((BANDS, len(CONTROLS)), np.nan)
+    bands[band] = row["frequency"][:len(CONTROLS)]
+    gain_shares, _ = shares(row, len(CONTROLS), at=(0.9,))
+    return assemble(corner, results, bands, np.full(TRIMS, np.nan), row["vmid"], gain_shares[0])[0]
+
+
+def fit(corner, vdd, temp, header, netlist, folder, band=None, trim=None):
+    """Measure the blocks on transistors at one corner and build the loop model's Parameters.
+
+    Given band and trim, only that band's table is measured at that trim code, with what
+    the settling model needs besides (pump, node, overlap, the shares at 0.9 V); the
+    amplitude search and the other bands are skipped.
+    """
     context = Corner(corner, float(vdd), float(temp), str(header), str(netlist), pathlib.Path(folder).resolve())
-    return build(context, schedule(fit_tasks(context), light=("trim",)))[0]
+    if band is None and trim is None:
+        return build(context, schedule(fit_tasks(context), light=("trim",)))[0]
+    if band is None or trim is None or not (0 <= int(band) < BANDS and 0 <= int(trim) < TRIMS):
+        raise BenchError(f"the lighter fit needs a band below {BANDS} and a trim below {TRIMS}")
+    return build_row(context, schedule(row_tasks(context, int(band), int(trim))), int(band))
 
 
 def at_voltage(parameters, details, index):

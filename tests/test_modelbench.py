@@ -211,3 +211,27 @@ def test_match_pair_recovers_a_lag_and_a_lead():
 def test_match_pair_refuses_a_response_no_pair_gives():
     # Gain above one with a lag: a pair with positive time constants can't
     assert modelbench.match_pair(2e6, 1.1 * np.exp(-0.1j)) is None
+
+
+# ---------------------------------------------------------------- lighter fit
+
+def test_lighter_fit_needs_both_band_and_trim(tmp_path):
+    for band, trim in ((3, None), (None, 7), (8, 7), (3, 16)):
+        with pytest.raises(modelbench.BenchError):
+            modelbench.fit("tt", 1.8, 27, tmp_path / "header", tmp_path / "cells", tmp_path, band=band, trim=trim)
+
+
+def test_lighter_fit_measures_one_band_and_the_blocks(tmp_path):
+    corner = modelbench.Corner("tt", 1.8, 27, "header", "cells", tmp_path)
+    tasks = modelbench.row_tasks(corner, 3, 7)
+    assert list(tasks) == ["row", "overlap", "node", "pump"]
+    assert all(inputs == () for _, inputs in tasks.values())
+
+
+def test_lighter_fit_shares_follow_the_row():
+    # Eight band points, then base and each slice raised at 0.9 V
+    base = 3.2e9
+    frequency = np.r_[np.linspace(3.13e9, 3.28e9, 8), base, base - 1e6, base - 2e6, base - 1e6]
+    found, gains = modelbench.shares({"frequency": frequency}, len(modelbench.CONTROLS), at=(0.9,))
+    assert found[0] == pytest.approx([0.25, 0.5, 0.25])
+    assert gains[0] == pytest.approx(4e6 / modelbench.SHIFT)

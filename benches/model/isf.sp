@@ -4,7 +4,8 @@ Artoq model bench, oscillator phase response to charge kicks
 * ============================================================================
 * artoq/modelbench.py puts the corner's models, the cells, the temperature,
 * the kick sources (Ikick_p into tank_p, Ikick_n out of tank_n) and these
-* parameters ahead of this text: band and trim bits, control, tstop and tmax.
+* parameters ahead of this text: band and trim bits, control, kick (A peak
+* of the start-up pulses), tstop and tmax.
 
 * ---------------------------------------------------------------- supplies, bias and codes
 Vdd       vdd        0          {vdd}
@@ -37,7 +38,9 @@ Cdrive_n  drive_n    0          8f
 Chalf     half       0          4f
 
 * ---------------------------------------------------------------- start-up kick
-Istart    0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
+* The oscillator bench's differential start, a few cycles from the amplitude
+Istart_p  0          tank_p     pulse(0 {kick} 0 10p 10p 0 1)
+Istart_n  tank_n     0          pulse(0 {kick} 0 10p 10p 0 1)
 
 * With bank unit 2 on at ff and -40 C the operating point fails gmin and
 * source stepping, and the transient fallback crawls for minutes, unless

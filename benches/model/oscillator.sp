@@ -3,11 +3,13 @@ Artoq model bench, oscillator frequency and amplitude
 * oscillator.sp  Oscillator frequency and amplitude over a run table
 * ============================================================================
 * artoq/modelbench.py puts the corner's models, the cells, the temperature
-* and the parameters searching (1 runs the trim search first) and shift (V)
-* ahead of this text, and the run table (vectors bands, trims, controls and
-* slices) in place of its marker. A trim of -1 takes the searched code, a
-* control of -1 the bias block's vmid, and a slice of 0 to 2 has that
-* varactor slice's bias raised by the shift.
+* and the parameters searching (1 runs the trim search first), shift (V),
+* kick (A peak of the start-up pulses), tstop and window (s, each run's
+* length and the counting window at its end) ahead of this text, and the
+* run table (vectors bands, trims, controls and slices) in place of its
+* marker. A trim of -1 takes the searched code, a control of -1 the bias
+* block's vmid, and a slice of 0 to 2 has that varactor slice's bias raised
+* by the shift.
 
 * ---------------------------------------------------------------- supplies and bias
 * The bias block feeds the oscillator as in the loop, so the varactor taps,
@@ -49,7 +51,11 @@ Cdrive_n  drive_n    0          8f
 Chalf     half       0          4f
 
 * ---------------------------------------------------------------- start-up kick
-Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
+* A differential charge of 40 fC starts each run a few cycles from its
+* amplitude. Six times that overshoots to 1.4 V and leaves the tank a
+* quarter below its amplitude for more than 16 ns.
+Ikick_p   0          tank_p     pulse(0 {kick} 0 10p 10p 0 1)
+Ikick_n   tank_n     0          pulse(0 {kick} 0 10p 10p 0 1)
 
 * With bank unit 2 on at ff and -40 C the operating point fails gmin and
 * source stepping, and the transient fallback crawls for minutes, unless
@@ -58,6 +64,8 @@ Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
 .options method=trap
 .csparam shift={shift}
 .csparam searching={searching}
+.csparam tstop={tstop}
+.csparam window={window}
 
 .control
 set num_threads=1
@@ -78,8 +86,7 @@ let vmid_level = $vmid_text
 * Trim search at band 4 and vmid against 0.45 V peak, as the calibration
 * does, then the run table
 let setpoint = 0.45
-let tstop    = 10e-9
-let window   = 4e-9
+let least    = floor(window*2.5e9)
 let weights  = vector(4)
 let weights[0] = 8
 let weights[1] = 4
@@ -144,7 +151,7 @@ while run lt total + 4
 
   tran 2p $&tstop 0 6.25p
 
-  * Rising zero crossings of the difference over the last 4 ns, interpolated
+  * Rising zero crossings of the difference over the window, interpolated
   let d      = v(tank_p) - v(tank_n)
   let n      = length(d)
   let d0     = d[0,n-2]
@@ -161,7 +168,7 @@ while run lt total + 4
   let swing_n = vecmax(inside*v(tank_n)) - vecmin(inside*v(tank_n))
   let peak    = (swing_p + swing_n)/4
   let fnow    = (count - 1)/(last - first)/1e9
-  if count lt 8
+  if count lt least
     let const.failed = 1
     echo "error: no oscillation at band $&band, trim $&code, control $&vc V"
   end

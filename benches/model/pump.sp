@@ -37,7 +37,10 @@ Vcontrol  control    0          0.9
 Vsense    control    vctrl      0
 Xpump     up upb dn dnb iref vctrl hold vmid icp0 icp1 vdd vss chargepump
 
-.options method=trap gminsteps=20
+* ngspice's dynamic gmin stepping takes every sweep point. With 20 fixed
+* steps each point failed them and fell to source stepping, at three times
+* the time and with 0.2% jumps in the currents where it stopped short.
+.options method=trap
 
 .control
 set num_threads=1
