@@ -235,3 +235,46 @@ def test_lighter_fit_shares_follow_the_row():
     found, gains = modelbench.shares({"frequency": frequency}, len(modelbench.CONTROLS), at=(0.9,))
     assert found[0] == pytest.approx([0.25, 0.5, 0.25])
     assert gains[0] == pytest.approx(4e6 / modelbench.SHIFT)
+
+
+# ---------------------------------------------------------------- staged band table
+
+def test_band_table_keeps_what_was_measured_and_scales_the_rest():
+    controls = np.asarray(modelbench.CONTROLS)
+    curve = 3.2e9 + 150e6 * (controls - 0.9) + 40e6 * (controls - 0.9) ** 2
+    rows = np.array([curve + 70e6 * (3 - k) for k in range(8)])
+    rows[6] = 3.0e9 + 2 * (curve - 3.2e9)                   # twice the slope
+    inner = [modelbench.CONTROLS.index(control) for control in modelbench.CENTRE]
+    outer = [modelbench.CONTROLS.index(control) for control in modelbench.OUTSIDE]
+    table = modelbench.band_table(rows[:, inner], 3, rows[3, outer])
+    assert table[3] == pytest.approx(rows[3], rel=1e-12)
+    assert table[:, inner] == pytest.approx(rows[:, inner], rel=1e-12)
+    assert table == pytest.approx(rows, rel=1e-12)
+
+
+def test_band_table_fails_on_a_falling_pair():
+    centre = np.array([[3.2e9, 3.21e9]] * 8)
+    centre[5] = [3.21e9, 3.2e9]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.band_table(centre, 3, np.zeros(len(modelbench.OUTSIDE)))
+
+
+@pytest.mark.parametrize("offset, most", [(0.0, 2), (30e6, 4), (-30e6, 4), (50e6, 6), (-50e6, 6),
+                                          (120e6, 16), (-120e6, 16)])
+def test_hold_walk_matches_the_whole_row(monkeypatch, tmp_path, offset, most):
+    # The band at the other temperature is the table's band 3 moved by offset
+    controls = np.asarray(modelbench.CONTROLS)
+    rows = [3.2e9 + 150e6 * (controls - 0.9) + 40e6 * (controls - 0.9) ** 2 + 75e6 * (3 - k) for k in range(8)]
+    parameters = table_parameters(rows)
+    other = np.asarray(rows[3]) + offset
+    asked = []
+
+    def oscillator(corner, folder, temperature, runs):
+        asked.append(len(runs))
+        return {"frequency": np.array([np.interp(control, controls, other) for _, _, control, _ in runs])}
+
+    monkeypatch.setattr(modelbench, "oscillator", oscillator)
+    corner = modelbench.Corner("tt", 1.8, 27, "header", "cells", tmp_path)
+    found = modelbench.held_at(corner, 105, parameters, 3, {"trim": 7})
+    assert found == pytest.approx(modelbench.held_voltage(parameters, 3, other), abs=1e-12)
+    assert sum(asked) <= most
