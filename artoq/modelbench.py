@@ -551,15 +551,17 @@ def schedule(tasks, workers=WORKERS, light=()):
     return results
 
 
-PARTS = ((0, 1, 2), (3, 4, 5), (6, 7))
 AMPLITUDE_PARTS = (range(0, 6), range(6, 11), range(11, 16))
-SHARE_PART = 2
-LIGHT = ("trim",)
+
+# Every band is measured at the pair about vmid, which is all that band search
+# reads; the band it picks is measured at every control.
+CENTRE = (0.86, 0.94)
 
 
 def fit_tasks(corner):
     """The block measurements of fit(), as tasks: the amplitude against trim first, then
-    the bands at the trim code calibration takes, split three ways."""
+    at the trim code calibration takes every band at the centre pair and the shares,
+    then the searched band's other controls."""
     folder = corner.folder
     tasks = {}
     for k, trims in enumerate(AMPLITUDE_PARTS):
@@ -567,16 +569,60 @@ def fit_tasks(corner):
         tasks[f"amplitude{k}"] = (lambda _, k=k, runs=runs:
                                   oscillator(corner, folder / f"amplitude{k}", corner.temp, runs), ())
     tasks["trim"] = (lambda inputs: trim_of(inputs), tuple(f"amplitude{k}" for k in range(len(AMPLITUDE_PARTS))))
-    for k, bands in enumerate(PARTS):
-        def part(inputs, k=k, bands=bands):
-            trim = inputs["trim"]["trim"]
-            runs = band_runs(bands, CONTROLS, trim) + (share_runs(trim) if k == SHARE_PART else [])
-            return oscillator(corner, folder / f"oscillator{k}", corner.temp, runs)
-        tasks[f"part{k}"] = (part, ("trim",))
+    tasks["centre"] = (lambda inputs: oscillator(corner, folder / "centre", corner.temp,
+                                                 band_runs(range(BANDS), CENTRE, inputs["trim"]["trim"])),
+                       ("trim",))
+    tasks["shares"] = (lambda inputs: oscillator(corner, folder / "shares", corner.temp,
+                                                 share_runs(inputs["trim"]["trim"])), ("trim",))
+    tasks["searched"] = (lambda inputs: centre_band(corner, inputs["centre"]), ("centre",))
+    tasks["row"] = (lambda inputs: oscillator(corner, folder / "row", corner.temp,
+                                              band_runs([inputs["searched"]], OUTSIDE, inputs["trim"]["trim"])),
+                    ("trim", "searched"))
     tasks["overlap"] = (lambda _: pfd(corner, folder / "overlap", 0.9, 0.0, OVERLAP_CYCLES), ())
     tasks["node"] = (lambda _: node(corner, folder / "node", 0, 0), ())
     tasks["pump"] = (lambda _: pump(corner, folder / "pump"), ())
     return tasks
+
+
+OUTSIDE = tuple(control for control in CONTROLS if control not in CENTRE)
+LIGHT = ("trim", "searched")
+
+
+def centre_table(result):
+    """Each band at the centre pair, (BANDS, 2) in Hz, and vmid, which must lie inside it."""
+    vmid = result["vmid"]
+    if not CENTRE[0] <= vmid <= CENTRE[1]:
+        raise BenchError(f"vmid {vmid:.4f} V is outside the centre pair {CENTRE}")
+    return result["frequency"].reshape(BANDS, len(CENTRE)), vmid
+
+
+def centre_band(corner, result):
+    """The band that the model's search picks from the centre pairs."""
+    table, vmid = centre_table(result)
+    parameters = dataclasses.replace(model.nominal(corner.name), reference_hz=REFERENCE,
+                                     controls=np.asarray(CENTRE), bands=table, vmid=vmid)
+    return model.search_band(parameters)[0]
+
+
+def band_table(centre, band, row):
+    """The band table: every band's centre pair measured, the searched band's other
+    controls measured, and the other bands' other controls drawn from the searched
+    band's curve, scaled about its centre pair to each band's own pair.
+
+    Against the whole table measured at tt, the drawn points are within 1.9 MHz (band 0
+    at 0.58 V), and within 0.8 MHz for the bands either side of the searched one. Only
+    the searched band's row and the centre pairs enter the bench's figures.
+    """
+    inner = [CONTROLS.index(control) for control in CENTRE]
+    outer = [CONTROLS.index(control) for control in OUTSIDE]
+    searched = np.empty(len(CONTROLS))
+    searched[inner] = centre[band]
+    searched[outer] = row
+    middle = centre.mean(axis=1)
+    spread = centre[:, 1] - centre[:, 0]
+    if np.any(spread <= 0):
+        raise BenchError("a band's frequency does not rise over the centre pair")
+    return middle[:, None] + (searched[None, :] - middle[band]) * (spread / spread[band])[:, None]
 
 
 def trim_of(inputs):
@@ -587,12 +633,9 @@ def trim_of(inputs):
 
 def build(corner, results):
     """Parameters from the block measurements, and the details the figures need."""
-    parts = [results[f"part{k}"] for k in range(len(PARTS))]
-    bands = np.zeros((BANDS, len(CONTROLS)))
-    for bands_of_part, part in zip(PARTS, parts):
-        count = len(bands_of_part) * len(CONTROLS)
-        bands[list(bands_of_part)] = part["frequency"][:count].reshape(len(bands_of_part), len(CONTROLS))
-    gain_shares, gains = shares(parts[SHARE_PART], len(PARTS[SHARE_PART]) * len(CONTROLS))
+    centre, _ = centre_table(results["centre"])
+    bands = band_table(centre, results["searched"], results["row"]["frequency"])
+    gain_shares, gains = shares(results["shares"], 0)
     middle = GAIN_AT.index(0.9)
     parameters, details = assemble(corner, results, bands, results["trim"]["amplitude"],
                                    results["trim"]["vmid"], gain_shares[middle])

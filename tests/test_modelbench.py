@@ -237,7 +237,27 @@ def test_lighter_fit_shares_follow_the_row():
     assert gains[0] == pytest.approx(4e6 / modelbench.SHIFT)
 
 
-# ---------------------------------------------------------------- hold
+# ---------------------------------------------------------------- staged band table
+
+def test_band_table_keeps_what_was_measured_and_scales_the_rest():
+    controls = np.asarray(modelbench.CONTROLS)
+    curve = 3.2e9 + 150e6 * (controls - 0.9) + 40e6 * (controls - 0.9) ** 2
+    rows = np.array([curve + 70e6 * (3 - k) for k in range(8)])
+    rows[6] = 3.0e9 + 2 * (curve - 3.2e9)                   # twice the slope
+    inner = [modelbench.CONTROLS.index(control) for control in modelbench.CENTRE]
+    outer = [modelbench.CONTROLS.index(control) for control in modelbench.OUTSIDE]
+    table = modelbench.band_table(rows[:, inner], 3, rows[3, outer])
+    assert table[3] == pytest.approx(rows[3], rel=1e-12)
+    assert table[:, inner] == pytest.approx(rows[:, inner], rel=1e-12)
+    assert table == pytest.approx(rows, rel=1e-12)
+
+
+def test_band_table_fails_on_a_falling_pair():
+    centre = np.array([[3.2e9, 3.21e9]] * 8)
+    centre[5] = [3.21e9, 3.2e9]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.band_table(centre, 3, np.zeros(len(modelbench.OUTSIDE)))
+
 
 @pytest.mark.parametrize("offset, most", [(0.0, 2), (30e6, 4), (-30e6, 4), (50e6, 6), (-50e6, 6),
                                           (120e6, 16), (-120e6, 16)])
