@@ -609,9 +609,9 @@ def band_table(centre, band, row):
     controls measured, and the other bands' other controls drawn from the searched
     band's curve, scaled about its centre pair to each band's own pair.
 
-    Against the whole table measured at tt, the drawn points are within 1.9 MHz (band 0
-    at 0.58 V), and within 0.8 MHz for the bands either side of the searched one. Only
-    the searched band's row and the centre pairs enter the bench's figures.
+    Against the whole table measured, the drawn points are within 1.9 MHz at tt, 4.9 MHz
+    at ss and 4.0 MHz at ff, and every figure the bench prints came out the same at the
+    three corners with the whole table measured.
     """
     inner = [CONTROLS.index(control) for control in CENTRE]
     outer = [CONTROLS.index(control) for control in OUTSIDE]
