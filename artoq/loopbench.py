@@ -477,17 +477,11 @@ def node_capacitance(header, netlist, preset, vnode, folder, step=0.01):
 
 # ---------------------------------------------------------------- bench
 
-def model_codes(parameters):
-    """Band and trim as the calibration would pick them on the fitted model."""
+def fitted(corner, vdd, temp, header, netlist, folder, band, trim):
+    """The lighter fit: the preset band's table at the preset trim, with the pump, node
+    and PFD runs; the band search and trim are the model bench's."""
     from artoq import modelbench
-    band, _ = model.search_band(parameters)
-    trim = modelbench.calibrated_trim(parameters.amplitude, parameters.setpoint)
-    return band, trim, model.lock_voltage(parameters, band)
-
-
-def fitted(corner, vdd, temp, header, netlist, folder):
-    from artoq import modelbench
-    return modelbench.fit(corner, vdd, temp, header, netlist, folder)
+    return modelbench.fit(corner, vdd, temp, header, netlist, folder, band=band, trim=trim)
 
 
 def whole_loop(header, netlist, preset, folder, vdd, force=False, stop=WHOLE):
@@ -638,12 +632,11 @@ def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
         pending = pool.submit(early)
 
         # Blocks and model
-        parameters = fitted(corner, vdd, temp, header, netlist, folder / "model")
-        band, trim, vlock = model_codes(parameters)
+        parameters = fitted(corner, vdd, temp, header, netlist, folder / "model", preset["band"], preset["trim"])
+        vlock = model.lock_voltage(parameters, preset["band"])
         print(f"* recorded band {preset['band']}, trim {preset['trim']}, lock {preset['vlock']:.3f} V;"
-              f" model band {band}, trim {trim}, lock {vlock if vlock is None else round(vlock, 3)} V")
-        print(f"model_band = {band}")
-        print(f"model_trim = {trim}")
+              f" the fitted band's lock {vlock if vlock is None else round(vlock, 3)} V; the model"
+              " bench prints the model's own band search and trim")
         if vlock is not None:
             print(f"model_vctrl_lock_v = {vlock:.4f}")
         drawn = pending.result()
