@@ -209,9 +209,9 @@ The changes after the first loop (temperature, supply-independent references, 19
      - Each corner's whole loop starts from its own recorded lock
        voltage.
      - Row lock_every_corner. Not met: the whole loop on the new blocks
-       is recorded at 42 to 49 minutes a corner, over its limit, and the
-       presets come from 400 ns runs at tt and ss and from the model at
-       ff; listed.
+       needs 38 to 43 minutes a corner, over its limit; the presets come
+       from 1.0 us whole runs by hand at each corner (1.5 us at ss);
+       listed.
    * - R20
      - The CPU budget does not close on 2 cores.
      - serious

@@ -409,9 +409,42 @@ Every run named is a schematic simulation.
      - Fix
    * - The model bench at a corner ran 8.7 to 13.3 minutes (19 to 26 CPU
        minutes), against 6.
-     - About 150 oscillator transients of 10 ns, with the impulse-
-       sensitivity and PFD transients.
-     - Open; reduced to 8 control points and shorter PFD runs so far.
+     - 138 oscillator runs of 10 ns, each started from the operating
+       point with a 20 fC kick into one tank node and 6 ns of it spent
+       growing; every band at 8 controls though the search reads two;
+       full rows for the hold runs.
+     - Open at 10.5 to 11.6 CPU minutes (6.6 to 7.1 wall, sign-off bench
+       by hand with other runs beside it). Attempts: a 40 fC differential
+       start with 5 ns runs counted over their last 2 ns (13.2 CPU
+       minutes); the same start in the impulse-sensitivity run (15.0
+       under heavier load); every band at 0.86 and 0.94 V with the
+       searched band at all 8 controls and hold runs that step out to
+       the controls either side of 3.2 GHz (9.8 at tt, 9.4 at ss). About
+       40% of what is left is the 200-step impulse-sensitivity run and
+       the PFD runs.
+   * - Pump currents jumped 0.2% at tt and up to 5% at ss, with up to
+       0.54 uA of idle leakage at ss.
+     - gminsteps=20 made every sweep point fail fixed gmin stepping and
+       fall back to source stepping or a transient operating point.
+     - ngspice's default gmin stepping: smooth curves, 73 s down to 21 to
+       25 s.
+   * - Tail pushing read 9% high at tt (36.8 against 33.7 MHz/mA).
+     - Trim 6 was still growing 6 to 10 ns after a one-node start.
+     - A differential start near the amplitude.
+   * - A 0.25 pC start kick left the tank at 0.32 V instead of 0.42 V for
+       over 16 ns.
+     - The kick overshot to 1.4 V.
+     - 40 fC.
+   * - The ss trim flips between 12 and 13 with the start kick.
+     - Trim 13 sits within a millivolt of the 0.45 V set point, and the
+       oscillator keeps a 1.6 to 2.6 mV memory of its start for over
+       150 ns.
+     - Open: the slow node was not found; the trim margin at ss needs a
+       design look.
+   * - The ff lock time moves between 12.5 and 13.2 us with a 0.28 MHz
+       change in band 4.
+     - Bands 5 and 6 tie at +-4 counts in the model's search at ff.
+     - Open: a margin item of the band search.
    * - The tuning path's pole-zero fit missed by 21 to 76%.
      - The amplifier-driven varactor bias peaks the gate response by 4 to
        8 dB at 5 to 8 MHz.

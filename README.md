@@ -1,6 +1,6 @@
 # Artoq
 
-Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. The varactor biases and the tail reference's gates sit behind 22 to 27 kHz low-passes that keep the bandgap's noise off the tank; a timer started by en shorts them for the first 2.5 to 3.6 us, so they settle before the trim and band search. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
 
 The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu and Chuang), carried to SKY130 as `doc/adaptation.rst` describes.
 
@@ -80,7 +80,7 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 
 Every figure below names the run that made it and is a schematic simulation of the transistor blocks on the kit's models unless it is marked model (the loop model fitted to the blocks at that corner). The layout is not drawn yet, so nothing is extracted.
 
-The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is the model bench in a `.ci/run` of a clean clone of this project on the 8-core machine (about 19 minutes a corner with the other benches beside it), "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
+The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is `signoff sim signoff/pll.toml model --corner C` on this revision (6.6 to 7.1 minutes and 10.5 to 11.6 CPU minutes a corner, with other runs beside it), "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -94,21 +94,21 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
 | I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
-| Reference spur (model) | at most -40 dBc | -72.7 | -73.5 | -68.7 | model |
-| Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.44 | 1.74 | 2.16 | model |
-| Phase margin, worst of three gains (model) | at least 55 deg | 61.4 | 56.4 | 59.0 | model |
-| Lock voltage after band search (model) | 0.5 to 1.3 V | 0.884 | 0.892 | 0.726 | model |
-| Same, searched at the other temperature end (model) | 0.5 to 1.3 V | 0.866, 0.941 | 0.892 | 0.689 | model |
-| Integrated jitter, 10 kHz to 50 MHz, estimate (model) | at most 1.5 ps | 6.30, missed | 6.33, missed | 3.97, missed | model |
-| Lock from cold start, logic in Icarus (model) | at most 20 us | 12.35 | 12.43 | 13.21 | model |
+| Reference spur (model) | at most -40 dBc | -73.2 | -74.7 | -69.5 | model |
+| Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.42 | 1.84 | 2.10 | model |
+| Phase margin, worst of three gains (model) | at least 55 deg | 61.7 | 62.6 | 59.4 | model |
+| Lock voltage after band search (model) | 0.5 to 1.3 V | 0.889 | 0.909 | 0.729 | model |
+| Same, searched at the other temperature end (model) | 0.5 to 1.3 V | 0.871, 0.946 | 0.900 | 0.696 | model |
+| Integrated jitter, 10 kHz to 50 MHz, estimate (model) | at most 1.5 ps | 0.57 | 0.70 | 0.51 | model |
+| Lock from cold start, logic in Icarus (model) | at most 20 us | 12.47 | 12.81 | 13.03 | model |
 | Logic bench failures | 0 | 0 of 33 cases | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | reset |
 | Lock voltage drift of a fixed band, -40 to 105 C | within 0.12 V | -44 to +40 mV | -23 to +1 mV | -111 to +93 mV | drift |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
 
-Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the bias share, 6.14 ps at tt, is the noise of the varactor bias references, and it stands open (`signoff/pending`). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
+Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop no longer fits its time. On the new blocks a 1.0 us run is recorded at 49 minutes (tt), 46 (ss) and 42.5 (ff) on one core with other benches beside it, over the 30-minute limit, so the loop bench skips it at every corner and its rows (lock at typical and at every corner, closed-loop power) stand open. A 400 ns run at tt from band 3 and trim 7 (`python3 -m artoq.loopbench tt whole 3 7 0.938 400e-9`) drew 26.9 mW and ended at a mean vctrl of 0.923 V with the feedback still 70 ps early and closing (`plots/lock_transient.png`); at ss the same run ended at 0.941 V, 76 ps early. Those two voltages are the loop bench's presets. ff's preset is the model's band 5, trim 4 and 0.726 V. The loop bench's ten transistor cycles and settling run stand in for the whole loop at each corner. The ten cycles counted 32 oscillator cycles in every reference cycle at each corner, and the oscillator's frequency rose by 16.2 MHz (tt), 2.8 MHz (ss) and 8.3 MHz (ff) against a 100 kHz limit (`python3 -m artoq.loopbench CORNER cycles` at tt and ff, the loop bench in a clean-clone `.ci/run` at ss, schematic). Each started below its lock frequency (3.185, 3.199 and 3.191 GHz at the first reference edge), because the presets come from unsettled runs, so most of that rise is the loop pulling in, not the 50 ps late edge alone. The settling run and its comparison with the model did not complete in a sign-off run of this revision (see section 4), so those two rows have no sign-off figure here.
+The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. Runs by hand on the blocks before the bias filters (`python3 -m artoq.loopbench CORNER whole BAND TRIM VLOCK`, schematic), from 20 mV above the lock voltage with the reference 100 ps early, gave lock errors of 5.18 ps (tt), 20.85 ps (ss, still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps (ff), drew 26.92 mW at tt, and settled at 0.9261, 0.9437 and 0.7572 V, which are the loop bench's presets with bands 3, 1 and 5 and trims 7, 12 and 4 (`plots/lock_transient.png` is an earlier 400 ns run at tt). The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, schematic) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.19958 to 3.20094 GHz over them, a correction of 1360.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.35 ps (its static offset) and the model stayed within 3.2% of the step (`plots/settling.png`). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
