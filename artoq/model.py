@@ -420,8 +420,8 @@ class Plant:
 # ---------------------------------------------------------------- linear loop
 
 def _detector_current(parameters, vctrl=None, scale=1.0):
-    """Charge per second of edge offset: the pump's mean current times the PFD's
-    pulse-width gain."""
+    """Charge per second of edge offset: each side's pump current times its measured
+    charge gain, averaged over the two sides."""
     voltage = parameters.vmid if vctrl is None else vctrl
     up = np.interp(voltage, parameters.pump_controls, parameters.pump_up)
     down = np.interp(voltage, parameters.pump_controls, parameters.pump_down)
