@@ -217,9 +217,9 @@ The changes after the first loop (temperature, supply-independent references, 19
      - serious
      - Recorded presets so the whole loop starts at once; CPU sum
        recorded with each CI run.
-     - CI's CPU sum in the README. Not met while the whole loop, the loop
-       bench's model fit and the settling run each take 20 to 50 minutes
-       a corner; listed.
+     - CI's CPU sum in the README. Not met: half the CPU sum plus the
+       longest bench is about 118 minutes in the last clean-clone run
+       (196 CPU minutes, the loop bench 20 minutes a corner); listed.
    * - R21
      - The first loop's filter (b = 14) leaves 55.0 deg once the PFD's
        sampling and the tuning pole-zero pair are counted.

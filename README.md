@@ -120,7 +120,7 @@ The tests (pytest on the measurements, the model and the RTL, then `signoff run`
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of the revision before the last loop-bench repairs, on the 8-core machine with other simulations beside it, took 65 minutes and 239 CPU minutes (its `times` line). Its spec check took 45 minutes, the model bench 19 minutes a corner (21 to 24 CPU minutes), and its faults check caught all three planted faults in 17 minutes. It failed on three defects of the loop bench, mended after it: an early first feedback edge at tt, a ten-cycle deck without the bank's nodeset at ff, and time points merged in the settling run's output at ss. A settling run at ss on the mended deck, with the model's nominal parameters in place of the fitted ones, settled to 9.25 ps with the model within 5.2% of it (`artoq.loopbench.settling`, schematic blocks, behavioural oscillator). The final revision's clean-clone run was not made, so its time and CPU sum are not recorded, and half the CPU sum plus the longest bench (about 165 minutes in the run above) stands open against its 100-minute budget in `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this issue's last revision on the 8-core machine took 36 minutes and 196 CPU minutes (its `times` line) and ended SIGNOFF OPEN with only the listed items open. Its spec check took 25 minutes: the loop bench 20 minutes at tt and ss and 16.5 at ff (its settling runs 10 to 11 minutes each), the model bench 10 minutes a corner (12.9 to 14.3 CPU minutes); the faults check caught all three planted faults in 11 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1361, 1392 and 4745 kHz, settle errors of 1.35, 5.76 and 5.29 ps, and the model within 3.2, 4.8 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 118 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
