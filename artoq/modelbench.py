@@ -44,6 +44,7 @@ START_CHARGE = 40e-15
 START_EDGES = 20e-12
 RUN_TIME = 5e-9
 COUNT_TIME = 2e-9
+START_CURRENT = 2 * START_CHARGE / START_EDGES   # peak of each side's triangular pulse
 PUMP_CONTROLS = np.round(np.arange(0.4, 1.4001, 0.05), 4)
 SHIFT = 0.02
 
@@ -168,7 +169,7 @@ def oscillator(corner, folder, temperature, runs, searching=False):
         raise BenchError("a searched trim code needs the search")
     table = [compose("bands", runs[:, 0]), compose("trims", runs[:, 1]),
              compose("controls", runs[:, 2]), compose("slices", runs[:, 3])]
-    parameters = {"shift": SHIFT, "searching": int(searching), "kick": f"{2 * START_CHARGE / START_EDGES:.4e}",
+    parameters = {"shift": SHIFT, "searching": int(searching), "kick": f"{START_CURRENT:.4e}",
                   "tstop": f"{RUN_TIME:.4e}", "window": f"{COUNT_TIME:.4e}"}
     text = deck("oscillator.sp", corner, temperature, parameters, table)
     log = simulate(folder, text)
@@ -453,7 +454,7 @@ def isf(corner, folder, band, trim, control):
     starts = kicks(period)
     tstop = starts[-1] + KICK_SPACING * period
     parameters = {**bits("band", band, 3), **bits("trim", trim, 4), "control": f"{control:.5f}",
-                  "kick": f"{2 * START_CHARGE / START_EDGES:.4e}",
+                  "kick": f"{START_CURRENT:.4e}",
                   "tstop": f"{tstop:.6e}", "tmax": f"{period / STEPS_PER_CYCLE:.4e}"}
     simulate(folder, deck("isf.sp", corner, corner.temp, parameters, lines=kick_sources(starts)),
              done="isf done")
