@@ -7,8 +7,8 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
-.PHONY: lock check test signoff pending vco quadrature model logic reset pump drift dividers \
-        crossings plots behavioural clean
+.PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset pump drift \
+        dividers crossings plots behavioural clean
 
 # Python packages, once
 build/.installed: requirements.txt
@@ -18,13 +18,21 @@ build/.installed: requirements.txt
 
 # Main job: the typical whole loop from its preset, run whatever its length,
 # and its lock transient plot
-lock: build/.installed
+lock: build/.installed extracted
 	$(PYTHON) -m artoq.loopbench tt whole
 	$(PYTHON) -m artoq.plots lock build/loop/tt/whole plots/lock_transient.png
 
+# Drawn cell: its GDS from the script; its extracted netlist for the runs
+# by hand outside the sign-off
+layout: build/.installed
+	$(PYTHON) layout/phases.py
+
+extracted: layout
+	signoff extract $(CONFIG) phases
+
 # Tests: measurements, then the whole sign-off of each configuration, then
 # the open items; every step runs, and any failure fails the target
-check: build/.installed
+check: build/.installed layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -47,6 +55,9 @@ vco:
 
 quadrature:
 	signoff sim $(CONFIG) quadrature --corner tt
+
+network: layout
+	signoff sim signoff/phases.toml network --corner tt
 
 model:
 	signoff sim $(CONFIG) model --corner tt
@@ -79,9 +90,11 @@ crossings:
 	mkdir -p runs
 	$(PYTHON) benches/crossings.py
 
-# Tuning curves: the oscillator bench's calibration at tt, then nine points a band
-plots: vco
+# Tuning curves: the oscillator bench's calibration at tt, then nine points a
+# band; the drawn cell from its GDS
+plots: vco layout
 	$(PYTHON) -m artoq.plots tuning $(RUNS)/pll.sim.vco/spec/vco/tt plots/tuning_curves.png
+	$(PYTHON) layout/picture.py build/layout/phases.gds plots/layout_phases.png
 
 # Loop on behavioural oscillator and dividers
 behavioural:

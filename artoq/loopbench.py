@@ -658,8 +658,12 @@ def standalone(corner, part, band=None, trim=None, vlock=None, stop=WHOLE):
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
     netlist = folder / "cells.spice"
-    blocks = sorted(path for path in (ROOT / "spice").glob("*.spice") if path.name != "pll.spice")
-    netlist.write_text("\n".join([f".include {spice.kit_cells()}", *(f".include {path}" for path in blocks)]) + "\n")
+    # Schematic blocks, but the drawn cell extracted, as the sign-off simulates it
+    drawn = ROOT / "build" / "extracted" / "phases.spice"
+    if not drawn.exists():
+        raise LoopError(f"{drawn.relative_to(ROOT)} is missing: run make layout")
+    blocks = sorted(path for path in (ROOT / "spice").glob("*.spice") if path.name not in ("pll.spice", "phases.spice"))
+    netlist.write_text("\n".join([f".include {spice.kit_cells()}", *(f".include {path}" for path in [*blocks, drawn])]) + "\n")
     preset = dict(PRESET.get(corner, {}))
     preset.update({key: value for key, value in (("band", band), ("trim", trim), ("vlock", vlock))
                    if value is not None})

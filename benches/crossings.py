@@ -32,7 +32,7 @@ NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 # Cells each sign-off deck instantiates
 CELLS = {
     "vco": ["bias", "vco", "coil", "driver", "divide2", "peakdetector"],
-    "quadrature": ["coil", "driver", "polyphase", "buffer"],
+    "quadrature": ["coil", "driver", "phases", "polyphase", "buffer"],
 }
 
 # Block budgets

@@ -32,11 +32,7 @@ btank    tank_n  tank_p  I = 0.45*rcoil*(1 + 3.9e-3*(temper - 27))
 
 * Driver, network and buffers
 xdriver   tank_p tank_n drive_p drive_n ibias vdd 0 driver
-xnetwork  drive_p drive_n network_i network_q network_ib network_qb vdd 0 polyphase
-xi        network_i  out_i   vdd 0 buffer
-xq        network_q  out_q   vdd 0 buffer
-xib       network_ib out_ib  vdd 0 buffer
-xqb       network_qb out_qb  vdd 0 buffer
+xphases   drive_p drive_n out_i out_q out_ib out_qb vdd 0 phases
 
 * Divider input, its budget plus wire
 cdivide_p  drive_p  0  48f

@@ -250,3 +250,17 @@ The changes after the first loop (temperature, supply-independent references, 19
        mV off.
      - The ff pilot converges by dynamic gmin stepping and starts at
        0.746 V for a 0.746 V preset (loop bench pilot, ff, schematic).
+   * - R24
+     - The drawn cell's wiring and its linear array: every buffer node
+       gains 4 to 5 fF, and the ring's end branches and end buffers see
+       other neighbours than the middle ones, so the extracted quadrature
+       drifts from the schematic's, most at ss, where each buffer stage's
+       pole sits near 3.2 GHz.
+     - serious
+     - Node tracks between vss shields, capacitor drops of one length,
+       shields between and beside the buffers, short buffer wiring (each
+       stage a tile), low-threshold devices with 0.15 um nfets, and the
+       output stage coupled and self-biased as the gain stages.
+     - Row phases_iq_phase_error on the extracted cell (network bench, 10
+       samples, three corners) and iq_phase_error and duty_cycle with the
+       cell extracted in the quadrature bench.

@@ -6,7 +6,7 @@ Artoq design failures
 =========
 
 Each failure met while designing is kept below with its cause and its fix.
-Every run named is a schematic simulation.
+Every run named is a schematic simulation unless it says extracted.
 
 1.1 Oscillator
 --------------
@@ -549,3 +549,78 @@ Every run named is a schematic simulation.
      - The model carries both measured gains: agreement 3.3, 11.8 and
        2.9% (tt, ss, ff; settling runs by hand on the sign-off run's
        fitted blocks).
+
+1.12 Drawn network and buffers
+------------------------------
+
+Runs named network are `signoff sim signoff/phases.toml network` with 10
+mismatch samples at 3.15 and 3.25 GHz, extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - First DRC: lvtn.2, psdm.1 and npc.2 spacing between devices.
+     - Each device drew its own implant, threshold and npc boxes, closer
+       than their spacing.
+     - One box a row (later a strip) for each, one npc box a gate strap.
+   * - First DRC: capm.2b and Magic's capm.11.
+     - Bottom plates 0.72 um apart (1.2 needed) and a stack's met3 pad
+       1.03 um from a capacitor (1.34 needed).
+     - Plates 1.2 um apart or more; stacks and tabs moved clear.
+   * - First DRC: li.3, met1.2 and met2.2 notches; first LVS: sources of
+       the fingers open.
+     - The source extensions stopped 0.04 um short of the contact
+       columns, and 0.36 um via pads stood 0.03 um proud of 0.3 um wires.
+     - Extensions overlap the columns; a bus wire is as wide as its pads.
+   * - LVS: the network's outputs merged with vdd.
+     - The stage-3 node's met1 ran 0.1 um into the vdd rail.
+     - The network starts 1.6 um above the buffers.
+   * - Nominal I/Q error -0.28 to 0.34 deg at tt, none in the schematic.
+     - The end tracks of each node bus had one signal neighbour and the
+       ring's wrap none: nodes 1 and 4 carried 2 fF more to vss and 4.4
+       fF less to their ring neighbours.
+     - A vss shield between and beside every track, so each node sees the
+       same load: -0.08 to 0.15 deg.
+   * - The extracted chain at ss: -9.8 to 7.3 deg (sigma 4.3), duty 44.4
+       to 51.2% (network, first floorplan, standard nfets).
+     - Tracks of 25 to 37 um from the transistor row to the resistors'
+       far heads and the capacitors put 8 to 11 fF on each buffer node,
+       2.6 fF of it across the inverters; each stage's pole sits near
+       3.2 GHz at ss, where a gm mismatch turns into phase.
+     - Attempts, each on the same 10 samples: low-threshold nfets (-4.3
+       to 3.4 deg); tiles of capacitor over its folded resistor over its
+       inverter, tracks under 8 um (-4.6 to 3.9: the plates' own 3 to 4
+       fF to substrate stayed); nfets of stages 2 and 3 at 0.15 um (-2.3
+       to 2.3, duty up to 52.8% at ff); a fourth coupled stage (sigma
+       1.6 to 1.9 with the wiring, more delay to spread).
+   * - The stage-3 to output-inverter link was the rest of the spread and
+       all of the duty error.
+     - A DC link: stage 3 biases mid3 at its own trip point, the output
+       inverter slices at another, and the offset between them turns the
+       amplitude's spread into edge timing.
+     - The output inverter coupled and self-biased as the gain stages
+       (C4, RF4): -1.67 to 1.05 deg at ss; nfet 8 um against pfet 16 um
+       centres the duty (49.2 to 50.9% at the three corners).
+   * - Nominal error at tt -0.43 to 0.64 deg once the buffers were 16.2
+       um apart.
+     - A buffer's drain route on met4 ran 1.8 um from its neighbour's
+       top plate (0.16 fF between same nodes of buffers 90 deg apart),
+       and the end buffers have one neighbour.
+     - Shields on met4 between and beside the buffers, buffers 17.2 um
+       apart: -0.18 to 0.23 deg.
+   * - A 0.08 fF a column gradient on the network's nodes.
+     - Each capacitor's top plate dropped from its own track, so the
+       drops differed in length by up to 3 um.
+     - Every drop starts at the top of its bus.
+   * - The cell was 10415 um2 at an 18 um pitch (stretch 10000).
+     - The network's column held a resistor and a capacitor with 1.5 um
+       gaps.
+     - Capacitors 0.7 um closer to their resistors and a 17.2 um pitch:
+       9999 um2.
+   * - The planted layout fault's build failed instead of being caught.
+     - make layout ran signoff extract, which stops on an LVS mismatch.
+     - make layout writes the GDS only; make extracted extracts it.

@@ -2,7 +2,10 @@
 * pll.spice  Top wiring of the Artoq PLL
 * ============================================================================
 * Included by the decks, not listed as a cell. Wire loads are estimates for
-* the longer nets between blocks until the blocks are drawn.
+* the longer nets between blocks, which are not drawn; the drawn cell
+* phases brings its own wiring, extracted, so none of its nets has one
+* here but drive_p and drive_n, whose estimate is the wire from the
+* followers to the divider and to the cell's edge.
 
 .subckt pll ref out_i out_q out_ib out_qb fb tap high outside vctrl
 + band0 band1 band2 trim0 trim1 trim2 trim3 icp0 icp1 amp0 amp1 en hold vdd vss
@@ -19,11 +22,7 @@ xcoil_n   tank_n vss coil
 
 * Four phases
 xdriver   tank_p tank_n drive_p drive_n ibias_drv vdd vss driver
-xnetwork  drive_p drive_n network_i network_q network_ib network_qb vdd vss polyphase
-xbuffer_i  network_i  out_i  vdd vss buffer
-xbuffer_q  network_q  out_q  vdd vss buffer
-xbuffer_ib network_ib out_ib vdd vss buffer
-xbuffer_qb network_qb out_qb vdd vss buffer
+xphases   drive_p drive_n out_i out_q out_ib out_qb vdd vss phases
 
 * Feedback divider
 xdivide2  drive_p drive_n half ibias_div vdd vss divide2

@@ -1,6 +1,6 @@
 # Artoq
 
-Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. The varactor biases and the tail reference's gates sit behind 22 to 27 kHz low-passes that keep the bandgap's noise off the tank; a timer started by en shorts them for the first 2.5 to 3.6 us, so they settle before the trim and band search. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. The varactor biases and the tail reference's gates sit behind 22 to 27 kHz low-passes that keep the bandgap's noise off the tank; a timer started by en shorts them for the first 2.5 to 3.6 us, so they settle before the trim and band search. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock. The polyphase network and its four buffers are drawn as one cell, `phases`, and every sign-off bench simulates it extracted.
 
 The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu and Chuang), carried to SKY130 as `doc/adaptation.rst` describes.
 
@@ -14,12 +14,14 @@ The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based
    divide16 <-- divide2 <--+-- driver <-- vco (pair, 3 varactor slices, bank) <--> coil x2
    fb, tap                 |                 |
                            v                 v
-                       polyphase        peakdetector --> high
-                           |
-                  4 x buffer --> I, Q, Ib, Qb (20 fF each)
+                 +---------------------+   peakdetector --> high
+                 | phases (drawn cell) |
+                 |  polyphase          |
+                 |  4 x buffer         | --> I, Q, Ib, Qb (20 fF each)
+                 +---------------------+
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/pll.spice` wires them together and is included by the decks.
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/pll.spice` wires them together and is included by the decks; `spice/phases.spice` is the drawn cell's schematic, the network and four buffers, and `layout/phases.py` draws it.
 
 ## 2. Calibration logic
 
@@ -76,9 +78,30 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 | 6 | COUNT | 7:0 | 0x00 | signed error of the last window, saturating at -128 and +127: count less 512 after a trial, count less 1024 after the check |
 | 7 | ID | 7:0 | 0x32 | constant |
 
-## 3. Results
+## 3. Drawn cell
 
-Every figure below names the run that made it and is a schematic simulation of the transistor blocks on the kit's models unless it is marked model (the loop model fitted to the blocks at that corner). The layout is not drawn yet, so nothing is extracted.
+The polyphase network and its four buffers are drawn device by device on the kit's layers by `layout/phases.py` (klayout.db) as the cell `phases`, 87.60 by 114.15 um; `make layout` writes `build/layout/phases.gds`, and `plots/layout_phases.png` (`layout/picture.py`) shows it. Signal flows down. Two input tracks feed the network's three stages. Each stage is a row of four branches, a 5.73 by 7.53 um res_high_po beside its MIM capacitor, every branch the same drawing one 17.2 um column on; branch k takes its capacitor from node k-1 on a bus of four node tracks below the row. Every track spans the full width whichever columns it joins and lies between two vss shields, so each node sees the same load, and every capacitor's drop from its bus has one length. Each row has a dummy capacitor before its first branch and a dummy resistor after its last, tied to vss. Each buffer stands under its output branch as a column of four tiles, one a stage: the coupling capacitor with the stage's 20 kOhm bias resistor folded in four under it, then the inverter as a strip of horizontal fingers, nfet and pfet facing across the gate strap, its gate from the plate above and its drain to the plate below. The buffers stand in a row with one orientation, between met4 shields, each with its supply rails down its sides.
+
+`signoff run signoff/phases.toml` on this revision found nothing in DRC (the kit's KLayout deck and Magic's full rules), matched in LVS (Magic and netgen), and caught the planted layout fault, one first-stage capacitor drawn on the wrong input, in LVS. It judges the cell alone on its network bench (`benches/network.sp`): the extracted cell (capacitance only) driven from 0.5 V with 0.19 V a side through the followers' 50 ohm, each output on 20 fF.
+
+Drawing the cell changed the buffer. On the first floorplan the extracted chain gave -9.8 to 7.3 deg at ss: its wiring put 8 to 11 fF on each buffer node, where each stage's pole sits near 3.2 GHz. The buffer now has low-threshold nfets, 0.15 um long in stages 2 and 3, short tiled wiring, and its output stage coupled and self-biased as the gain stages (Artoq design failures, section 1.12).
+
+The quadrature figures are listed in the following table, schematic and extracted side by side. "quadrature" is `signoff sim signoff/pll.toml quadrature --corner C`, with `--schematic` for the schematic lines (the driver on its tank and the cell, 10 mismatch samples at 3.15 and 3.25 GHz); "network" is `signoff run signoff/phases.toml`.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| I/Q phase error, schematic | within 3 deg | -1.56 to 1.30 | -1.86 to 1.74 | -1.25 to 1.30 | quadrature |
+| I/Q phase error, extracted | within 3 deg | -1.57 to 1.24 | -2.15 to 2.11 | -1.15 to 1.14 | quadrature |
+| Duty cycle, schematic | 47 to 53% | 51.7 to 52.1 | 51.2 to 51.7 | 51.8 to 52.1 | quadrature |
+| Duty cycle, extracted | 47 to 53% | 50.3 to 50.8 | 49.2 to 49.8 | 50.8 to 51.2 | quadrature |
+| I/Q phase error of the cell alone, extracted | within 3 deg | -1.05 to 1.53 | -1.78 to 1.46 | -0.80 to 1.53 | network |
+| Area, stretch | at most 10000 um2 | 9999 | | | network |
+
+The I/Q stretch row (within 1 deg) is missed at every corner, schematic and extracted.
+
+## 4. Results
+
+Every figure below names the run that made it and is a simulation of the transistor blocks on the kit's models, schematic but for the drawn cell `phases`, which is extracted (capacitance only) wherever a bench holds it, unless it is marked model (the loop model fitted to the blocks at that corner).
 
 The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is `signoff sim signoff/pll.toml model --corner C` on this revision (6.6 to 7.1 minutes and 10.5 to 11.6 CPU minutes a corner, with other runs beside it), "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
@@ -91,9 +114,9 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | Band and trim calibrated | | 3, 7 | 1, 12 | 6, 4 | vco |
 | Tank amplitude at trim 0 and 15 | brackets 0.45 V | 0.16, 0.67 | 0.02, 0.58 | 0.22, 0.74 | vco |
 | Off-switch drain-gate voltage | under 1.95 V | 1.48 | 1.41 | 1.51 | vco |
-| I/Q phase error | within 3 deg | -1.70 to 1.43 | -2.56 to 2.20 | -1.28 to 1.13 | quadrature |
-| I/Q phase error, stretch | within 1 deg | missed | missed | missed | quadrature |
-| Duty cycle | 47 to 53% | 50.5 to 51.3 | 48.7 to 50.3 | 50.0 to 50.5 | quadrature |
+| I/Q phase error (extracted cell) | within 3 deg | -1.57 to 1.24 | -2.15 to 2.11 | -1.15 to 1.14 | quadrature |
+| I/Q phase error, stretch (extracted cell) | within 1 deg | missed | missed | missed | quadrature |
+| Duty cycle (extracted cell) | 47 to 53% | 50.3 to 50.8 | 49.2 to 49.8 | 50.8 to 51.2 | quadrature |
 | Reference spur (model) | at most -40 dBc | -73.2 | -74.7 | -69.5 | model |
 | Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.42 | 1.84 | 2.10 | model |
 | Phase margin, worst of three gains (model) | at least 55 deg | 61.7 | 62.6 | 59.4 | model |
@@ -108,15 +131,15 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 
 Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. Runs by hand on the blocks before the bias filters (`python3 -m artoq.loopbench CORNER whole BAND TRIM VLOCK`, schematic), from 20 mV above the lock voltage with the reference 100 ps early, gave lock errors of 5.18 ps (tt), 20.85 ps (ss, still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps (ff), drew 26.92 mW at tt, and settled at 0.9261, 0.9437 and 0.7572 V, which are the loop bench's presets with bands 3, 1 and 5 and trims 7, 12 and 4 (`plots/lock_transient.png` is an earlier 400 ns run at tt). The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, schematic) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.19958 to 3.20094 GHz over them, a correction of 1360.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.35 ps (its static offset) and the model stayed within 3.2% of the step (`plots/settling.png`). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
+The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side, on the blocks before the drawn cell), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. A run by hand at tt on this revision (`make lock`: `python3 -m artoq.loopbench tt whole`, schematic blocks with the drawn cell extracted, 40.6 minutes with other runs beside it), from 20 mV above the lock voltage with the reference 100 ps early, gave a lock error of 4.37 ps, drew 29.80 mW and settled at 0.9260 V (`plots/lock_transient.png`). Runs by hand on the blocks before the bias filters and the drawn cell (schematic) gave 20.85 ps at ss (still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps at ff, and settled at 0.9437 and 0.7572 V; with tt's 0.9261 V these are the loop bench's presets, bands 3, 1 and 5 and trims 7, 12 and 4. The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, previous revision). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
-## 4. Use
+## 5. Use
 
 The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
-The tests (pytest on the measurements, the model and the RTL, then `signoff run` on each configuration in `signoff/`, then the open items):
+The tests (the drawn cell's GDS from its script, pytest on the measurements, the model and the RTL, then `signoff run` on each configuration in `signoff/`, the PLL's and the drawn cell's, then the open items):
 
     make check
 
@@ -130,24 +153,27 @@ Other targets run one bench or record a sweep, as listed in the following table.
 
 | Target | Runs |
 |---|---|
-| `make vco`, `make quadrature`, `make model` | one sign-off bench at the typical corner |
+| `make layout` | the drawn cell's GDS from `layout/phases.py`, which `make check` builds first |
+| `make extracted` | the drawn cell extracted by `signoff extract`, for the runs by hand (`make lock`) |
+| `make vco`, `make quadrature`, `make model`, `make network` | one sign-off bench at the typical corner |
 | `make logic`, `make reset` | the logic bench around the loop model, and the reset test, in Icarus |
 | `make drift` | the lock voltage of a fixed band from one temperature end to the other, five process and supply cases |
 | `make dividers` | the divide-by-2's sensitivity curve at the corners and crossings |
 | `make crossings` | each block's shortest bench at the crossings of the corners, recorded in `runs/crossings.txt` |
 | `make pump` | the pump's mismatch over the window, recorded in `runs/pump_mismatch.txt` |
-| `make plots` | the tuning curves, nine points a band at the oscillator bench's calibration |
+| `make plots` | the tuning curves, nine points a band at the oscillator bench's calibration, and the drawn cell's picture |
 | `make behavioural` | the loop with the behavioural oscillator and dividers |
 
-## 5. Layout of the project
+## 6. Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, the top wiring and the behavioural oscillator and dividers |
+| `spice/` | one subcircuit a block, the drawn cell's schematic, the top wiring and the behavioural oscillator and dividers |
+| `layout/` | the drawn cell's script and its picture's script |
 | `rtl/` | the calibration logic, one module a file |
 | `benches/` | ngspice decks and their runners; the model bench's decks in `benches/model/`, the cocotb logic bench in `benches/logic/` |
 | `artoq/` | the loop model, measurements (edges, phase error, duty cycle, spur, jitter), the model and loop benches and the plots |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the PLL and the drawn cell), the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | adaptation note, design review and design failures |
 | `runs/`, `plots/` | recorded results and plots, each made by a committed script |
