@@ -661,7 +661,7 @@ def standalone(corner, part, band=None, trim=None, vlock=None, stop=WHOLE):
     # Schematic blocks, but the drawn cell extracted, as the sign-off simulates it
     drawn = ROOT / "build" / "extracted" / "phases.spice"
     if not drawn.exists():
-        raise LoopError(f"{drawn.relative_to(ROOT)} is missing: run make layout")
+        raise LoopError(f"{drawn.relative_to(ROOT)} is missing: run make extracted")
     blocks = sorted(path for path in (ROOT / "spice").glob("*.spice") if path.name not in ("pll.spice", "phases.spice"))
     netlist.write_text("\n".join([f".include {spice.kit_cells()}", *(f".include {path}" for path in [*blocks, drawn])]) + "\n")
     preset = dict(PRESET.get(corner, {}))

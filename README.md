@@ -131,7 +131,7 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 
 Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side, on the blocks before the drawn cell), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. A run by hand at tt on this revision (`make lock`: `python3 -m artoq.loopbench tt whole`, schematic blocks with the drawn cell extracted, 40.6 minutes with other runs beside it), from 20 mV above the lock voltage with the reference 100 ps early, gave a lock error of 4.37 ps, drew 29.80 mW and settled at 0.9260 V (`plots/lock_transient.png`). Runs by hand on the blocks before the bias filters and the drawn cell (schematic) gave 20.85 ps at ss (still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps at ff, and settled at 0.9437 and 0.7572 V; with tt's 0.9261 V these are the loop bench's presets, bands 3, 1 and 5 and trims 7, 12 and 4. The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, previous revision). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
+The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side, on the blocks before the drawn cell), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. A run by hand at tt on this revision (`make lock`: `python3 -m artoq.loopbench tt whole`, schematic blocks with the drawn cell extracted, 40.6 minutes with other runs beside it), from 20 mV above the lock voltage with the reference 100 ps early, gave a lock error of 4.37 ps, drew 29.80 mW and settled at 0.9260 V (`plots/lock_transient.png`). Runs by hand on the blocks before the bias filters and the drawn cell (schematic) gave 20.85 ps at ss (still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps at ff, and settled at 0.9437 and 0.7572 V; with tt's 0.9261 V these are the loop bench's presets, bands 3, 1 and 5 and trims 7, 12 and 4. The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, from that run). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
@@ -143,7 +143,7 @@ The tests (the drawn cell's GDS from its script, pytest on the measurements, the
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this issue's last revision on the 8-core machine took 36 minutes and 196 CPU minutes (its `times` line) and ended SIGNOFF OPEN with only the listed items open. Its spec check took 25 minutes: the loop bench 20 minutes at tt and ss and 16.5 at ff (its settling runs 10 to 11 minutes each), the model bench 10 minutes a corner (12.9 to 14.3 CPU minutes); the faults check caught all three planted faults in 11 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1361, 1392 and 4745 kHz, settle errors of 1.35, 5.76 and 5.29 ps, and the model within 3.2, 4.8 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 118 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this issue's last revision on the 8-core machine took 34 minutes and 187 CPU minutes (its `times` line). The drawn cell's configuration ended SIGNOFF PASS (its network bench 63 s, its fault caught in LVS) and the PLL's SIGNOFF OPEN with only the listed items open. The PLL's spec check took 24 minutes: the loop bench 19 minutes at tt and ss and 16 at ff (its settling runs 8.2 to 8.7 minutes, its ten cycles 4.9 to 6.4), the model bench 10 minutes a corner; the faults check caught all three planted faults in 8 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1535.5, 1623.5 and 4894.8 kHz, settle errors of 1.34, 6.01 and 5.30 ps, and the model within 3.1, 4.9 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 113 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
