@@ -143,7 +143,7 @@ The tests (the drawn cell's GDS from its script, pytest on the measurements, the
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of this issue's last revision on the 8-core machine took 34 minutes and 187 CPU minutes (its `times` line). The drawn cell's configuration ended SIGNOFF PASS (its network bench 63 s, its fault caught in LVS) and the PLL's SIGNOFF OPEN with only the listed items open. The PLL's spec check took 24 minutes: the loop bench 19 minutes at tt and ss and 16 at ff (its settling runs 8.2 to 8.7 minutes, its ten cycles 4.9 to 6.4), the model bench 10 minutes a corner; the faults check caught all three planted faults in 8 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1535.5, 1623.5 and 4894.8 kHz, settle errors of 1.34, 6.01 and 5.30 ps, and the model within 3.1, 4.9 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 113 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. Clean-clone runs of this issue's last two revisions (the second changed only this paragraph, the pending list, the settling plot and one error message) on the 8-core machine took 34 and 33 minutes and 187 and 186 CPU minutes (their `times` lines), with the same figures. The drawn cell's configuration ended SIGNOFF PASS (its network bench about a minute, its fault caught in LVS) and the PLL's SIGNOFF OPEN with only the listed items open. The PLL's spec check took 23 to 24 minutes: the loop bench 19 minutes at tt and ss and 16 at ff (its settling runs 8.2 to 8.7 minutes, its ten cycles 4.9 to 6.4), the model bench 10 minutes a corner; the faults check caught all three planted faults in 8 to 9 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1535.5, 1623.5 and 4894.8 kHz, settle errors of 1.34, 6.01 and 5.30 ps, and the model within 3.1, 4.9 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 112 to 113 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
