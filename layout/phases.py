@@ -178,6 +178,9 @@ VSS_X, VDD_X = (0.2, 1.0), (11.35, 12.35)
 TAB_X, STACK_X = 13.0, 15.0
 DRAIN_X = 3.0                             # nfet drain bus, under the resistor's mid end
 FOLDS = 4
+GATE_ABOVE = 0.55                         # gate contact over the taller diffusion
+RESISTOR_ABOVE = 0.6                      # resistor implant over the gate contact
+PLATE_ABOVE = RESISTOR_ABOVE + 0.2        # capacitor over the gate contact
 FOLDED_HEIGHT = BUFFER_R[1] / FOLDS + 2 * HEAD + 0.4
 # The schematic's devices in fingers of 4.5 um at most: finger w, l, nf
 SPLIT_N = ((3.5, 0.15, 2), (4.0, 0.15, 4), (4.0, 0.15, 4), (2.0, 0.15, 4))
@@ -194,8 +197,8 @@ def tiles():
     centres, tops, y = [0.0] * 4, [0.0] * 4, 1.6
     for i in reversed(range(4)):
         centres[i] = y + 0.2 + half_height(i)
-        gate = centres[i] + half_height(i) + 0.55
-        tops[i] = max(gate + 0.8 + BUFFER_C[i] + 0.14, gate + 0.6 + FOLDED_HEIGHT)
+        gate = centres[i] + half_height(i) + GATE_ABOVE
+        tops[i] = max(gate + PLATE_ABOVE + BUFFER_C[i] + 0.14, gate + RESISTOR_ABOVE + FOLDED_HEIGHT)
         y = tops[i] + 0.5
     return centres, tops
 
@@ -231,7 +234,7 @@ def strip(d, x, y, i):
             d.box("m1", x0, y_row - 0.115, x1, y_row + 0.115)
 
     # Gate strap and its contact above the fingers
-    yg = high + 0.55
+    yg = high + GATE_ABOVE
     d.box("poly", xg - 0.165, low + 0.1, xg + 0.165, yg + 0.165)
     d.box("licon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
     d.box("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
@@ -272,8 +275,8 @@ def buffer(d, x, output):
     strips = [strip(d, x, y, i) for i, y in enumerate(STRIP_Y)]
     for i, (yg, low, high, _) in enumerate(strips):
         side = BUFFER_C[i]
-        y_r = yg + 0.6                      # resistor implant's bottom
-        capacitor_y = y_r + 0.2
+        y_r = yg + RESISTOR_ABOVE
+        capacitor_y = yg + PLATE_ABOVE
         mim(d, x + 1.0, capacitor_y, side)
 
         # Bias resistor: mid end over the drain bus, gate end on the right
@@ -294,7 +297,7 @@ def buffer(d, x, output):
         # Drain: out to the right, up to the top plate below
         if i < 3:
             y = STRIP_Y[i]
-            below = strips[i + 1][0] + 0.8 + BUFFER_C[i + 1]
+            below = strips[i + 1][0] + PLATE_ABOVE + BUFFER_C[i + 1]
             d.wire("m2", x + GATE_X + 2.0, y, x + STACK_X, y, 0.3)
             d.via(x + STACK_X, y, "m2", "m4")
             d.wire("m4", x + STACK_X, y, x + STACK_X, below - 1.0, 0.5)
@@ -308,7 +311,7 @@ def buffer(d, x, output):
     # Supply rails of the column
     d.box("m1", x + VSS_X[0], 0.0, x + VSS_X[1], strips[0][2] + 0.3)
     d.box("m1", x + VDD_X[0], strips[3][1] - 0.3, x + VDD_X[1], BUFFER_TOP)
-    return strips[0][0] + 0.8 + BUFFER_C[0]
+    return strips[0][0] + PLATE_ABOVE + BUFFER_C[0]
 
 
 # ---------------------------------------------------------------- network
@@ -417,7 +420,7 @@ def draw():
         d.box("m2", rail - 0.5, 0.0, rail + 0.5, top)
         d.cuts("via", rail - 0.4, 0.1, rail + 0.4, 1.1, 0.15, 0.17)
     d.label("m1", x0 + 0.6, 0.6, "vss")
-    d.label("m1", x0 + 11.85, BUFFER_TOP - 0.6, "vdd")
+    d.label("m1", x0 + sum(VDD_X) / 2, BUFFER_TOP - 0.6, "vdd")
     d.box("boundary", left_rail - 0.5, 0.0, right_rail + 0.5, top)
     return d
 
