@@ -7,7 +7,7 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
-.PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset pump drift \
+.PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset flow pump drift \
         dividers crossings plots behavioural clean
 
 # Python packages, once
@@ -68,6 +68,10 @@ logic: build/.installed
 
 reset: build/.installed
 	$(PYTHON) benches/logic/run.py reset
+
+# Logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # Pump mismatch over the window at each corner and at 1.71 V, recorded
 pump:

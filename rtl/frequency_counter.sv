@@ -85,8 +85,16 @@ module frequency_counter (
     end
 
     // Sum of the counters seen to stop; one still running (a tap too slow to
-    // close its window by the read) adds nothing rather than a torn value
-    assign total = (seen_rise && !acknowledge_rise ? {1'b0, count_rise} : 11'd0)
-                 + (seen_fall && !acknowledge_fall ? {1'b0, count_fall} : 11'd0);
+    // close its window by the read) adds nothing rather than a torn value.
+    // The sum is registered, so its adder and the sequencer's comparison
+    // each get a reference cycle. It is ready by the fifth cycle after the
+    // window closes, and read on the sixth.
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n)
+            total <= '0;
+        else
+            total <= (seen_rise && !acknowledge_rise ? {1'b0, count_rise} : 11'd0)
+                   + (seen_fall && !acknowledge_fall ? {1'b0, count_fall} : 11'd0);
+    end
 
 endmodule
