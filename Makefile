@@ -7,7 +7,7 @@ CONFIG  := signoff/pll.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
-.PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset pump drift \
+.PHONY: lock check test signoff pending layout extracted vco quadrature ripple network model logic reset pump drift \
         dividers crossings plots behavioural clean
 
 # Python packages, once
@@ -55,6 +55,9 @@ vco:
 
 quadrature:
 	signoff sim $(CONFIG) quadrature --corner tt
+
+ripple: layout
+	signoff sim $(CONFIG) ripple --corner tt
 
 network: layout
 	signoff sim signoff/phases.toml network --corner tt
