@@ -80,8 +80,8 @@ cload_q_rippled    out_q_rippled    0  20f
 cload_ib_rippled   out_ib_rippled   0  20f
 cload_qb_rippled   out_qb_rippled   0  20f
 
-* The ripple's onset has faded to 15 fs after 32 cycles, so one ripple
-* period and four cycles are kept after them
+* The ripple's onset has faded to 15 fs at tt and 50 fs at ss after 32
+* cycles, so one ripple period and four cycles are kept after them
 .options method=trap
 .control
 save v(out_i_clean) v(out_q_clean) v(out_ib_clean) v(out_qb_clean)
