@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
 .PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset pump drift \
-        dividers crossings plots behavioural clean
+        dividers crossings plots behavioural power clean
 
 # Python packages, once
 build/.installed: requirements.txt
@@ -99,6 +99,10 @@ plots: vco layout
 # Loop on behavioural oscillator and dividers
 behavioural:
 	$(PYTHON) -m artoq.behavioural tt
+
+# Supply current of each block in the locked loop at tt, recorded
+power: build/.installed extracted
+	$(PYTHON) -m artoq.power
 
 clean:
 	rm -rf build
