@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS    := build/signoff
 
 .PHONY: lock check test signoff pending layout extracted vco quadrature network model logic reset pump drift \
-        dividers crossings plots behavioural power clean
+        dividers crossings plots behavioural power datasheet clean
 
 # Python packages, once
 build/.installed: requirements.txt
@@ -103,6 +103,12 @@ behavioural:
 # Supply current of each block in the locked loop at tt, recorded
 power: build/.installed extracted
 	$(PYTHON) -m artoq.power
+
+# Electrical characteristics table from the sign-off values; SIGNOFF_VALUES
+# points it at another run's build/signoff
+SIGNOFF_VALUES ?= $(RUNS)
+datasheet: build/.installed
+	$(PYTHON) -m artoq.datasheet $(SIGNOFF_VALUES)
 
 clean:
 	rm -rf build
