@@ -1,0 +1,376 @@
+=================
+Artoq datasheet
+=================
+
+1. Description
+==============
+
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the
+transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the
+quarter-rate final multiplexer from a 100 MHz reference, with N = 32.
+
+One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor
+varactor slices and a 3-bit MIM bank drives two source followers. These feed
+a passive three-stage RC polyphase network, whose outputs four AC-coupled
+self-biased buffers square into 20 fF each. The followers also feed a CML
+divide-by-2 and a divide-by-16 with a TSPC first stage. A tri-state PFD, a
+cascoded charge pump and a second-order passive filter close the loop. The
+bias block holds vmid and the varactor biases from a pnp bandgap, feeds the
+oscillator's tail from a PTAT branch and serves the other blocks from a
+constant-gm core. A peak detector serves the calibration logic, which trims
+the tail, searches the band and reports lock. The polyphase network and its
+four buffers are drawn as one cell, ``phases``.
+
+The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator
+Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu
+and Chuang), carried to SKY130 as ``doc/adaptation.rst`` describes.
+
+The blocks are connected as in the following diagram.
+
+::
+
+    ref 100 MHz --> pfd --up/dn--> chargepump --+--> loopfilter
+                    ^   \                       |
+                    |    outside              vctrl
+                    |                           v
+      divide16 <-- divide2 <--+-- driver <-- vco (pair, 3 varactor slices, bank) <--> coil x2
+      fb, tap                 |                 |
+                              v                 v
+                    +---------------------+   peakdetector --> high
+                    | phases (drawn cell) |
+                    |  polyphase          |
+                    |  4 x buffer         | --> I, Q, Ib, Qb (20 fF each)
+                    +---------------------+
+
+2. Pins
+=======
+
+2.1 Pins of the IP
+------------------
+
+The IP is the analog top ``pll`` (``spice/pll.spice``) with the calibration
+logic ``calibration`` (``rtl/calibration.sv``). Its pins are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 58
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - vdd
+     - supply
+     - 1
+     - 1.8 V +-5%, every block
+   * - vss
+     - ground
+     - 1
+     - ground of every block and the substrate
+   * - ref
+     - in
+     - 1
+     - 100 MHz reference, to the PFD and to the logic's ``reference``
+   * - out_i, out_q, out_ib, out_qb
+     - out
+     - 1 each
+     - 3.2 GHz, each lagging the one before by 90 deg, each for 20 fF
+   * - reset_n
+     - in
+     - 1
+     - logic reset, asynchronous, active low, released in each clock domain
+       through its own synchroniser
+   * - addr, wdata, write
+     - in
+     - 3, 8, 1
+     - register bus, reference domain
+   * - rdata
+     - out
+     - 8
+     - register read data, one reference cycle after addr
+   * - locked, search_fail, lock_fail, lock_lost
+     - out
+     - 1 each
+     - calibration flags, also in STATUS
+
+2.2 Analog top and logic
+------------------------
+
+The analog top and the logic meet at the ports listed in the following
+table. Codes are binary with bit 0 on the pin ending in 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - ``pll`` port
+     - ``calibration`` port
+     - Function
+   * - fb
+     - feedback
+     - divided output, 100 MHz
+   * - tap
+     - tap
+     - 200 MHz tap of divide16, both edges counted
+   * - high
+     - high
+     - peak detector, tank amplitude above the set point
+   * - outside
+     - outside
+     - PFD phase window exceeded
+   * - band0 to band2
+     - band
+     - bank code, frequency falls as the code rises
+   * - trim0 to trim3
+     - trim
+     - oscillator tail trim code
+   * - icp0, icp1
+     - pump
+     - pump current code
+   * - amp0, amp1
+     - amplitude
+     - peak detector set point code
+   * - hold
+     - hold
+     - vctrl held at vmid, pump idle
+   * - en
+     - bias_enable
+     - bias, oscillator and peak detector on
+   * - vctrl
+     -
+     - control voltage, brought out for the benches
+
+The analog top has one enable, en, for the bias, the oscillator and the peak
+detector. The logic's ``oscillator_enable`` has no pin on it.
+
+3. Electrical characteristics
+=============================
+
+The tables of this section are written by ``artoq/datasheet.py``
+(``make datasheet``) from the values of the last sign-off run and the locked
+limits. A stretch row is printed and gates nothing.
+
+.. include:: characteristics.rst
+
+4. Calibration sequence
+=======================
+
+The logic is clocked by the reference. After reset it runs the steps in the
+following table, in reference cycles of 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 68 16
+
+   * - Step
+     - Action
+     - Cycles
+   * - Bias
+     - bias enabled, fixed wait
+     - 100
+   * - Start
+     - oscillator on at trim 15 and band 4, hold on
+     - 50
+   * - Trim
+     - successive approximation over 4 bits: from 15, each bit from the top
+       is cleared and stays cleared while ``high`` holds after 0.3 us
+     - 4 x 30
+   * - Band trials
+     - successive approximation over 3 bits, then the neighbour across the
+       target, each trial 20 cycles settling, 128 counting and 6 reading.
+       The smaller error wins, and a tie goes to the lower code.
+     - 4 x 154
+   * - Band check
+     - the chosen band counted over 256 cycles. An error of 16 counts or
+       more (50 MHz) sets ``search_fail`` and parks with hold on.
+     - 282
+   * - Release
+     - hold off and pump on. After 800 cycles without lock ``lock_fail``
+       is set and the sequencer parks.
+     - up to 800
+   * - Lock
+     - 64 consecutive good cycles
+     - 64
+
+Both edges of the 200 MHz tap are counted, each by its own counter behind its
+own window synchroniser, so a count is worth 6.25 MHz over 128 reference
+cycles and 3.125 MHz over 256. Release starts 11.68 us after reset, and
+``lock_fail`` comes at 19.68 us at the latest. If ``high`` is still low at
+trim 15, STATUS bit 4 is set, the trim stays at 15 and the sequence goes on,
+since a dead oscillator is then caught by the count.
+
+A good cycle has no slip (fb/2 sampled on the reference's falling edge) and
+``outside`` low. Lock is lost on the first slip or when ``outside`` is high in
+4 of 16 cycles. The loss is sticky unless relock is enabled.
+
+5. Registers
+============
+
+The registers sit on a synchronous bus in the reference domain, as listed in
+the following table. Writes are taken from the third reference cycle after
+reset_n rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 30 8 42
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0
+     - CONTROL
+     - 0 start, 1 relock, 2 band override, 3 trim override
+     - 0x00
+     - start (reads 0) restarts from the bias step and clears the flags
+   * - 1
+     - BAND
+     - 2:0
+     - 4
+     - override value when written, band in use when read
+   * - 2
+     - TRIM
+     - 3:0
+     - 15
+     - override value when written, trim in use when read
+   * - 3
+     - AMPLITUDE
+     - 1:0
+     - 2
+     - peak detector set point, 0.35, 0.40, 0.45 or 0.50 V
+   * - 4
+     - PUMP
+     - 1:0
+     - 1
+     - pump current, 0.75, 1.0, 1.25 or 1.5 x 100 uA
+   * - 5
+     - STATUS
+     - 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short,
+       7:5 step
+     - 0x00
+     - steps 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost,
+       7 parked
+   * - 6
+     - COUNT
+     - 7:0
+     - 0x00
+     - signed error of the last window, saturating at -128 and +127, as the
+       count less 512 after a trial and less 1024 after the check
+   * - 7
+     - ID
+     - 7:0
+     - 0x32
+     - constant
+
+6. Power by block
+=================
+
+The supply current of each block was measured in the locked loop at tt by
+``make power`` (``artoq/power.py``, recorded in ``runs/power.txt``). It runs
+the whole transistor loop (schematic blocks, the drawn cell ``phases``
+extracted) from the loop bench's preset codes and lock voltage, with each
+block's vdd pin on its own 0 V source, and averages over the last three of
+five reference cycles. The currents are listed in the following table beside
+the budget at typical (Artoq architecture, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 12 12 12
+
+   * - Budget line
+     - Blocks
+     - Budget (mA)
+     - Simulated (mA)
+     - Power (mW)
+   * - Oscillator tail
+     - vco
+     - 1.2
+     - 1.006
+     - 1.81
+   * - Driver
+     - driver
+     - 6.0
+     - 6.042
+     - 10.87
+   * - Four buffers
+     - phases
+     - 6.0
+     - 7.330
+     - 13.19
+   * - Dividers
+     - divide2, divide16
+     - 2.0
+     - 1.680
+     - 3.02
+   * - PFD, pump, bias, detector
+     - pfd, chargepump, bias, peakdetector, loopfilter
+     - 0.6
+     - 0.550
+     - 0.99
+   * - Logic
+     - calibration
+     - 0.4 (estimate)
+     - not simulated
+     -
+   * - Total
+     -
+     - 16.2
+     - 16.609
+     - 29.90
+
+The four buffers draw more than their share, so the blocks alone exceed the
+budget's total before the logic is counted. With the logic's estimate added,
+the IP draws about 30.6 mW at tt, inside the specification's 36 mW. This run
+is no sign-off row: the closed-loop power row of section 3 comes from the
+whole loop bench.
+
+7. Area
+=======
+
+The drawn cell ``phases``, the polyphase network and its four buffers, is
+87.60 by 114.15 um (``layout/phases.py``), and its area is the
+``phases_area`` row of section 3. The oscillator, driver, dividers, PFD,
+pump, filter, bias, peak detector and coils are not drawn, and the logic has
+not been through the place-and-route flow, so the IP's area is not known yet.
+
+8. Plots
+========
+
+The tuning curves of every band at tt, at the oscillator bench's calibrated
+trim, are shown below (``make plots``, schematic). The grey band is the range
+every corner must cover, and the locking band is drawn heavier.
+
+.. image:: ../plots/tuning_curves.png
+
+The lock transient of the whole transistor loop at tt is shown below
+(``make lock``, schematic blocks with the drawn cell extracted). It starts
+20 mV above the lock voltage with the reference 100 ps early.
+
+.. image:: ../plots/lock_transient.png
+
+The settling run's response to a 50 ps reference step at tt is shown below
+beside the model's (loop bench, behavioural oscillator and dividers with the
+transistor PFD, pump, filter and bias, schematic).
+
+.. image:: ../plots/settling.png
+
+The phase noise by source at tt is shown below (model bench, an estimate from
+the oscillator's impulse sensitivity and ``.noise`` of each source through
+the loop model).
+
+.. image:: ../plots/phase_noise.png
+
+The drawn cell ``phases`` is shown below (``layout/picture.py`` from the GDS
+that ``layout/phases.py`` writes).
+
+.. image:: ../plots/layout_phases.png
+
+9. Open items
+=============
+
+The items still open at this revision are those of ``signoff/pending``:
+pll:spec:lock_typical, pll:spec:lock_every_corner, pll:spec:power,
+pll:spec:flow_setup_slack, pll:spec:flow_hold_slack,
+pll:spec:flow_violations, flow, ripple, datasheet, budget and crossings.
