@@ -104,8 +104,8 @@ behavioural:
 power: build/.installed extracted
 	$(PYTHON) -m artoq.power
 
-# Electrical characteristics table from the sign-off values; SIGNOFF_VALUES
-# points it at another run's build/signoff
+# Electrical characteristics table from the sign-off values. SIGNOFF_VALUES
+# points it at another run's build/signoff.
 SIGNOFF_VALUES ?= $(RUNS)
 datasheet: build/.installed
 	$(PYTHON) -m artoq.datasheet $(SIGNOFF_VALUES)

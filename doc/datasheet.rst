@@ -322,9 +322,8 @@ the budget at typical (Artoq architecture, section 6).
 
 The four buffers draw more than their share, so the blocks alone exceed the
 budget's total before the logic is counted. With the logic's estimate added,
-the IP draws about 30.6 mW at tt, inside the specification's 36 mW. This run
-is no sign-off row: the closed-loop power row of section 3 comes from the
-whole loop bench.
+the IP draws about 30.6 mW at tt, inside the specification's 36 mW. The
+sign-off's closed-loop power row in section 3 is not taken from this run.
 
 7. Area
 =======
