@@ -29,7 +29,7 @@ vreference  ref_source 0  pulse(0 {vdd} {tref-25p} 50p 50p 4.95n 10n)
 rreference  ref_source ref 50
 
 xpll  ref out_i out_q out_ib out_qb fb tap high outside vctrl
-+     band0 band1 band2 trim0 trim1 trim2 trim3 icp0 icp1 amp0 amp1 en hold vdd 0 pll
++     band0 band1 band2 trim0 trim1 trim2 trim3 icp0 icp1 amp0 amp1 en en hold vdd 0 pll
 
 * Multiplexer inputs
 cload_i   out_i   0  20f

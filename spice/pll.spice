@@ -8,7 +8,7 @@
 * followers to the divider and to the cell's edge.
 
 .subckt pll ref out_i out_q out_ib out_qb fb tap high outside vctrl
-+ band0 band1 band2 trim0 trim1 trim2 trim3 icp0 icp1 amp0 amp1 en hold vdd vss
++ band0 band1 band2 trim0 trim1 trim2 trim3 icp0 icp1 amp0 amp1 en oscillator_enable hold vdd vss
 
 * Bias
 xbias     en ibias_vco ibias_drv ibias_div ibias_pd iref vmid vvar0 vvar1 vvar2
@@ -16,7 +16,7 @@ xbias     en ibias_vco ibias_drv ibias_div ibias_pd iref vmid vvar0 vvar1 vvar2
 
 * Oscillator and its coils
 xvco      tank_p tank_n vctrl band0 band1 band2 trim0 trim1 trim2 trim3 ibias_vco
-+         vvar0 vvar1 vvar2 vmid en vdd vss vco
++         vvar0 vvar1 vvar2 vmid oscillator_enable vdd vss vco
 xcoil_p   tank_p vss coil
 xcoil_n   tank_n vss coil
 
