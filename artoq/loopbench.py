@@ -509,7 +509,7 @@ def whole_loop(header, netlist, preset, folder, vdd, force=False, stop=WHOLE):
 
 
 def ten_cycles(header, netlist, preset, folder, vdd, kick):
-    """Ten reference cycles from lock with the feedback 50 ps late."""
+    """Ten reference cycles from lock with the feedback 50 ps late; their supply power."""
     wanted = preset["vlock"] - kick
     pilot = cycles_deck(header, netlist, preset, CYCLES_PILOT, 2 * CYCLES_PILOT, kick)
     waves, _ = simulate(folder / "pilot", pilot, 5, "cycles.txt")
@@ -536,6 +536,11 @@ def ten_cycles(header, netlist, preset, folder, vdd, kick):
     print(f"frequency_end_ghz = {after / 1e9:.6f}")
     print(f"correction_khz = {rise / 1e3:.1f}")
     print(f"cycles_minutes = {seconds / 60:.2f}")
+
+    # Supply power over the counted reference cycles
+    power = -vdd * mean_over(*waves[3], tref, tref + COUNTED * REFERENCE_PERIOD)
+    print(f"cycles_power_mw = {power * 1e3:.3f}")
+    return power
 
 
 def settling(header, netlist, parameters, band, folder, vdd, drawn_c2, rise):
@@ -597,26 +602,32 @@ def main():
     whole, wanted, rise, kick = whole_loop(header, netlist, preset, folder / "loop", vdd)
 
     try:
-        beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick)
+        cycles_power = beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick)
     except BaseException:
         if whole is not None:
             whole.stop()
         raise
 
+    # Skipped whole loop: power from the ten cycles, the closed loop on
+    # transistors started in lock
+    if whole is None:
+        print("* power from the ten transistor cycles")
+        print(f"power_mw = {cycles_power * 1e3:.3f}")
+        return 0
+
     # Whole loop
-    if whole is not None:
-        waves = whole.wait()
-        check_start(waves, wanted)
-        figures = lock_figures(waves, vdd)
-        print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
-        print(f"tail_mean_ps = {figures['tail_mean_ps']:.3f}")
-        print(f"power_mw = {figures['power_mw']:.3f}")
-        print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
-        print(f"run_minutes = {whole.seconds / 60:.2f}")
-        print(f"steps = {figures['points']}")
-        offset = static_offset(waves, vdd)
-        print(f"static_offset_ps = {offset['static_offset_ps']:.3f}")
-        print(f"tail_tau_ns = {offset['tail_tau_ns']:.1f}")
+    waves = whole.wait()
+    check_start(waves, wanted)
+    figures = lock_figures(waves, vdd)
+    print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
+    print(f"tail_mean_ps = {figures['tail_mean_ps']:.3f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
+    print(f"run_minutes = {whole.seconds / 60:.2f}")
+    print(f"steps = {figures['points']}")
+    offset = static_offset(waves, vdd)
+    print(f"static_offset_ps = {offset['static_offset_ps']:.3f}")
+    print(f"tail_tau_ns = {offset['tail_tau_ns']:.1f}")
     return 0
 
 
@@ -625,8 +636,8 @@ def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
 
     # Ten cycles and drawn C2 beside the block measurements, which they do not need
     def early():
-        ten_cycles(header, netlist, preset, folder / "cycles", vdd, kick)
-        return drawn_capacitance(header, netlist, folder / "drawn")
+        power = ten_cycles(header, netlist, preset, folder / "cycles", vdd, kick)
+        return power, drawn_capacitance(header, netlist, folder / "drawn")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(early)
@@ -639,12 +650,13 @@ def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
               " bench prints the model's own band search and trim")
         if vlock is not None:
             print(f"model_vctrl_lock_v = {vlock:.4f}")
-        drawn = pending.result()
+        power, drawn = pending.result()
 
     # Settling run
     settling(header, netlist, parameters, preset["band"], folder / "settling", vdd, drawn, rise)
     if corner == "tt" and settling_plot.wanted():
         settling_plot.plot(folder / "settling")
+    return power
 
 
 def standalone(corner, part, band=None, trim=None, vlock=None, stop=WHOLE):
