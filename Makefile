@@ -112,10 +112,12 @@ power: build/.installed extracted
 	$(PYTHON) -m artoq.power
 
 # Electrical characteristics table from the sign-off values. SIGNOFF_VALUES
-# points it at another run's build/signoff.
+# points it at another run's build/signoff, and REVISION names the revision
+# those runs were made on.
 SIGNOFF_VALUES ?= $(RUNS)
+REVISION       ?= $(shell git rev-parse --short HEAD)
 datasheet: build/.installed
-	$(PYTHON) -m artoq.datasheet $(SIGNOFF_VALUES)
+	$(PYTHON) -m artoq.datasheet $(SIGNOFF_VALUES) --revision $(REVISION)
 
 clean:
 	rm -rf build

@@ -113,9 +113,10 @@ def read_values(path, specs):
     return values
 
 
-def run_name(path, config):
+def run_name(path, config, revision=None):
     """What identifies a run: its report's revision and date where it holds them,
-    the tool's version, the verdict and a digest of the inputs it hashed."""
+    else the revision the caller names, the tool's version, the verdict and a
+    digest of the inputs it hashed."""
     if not path.exists():
         raise DatasheetError(f"{path} is missing, so the run can't be named")
     try:
@@ -124,7 +125,8 @@ def run_name(path, config):
         raise DatasheetError(f"{path}: {error}") from error
     parts = [f"{key} {report[key]}" for key in IDENTITY if report.get(key)]
     if not parts:
-        parts.append("no revision or date recorded")
+        parts.append(f"revision {revision}, as the caller names it" if revision
+                     else "no revision or date recorded")
     if report.get("version"):
         parts.append(f"signoff {report['version']}")
     if report.get("verdict"):
@@ -299,7 +301,7 @@ def document(configs, runs, rows):
     return "\n".join(lines) + "\n"
 
 
-def build(values_root, target=TARGET, root=ROOT):
+def build(values_root, target=TARGET, root=ROOT, revision=None):
     """Write the table; its rows as dicts of text cells."""
     folder = root / "signoff"
 
@@ -313,7 +315,7 @@ def build(values_root, target=TARGET, root=ROOT):
         config = configuration(path, root)
         run = pathlib.Path(values_root) / config["name"]
         values = read_values(run / "spec" / "values.csv", config["specs"])
-        runs.append(run_name(run / "report.json", config))
+        runs.append(run_name(run / "report.json", config, revision))
         rows += [characteristic(spec, values.get(spec["name"], []), config) for spec in config["specs"]]
         configs.append(config)
     text = document(configs, runs, rows)
@@ -326,9 +328,10 @@ def main(arguments=None):
     parser.add_argument("root", nargs="?", default=str(ROOT / "build" / "signoff"),
                         help="folder of the sign-off runs (default build/signoff)")
     parser.add_argument("--out", default=str(TARGET), help="table to write")
+    parser.add_argument("--revision", help="revision the runs were made on, where the reports hold none")
     options = parser.parse_args(arguments)
     target = pathlib.Path(options.out).resolve()
-    rows = build(options.root, target)
+    rows = build(options.root, target, revision=options.revision)
     unmeasured = sum(1 for row in rows if row["status"] == "not measured")
     shown = target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
     print(f"{shown}: {len(rows)} rows, {unmeasured} not measured")
