@@ -23,12 +23,14 @@ IDENTITY = ("revision", "commit", "date")
 SOURCE = {
     "vco":        "schematic",    # oscillator, driver, divider and detector, no drawn cell
     "quadrature": "extracted",    # driver into the drawn cell
+    "ripple":     "extracted",    # driver into the drawn cell, two copies
     "network":    "extracted",    # the drawn cell alone
     "phases":     "extracted",    # the drawn cell's bounding box
     "model":      "model",
     "loop":       "extracted",    # whole transistor loop and ten cycles hold the drawn cell
     "logic":      "model",        # the logic in Icarus around the loop model
     "reset":      "RTL",          # the logic alone in Icarus
+    "flow":       "routed",       # the logic's routed layout with its extracted wiring
 }
 ROW_SOURCE = {
     "reference_spur":  "schematic",   # ripple of the transistor PFD, pump and filter
@@ -41,6 +43,8 @@ MEANING = {
     "extracted": "the drawn cell phases extracted (capacitance only), the other blocks schematic",
     "model":     "the loop model fitted to the block benches at that corner",
     "RTL":       "the calibration logic alone in Icarus",
+    "routed":    ("the calibration logic placed and routed by the stock OpenROAD flow, extracted"
+                  " (OpenRCX), each slack with one corner's Liberty loaded"),
     "no bench":  "no bench gives this figure yet",
 }
 

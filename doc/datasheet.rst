@@ -136,13 +136,13 @@ table. Codes are binary with bit 0 on the pin ending in 0.
      - vctrl held at vmid, pump idle
    * - en
      - bias_enable
-     - bias, oscillator and peak detector on
+     - bias and peak detector on
+   * - oscillator_enable
+     - oscillator_enable
+     - oscillator's tail on
    * - vctrl
      -
      - control voltage, brought out for the benches
-
-The analog top has one enable, en, for the bias, the oscillator and the peak
-detector. The logic's ``oscillator_enable`` has no pin on it.
 
 3. Electrical characteristics
 =============================
@@ -152,6 +152,47 @@ The tables of this section are written by ``artoq/datasheet.py``
 limits. A stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
+
+The whole transistor loop needs 40 to 45 minutes a corner on one core for
+1.0 us, over the 30 minutes that a sign-off bench may take, so the loop bench
+skips it and its two lock rows are not measured above. The runs by hand
+listed in the following table stand for them. Each is
+``python3 -m artoq.loopbench CORNER whole`` on revision 4d38559, whose
+circuits this revision keeps, the schematic blocks with the drawn cell
+extracted, started at the corner's preset codes 20 mV above its
+lock voltage with the reference 100 ps early. The lock error is the largest
+phase error over the last 20 reference cycles, against a limit of 25 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 14 34
+
+   * - Corner
+     - Run length (us)
+     - Lock error (ps)
+     - Power (mW)
+     - vctrl (V)
+     - Minutes on one core
+   * - tt
+     - 1.0
+     - 4.37
+     - 29.80
+     - 0.9260
+     - 40.6 (``make lock``)
+   * - ss
+     - 1.5
+     - 3.06
+     - 25.83
+     - 0.9463
+     - 58.9
+   * - ff
+     - 1.0
+     - 4.70
+     - 35.87
+     - 0.7565
+     - 45.3
+
+At 1.0 us the ss run's error was 19.29 ps, still closing.
 
 4. Calibration sequence
 =======================
@@ -323,16 +364,19 @@ the budget at typical (Artoq architecture, section 6).
 The four buffers draw more than their share, so the blocks alone exceed the
 budget's total before the logic is counted. With the logic's estimate added,
 the IP draws about 30.6 mW at tt, inside the specification's 36 mW. The
-sign-off's closed-loop power row in section 3 is not taken from this run.
+sign-off's closed-loop power row in section 3 comes from the loop bench's
+ten transistor cycles, not from this run.
 
 7. Area
 =======
 
 The drawn cell ``phases``, the polyphase network and its four buffers, is
 87.60 by 114.15 um (``layout/phases.py``), and its area is the
-``phases_area`` row of section 3. The oscillator, driver, dividers, PFD,
-pump, filter, bias, peak detector and coils are not drawn, and the logic has
-not been through the place-and-route flow, so the IP's area is not known yet.
+``phases_area`` row of section 3. The calibration logic, placed and routed
+by the stock OpenROAD flow (``make flow``), takes 10928 um2 of standard
+cells in a die of 163.2 by 163.2 um, 43% of its core. The oscillator,
+driver, dividers, PFD, pump, filter, bias, peak detector and coils are not
+drawn, so the IP's area is not known yet.
 
 8. Plots
 ========

@@ -624,3 +624,36 @@ mismatch samples at 3.15 and 3.25 GHz, extracted.
    * - The planted layout fault's build failed instead of being caught.
      - make layout ran signoff extract, which stops on an LVS mismatch.
      - make layout writes the GDS only; make extracted extracts it.
+
+1.13 Logic flow
+---------------
+
+Runs named flow are `make flow` (the stock flow under `$FLOW_HOME` on
+sky130hd, slow ss 100 C 1.60 V and fast ff -40 C 1.95 V), each slack read
+with one corner's Liberty alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - First routed run: setup -6.63 ns at slow from the falling tap
+       counter into the band register, -2.44 ns from the acknowledge
+       synchroniser into the same register, and -0.04 ns within the tap
+       counter.
+     - The sum of the two counts was combinational and fed the
+       sequencer's error, magnitude and comparison in the same reference
+       cycle, 10.6 ns at slow with the 5% derate. Every crossing was
+       bounded by one tap period, the count's path into the reference
+       domain too.
+     - The sum is registered in the reference domain (ready by the fifth
+       cycle after the window closes, read on the sixth), and each
+       crossing is bounded by the capturing clock's period: setup 0.2457
+       ns (slow), hold 0.1558 ns (fast), the tap counter 0.25 ns.
+   * - check_setup found two unconstrained endpoints, the first flops
+       of high and outside.
+     - A max_delay from a port with no input delay starts no path.
+     - The asynchronous inputs get an input delay of 0 against the
+       reference under their bound.

@@ -53,7 +53,7 @@ The ports of `calibration` are listed in the following table.
 | outside | in | 1 | | PFD phase window, sampled on the reference's falling edge |
 | addr, wdata, write | in | 3, 8, 1 | | register bus |
 | bias_enable | out | 1 | 0 | bias on |
-| oscillator_enable | out | 1 | 0 | oscillator on, from the start step |
+| oscillator_enable | out | 1 | 0 | oscillator on, from the start step (the analog top's oscillator_enable; en serves the bias and the peak detector) |
 | band | out | 3 | 4 | band in use |
 | trim | out | 4 | 15 | tail trim code in use |
 | amplitude | out | 2 | 2 | peak detector set point (0.35, 0.40, 0.45, 0.50 V) |
@@ -77,6 +77,19 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 | 5 | STATUS | 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short, 7:5 step | 0x00 | steps: 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost, 7 parked |
 | 6 | COUNT | 7:0 | 0x00 | signed error of the last window, saturating at -128 and +127: count less 512 after a trial, count less 1024 after the check |
 | 7 | ID | 7:0 | 0x32 | constant |
+
+`flow/run.py` (`make flow`, and the sign-off's bench `flow`) takes `rtl/` through the stock OpenROAD flow under `$FLOW_HOME` for sky130hd, routed to the end, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), the Liberty views just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup and 0.15 ns for hold. The SDC derates cells and nets by 5%, early and late, and clocks the reference and the feedback at 100 MHz and the tap at 200 MHz, whose falling edge clocks the second counter. The three clocks are asynchronous to each other. Every crossing lands on a synchroniser, except the two tap counts, which the reference domain sums only after their acknowledge has passed its synchroniser. Each crossing keeps a bound of the capturing clock's period and no hold check, and reset_n, high and outside are bounded at 5 ns. The script then reads the routed design's worst slacks with one corner's Liberty loaded at a time, and counts the detailed router's markers, the antenna violations and the markers of the flow's KLayout DRC deck on the final GDS. The flow's own `make lvs` fails as installed and is not used.
+
+The flow's figures are listed in the following table (`signoff sim signoff/pll.toml flow` on this revision, 11.6 minutes and 16.2 CPU minutes with two threads, other runs beside it).
+
+| Figure | Limit | Slow alone | Fast alone |
+|---|---|---|---|
+| Worst setup slack | at least 0 ns | 0.2457 | 3.2975 |
+| Worst hold slack | at least 0 ns | 0.4074 | 0.1558 |
+| Router markers, antenna violations, DRC markers | 0 | 0, 0, 0 | |
+| Unconstrained endpoints and other gaps of check_setup | | 0 | 0 |
+| Slew, capacitance and fanout violations | | 0 | 0 |
+| Cell area | | 10928 um2, 43% of the core | |
 
 ## 3. Drawn cell
 
@@ -131,13 +144,13 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 
 Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop does not fit its time. A 1.0 us run needs 40.5 (tt), 38.1 (ss) and 43.0 (ff) minutes on one core (three corners side by side, on the blocks before the drawn cell), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, and no sound ngspice setting tried was faster (Artoq design failures, section 1.11). The loop bench therefore skips it, and its rows (lock at typical and at every corner, closed-loop power) stand open. A run by hand at tt on this revision (`make lock`: `python3 -m artoq.loopbench tt whole`, schematic blocks with the drawn cell extracted, 40.6 minutes with other runs beside it), from 20 mV above the lock voltage with the reference 100 ps early, gave a lock error of 4.37 ps, drew 29.80 mW and settled at 0.9260 V (`plots/lock_transient.png`). Runs by hand on the blocks before the bias filters and the drawn cell (schematic) gave 20.85 ps at ss (still closing at 1.0 us; 6.88 ps at 1.5 us) and 4.06 ps at ff, and settled at 0.9437 and 0.7572 V; with tt's 0.9261 V these are the loop bench's presets, bands 3, 1 and 5 and trims 7, 12 and 4. The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, from that run). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
+The whole transistor loop does not fit its time. A 1.0 us run needs 40.6 (tt) and 45.3 (ff) minutes on one core, and 1.5 us at ss 58.9 minutes (three corners side by side, other runs beside them), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, no sound ngspice setting tried was faster, and the loop needs 0.8 to 1.0 us to come within 25 ps (Artoq design failures, sections 1.11 and 1.14). The loop bench therefore skips it, and its two lock rows stand open, out of reach. Runs by hand (`python3 -m artoq.loopbench CORNER whole`, schematic blocks with the drawn cell extracted, revision 4d38559), from 20 mV above the lock voltage with the reference 100 ps early, gave lock errors of 4.37 ps at tt (`make lock`, `plots/lock_transient.png`), 3.06 ps at ss after 1.5 us (19.29 ps at 1.0 us) and 4.70 ps at ff, drew 29.80, 25.83 and 35.87 mW, and settled at 0.9260, 0.9463 and 0.7565 V. The loop bench's presets are 0.9261, 0.9437 and 0.7572 V with bands 3, 1 and 5 and trims 7, 12 and 4, from the earlier whole runs. The closed-loop power row is taken from the loop bench's ten transistor cycles, the whole loop started in lock: 29.805 mW at tt. `make power` (`runs/power.txt`) gives each block's share in the locked loop at tt (the datasheet, section 6). The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, from that run). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
 ## 5. Use
 
-The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, Python 3.11 with the packages in `requirements.txt` (cocotb among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 The tests (the drawn cell's GDS from its script, pytest on the measurements, the model and the RTL, then `signoff run` on each configuration in `signoff/`, the PLL's and the drawn cell's, then the open items):
 
@@ -155,8 +168,11 @@ Other targets run one bench or record a sweep, as listed in the following table.
 |---|---|
 | `make layout` | the drawn cell's GDS from `layout/phases.py`, which `make check` builds first |
 | `make extracted` | the drawn cell extracted by `signoff extract`, for the runs by hand (`make lock`) |
-| `make vco`, `make quadrature`, `make model`, `make network` | one sign-off bench at the typical corner |
+| `make vco`, `make quadrature`, `make ripple`, `make model`, `make network` | one sign-off bench at the typical corner |
 | `make logic`, `make reset` | the logic bench around the loop model, and the reset test, in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, in `build/flow` |
+| `make power` | each block's supply current in the locked loop at tt, recorded in `runs/power.txt` |
+| `make datasheet` | `doc/characteristics.rst` from the sign-off values in `build/signoff` |
 | `make drift` | the lock voltage of a fixed band from one temperature end to the other, five process and supply cases |
 | `make dividers` | the divide-by-2's sensitivity curve at the corners and crossings |
 | `make crossings` | each block's shortest bench at the crossings of the corners, recorded in `runs/crossings.txt` |
@@ -171,9 +187,10 @@ Other targets run one bench or record a sweep, as listed in the following table.
 | `spice/` | one subcircuit a block, the drawn cell's schematic, the top wiring and the behavioural oscillator and dividers |
 | `layout/` | the drawn cell's script and its picture's script |
 | `rtl/` | the calibration logic, one module a file |
+| `flow/` | the logic's flow script, its settings, constraints and timing script |
 | `benches/` | ngspice decks and their runners; the model bench's decks in `benches/model/`, the cocotb logic bench in `benches/logic/` |
 | `artoq/` | the loop model, measurements (edges, phase error, duty cycle, spur, jitter), the model and loop benches and the plots |
 | `signoff/` | sign-off configurations (the PLL and the drawn cell), the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | adaptation note, design review and design failures |
+| `doc/` | datasheet and its generated characteristics, adaptation note, design review and design failures |
 | `runs/`, `plots/` | recorded results and plots, each made by a committed script |
