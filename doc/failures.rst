@@ -657,3 +657,53 @@ with one corner's Liberty alone.
      - A max_delay from a port with no input delay starts no path.
      - The asynchronous inputs get an input delay of 0 against the
        reference under their bound.
+
+1.14 Rows out of reach and stretch rows
+---------------------------------------
+
+The rows below stay open at the release, or are stretch rows that missed.
+Each gives its attempts and its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Attempts and best figure
+   * - The whole transistor loop, at tt and at every corner, does not fit
+       the sign-off's 30 minutes a corner: 1.0 us needs 40.5 (tt) and
+       45.3 (ff) minutes on one core, and 1.5 us at ss 58.9.
+     - The 6.25 ps step cap sets every step (1.11), and from the preset
+       start (20 mV above the lock voltage, the reference 100 ps early)
+       the loop needs 0.8 to 1.0 us to come within 25 ps.
+     - Attempt 1: ngspice settings on the 20 ns pilot (1.11), none sound
+       and faster. Attempt 2: a shorter run, read off the 1.0 us runs:
+       the largest error over 20 cycles is 51.9, 74.5 and 36.8 ps at 0.6
+       us and 20.3, 41.2 and 5.6 ps at 0.8 us (tt, ss, ff), so a run
+       short enough has not settled. Attempt 3: a smaller start, 5 mV
+       above the lock voltage and the reference 25 ps early, for 0.5 us
+       at tt: 9.83 ps in 23.1 minutes, but the mean error still moved 4
+       ps every 100 ns and the tail fit found no settled offset, and three
+       such runs would add about 70 CPU minutes to a run already over its
+       budget; not kept. Best: 4.37 ps (tt, 1.0 us), 3.06 ps (ss, 1.5 us),
+       4.70 ps (ff, 1.0 us), runs by hand, the drawn cell extracted.
+   * - I/Q phase error, stretch (within 1 deg): -1.57 to 1.24 (tt), -2.15
+       to 2.11 (ss), -1.15 to 1.14 deg (ff), quadrature bench, extracted.
+     - Threshold mismatch in the buffers: sigma 0.78 of 0.85 deg at ss
+       (schematic); without mismatch the error is within 0.2 to 0.5 deg.
+       Sigma falls as one over the root of the buffers' power, so about
+       five times their power would be needed.
+     - Attempt 1: an RC quadrature section (1.97 kOhm res_high_po, 25.2
+       fF MIM, notch at 3.2 GHz) between each buffer's third and output
+       stages, +0.44 mW: -0.85 to 0.81 (tt), -1.14 to 0.87 (ss, one
+       sample of ten), -0.73 to 0.63 deg (ff), schematic. Not kept: it is
+       not drawn, and it would cost the area row about 1000 to 2000 um2.
+   * - Edge shift under 10 mV of supply ripple at 10 MHz, stretch (at
+       most 2 ps): 2.78 (tt), 3.27 (ss), 1.85 ps (ff), ripple bench,
+       extracted.
+     - The buffers' self-bias points follow the rail, 2.4 to 5.0 mV
+       peak, and each stage's delay follows them. Ripple on the driver
+       alone gives 0.09 ps, on the cell alone 2.69 ps (tt).
+     - No attempt yet. A regulated or filtered supply for the buffers is
+       the remedy.

@@ -116,7 +116,7 @@ The I/Q stretch row (within 1 deg) is missed at every corner, schematic and extr
 
 Every figure below names the run that made it and is a simulation of the transistor blocks on the kit's models, schematic but for the drawn cell `phases`, which is extracted (capacitance only) wherever a bench holds it, unless it is marked model (the loop model fitted to the blocks at that corner).
 
-The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is `signoff sim signoff/pll.toml model --corner C` on this revision (6.6 to 7.1 minutes and 10.5 to 11.6 CPU minutes a corner, with other runs beside it), "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
+The results are listed in the following table. "vco" and "quadrature" are `signoff sim signoff/pll.toml BENCH --corner C` at each corner (the quadrature bench with its 10 mismatch samples at 3.15 and 3.25 GHz), "model" is `signoff sim signoff/pll.toml model --corner C` on this revision (6.6 to 7.1 minutes and 10.5 to 11.6 CPU minutes a corner, with other runs beside it), "ripple" is `signoff sim signoff/pll.toml ripple --corner C` (two copies of the driver and the cell on one tank, one supply rippled through 0.5 ohm, 2 nH and 100 pF of decoupling), "loop" is `signoff sim signoff/pll.toml loop --corner tt`, "logic" and "reset" are `make logic` and `make reset`, "drift" is `make drift` with the bias block's own tail, and "pump" is `make pump` (`runs/pump_mismatch.txt`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -130,6 +130,7 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | I/Q phase error (extracted cell) | within 3 deg | -1.57 to 1.24 | -2.15 to 2.11 | -1.15 to 1.14 | quadrature |
 | I/Q phase error, stretch (extracted cell) | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle (extracted cell) | 47 to 53% | 50.3 to 50.8 | 49.2 to 49.8 | 50.8 to 51.2 | quadrature |
+| Edge shift, 10 mV supply ripple at 10 MHz, stretch (extracted cell) | at most 2 ps | 2.78 | 3.27 | 1.85 | ripple |
 | Reference spur (model) | at most -40 dBc | -73.2 | -74.7 | -69.5 | model |
 | Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.42 | 1.84 | 2.10 | model |
 | Phase margin, worst of three gains (model) | at least 55 deg | 61.7 | 62.6 | 59.4 | model |
@@ -139,10 +140,13 @@ The results are listed in the following table. "vco" and "quadrature" are `signo
 | Lock from cold start, logic in Icarus (model) | at most 20 us | 12.47 | 12.81 | 13.03 | model |
 | Logic bench failures | 0 | 0 of 33 cases | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | reset |
+| Closed-loop power, ten transistor cycles (extracted cell) | at most 36 mW | 29.81 | | | loop |
 | Lock voltage drift of a fixed band, -40 to 105 C | within 0.12 V | -44 to +40 mV | -23 to +1 mV | -111 to +93 mV | drift |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
 
-Its jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
+The ripple bench's edge shift misses its 2 ps stretch at tt and ss. The buffers' self-bias points follow the rail by 2.4 to 5.0 mV peak, since each settles in a few nanoseconds against the ripple's 100 ns, and each stage's delay follows them: ripple on the driver alone gives 0.09 ps and on the cell alone 2.69 ps at tt, most of it in the last two stages, which swing nearly rail to rail (runs by hand on the ripple bench's deck).
+
+The model's jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions (`plots/phase_noise.png`, tt); the pump's share is the largest, 0.41 to 0.60 ps, and the oscillator's and the bias's are 0.24 to 0.27 and 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.21 and 1.25 at tt, 1.20 and 1.20 at ss, 1.12 and 1.14 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12 (the amplitude at 13 sits within a millivolt of the set point). The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
 The whole transistor loop does not fit its time. A 1.0 us run needs 40.6 (tt) and 45.3 (ff) minutes on one core, and 1.5 us at ss 58.9 minutes (three corners side by side, other runs beside them), over the 30-minute limit: every step is held at 6.25 ps, which keeps the trapezoidal rule's frequency error to 0.13%, no sound ngspice setting tried was faster, and the loop needs 0.8 to 1.0 us to come within 25 ps (Artoq design failures, sections 1.11 and 1.14). The loop bench therefore skips it, and its two lock rows stand open, out of reach. Runs by hand (`python3 -m artoq.loopbench CORNER whole`, schematic blocks with the drawn cell extracted, revision 4d38559), from 20 mV above the lock voltage with the reference 100 ps early, gave lock errors of 4.37 ps at tt (`make lock`, `plots/lock_transient.png`), 3.06 ps at ss after 1.5 us (19.29 ps at 1.0 us) and 4.70 ps at ff, drew 29.80, 25.83 and 35.87 mW, and settled at 0.9260, 0.9463 and 0.7565 V. The loop bench's presets are 0.9261, 0.9437 and 0.7572 V with bands 3, 1 and 5 and trims 7, 12 and 4, from the earlier whole runs. The closed-loop power row is taken from the loop bench's ten transistor cycles, the whole loop started in lock: 29.805 mW at tt. `make power` (`runs/power.txt`) gives each block's share in the locked loop at tt (the datasheet, section 6). The ten transistor cycles and the settling run stand in for the whole loop at each corner. At tt the loop bench (`signoff sim signoff/pll.toml loop --corner tt` on this revision, the drawn cell extracted) counted 32 oscillator cycles in each of the ten transistor cycles, and the frequency rose from 3.1993 to 3.2009 GHz over them, a correction of 1535.5 kHz. Its settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is; it settled to 1.34 ps (its static offset) and the model stayed within 3.1% of the step (`plots/settling.png`, from that run). Settling runs by hand on the fitted blocks of the last sign-off run (before the bias filters), with the model's charge gains, gave 3.3, 11.8 and 2.9% and 1.3, 5.7 and 5.2 ps at tt, ss and ff. ss and ff of the loop bench on this revision run in CI only.
 
