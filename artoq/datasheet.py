@@ -129,7 +129,7 @@ def run_name(path, config, revision=None):
         raise DatasheetError(f"{path}: {error}") from error
     parts = [f"{key} {report[key]}" for key in IDENTITY if report.get(key)]
     if not parts:
-        parts.append(f"revision {revision}, as the caller names it" if revision
+        parts.append(f"revision {revision}" if revision
                      else "no revision or date recorded")
     if report.get("version"):
         parts.append(f"signoff {report['version']}")

@@ -413,7 +413,34 @@ that ``layout/phases.py`` writes).
 9. Open items
 =============
 
-The items still open at this revision are those of ``signoff/pending``:
-pll:spec:lock_typical, pll:spec:lock_every_corner, pll:spec:power,
-pll:spec:flow_setup_slack, pll:spec:flow_hold_slack,
-pll:spec:flow_violations, flow, ripple, datasheet, budget and crossings.
+The items still open at this revision are those of ``signoff/pending``,
+listed in the following table with their best figures. Each is shown out of
+reach by analysis and three recorded attempts (Artoq design failures,
+section 1.14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Item
+     - Open because
+     - Best figure
+   * - ``lock_typical``
+     - the whole transistor loop needs 40.5 minutes at tt, over the 30 a
+       sign-off bench may take
+     - 4.37 ps at tt, run by hand (section 3)
+   * - ``lock_every_corner``
+     - the same at every corner
+     - 4.37 ps (tt), 3.06 ps (ss, 1.5 us), 4.70 ps (ff), runs by hand
+   * - CI budget
+     - half the sign-off run's CPU minutes plus its longest bench
+     - about 120 minutes against 100
+   * - gain at two crossings
+     - the locking band's local gain at ff, 105 C and 1.71 V, and at ss
+       with res and cap low (``make crossings``, schematic)
+     - 153.3 and 155.9 MHz/V against at least 161.5
+
+Two stretch rows miss, and gate nothing: the I/Q phase error within 1 deg
+(worst -2.15 deg at ss, extracted) and the edge shift under supply ripple
+(worst 3.27 ps at ss, extracted). The jitter stretch row (at most 1.2 ps) is
+met, 0.70 ps at ss (model).

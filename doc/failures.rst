@@ -688,6 +688,16 @@ Each gives its attempts and its best figure.
        such runs would add about 70 CPU minutes to a run already over its
        budget; not kept. Best: 4.37 ps (tt, 1.0 us), 3.06 ps (ss, 1.5 us),
        4.70 ps (ff, 1.0 us), runs by hand, the drawn cell extracted.
+   * - The CI budget, half the sign-off run's CPU minutes plus its longest
+       bench, is about 120 minutes against 100 (clean-clone run of
+       815fd09, 199 CPU minutes, the loop bench 21 minutes at tt).
+     - The loop bench's two settling runs (9 to 10 minutes a corner), the
+       model bench (about 11 CPU minutes a corner) and the flow (16 CPU
+       minutes) dominate.
+     - Attempt 1: the model bench cut from 24 to 13 to 14 CPU minutes a
+       corner. Attempt 2: the loop bench fits one band, not all. Attempt
+       3: the settling run on 100 ps steps with trtol=1, about half the
+       points (1.11). Best: 112 minutes before the flow.
    * - I/Q phase error, stretch (within 1 deg): -1.57 to 1.24 (tt), -2.15
        to 2.11 (ss), -1.15 to 1.14 deg (ff), quadrature bench, extracted.
      - Threshold mismatch in the buffers: sigma 0.78 of 0.85 deg at ss

@@ -110,9 +110,11 @@ The quadrature figures are listed in the following table, schematic and extracte
 | I/Q phase error of the cell alone, extracted | within 3 deg | -1.05 to 1.53 | -1.78 to 1.46 | -0.80 to 1.53 | network |
 | Area, stretch | at most 10000 um2 | 9999 | | | network |
 
-The I/Q stretch row (within 1 deg) is missed at every corner, schematic and extracted.
+The I/Q stretch row (within 1 deg) is missed at every corner, schematic and extracted. Threshold mismatch in the buffers sets most of the error, and one attempt, an RC quadrature section between each buffer's third and output stages, brought the schematic to -0.85 to 0.81 (tt), -1.14 to 0.87 (ss) and -0.73 to 0.63 deg (ff); it is not drawn and not kept (Artoq design failures, section 1.14).
 
 ## 4. Results
+
+The datasheet, `doc/datasheet.rst`, gives every figure with its limit, corner, source and run; its table of electrical characteristics, `doc/characteristics.rst`, is written by `make datasheet` (`artoq/datasheet.py`) from the sign-off values of the clean-clone CI run of revision 815fd09.
 
 Every figure below names the run that made it and is a simulation of the transistor blocks on the kit's models, schematic but for the drawn cell `phases`, which is extracted (capacitance only) wherever a bench holds it, unless it is marked model (the loop model fitted to the blocks at that corner).
 
@@ -160,7 +162,7 @@ The tests (the drawn cell's GDS from its script, pytest on the measurements, the
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. Clean-clone runs of this issue's last two revisions (the second changed only this paragraph, the pending list, the settling plot and one error message) on the 8-core machine took 34 and 33 minutes and 187 and 186 CPU minutes (their `times` lines), with the same figures. The drawn cell's configuration ended SIGNOFF PASS (its network bench about a minute, its fault caught in LVS) and the PLL's SIGNOFF OPEN with only the listed items open. The PLL's spec check took 23 to 24 minutes: the loop bench 19 minutes at tt and ss and 16 at ff (its settling runs 8.2 to 8.7 minutes, its ten cycles 4.9 to 6.4), the model bench 10 minutes a corner; the faults check caught all three planted faults in 8 to 9 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1535.5, 1623.5 and 4894.8 kHz, settle errors of 1.34, 6.01 and 5.30 ps, and the model within 3.1, 4.9 and 4.8% of the settling run (tt, ss, ff). Half the CPU sum plus the longest bench is about 112 to 113 minutes, over its 100-minute budget, and stands open in `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of revision 815fd09 (an empty HOME) on the 8-core machine took 34 minutes and 199 CPU minutes (its `times` line), with another session's runs beside it. The drawn cell's configuration ended SIGNOFF PASS (its network bench about a minute, its fault caught in LVS) and the PLL's SIGNOFF OPEN with only the two whole-loop rows open, both listed in `signoff/pending`. The PLL's spec check took 25 minutes: the loop bench 21 minutes at tt, 20 at ss and 17 at ff (its settling runs 9.1 to 9.8 minutes, its ten cycles 4.2 to 7.4), the model bench 10 minutes a corner, the flow 10.9 minutes; the faults check caught all three planted faults in 8.4 minutes. It gave, besides the figures above, 32 counts in each of the ten cycles at every corner, corrections of 1535.5, 1623.5 and 4894.8 kHz, settle errors of 1.34, 6.01 and 5.30 ps, the model within 3.1, 4.9 and 4.8% of the settling run (tt, ss, ff), 29.805 mW of closed-loop power at tt, and the flow's 0.2457 ns setup and 0.1558 ns hold slack with no violation. Half the CPU sum plus the longest bench is about 120 minutes, over its 100-minute budget, and stands open in `signoff/pending`; the flow added about 8 of them.
 
 The main job runs the whole transistor loop at the typical corner from its preset, whatever its length, and draws `plots/lock_transient.png`:
 
