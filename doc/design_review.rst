@@ -264,3 +264,27 @@ The changes after the first loop (temperature, supply-independent references, 19
      - Row phases_iq_phase_error on the extracted cell (network bench, 10
        samples, three corners) and iq_phase_error and duty_cycle with the
        cell extracted in the quadrature bench.
+   * - R25
+     - The sum of the two tap counts fed the sequencer's comparison in the
+       same reference cycle, 10.6 ns at the slow corner with the derate,
+       and a crossing bound of one tap period was set on the counts' path
+       into the reference domain, where they hold still for two cycles.
+     - serious
+     - The sum is registered in the reference domain, ready by the fifth
+       cycle after the window closes and read on the sixth; each crossing
+       is bounded by the capturing clock's period, with no hold check.
+     - Rows flow_setup_slack, flow_hold_slack and flow_violations (flow
+       bench, routed, slow and fast each loaded alone): 0.2457 ns, 0.1558
+       ns, no violation; the logic bench (row logic_bench) and the reset
+       test on the registered sum.
+   * - R26
+     - The analog top had one enable, en, for the bias, the oscillator and
+       the peak detector, so the logic's oscillator_enable drove nothing
+       and the oscillator started with the bias, unlike the logic bench's
+       stand-in.
+     - minor
+     - The top's oscillator_enable port feeds the oscillator's enable; en
+       keeps the bias and the peak detector.
+     - The loop bench's pilot and ten cycles on the new wiring (row
+       lock_count, every corner); the logic bench's stand-in oscillator
+       runs only with both enables high.
