@@ -309,7 +309,8 @@ reset_n rises.
 =================
 
 The supply current of each block was measured in the locked loop at tt by
-``make power`` (``artoq/power.py``, recorded in ``runs/power.txt``). It runs
+``make power`` (``artoq/power.py``, recorded in ``runs/power.txt``) on
+revision 4d38559, whose circuits this revision keeps. It runs
 the whole transistor loop (schematic blocks, the drawn cell ``phases``
 extracted) from the loop bench's preset codes and lock voltage, with each
 block's vdd pin on its own 0 V source, and averages over the last three of

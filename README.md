@@ -195,7 +195,7 @@ Other targets run one bench or record a sweep, as listed in the following table.
 | `rtl/` | the calibration logic, one module a file |
 | `flow/` | the logic's flow script, its settings, constraints and timing script |
 | `benches/` | ngspice decks and their runners; the model bench's decks in `benches/model/`, the cocotb logic bench in `benches/logic/` |
-| `artoq/` | the loop model, measurements (edges, phase error, duty cycle, spur, jitter), the model and loop benches and the plots |
+| `artoq/` | the loop model, measurements (edges, phase error, duty cycle, spur, jitter), the model and loop benches, the post scripts, the power run, the datasheet generator and the plots |
 | `signoff/` | sign-off configurations (the PLL and the drawn cell), the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its generated characteristics, adaptation note, design review and design failures |
