@@ -698,6 +698,24 @@ Each gives its attempts and its best figure.
        corner. Attempt 2: the loop bench fits one band, not all. Attempt
        3: the settling run on 100 ps steps with trtol=1, about half the
        points (1.11). Best: 112 minutes before the flow.
+   * - The locking band's local gain at two crossings of the corners
+       (make crossings, schematic): 153.3 to 167.5 MHz/V at ff, 105 C and
+       1.71 V, and 155.9 to 191.1 at ss with res and cap low, against
+       161.5 to 218.5.
+     - Hot, each slice's bell moves about 0.25 V down; with the MIM low the
+       series capacitors weaken every slice, so the low and middle
+       slices' share at 0.54 and 0.9 V falls below the window.
+     - Attempts 1 and 2 are the oscillator's own (1.1): the top bias at
+       1.45 V (within 20 to 25% of 190 MHz/V at best), then biases of
+       0.70, 1.20 and 1.65 V with slices of 13, 8 and 24 um2, the design
+       kept, which misses at the two crossings only. Attempt 3: slices of
+       14, 8.5 and 22.5 um2, the top slice's series MIM 21.1 um a side,
+       biases 0.54, 1.045 and 1.63 V: every sign-off corner and three
+       crossings pass (ff, 105 C: 170.5 to 192.9; ss, res and cap low:
+       162.7 to 217.7), but ss at -40 C reaches 221.7 MHz/V at 1.26 V,
+       and the locking bands and trims move, so the loop's presets would
+       need new whole runs; not kept (oscillator bench runs by hand,
+       schematic).
    * - I/Q phase error, stretch (within 1 deg): -1.57 to 1.24 (tt), -2.15
        to 2.11 (ss), -1.15 to 1.14 deg (ff), quadrature bench, extracted.
      - Threshold mismatch in the buffers: sigma 0.78 of 0.85 deg at ss
