@@ -31,14 +31,14 @@ def deck(corner, gain=190e6, vctrl_capacitance=0.69e-12, lock=0.9, sharp=90, dri
         f".param sharp={sharp:g} drive={drive:g}",
         f".param start={-2 * math.pi * divided * FIRST_EDGE:.9f}",
         f".param tstop={stop:.6e} tref={FIRST_EDGE - EARLY:.6e}",
-        f".param vstart={lock + loopbench.OFFSET:.4f} cvctrl={vctrl_capacitance:.4e}",
+        f".param vstart={lock + loopbench.PULL_IN:.4f} cvctrl={vctrl_capacitance:.4e}",
     ]
     return "\n".join(lines) + "\n" + DECK.read_text().split("\n", 1)[1]
 
 
 def main(corner="tt"):
     folder = ROOT / "build" / "behavioural" / corner
-    waves, seconds = loopbench.simulate(folder, deck(corner))
+    waves, seconds = loopbench.simulate(folder, deck(corner), 4)
     vdd = spice.corners()[corner]["vdd"]
     figures = loopbench.lock_figures(waves, vdd)
     offset = loopbench.static_offset(waves, vdd)

@@ -27,7 +27,7 @@ SOURCE = {
     "network":    "extracted",    # the drawn cell alone
     "phases":     "extracted",    # the drawn cell's bounding box
     "model":      "model",
-    "loop":       "extracted",    # whole transistor loop and ten cycles hold the drawn cell
+    "loop":       "extracted",    # whole transistor loop and settling run hold the drawn cell
     "logic":      "model",        # the logic in Icarus around the loop model
     "reset":      "RTL",          # the logic alone in Icarus
     "flow":       "routed",       # the logic's routed layout with its extracted wiring

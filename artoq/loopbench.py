@@ -31,11 +31,14 @@ LAST_CYCLES = 20
 FLAT_PS = 0.1                          # drift of a settled tail, below the edge noise
 TAIL_CYCLES = 40
 PILOT = 20e-9
-WHOLE = 1.0e-6
-LONGEST_MINUTES = 30.0
+WHOLE = 0.5e-6
+PULL_IN_STOP = 1.0e-6
 EARLY = 100e-12
-OFFSET = 0.020
+PULL_IN = 0.020
 START_TOLERANCE = 5e-3
+STALE = 5e-3
+LOCK_WINDOW = 100e-9
+FIRST_CYCLES = 10
 
 # Ten cycles
 LATE = 50e-12
@@ -51,28 +54,17 @@ SETTLING_FIRST = 5e-9
 SETTLING_STEP = 100e-12
 
 # Preset codes and lock voltages, each corner's from its own whole-loop run.
-# Band and trim are the oscillator bench's calibration at tt and ss
-# (benches/vco.sp, schematic) and the model bench's band search at ff.
-# vlock is the mean vctrl over the last 100 ns of a 1.0 us whole transistor
-# loop from those codes, started 20 mV above the earlier preset with the
-# reference 100 ps early (python3 -m artoq.loopbench CORNER whole BAND TRIM
-# VLOCK, schematic). lock_error_ps is the largest phase error over the last
-# 20 reference cycles of a second such run started 20 mV above vlock itself,
-# as the bench starts it, and minutes that run's wall-clock time on one core,
-# the three corners side by side with other benches beside them (load 6 to
-# 14 on 8 cores). ss had not settled at 1.0 us (feedback 12.9 ps early,
-# closing 0.3 ps a cycle), so its second run went on to 1.5 us
-# (python3 -m artoq.loopbench ss whole 1 12 0.9433 1.5e-6), which ended 5.2 ps
-# early and closing: its vlock is that run's last 100 ns, its lock_error_ps
-# that run's at 1.0 us, and its minutes the first 1.0 us run's.
+# Band and trim are the oscillator bench's calibration at each corner
+# (benches/vco.sp, schematic). vlock is the mean vctrl over the last 100 ns
+# of a 0.5 us whole transistor loop from those codes, started at the earlier
+# preset with the reference 100 ps early (python3 -m artoq.loopbench CORNER
+# whole BAND TRIM VLOCK, schematic blocks with the drawn cell extracted).
 # The tank's second harmonic rides on vctrl at about 30 mV peak to peak, so
-# a single sample is no lock voltage. A corner recorded over LONGEST_MINUTES
-# skips its whole loop, so the bench's outcome does not hang on the
-# machine's load on the day.
+# a single sample is no lock voltage.
 PRESET = {
-    "tt": {"band": 3, "trim": 7, "vlock": 0.9261, "minutes": 40.5, "lock_error_ps": 5.18},
-    "ss": {"band": 1, "trim": 12, "vlock": 0.9437, "minutes": 38.1, "lock_error_ps": 20.85},
-    "ff": {"band": 5, "trim": 4, "vlock": 0.7572, "minutes": 43.0, "lock_error_ps": 4.06},
+    "tt": {"band": 3, "trim": 7, "vlock": 0.9271},
+    "ss": {"band": 1, "trim": 12, "vlock": 0.9459},
+    "ff": {"band": 6, "trim": 4, "vlock": 1.0680},
 }
 
 
@@ -93,7 +85,7 @@ def body(path):
 
 def deck(header, netlist, preset, tstop, tref, vstart=None):
     """The loop deck: models, cells and wiring ahead of benches/loop.sp."""
-    vstart = preset["vlock"] + OFFSET if vstart is None else vstart
+    vstart = preset["vlock"] if vstart is None else vstart
     lines = [
         "* Artoq whole loop",
         f".include {header}",
@@ -147,7 +139,7 @@ class Run:
             self.process.wait()
         self.log.close()
 
-    def wait(self, columns=4, name="loop.txt"):
+    def wait(self, columns=5, name="loop.txt"):
         code = self.process.wait()
         self.seconds = time.time() - self.began
         self.log.close()
@@ -160,15 +152,15 @@ class Run:
         return measure.read_columns(self.folder / name, columns)
 
 
-def simulate(folder, text, columns=4, name="loop.txt"):
+def simulate(folder, text, columns=5, name="loop.txt"):
     """One ngspice run; returns the waveforms and its wall-clock seconds on one thread."""
     run = Run(folder, text)
     waves = run.wait(columns, name)
     return waves, run.seconds
 
 
-def prediction(run, points):
-    """Minutes of the whole run and steps per second, from the pilot.
+def prediction(run, points, stop=WHOLE):
+    """Minutes of a run to `stop` and steps per second, from the pilot.
 
     Only the transient scales with the stop time; parsing and the operating point are
     paid once. ngspice's transient time is wall-clock time, so it carries the
@@ -177,7 +169,7 @@ def prediction(run, points):
     if run.transient is None or run.transient <= 0:
         raise LoopError("the pilot printed no transient time")
     once = max(run.seconds - run.transient, 0.0)
-    return (once + run.transient * WHOLE / PILOT) / 60, points / run.transient
+    return (once + run.transient * stop / PILOT) / 60, points / run.transient
 
 
 def start_voltage(waves):
@@ -417,6 +409,11 @@ def agreement(run_errors, model_errors, step=STEP):
     if run_errors.size < COMPARED or model_errors.size < COMPARED:
         raise measure.WaveformError(f"a comparison needs {COMPARED} cycles of each response")
     difference = run_errors[:COMPARED] - model_errors[:COMPARED]
+
+    # A slipped model or run gives NaN, which np.max would carry through
+    if not np.all(np.isfinite(difference)):
+        bad = int(np.count_nonzero(~np.isfinite(difference)))
+        raise measure.WaveformError(f"{bad} of {COMPARED} compared cycles are not finite; a response slipped")
     return float(np.max(np.abs(difference)) / abs(step) * 100)
 
 
@@ -484,28 +481,109 @@ def fitted(corner, vdd, temp, header, netlist, folder, band, trim):
     return modelbench.fit(corner, vdd, temp, header, netlist, folder, band=band, trim=trim)
 
 
-def whole_loop(header, netlist, preset, folder, vdd, force=False, stop=WHOLE):
-    """Pilot, then the whole run started in the background; None when it is skipped.
-    force runs it whatever the prediction, for recording a preset."""
-    wanted = preset["vlock"] + OFFSET
-    run = Run(folder / "pilot", deck(header, netlist, preset, PILOT, 2 * PILOT))
+def whole_loop(header, netlist, preset, folder, vdd, stop=WHOLE, pull_in=0.0):
+    """Pilot, then the whole run started in the background; it always runs.
+    pull_in starts vctrl and the filter's zero node that far above the preset."""
+    wanted = preset["vlock"] + pull_in
+    run = Run(folder / "pilot", deck(header, netlist, preset, PILOT, 2 * PILOT, vstart=wanted))
     waves = run.wait()
     check_start(waves, wanted)
     first = first_feedback_edge(waves, vdd)
     rise = rise_time(waves, vdd)
-    kick = start_kick(waves, vdd)
-    predicted, rate = prediction(run, waves[0][0].size)
+    predicted, rate = prediction(run, waves[0][0].size, stop)
     print(f"pilot_steps_per_second = {rate:.1f}")
     print(f"predicted_minutes = {predicted:.2f}")
     print(f"fb_rise_ps = {rise * 1e12:.2f}")
-    recorded = preset.get("minutes", 0.0)
-    print(f"recorded_minutes = {recorded:.1f}")
-    if max(predicted, recorded) > LONGEST_MINUTES and not force:
-        print(f"* whole loop not run: predicted {predicted:.1f} and recorded {recorded:.1f} minutes,"
-              f" over {LONGEST_MINUTES:.0f}; its lock rows stay pending")
-        return None, wanted, rise, kick
-    whole = deck(header, netlist, preset, stop, first - EARLY)
-    return Run(folder / "whole", whole), wanted, rise, kick
+    tref = first - EARLY
+    whole = Run(folder / "whole", deck(header, netlist, preset, stop, tref, vstart=wanted))
+    whole.tref = tref
+    whole.wanted = wanted
+    return whole, rise
+
+
+def feedback_cycles(waves, vdd, tref):
+    """Feedback edges from the first one after the first reference edge."""
+    feedback = measure.edges(*waves[1], vdd / 2, least=FIRST_CYCLES + 1)
+    feedback = feedback[feedback > tref - REFERENCE_PERIOD / 2]
+    if feedback.size < FIRST_CYCLES + 1:
+        raise LoopError(f"{feedback.size} feedback edges after the first reference edge,"
+                        f" {FIRST_CYCLES + 1} needed")
+    return feedback
+
+
+def initial_error(waves, vdd, tref):
+    """fb less reference at the first reference edge, in s."""
+    reference = measure.edges(*waves[0], vdd / 2, least=2)
+    reference = reference[reference > tref - REFERENCE_PERIOD / 2][:2]
+    offsets = measure.edge_offsets(reference, measure.edges(*waves[1], vdd / 2, least=2))
+    if offsets.size != 2:
+        raise LoopError("the first reference edges have no feedback edges")
+    return float(offsets[0])
+
+
+def first_correction(tank_time, tank, feedback, error):
+    """Mean frequency over the first ten feedback cycles less 32 x fref, in Hz, signed
+    so that a correction toward the initial error is positive; with the mean frequency.
+    A late feedback edge (error > 0) needs the oscillator faster."""
+    if error == 0.0:
+        raise LoopError("the initial phase error is zero; a correction has no direction")
+    crossings = measure.crossings(tank_time, tank, 0.0, "rise")
+    mean = mean_frequency(crossings, feedback[0], feedback[FIRST_CYCLES])
+    return math.copysign(1.0, error) * (mean - DIVIDE / REFERENCE_PERIOD), mean
+
+
+def whole_figures(waves, vdd, tref):
+    """Lock error, counts, correction, power and vctrl of a whole-loop run."""
+    figures = lock_figures(waves, vdd)
+    last = last_offsets(waves, vdd, LAST_CYCLES)[0]
+    figures["vctrl_lock_v"] = mean_over(*waves[2], last[-1] - LOCK_WINDOW, last[-1])
+    feedback = feedback_cycles(waves, vdd, tref)
+    tank_time, tank = waves[4]
+    figures["counts"] = cycle_counts(tank_time, tank, feedback)
+    error = initial_error(waves, vdd, tref)
+    figures["initial_error_ps"] = error * 1e12
+    correction_hz, mean = first_correction(tank_time, tank, feedback, error)
+    figures["correction_khz"] = correction_hz / 1e3
+    figures["first_frequency_ghz"] = mean / 1e9
+    return figures
+
+
+def whole_spur(waves, vdd, gain):
+    """Reference spur of the whole loop from vctrl's ripple over its last 100 ns, by
+    narrow-band FM with the fitted band's gain at the lock voltage."""
+    last = last_offsets(waves, vdd, LAST_CYCLES)[0]
+    time_axis, vctrl = waves[2]
+    keep = (time_axis >= last[-1] - LOCK_WINDOW) & (time_axis <= last[-1])
+    return measure.spur_dbc(time_axis[keep], vctrl[keep], 1 / REFERENCE_PERIOD, gain)
+
+
+def report_whole(whole, vdd, preset):
+    """Wait for the whole loop, print its figures and fail a stale preset."""
+    waves = whole.wait()
+    check_start(waves, whole.wanted)
+    figures = whole_figures(waves, vdd, whole.tref)
+    print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
+    print(f"tail_mean_ps = {figures['tail_mean_ps']:.3f}")
+    for count in figures["counts"]:
+        print(f"cycle_count = {count}")
+    print(f"initial_error_ps = {figures['initial_error_ps']:.2f}")
+    print(f"first_frequency_ghz = {figures['first_frequency_ghz']:.6f}")
+    print(f"correction_khz = {figures['correction_khz']:.1f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
+    print(f"run_minutes = {whole.seconds / 60:.2f}")
+    print(f"steps = {figures['points']}")
+    return waves, figures
+
+
+def stale(figures, preset):
+    """Fail when the run's mean vctrl over its last 100 ns is off the preset."""
+    moved = figures["vctrl_lock_v"] - preset["vlock"]
+    print(f"vctrl_from_preset_mv = {moved * 1e3:.2f}")
+    if abs(moved) > STALE:
+        raise LoopError(f"the preset is stale: vctrl settled at {figures['vctrl_lock_v']:.4f} V,"
+                        f" {moved * 1e3:+.1f} mV from the preset {preset['vlock']:.4f} V; re-record"
+                        f" it (python3 -m artoq.loopbench CORNER whole BAND TRIM VLOCK) on this revision")
 
 
 def ten_cycles(header, netlist, preset, folder, vdd, kick):
@@ -551,7 +629,7 @@ def settling(header, netlist, parameters, band, folder, vdd, drawn_c2, rise):
 
     # Stepped and still runs side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(simulate, folder / name, text) for name, (text, _) in decks.items()}
+        runs = {name: pool.submit(simulate, folder / name, text, 4) for name, (text, _) in decks.items()}
         (stepped, seconds), (still, _) = runs["stepped"].result(), runs["still"].result()
     figures = settling_figures(stepped, still, vdd, parameters, band, vlock)
     print(f"settling_fb_rise_ps = {rise_time(stepped, vdd) * 1e12:.2f}")
@@ -599,48 +677,27 @@ def main():
     preset = PRESET[corner]
 
     # Whole loop first, in the background
-    whole, wanted, rise, kick = whole_loop(header, netlist, preset, folder / "loop", vdd)
-
+    whole, rise = whole_loop(header, netlist, preset, folder / "loop", vdd)
     try:
-        cycles_power = beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick)
+        parameters = beside(corner, vdd, temp, header, netlist, folder, preset, rise)
     except BaseException:
-        if whole is not None:
-            whole.stop()
+        whole.stop()
         raise
 
-    # Skipped whole loop: power from the ten cycles, the closed loop on
-    # transistors started in lock
-    if whole is None:
-        print("* power from the ten transistor cycles")
-        print(f"power_mw = {cycles_power * 1e3:.3f}")
-        return 0
-
     # Whole loop
-    waves = whole.wait()
-    check_start(waves, wanted)
-    figures = lock_figures(waves, vdd)
-    print(f"lock_error_ps = {figures['lock_error_ps']:.3f}")
-    print(f"tail_mean_ps = {figures['tail_mean_ps']:.3f}")
-    print(f"power_mw = {figures['power_mw']:.3f}")
-    print(f"vctrl_lock_v = {figures['vctrl_lock_v']:.4f}")
-    print(f"run_minutes = {whole.seconds / 60:.2f}")
-    print(f"steps = {figures['points']}")
-    offset = static_offset(waves, vdd)
-    print(f"static_offset_ps = {offset['static_offset_ps']:.3f}")
-    print(f"tail_tau_ns = {offset['tail_tau_ns']:.1f}")
+    waves, figures = report_whole(whole, vdd, preset)
+    gain = model.local_gains(parameters, preset["band"], at=(figures["vctrl_lock_v"],))[0]
+    print(f"whole_spur_dbc = {whole_spur(waves, vdd, gain):.2f}")
+    print(f"whole_gain_mhz_per_v = {gain / 1e6:.2f}")
+    stale(figures, preset)
     return 0
 
 
-def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
-    """What runs beside the whole loop: blocks and model, ten cycles, settling."""
-
-    # Ten cycles and drawn C2 beside the block measurements, which they do not need
-    def early():
-        power = ten_cycles(header, netlist, preset, folder / "cycles", vdd, kick)
-        return power, drawn_capacitance(header, netlist, folder / "drawn")
-
+def beside(corner, vdd, temp, header, netlist, folder, preset, rise):
+    """What runs beside the whole loop: blocks and model, then settling; the fitted
+    parameters."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pending = pool.submit(early)
+        pending = pool.submit(drawn_capacitance, header, netlist, folder / "drawn")
 
         # Blocks and model
         parameters = fitted(corner, vdd, temp, header, netlist, folder / "model", preset["band"], preset["trim"])
@@ -650,19 +707,19 @@ def beside(corner, vdd, temp, header, netlist, folder, preset, rise, kick):
               " bench prints the model's own band search and trim")
         if vlock is not None:
             print(f"model_vctrl_lock_v = {vlock:.4f}")
-        power, drawn = pending.result()
+        drawn = pending.result()
 
     # Settling run
     settling(header, netlist, parameters, preset["band"], folder / "settling", vdd, drawn, rise)
     if corner == "tt" and settling_plot.wanted():
         settling_plot.plot(folder / "settling")
-    return power
+    return parameters
 
 
-def standalone(corner, part, band=None, trim=None, vlock=None, stop=WHOLE):
+def standalone(corner, part, band=None, trim=None, vlock=None, stop=None):
     """One part of the bench outside signoff, in build/loop/CORNER: the pilot alone,
-    the whole loop (pilot and run, for recording a preset), the ten cycles or the
-    node capacitance at the lock voltage."""
+    the whole loop as the sign-off runs it (for recording a preset), the 20 mV pull-in,
+    the ten cycles, the lock voltage's estimate or the node capacitance."""
     folder = ROOT / "build" / "loop" / corner
     spec = spice.corners()[corner]
     vdd = float(spec["vdd"])
@@ -683,23 +740,17 @@ def standalone(corner, part, band=None, trim=None, vlock=None, stop=WHOLE):
     if part == "pilot":
         run = Run(folder / "pilot", deck(header, netlist, preset, PILOT, 2 * PILOT))
         waves = run.wait()
-        check_start(waves, preset["vlock"] + OFFSET)
+        check_start(waves, preset["vlock"])
         predicted, rate = prediction(run, waves[0][0].size)
         print(f"first_feedback_ns = {first_feedback_edge(waves, vdd) * 1e9:.4f}")
         print(f"pilot_steps_per_second = {rate:.1f}")
         print(f"predicted_minutes = {predicted:.2f}")
-    elif part == "whole":
-        whole, wanted, _, _ = whole_loop(header, netlist, preset, folder, vdd, force=True, stop=stop)
-        if whole is None:
-            return 1
-        waves = whole.wait()
-        check_start(waves, wanted)
-        figures = lock_figures(waves, vdd)
-        for name in ("lock_error_ps", "tail_mean_ps", "power_mw", "vctrl_lock_v"):
-            print(f"{name} = {figures[name]:.4f}")
-        print(f"run_minutes = {whole.seconds / 60:.2f}")
-        for name, value in static_offset(waves, vdd).items():
-            print(f"{name} = {value:.4f}")
+    elif part in ("whole", "pullin"):
+        pull_in = PULL_IN if part == "pullin" else 0.0
+        stop = stop or (PULL_IN_STOP if part == "pullin" else WHOLE)
+        whole, _ = whole_loop(header, netlist, preset, folder / part, vdd, stop=stop, pull_in=pull_in)
+        _, figures = report_whole(whole, vdd, preset)
+        print(f"vctrl_from_preset_mv = {(figures['vctrl_lock_v'] - preset['vlock']) * 1e3:.2f}")
     elif part == "cycles":
         run = Run(folder / "pilot", deck(header, netlist, preset, PILOT, 2 * PILOT))
         ten_cycles(header, netlist, preset, folder / "cycles", vdd, start_kick(run.wait(), vdd))

@@ -21,7 +21,7 @@ VDD = 1.8
 
 def lock(folder, target):
     """vctrl and reference-to-feedback phase error against time."""
-    waves = measure.read_columns(pathlib.Path(folder) / "loop.txt", 4)
+    waves = measure.read_columns(pathlib.Path(folder) / "loop.txt", 5)
     reference = measure.edges(*waves[0], VDD / 2)
     feedback = measure.edges(*waves[1], VDD / 2)
     offsets = measure.edge_offsets(reference, feedback)

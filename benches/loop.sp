@@ -4,7 +4,7 @@
 * ============================================================================
 * artoq/loopbench.py puts the corner's models, the cells, the top wiring and
 * these parameters ahead of this text: tstop, tref (first reference edge),
-* vstart (vctrl at t = 0), band and trim codes.
+* vstart (vctrl and the filter's zero node at t = 0), band and trim codes.
 
 * Supply and control
 vsupply  vdd    0  {vdd}
@@ -35,7 +35,7 @@ cload_q   out_q   0  20f
 cload_ib  out_ib  0  20f
 cload_qb  out_qb  0  20f
 
-* Start 20 mV off lock with the tank kicked
+* Start at the preset lock voltage with the tank kicked
 * At ff and -40 C gmin and source stepping once both failed and ngspice's
 * transient fallback dropped the .ic values without an error (vctrl started
 * at 0 V). The .nodeset gives the operating point its start near the .ic
@@ -53,9 +53,9 @@ cload_qb  out_qb  0  20f
 .ic v(xpll.xpfd.xfup.a_1108_47#)=0 v(xpll.xpfd.xfup.a_1283_21#)={vdd}
 .ic v(xpll.xpfd.xfdn.a_1108_47#)=0 v(xpll.xpfd.xfdn.a_1283_21#)={vdd}
 
-* Only what the figures need, since every node of the loop over 1 us would
-* take gigabytes
-.save v(ref) v(fb) v(vctrl) vsupply#branch
+* Only what the figures need, since every node of the loop over 0.5 us
+* would take gigabytes; the tank for the cycle counts
+.save v(ref) v(fb) v(vctrl) vsupply#branch v(xpll.tank_p) v(xpll.tank_n)
 
 .csparam tstop={tstop}
 
@@ -71,7 +71,7 @@ set numdgt=12
 * 3.125 ps cap shortened the pilot's feedback period by 0.1% and took twice
 * the time. The cap is the lock voltage's accuracy and is not raised.
 tran 1p $&tstop 0 6.25p
-wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch
+wrdata loop.txt v(ref) v(fb) v(vctrl) vsupply#branch v(xpll.tank_p)-v(xpll.tank_n)
 rusage trantime
 .endc
 .end

@@ -218,3 +218,75 @@ def test_settling_takes_the_still_run_off_the_stepped_one():
     stepped = settling_waves(drift + response, 50e-12)
     figures = loopbench.settling_figures(stepped, still, VDD, parameters, band, vlock)
     assert figures["model_error_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_agreement_fails_on_a_slipped_response():
+    model = -50e-12 * np.exp(-np.arange(300) / 40.0)
+    run = model.copy()
+    run[120:] = np.nan
+    with pytest.raises(measure.WaveformError, match="not finite"):
+        loopbench.agreement(run, model)
+    with pytest.raises(measure.WaveformError, match="not finite"):
+        loopbench.agreement(model, run)
+
+
+# ---------------------------------------------------------------- whole loop
+
+def whole_waves(late, shift, vctrl=0.926, cycles=30):
+    """Reference and fb 100 MHz, fb `late` s behind; a tank 32 times the fb rate whose
+    frequency is `shift` Hz off over the first ten fb cycles."""
+    reference = clock(1e-9, cycles)
+    feedback = clock(1e-9 + late, cycles)
+    time = reference[0]
+    first = 1e-9 + late
+    frequency = OSCILLATOR + shift * ((time >= first) & (time < first + 10 * PERIOD))
+    step = time[1] - time[0]
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    tank = 0.4 * np.sin(phase - phase[0] + 0.3)
+    return [reference, feedback, (time, np.full_like(time, vctrl)), (time, np.full_like(time, -16e-3)),
+            (time, tank)]
+
+
+@pytest.mark.parametrize("late, shift, toward", [(100e-12, 2e6, 2e3), (-100e-12, -2e6, 2e3),
+                                                 (100e-12, -2e6, -2e3)])
+def test_correction_follows_the_initial_error(late, shift, toward):
+    data = whole_waves(late, shift, cycles=30)
+    figures = loopbench.whole_figures(data, VDD, tref=1e-9)
+    assert figures["initial_error_ps"] == pytest.approx(late * 1e12, abs=0.1)
+    assert figures["correction_khz"] == pytest.approx(toward, rel=0.05)
+
+
+def test_whole_figures_count_and_average_the_last_100_ns():
+    data = whole_waves(100e-12, 0.0, cycles=40)
+    time, _ = data[2]
+    data[2] = (time, np.where(time > 28 * PERIOD, 0.930, 0.900))
+    figures = loopbench.whole_figures(data, VDD, tref=1e-9)
+    assert set(figures["counts"]) <= {32}
+    assert len(figures["counts"]) >= 20
+    assert figures["vctrl_lock_v"] == pytest.approx(0.930, abs=1e-4)
+    assert figures["power_mw"] == pytest.approx(28.8, rel=1e-3)
+
+
+def test_zero_initial_error_has_no_direction():
+    data = whole_waves(0.0, 0.0)
+    with pytest.raises(loopbench.LoopError):
+        loopbench.whole_figures(data, VDD, tref=1e-9)
+
+
+@pytest.mark.parametrize("settled, fails", [(0.9261 + 0.0049, False), (0.9261 - 0.0049, False),
+                                            (0.9261 + 0.0051, True), (0.9261 - 0.0051, True)])
+def test_a_stale_preset_fails(settled, fails):
+    preset = {"band": 3, "trim": 7, "vlock": 0.9261}
+    if fails:
+        with pytest.raises(loopbench.LoopError, match="stale"):
+            loopbench.stale({"vctrl_lock_v": settled}, preset)
+    else:
+        loopbench.stale({"vctrl_lock_v": settled}, preset)
+
+
+def test_whole_spur_reads_the_ripple_by_narrow_band_fm():
+    data = whole_waves(100e-12, 0.0)
+    time, _ = data[2]
+    # 1 mV peak at 100 MHz with 200 MHz/V: 20 log10(0.2e6 / 2e8) = -60 dBc
+    data[2] = (time, 0.926 + 1e-3 * np.sin(2 * np.pi * 1e8 * time))
+    assert loopbench.whole_spur(data, VDD, 200e6) == pytest.approx(-60.0, abs=0.2)
