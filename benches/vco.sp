@@ -1,6 +1,6 @@
 Artoq oscillator bench
 * ============================================================================
-* vco.sp  Oscillator bands, gain, amplitude and bank switch stress
+* vco.sp  Oscillator bands, gain, amplitude and device stress
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies and bias
@@ -60,6 +60,7 @@ Ikick     0          tank_p     pulse(0 0.5m 20p 10p 10p 30p 1)
 .control
 set num_threads=1
 save vdd tank_p tank_n band0 band1 band2 xvco.inner0_p xvco.inner0_n xvco.inner1_p xvco.inner1_n xvco.inner2_p xvco.inner2_n
+save vctrl xvco.tail xvco.var0_p xvco.var0_n xvco.var1_p xvco.var1_n xvco.var2_p xvco.var2_n
 
 * Supply level for the code sources
 op
@@ -93,9 +94,16 @@ let probes[1] = 0.86
 let probes[2] = 0.94
 let probes[3] = 1.22
 let local     = vector(4)*0
+let pair_gs   = vector(34)*0
+let pair_gd   = vector(34)*0
+let pair_ds   = vector(34)*0
+let gate_well = vector(34)*0
+let codes     = vector(34)*0
 
 * Runs 0-3 search the trim code at band 4 and 0.9 V against 0.45 V, as
-* the calibration does, so the band sweep (runs 4-27) sees the set
+* the calibration does: from 8, each bit from the top is tried set and
+* stays set while the amplitude is short, so these are the only codes
+* the search visits. The band sweep (runs 4-27) then sees the set
 * amplitude. Runs 28-29 take the trim ends at the band nearest 3.2 GHz.
 * Runs 30-33 put that band 0.04 V either side of 0.54, 0.9 and 1.26 V,
 * where 0.50 and 1.30 V come from the sweep.
@@ -175,6 +183,26 @@ while run lt 34
   let worst  = vecmax(stress)
   let const.vdg_max = vdg_max + (worst gt vdg_max)*(worst - vdg_max)
   let const.amplitude[run] = peak
+  let const.codes[run] = code
+
+  * Pair: each device's drain on its own side, gate on the other, source
+  * on the tail, so |Vgs| and |Vds| peak at the same value over the pair
+  let side_p = vecmax(inside*abs(v(tank_p) - v(xvco.tail)))
+  let side_n = vecmax(inside*abs(v(tank_n) - v(xvco.tail)))
+  let larger = side_p + (side_n gt side_p)*(side_n - side_p)
+  let const.pair_gs[run] = larger
+  let const.pair_ds[run] = larger
+  let const.pair_gd[run] = vecmax(inside*abs(v(tank_n) - v(tank_p)))
+
+  * Varactors: gate against the well on vctrl
+  let wells = vector(6)
+  let wells[0] = vecmax(inside*abs(v(xvco.var0_p) - v(vctrl)))
+  let wells[1] = vecmax(inside*abs(v(xvco.var0_n) - v(vctrl)))
+  let wells[2] = vecmax(inside*abs(v(xvco.var1_p) - v(vctrl)))
+  let wells[3] = vecmax(inside*abs(v(xvco.var1_n) - v(vctrl)))
+  let wells[4] = vecmax(inside*abs(v(xvco.var2_p) - v(vctrl)))
+  let wells[5] = vecmax(inside*abs(v(xvco.var2_n) - v(vctrl)))
+  let const.gate_well[run] = vecmax(wells)
 
   if run lt 4
     if peak le setpoint
@@ -240,6 +268,50 @@ let gain_centre = (local[2] - local[1])*1000/0.08
 let gain_top    = (freq[3*locked + 2] - local[3])*1000/0.08
 let amp_min     = amplitude[28]
 let amp_max     = amplitude[29]
+
+* Stress at trim 0, trim 15 and the calibrated code at the locking band
+let ends = vector(3)
+let ends[0] = 28
+let ends[1] = 29
+let ends[2] = 4 + 3*locked + 1
+let vgs_max  = 0
+let vgd_max  = 0
+let vds_max  = 0
+let well_max = 0
+let k = 0
+while k lt 3
+  let r = ends[k]
+  let vgs_max  = vgs_max + (pair_gs[r] gt vgs_max)*(pair_gs[r] - vgs_max)
+  let vgd_max  = vgd_max + (pair_gd[r] gt vgd_max)*(pair_gd[r] - vgd_max)
+  let vds_max  = vds_max + (pair_ds[r] gt vds_max)*(pair_ds[r] - vds_max)
+  let well_max = well_max + (gate_well[r] gt well_max)*(gate_well[r] - well_max)
+  let k = k + 1
+end
+let pair_max = vgs_max + (vgd_max gt vgs_max)*(vgd_max - vgs_max)
+let pair_max = pair_max + (vds_max gt pair_max)*(vds_max - pair_max)
+
+* Every code the trim search tried, at band 4, then the three above
+let k = 0
+while k lt 4
+  let c  = codes[k]
+  let a  = amplitude[k]
+  let gs = pair_gs[k]
+  let gd = pair_gd[k]
+  let gw = gate_well[k]
+  echo "stress search trim $&c amplitude $&a vgs $&gs vgd $&gd gate-well $&gw"
+  let k = k + 1
+end
+let k = 0
+while k lt 3
+  let r  = ends[k]
+  let c  = codes[r]
+  let a  = amplitude[r]
+  let gs = pair_gs[r]
+  let gd = pair_gd[r]
+  let gw = gate_well[r]
+  echo "stress band $&locked trim $&c amplitude $&a vgs $&gs vgd $&gd gate-well $&gw"
+  let k = k + 1
+end
 echo "f_low_ghz = $&low"
 echo "f_high_ghz = $&high"
 echo "overlap_mhz = $&overlap"
@@ -248,6 +320,11 @@ echo "gain_high_mhz_per_v = $&gain_high"
 echo "amplitude_min_v = $&amp_min"
 echo "amplitude_max_v = $&amp_max"
 echo "switch_vdg_max_v = $&vdg_max"
+echo "pair_vgs_v = $&vgs_max"
+echo "pair_vgd_v = $&vgd_max"
+echo "pair_vds_v = $&vds_max"
+echo "varactor_gate_well_v = $&well_max"
+echo "pair_stress_v = $&pair_max"
 echo "gain_mhz_per_v = $&gain_bottom"
 echo "gain_mhz_per_v = $&gain_centre"
 echo "gain_mhz_per_v = $&gain_top"

@@ -28,20 +28,25 @@ set_output_delay -clock reference -max 3.0 [all_outputs]
 set_output_delay -clock reference -min 0.0 [all_outputs]
 
 # Asynchronous inputs
-# reset_n is released through a synchroniser in each domain; high comes from
-# the peak detector's comparator and outside from the PFD, each into two
-# flops. Their paths keep a bound of one tap period, and no hold check.
+# reset_n is released through a synchroniser in each domain, and high from
+# the peak detector's comparator passes a two-flop synchroniser. outside
+# from the PFD lands on a single flop clocked by the reference's falling
+# edge, which a rising-edge flop reads half a cycle later, so it has half a
+# cycle to settle. Their paths keep a bound of one tap period, and no hold
+# check.
 set asynchronous_inputs [get_ports {reset_n high outside}]
 set_input_delay -clock reference 0.0 $asynchronous_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # Crossings between the three clocks
-# The tap and feedback are asynchronous to the reference. Every crossing
-# lands on a synchroniser, except the two tap counts, which the reference
-# registers only after their acknowledge has passed its synchroniser, so a
-# count holds still for two reference cycles before it is used. Each
-# crossing keeps a bound of the capturing clock's period, and no hold check.
+# The tap and feedback are asynchronous to the reference. fb/2 lands on the
+# same single falling-edge flop as outside, half a cycle from the feedback's
+# edge when locked. Every other crossing lands on a synchroniser, except the
+# two tap counts, which the reference registers only after their
+# acknowledge has passed its synchroniser, so a count holds still for two
+# reference cycles before it is used. Each crossing keeps a bound of the
+# capturing clock's period, and no hold check.
 set periods {reference 10.0 tap 5.0 feedback 10.0}
 foreach launch {reference tap feedback} {
     foreach capture {reference tap feedback} {

@@ -87,7 +87,9 @@ module lock_detector (
         end
     end
 
-    assign achieved = (run == 7'(LOCK_CYCLES));
+    // The verdict registered on this edge is the last of the run, so a
+    // slip or an outside cycle here withholds lock before run clears
+    assign achieved = (run >= 7'(LOCK_CYCLES - 1)) && !slip && !outside_cycle;
     assign crowded  = (outside_count >= 5'(OUTSIDE_LIMIT));
 
 endmodule

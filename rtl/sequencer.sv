@@ -61,6 +61,14 @@ module sequencer (
     // Check error that fails the search, 50 MHz at 3.125 MHz a count
     localparam logic [11:0] CHECK_LIMIT = 12'd16;
 
+    // Trim starts in the middle, so the top codes run only where the
+    // amplitude needs them; 15 stresses the pair most
+    localparam logic [3:0] TRIM_START = 4'd8;
+
+    // Samples of high at the end of each trim window, and the majority
+    localparam logic [9:0] VOTE_CYCLES = 10'd7;
+    localparam logic [2:0] MAJORITY    = 3'd4;
+
     logic [9:0]         timer;
     logic [1:0]         position;
     logic [2:0]         pass;
@@ -78,6 +86,10 @@ module sequencer (
     logic [10:0]        target;
     logic [9:0]         window_end;
     logic [9:0]         read_end;
+    logic [9:0]         hold_end;
+    logic [2:0]         votes;
+    logic [2:0]         tally;
+    logic               amplitude_high;
 
     // Window of this pass
     assign checking   = (pass == CHECK_PASS);
@@ -93,8 +105,13 @@ module sequencer (
     assign better         = magnitude < last_magnitude
                          || (magnitude == last_magnitude && band < last_band);
 
-    // Trim bit kept cleared when the amplitude still reaches the set point
-    assign trim_result = high ? trim : (trim | (4'd1 << position));
+    // Majority of high over the last cycles of a start or trim window
+    assign hold_end       = (step == START) ? START_CYCLES - 10'd1 : TRIM_CYCLES - 10'd1;
+    assign tally          = votes + {2'd0, high};
+    assign amplitude_high = (tally >= MAJORITY);
+
+    // Trim bit kept set while the amplitude is short of the set point
+    assign trim_result = amplitude_high ? (trim & ~(4'd1 << position)) : trim;
 
     // Neighbour of the last trial, across the target
     assign neighbour = kept ? ((band == 3'd7) ? 3'd6 : band + 3'd1) : band - 3'd1;
@@ -116,6 +133,7 @@ module sequencer (
             lock_lost         <= 1'b0;
             amplitude_short   <= 1'b0;
             position          <= 2'd3;
+            votes             <= '0;
             pass              <= 3'd0;
             prefix            <= 3'd0;
             last_band         <= 3'd0;
@@ -136,10 +154,16 @@ module sequencer (
             lock_fail         <= 1'b0;
             lock_lost         <= 1'b0;
             amplitude_short   <= 1'b0;
+            count             <= '0;
+            votes             <= '0;
         end else begin
             bias_enable    <= 1'b1;
             timer          <= timer + 10'd1;
             detector_clear <= !(step == RELEASE || step == LOCKED);
+
+            // Votes of high, cleared as each window ends
+            if ((step == START || step == TRIM) && timer > hold_end - VOTE_CYCLES)
+                votes <= (timer == hold_end) ? 3'd0 : tally;
 
             case (step)
 
@@ -149,40 +173,46 @@ module sequencer (
                         step              <= START;
                         timer             <= '0;
                         oscillator_enable <= 1'b1;
+                        trim              <= TRIM_START;
+                        position          <= 2'd3;
                     end
                 end
 
-                // Oscillator at the top trim code and the middle band
+                // Oscillator at the middle trim code and the middle band;
+                // the first trim window tries the same code
                 START: begin
                     if (timer == START_CYCLES - 1) begin
-                        timer           <= '0;
-                        amplitude_short <= !high;
+                        timer <= '0;
                         if (!trim_override) begin
-                            step     <= TRIM;
-                            trim     <= 4'b0111;
-                            position <= 2'd3;
+                            step <= TRIM;
                         end else if (!band_override) begin
-                            step   <= SEARCH;
-                            band   <= 3'b100;
-                            prefix <= 3'b000;
-                            pass   <= 3'd0;
+                            step            <= SEARCH;
+                            band            <= 3'b100;
+                            prefix          <= 3'b000;
+                            pass            <= 3'd0;
+                            amplitude_short <= !amplitude_high;
                         end else begin
-                            step           <= RELEASE;
-                            hold           <= 1'b0;
-                            detector_clear <= 1'b1;
+                            step            <= RELEASE;
+                            hold            <= 1'b0;
+                            detector_clear  <= 1'b1;
+                            amplitude_short <= !amplitude_high;
                         end
                     end
                 end
 
-                // Lowest trim code that reaches the set point, from the top
+                // Highest trim code at or below the set point, by successive
+                // approximation from 8: each bit from the top is tried set and
+                // stays set while the amplitude is short. 15 is tried only
+                // when 14 is short, and a result of 15 was itself short.
                 TRIM: begin
                     if (timer == TRIM_CYCLES - 1) begin
                         timer <= '0;
                         if (position != 2'd0) begin
-                            trim     <= trim_result & ~(4'd1 << (position - 2'd1));
+                            trim     <= trim_result | (4'd1 << (position - 2'd1));
                             position <= position - 2'd1;
                         end else begin
-                            trim <= trim_result;
+                            trim            <= trim_result;
+                            amplitude_short <= (trim_result == 4'd15);
                             if (!band_override) begin
                                 step   <= SEARCH;
                                 band   <= 3'b100;

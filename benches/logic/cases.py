@@ -9,7 +9,7 @@ from cocotb.triggers import FallingEdge
 from artoq import model
 from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, CONTROL, COUNT, IDENTITY, LOST, PARKED, PUMP,
                      RELEASE, RELOCK, SEARCH, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE,
-                     TRIMMING, Checks, Loop, closest_band, lowest_trim, shifted, signed8)
+                     TRIMMING, Checks, Loop, calibrated_trim, closest_band, shifted, signed8)
 
 LIMIT = 2500             # cycles to lock or park, 25 us
 HOLD_CYCLES = 200        # cycles watched after an outcome
@@ -18,6 +18,13 @@ TRIAL_CYCLES = 154       # settle 20, window 128, read 6
 CHECK_CYCLES = 282       # settle 20, window 256, read 6
 CHECK_COUNT_HZ = 3.125e6
 FULL_SEQUENCE = ["bias", "start", "trim", "search", "release", "locked"]
+LOCK_VERDICTS = 64       # good cycles that declare lock
+FORCED_CYCLES = 300      # window flag forced after release
+SLIP_LAG = 2             # dropped pulse to its registered slip
+TRIM_START = 8           # code the oscillator starts on
+TRIM_CYCLES = 30         # each trim window
+DECISION_LAG = 3         # detector flag driven to its use, through the synchroniser
+START_END = 151          # reset_n's release to the start step's last edge
 
 RESET_VALUES = {"bias_enable": 0, "oscillator_enable": 0, "band": 4, "trim": 15,
                 "amplitude": 2, "pump": 1, "hold": 1, "locked": 0, "search_fail": 0,
@@ -89,15 +96,18 @@ async def nominal_lock(dut):
 
         search = first_step(loop, SEARCH)
         trim = loop.records[search]["trim"] if search is not None else None
-        checks.check("trim_result", trim == lowest_trim(parameters),
-                     f"trim {trim}, lowest code over the set point {lowest_trim(parameters)}")
+        checks.check("trim_result", trim == calibrated_trim(parameters),
+                     f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
 
         changes = [row["index"] for previous, row in zip(rows, rows[1:]) if row["trim"] != previous["trim"]]
+        started = bool(changes) and loop.records[changes[0]]["trim"] == TRIM_START \
+            and loop.records[changes[0]]["oscillator_enable"] == 1
         inside = all(any(loop.records[index + lag]["step"] == TRIMMING for lag in range(3))
-                     for index in changes)
+                     for index in changes[1:])
         after = search is not None and all(row["trim"] == trim for row in loop.records[search:])
-        checks.check("trim_before_search", bool(changes) and inside and after,
-                     f"{len(changes)} trim changes, all in the trim step: {inside}, none after: {after}")
+        checks.check("trim_before_search", started and inside and after,
+                     f"{len(changes)} trim changes, the first to {TRIM_START} with the oscillator on: {started}, "
+                     f"the rest in the trim step: {inside}, none after: {after}")
 
         band = locked["band"] if locked else None
         checks.check("band_result", band == closest_band(parameters),
@@ -284,7 +294,8 @@ async def tap_phase_3(dut):
 # ---------------------------------------------------------------- broken tap
 
 async def broken_tap(dut, case, rate):
-    checks = Checks(case, ["search_fail", "count_saturated", "loop_held", "outputs_known"])
+    checks = Checks(case, ["search_fail", "count_saturated", "loop_held", "start_clears_count",
+                           "outputs_known"])
     try:
         loop = Loop(dut, nominal(), tap_rate=rate)
         await loop.start()
@@ -295,6 +306,11 @@ async def broken_tap(dut, case, rate):
         checks.check("count_saturated", count is not None and signed8(count) == -128,
                      f"COUNT {signed8(count) if count is not None else 'unknown'}")
         checks.check("loop_held", held_after(loop, loop.release_cycle))
+        await loop.write(CONTROL, START)
+        await loop.cycles(2)
+        cleared = await loop.read(COUNT)
+        checks.check("start_clears_count", cleared == 0,
+                     f"COUNT {signed8(cleared) if cleared is not None else 'unknown'} after a start")
         known(loop, checks)
     finally:
         checks.save()
@@ -360,6 +376,77 @@ async def slip(dut):
 @cocotb.test()
 async def relock(dut):
     await swallowed_pulse(dut, "relock", True)
+
+
+async def slip_in_run(dut, case, verdict):
+    """One feedback pulse dropped so that its slip is the given verdict of a good run.
+
+    The window flag is forced for the first 300 cycles of release, so the loop has
+    settled when the run starts. The detector's run count is read once to place the
+    dropped pulse; a dropped pulse in cycle i is registered as a slip on edge i + 2.
+    Lock is due on the 64th good verdict, so a slip on the 63rd or 64th withholds it
+    until 64 more, and one on the 65th is a loss.
+    """
+    names = ["slip_placed"]
+    names += (["locked_on_64th", "lost", "sticky"] if verdict > LOCK_VERDICTS
+              else ["no_lock_on_slip", "locked_later", "not_lost"])
+    checks = Checks(case, names + ["outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        release = await loop.until(lambda record: record["hold"] == 0, LIMIT)
+        start = release["index"] if release else 0
+        loop.outside_forced = lambda index: index < start + FORCED_CYCLES
+        await loop.cycles(FORCED_CYCLES + 10)
+        index = len(loop.records) - 1
+        run = int(dut.lock_detector.run.value)
+        dropped = index + (verdict - 1) - run - SLIP_LAG
+        loop.swallowed.add(dropped)
+        edge = dropped + SLIP_LAG
+        while len(loop.records) <= edge:
+            await loop.next_cycle()
+        placed = int(dut.lock_detector.run.value)
+        slipped = int(dut.lock_detector.slip.value)
+        checks.check("slip_placed", slipped == 1 and placed == verdict - 1,
+                     f"slip {slipped} with {placed} good verdicts before it")
+        await loop.cycles(2 * LOCK_VERDICTS + 20)
+        rows = loop.records[edge:]
+        if verdict > LOCK_VERDICTS:
+            declared = [row["index"] - edge for row in loop.records[start:] if row["locked"] == 1]
+            checks.check("locked_on_64th", declared[:1] == [0],
+                         f"lock declared {declared[0]} cycles from the slip's edge" if declared else "never locked")
+            lost = next((row for row in rows if row["lock_lost"] == 1), None)
+            checks.check("lost", lost is not None and lost["index"] - edge == 1 and lost["locked"] == 0,
+                         f"lock_lost {lost['index'] - edge} cycles after the slip" if lost else "never lost")
+            last = loop.records[-1]
+            checks.check("sticky", last["locked"] == 0 and last["lock_lost"] == 1 and last["step"] == LOST,
+                         f"step {STEP_NAMES[last['step']]}")
+        else:
+            early = [row["index"] for row in loop.records[start:edge + 1] if row["locked"] == 1]
+            first = next((row["index"] - edge for row in rows if row["locked"] == 1), None)
+            checks.check("no_lock_on_slip", not early and first is not None and first > 1,
+                         f"locked {len(early)} cycles up to the slip")
+            checks.check("locked_later", first is not None and first == LOCK_VERDICTS + 1,
+                         f"locked {first} cycles after the slip" if first is not None else "never locked")
+            checks.check("not_lost", all(row["lock_lost"] == 0 for row in loop.records))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def slip_run_63(dut):
+    await slip_in_run(dut, "slip_run_63", 63)
+
+
+@cocotb.test()
+async def slip_run_64(dut):
+    await slip_in_run(dut, "slip_run_64", 64)
+
+
+@cocotb.test()
+async def slip_run_65(dut):
+    await slip_in_run(dut, "slip_run_65", 65)
 
 
 @cocotb.test()
@@ -452,20 +539,129 @@ async def outside_held(dut):
 @cocotb.test()
 async def amplitude_short(dut):
     """Amplitude below the set point at every trim code: top code kept, flagged, search goes on."""
-    checks = Checks("amplitude_short", ["trim_top", "flagged", "sequence", "locked", "outputs_known"])
+    await short_amplitude(dut, "amplitude_short", lambda parameters: setattr(
+        parameters, "amplitude", np.linspace(0.10, 0.40, 16)))
+
+
+@cocotb.test()
+async def high_never(dut):
+    """The detector's flag never rises, at any code."""
+    await short_amplitude(dut, "high_never", forced=lambda index, high: False)
+
+
+async def short_amplitude(dut, case, adjust=None, forced=None):
+    """Every code tried short: 8, 12, 14 and 15, which sets the flag."""
+    checks = Checks(case, ["codes_tried", "trim_top", "flagged", "sequence", "locked", "outputs_known"])
     try:
         parameters = nominal()
-        parameters.amplitude = np.linspace(0.10, 0.40, 16)
+        if adjust:
+            adjust(parameters)
         loop = Loop(dut, parameters)
+        loop.high_forced = forced
         await loop.start()
         locked = await lock(loop)
         search = first_step(loop, SEARCH)
+        tried = codes_tried(loop, search)
+        checks.check("codes_tried", tried == [8, 12, 14, 15], "trim " + " ".join(map(str, tried)))
         trims = {row["trim"] for row in loop.records[search:]} if search else set()
         checks.check("trim_top", trims == {15}, f"trim {sorted(trims)} from the search on")
         checks.check("flagged", bool(loop.status & 0x10), f"STATUS 0x{loop.status:02x}")
         names = step_names(loop)
         checks.check("sequence", names == FULL_SEQUENCE, " ".join(names))
         checks.check("locked", locked is not None and locked["band"] == closest_band(parameters))
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+def codes_tried(loop, search):
+    """Trim codes in use with the oscillator on, in order, up to the search."""
+    codes = []
+    for row in loop.records[loop.release_cycle:search]:
+        if row["oscillator_enable"] == 1 and (not codes or codes[-1] != row["trim"]):
+            codes.append(row["trim"])
+    return codes
+
+
+def trim_entry(loop):
+    """Edge on which the trim step began, from STATUS, which lags it by a cycle."""
+    record = first_step(loop, TRIMMING)
+    return record - 1 if record is not None else None
+
+
+@cocotb.test()
+async def high_late(dut):
+    """The flag held low through the start step and 10 cycles into the first trim window.
+
+    The start step decides nothing, so the trim finds the highest code at or below the
+    set point and the flag stays clear.
+    """
+    checks = Checks("high_late", ["trim_result", "flag_clear", "locked", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        entry = []
+
+        def late(index, high):
+            if not entry:
+                found = trim_entry(loop)
+                if found is None:
+                    return False
+                entry.append(found)
+            return high and index >= entry[0] + 10
+
+        loop.high_forced = late
+        await loop.start()
+        locked = await lock(loop)
+        search = first_step(loop, SEARCH)
+        trim = loop.records[search]["trim"] if search is not None else None
+        checks.check("trim_result", trim == calibrated_trim(parameters),
+                     f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
+        checks.check("flag_clear", not loop.status & 0x10, f"STATUS 0x{loop.status:02x}")
+        checks.check("locked", locked is not None)
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def high_glitch(dut):
+    """The flag inverted for one cycle where a decision on a single sample would read it:
+    the end of the start step and of each trim window."""
+    checks = Checks("high_glitch", ["glitches", "trim_result", "flag_clear", "locked", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        glitched = []
+        entry = []
+
+        def glitch(index, high):
+            if not entry:
+                found = trim_entry(loop)
+                if found is None:
+                    if loop.release_cycle is not None and index == loop.release_cycle + START_END - DECISION_LAG:
+                        glitched.append(index)
+                        return not high
+                    return high
+                entry.append(found)
+            offset = index - entry[0] + DECISION_LAG
+            if 0 < offset <= 4 * TRIM_CYCLES and offset % TRIM_CYCLES == 0:
+                glitched.append(index)
+                return not high
+            return high
+
+        loop.high_forced = glitch
+        await loop.start()
+        locked = await lock(loop)
+        search = first_step(loop, SEARCH)
+        trim = loop.records[search]["trim"] if search is not None else None
+        placed = bool(entry) and len(glitched) == 5 and glitched[0] == entry[0] - DECISION_LAG
+        checks.check("glitches", placed, f"{len(glitched)} one-cycle glitches, the first "
+                     f"{entry[0] - glitched[0] if entry and glitched else None} cycles before the trim step")
+        checks.check("trim_result", trim == calibrated_trim(parameters),
+                     f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
+        checks.check("flag_clear", not loop.status & 0x10, f"STATUS 0x{loop.status:02x}")
+        checks.check("locked", locked is not None)
         known(loop, checks)
     finally:
         checks.save()
@@ -524,7 +720,7 @@ async def reset_in_search(dut):
         names = step_names(loop)
         checks.check("restarted", names == FULL_SEQUENCE, " ".join(names))
         result = (locked["band"], locked["trim"]) if locked else None
-        checks.check("same_result", result == (closest_band(parameters), lowest_trim(parameters)),
+        checks.check("same_result", result == (closest_band(parameters), calibrated_trim(parameters)),
                      f"band and trim {result}")
         known(loop, checks)
     finally:

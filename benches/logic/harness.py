@@ -88,6 +88,7 @@ class Loop:
         self.high_queue = [False] * DETECTOR_CYCLES
         self.swallowed = set()          # cycles whose feedback pulse is dropped
         self.outside_forced = None      # cycle index -> bool, ORed with the PFD
+        self.high_forced = None         # (cycle index, detector flag) -> flag driven
         self.release_cycle = None
         self.tick = Event()
         self.unknown = set()
@@ -152,6 +153,8 @@ class Loop:
             index = len(self.records)
             self.high_queue.append(cycle.high)
             high = self.high_queue.pop(0)
+            if self.high_forced is not None:
+                high = bool(self.high_forced(index, high))
             outside = cycle.outside
             if self.outside_forced is not None:
                 outside = outside or bool(self.outside_forced(index))
@@ -160,7 +163,7 @@ class Loop:
             record.update(index=index, time=now * 1e-12, status=self.status,
                           step=self.status >> 5, count=self.count, vctrl=cycle.vctrl,
                           frequency=cycle.frequency, error=cycle.error,
-                          outside=outside, feedback_edges=len(cycle.feedback_edges))
+                          outside=outside, high=high, feedback_edges=len(cycle.feedback_edges))
             self.records.append(record)
 
             # Edges and flags of this cycle
@@ -263,9 +266,7 @@ def closest_band(parameters, target=model.TARGET):
     return min(range(len(errors)), key=errors.__getitem__)
 
 
-def lowest_trim(parameters):
-    """Lowest trim code whose amplitude reaches the set point, or None."""
-    for code, amplitude in enumerate(parameters.amplitude):
-        if amplitude > parameters.setpoint:
-            return code
-    return None
+def calibrated_trim(parameters):
+    """Highest trim code whose amplitude is at or below the set point, or 0."""
+    short = [code for code, amplitude in enumerate(parameters.amplitude) if amplitude <= parameters.setpoint]
+    return max(short, default=0)

@@ -28,8 +28,8 @@ LOGIC_CASES = [
       for megahertz in (45, 56) for eighths in (1, 2, 3)],
     "tap_phase_0", "tap_phase_1", "tap_phase_2", "tap_phase_3",
     "dead_tap", "half_rate_tap",
-    "slip", "relock", "slipping_loop", "outside_pattern", "outside_held",
-    "amplitude_short", "overrides", "reset_in_search",
+    "slip", "relock", "slip_run_63", "slip_run_64", "slip_run_65", "slipping_loop", "outside_pattern", "outside_held",
+    "amplitude_short", "high_never", "high_late", "high_glitch", "overrides", "reset_in_search",
 ]
 
 
