@@ -64,7 +64,7 @@ SETTLING_STEP = 100e-12
 PRESET = {
     "tt": {"band": 3, "trim": 7, "vlock": 0.9271},
     "ss": {"band": 1, "trim": 12, "vlock": 0.9459},
-    "ff": {"band": 6, "trim": 4, "vlock": 1.0680},
+    "ff": {"band": 6, "trim": 4, "vlock": 1.0738},
 }
 
 

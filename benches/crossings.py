@@ -166,7 +166,8 @@ def vco(name, folder, rows):
         errors = [line for line in log.splitlines() if line.lower().startswith("error")]
         result.fail(f"{error}; {'; '.join(errors[:3])}")
     names = {"f_low_ghz": "GHz", "f_high_ghz": "GHz", "overlap_mhz": "MHz",
-             "amplitude_min_v": "V", "amplitude_max_v": "V", "switch_vdg_max_v": "V"}
+             "amplitude_min_v": "V", "amplitude_max_v": "V", "switch_vdg_max_v": "V",
+             "pair_stress_v": "V", "varactor_gate_well_v": "V"}
     found = {}
     for figure, unit in names.items():
         values = printed(log, figure)
@@ -191,6 +192,9 @@ def vco(name, folder, rows):
     low, high = rows["gain_window"]
     result.check(f"gain_window (project row), {span(low, high, 'MHz/V')}",
                  all(within(gain, low, high) for gain in gains))
+    low, high = rows["pair_stress"]
+    result.check(f"pair_stress (project row), {span(low, high, 'V')}",
+                 within(found["pair_stress_v"], low, high))
     return result
 
 
