@@ -557,6 +557,31 @@ def whole_spur(waves, vdd, gain):
     return measure.spur_dbc(time_axis[keep], vctrl[keep], 1 / REFERENCE_PERIOD, gain)
 
 
+def zero_node(time_axis, vctrl, resistor, capacitor):
+    """The filter's zero node, rebuilt from vctrl through R into C1; both start equal."""
+    tau = resistor * capacitor
+    decay = np.exp(-np.diff(time_axis) / tau)
+    middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+    zero = np.empty_like(vctrl)
+    zero[0] = vctrl[0]
+    for k in range(decay.size):
+        zero[k + 1] = zero[k] * decay[k] + middle[k] * (1 - decay[k])
+    return zero
+
+
+def net_charge(waves, vdd, parameters):
+    """Net pump charge a reference cycle over the last 100 ns, from the charge held on
+    C1 (the zero node rebuilt from vctrl) and on C2."""
+    last = last_offsets(waves, vdd, LAST_CYCLES)[0]
+    start, stop = last[-1] - LOCK_WINDOW, last[-1]
+    time_axis, vctrl = waves[2]
+    zero = zero_node(time_axis, vctrl, parameters.resistor, parameters.c1)
+    held = parameters.c1 * zero + parameters.c2 * vctrl
+    early = mean_over(time_axis, held, start - REFERENCE_PERIOD, start)
+    late = mean_over(time_axis, held, stop - REFERENCE_PERIOD, stop)
+    return float((late - early) / (LOCK_WINDOW / REFERENCE_PERIOD))
+
+
 def report_whole(whole, vdd, preset):
     """Wait for the whole loop, print its figures and fail a stale preset."""
     waves = whole.wait()
@@ -689,6 +714,7 @@ def main():
     gain = model.local_gains(parameters, preset["band"], at=(figures["vctrl_lock_v"],))[0]
     print(f"whole_spur_dbc = {whole_spur(waves, vdd, gain):.2f}")
     print(f"whole_gain_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"whole_net_charge_fc = {net_charge(waves, vdd, parameters) * 1e15:.3f}")
     stale(figures, preset)
     return 0
 

@@ -290,3 +290,27 @@ def test_whole_spur_reads_the_ripple_by_narrow_band_fm():
     # 1 mV peak at 100 MHz with 200 MHz/V: 20 log10(0.2e6 / 2e8) = -60 dBc
     data[2] = (time, 0.926 + 1e-3 * np.sin(2 * np.pi * 1e8 * time))
     assert loopbench.whole_spur(data, VDD, 200e6) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_net_charge_follows_the_held_charge():
+    parameters = model.nominal("tt")
+    data = whole_waves(100e-12, 0.0, cycles=40)
+    time, _ = data[2]
+    # A steady ramp of 0.1 mV a cycle: C1 lags it by R C1 and then follows it, so the
+    # held charge rises by (C1 + C2) x 0.1 mV a cycle once the lag has settled
+    for sign in (1, -1):
+        data[2] = (time, 0.9 + sign * 1e-4 * time / PERIOD)
+        expected = sign * (parameters.c1 + parameters.c2) * 1e-4
+        tau = parameters.resistor * parameters.c1
+        settled = 1 - np.exp(-(time[-1] - 100e-9) / tau)
+        assert loopbench.net_charge(data, VDD, parameters) == pytest.approx(expected * settled, rel=0.05)
+
+
+def test_zero_node_lags_a_step_by_its_time_constant():
+    time = np.linspace(0, 2e-6, 20001)
+    vctrl = np.where(time > 0, 1.0, 0.0)
+    vctrl[0] = 0.0
+    zero = loopbench.zero_node(time, vctrl, 22.3e3, 16e-12)
+    tau = 22.3e3 * 16e-12
+    index = np.searchsorted(time, tau)
+    assert zero[index] == pytest.approx(1 - np.exp(-1), abs=0.01)
