@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 from artoq import spice  # noqa: E402
 
 RUNS = ROOT / "build" / "bias"
+EN_RISE = 200e-9
+BIAS_WAIT = 1.0e-6
 FREQ = 3.2e9
 CODES = {0: 0.35, 1: 0.40, 2: 0.45, 3: 0.50}
 SPAN = 0.05
@@ -91,14 +93,15 @@ def bias_bench(corner, temp, vdd, folder, overrides=None):
              "v(vvar1)", "v(vvar2)", "v(vset)", "zmid", "zvar0", "zvar1", "zvar2"]
     op = dict(zip(names, require(found, names, folder)))
     meas = ["off_idd", "on_idd", "fin_vco", "fin_drv", "fin_div", "fin_pd", "fin_ref", "fin_mid",
-            "fin_var0", "fin_var2", "set_00", "set_01", "set_10", "set_11"]
+            "fin_var0", "fin_var1", "fin_var2", "set_00", "set_01", "set_10", "set_11", "timer_fast",
+            "timer_release", "held0", "held1", "held2"]
     tran = dict(zip(meas, require(found, meas, folder)))
 
     wave = table(folder / "startup.txt")
     time = wave[:, 0]
     finals = [tran[name] for name in ("fin_vco", "fin_drv", "fin_div", "fin_pd", "fin_ref",
-                                      "fin_mid", "fin_var0", "fin_var2")]
-    start = max(settled(time, wave[:, 1 + index], final, 200e-9, 1.2e-6)
+                                      "fin_mid", "fin_var0", "fin_var1", "fin_var2")]
+    start = max(settled(time, wave[:, 1 + index], final, EN_RISE, EN_RISE + BIAS_WAIT)
                 for index, final in enumerate(finals))
 
     sweep = table(folder / "compliance.txt")
@@ -179,6 +182,10 @@ def report_bias(label, result):
           f"   vvar1 {op['zvar1']:.0f} ohm   vvar2 {op['zvar2']:.0f} ohm (1 kHz)")
     print(f"  supply, outputs in    {-op['i(vdd)'] * 1e6:.1f} uA on, {-tran['off_idd'] * 1e9:.2f} nA off")
     print(f"  start-up to 1%        {result['startup'] * 1e9:.0f} ns from en")
+    print(f"  filter timer          switches open {(tran['timer_fast'] - EN_RISE) * 1e9:.0f} ns (nfets),"
+          f" {(tran['timer_release'] - EN_RISE) * 1e9:.0f} ns (pfets) from en")
+    print(f"  filter less its tap   vvar0 {tran['held0'] * 1e3:+.2f} mV   vvar1 {tran['held1'] * 1e3:+.2f} mV"
+          f"   vvar2 {tran['held2'] * 1e3:+.2f} mV (2.7 us from en)")
     for name, (low, high, start, stop) in result["compliance"].items():
         print(f"  {name:9s} over {start:.1f} to {stop:.1f} V: {low * 1e6:6.2f} to {high * 1e6:6.2f} uA")
     print(f"  CPU {result['cpu']:.1f} s")

@@ -12,7 +12,8 @@ Artoq bias block bench
 
 * supply and controls
 * en is high and the code is 10 for the operating point. In the transient
-* en rises at 200 ns and the code steps from 00 to 11 after 1.2 us.
+* en rises at 200 ns and the code steps from 00 to 11 after 1.2 us. The run
+* goes on past the filter timer and to the band search, 2.7 us after en.
 Vdd   vdd    0      {vdd}
 Vdd2  vdd2   0      {vdd}
 Ven   enin   0      dc {vdd}  pwl(0 0 200n 0 200.05n {vdd})
@@ -90,8 +91,8 @@ alter Itv2 acmag=0
 dc vout 0.2 1.7 0.01
 wrdata compliance.txt i(vcv) i(vcd) i(vci) i(vcp) i(vcr)
 
-* start-up from en rising, then the set point codes
-tran 0.1n 1.65u 0 1n
+* start-up from en rising, then the set point codes and the filter timer
+tran 0.1n 3.0u 0 1n
 meas tran off_idd   avg i(vdd)    from=150n  to=195n
 meas tran on_idd    avg i(vdd)    from=1.1u  to=1.2u
 meas tran fin_vco   avg i(vmv)    from=1.1u  to=1.2u
@@ -101,12 +102,23 @@ meas tran fin_pd    avg i(vmp)    from=1.1u  to=1.2u
 meas tran fin_ref   avg i(vmr)    from=1.1u  to=1.2u
 meas tran fin_mid   avg v(vmid)   from=1.1u  to=1.2u
 meas tran fin_var0  avg v(vvar0)  from=1.1u  to=1.2u
+meas tran fin_var1  avg v(vvar1)  from=1.1u  to=1.2u
 meas tran fin_var2  avg v(vvar2)  from=1.1u  to=1.2u
 meas tran set_00    avg v(vset)   from=1.15u to=1.2u
 meas tran set_01    avg v(vset)   from=1.3u  to=1.35u
 meas tran set_10    avg v(vset)   from=1.45u to=1.5u
 meas tran set_11    avg v(vset)   from=1.6u  to=1.65u
-wrdata startup.txt i(vmv) i(vmd) i(vmi) i(vmp) i(vmr) v(vmid) v(vvar0) v(vvar2) v(vset)
+
+* filter timer, and each filter's offset from its tap at the band search
+meas tran timer_fast    when v(xb.fast)=vdd/2    fall=1
+meas tran timer_release when v(xb.release)=vdd/2 rise=1
+let offset0 = v(vvar0) - v(xb.tap0)
+meas tran held0 find offset0 at=2.9u
+let offset1 = v(vvar1) - v(xb.tap1)
+meas tran held1 find offset1 at=2.9u
+let offset2 = v(vvar2) - v(xb.tap2)
+meas tran held2 find offset2 at=2.9u
+wrdata startup.txt i(vmv) i(vmd) i(vmi) i(vmp) i(vmr) v(vmid) v(vvar0) v(vvar1) v(vvar2) v(vset)
 .endc
 
 .end

@@ -32,13 +32,18 @@ NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 # Cells each sign-off deck instantiates
 CELLS = {
     "vco": ["bias", "vco", "coil", "driver", "divide2", "peakdetector"],
-    "quadrature": ["coil", "driver", "phases", "polyphase", "buffer"],
+    "quadrature": ["coil", "bias", "driver", "phases", "polyphase", "buffer"],
 }
 
 # Block budgets
 PUMP_MISMATCH_PCT = 2.0
 PUMP_WINDOW = [0.5, 0.9, 1.3]
 PFD_WINDOW_PS = 1000
+
+# Start-up sequence, from en: the bias wait, then the trim after the start step
+BIAS_WAIT_NS = 1000
+TRIM_START_NS = 1500
+FILTER_MATCH = 0.1
 
 
 def setting(name):
@@ -283,6 +288,24 @@ def bias(name, folder, rows):
         result.fail("no figures in the output")
         return result
     result.notes += lines
+    startup = re.search(r"start-up to 1%\s+(\S+) ns from en", output)
+    timer = re.search(rf"switches open {NUMBER} ns \(nfets\), {NUMBER} ns \(pfets\)", output)
+    impedance = re.search(rf"vvar0 {NUMBER} ohm\s+vvar1 {NUMBER} ohm\s+vvar2 {NUMBER} ohm", output)
+    if not startup or not timer or not impedance:
+        result.fail("no start-up, filter timer or filter impedance line in the output")
+        return result
+    # A start-up that never settles prints inf, which is a miss
+    settle = float(startup.group(1))
+    opened = [float(timer.group(1)), float(timer.group(2))]
+    impedances = [float(value) for value in impedance.groups()]
+    result.figure("startup_ns", settle, "ns")
+    result.figure("filter_timer_ns", f"{opened[0]:.0f} {opened[1]:.0f}", "ns (nfets, pfets)")
+    result.check(f"every output within 1% by the end of the bias wait, {BIAS_WAIT_NS} ns after en",
+                 settle <= BIAS_WAIT_NS)
+    result.check(f"filter switches open after the start-up and before the trim, {TRIM_START_NS} ns after en",
+                 all(settle < value < TRIM_START_NS for value in opened))
+    result.check(f"each filter's source impedance within {FILTER_MATCH:.0%} of vvar0's (no switch leakage)",
+                 all(abs(value / impedances[0] - 1) <= FILTER_MATCH for value in impedances))
     return result
 
 

@@ -40,6 +40,12 @@ xfb_driver   fb_gate 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
 
 xpfd  ref fb up upb dn dnb outside vdd 0 pfd
 
+* Wire estimates of the top wiring
+cwire_up   up   0  4f
+cwire_upb  upb  0  4f
+cwire_dn   dn   0  4f
+cwire_dnb  dnb  0  4f
+
 xpump    up upb dn dnb iref pump_out hold vmid icp0 icp1 vdd 0 chargepump
 vsense   pump_out vctrl 0
 xfilter  vctrl vdd 0 loopfilter

@@ -19,8 +19,14 @@
 .param ctank  = {lcoil/(rcoil*rcoil + wl*wl) - 40f - cdrive}
 
 * Supply and bias
+* The driver's current comes from the bias block, enabled from the start.
+* Its other outputs end on diodes like their receivers'.
 vsupply  vdd    0  {vdd}
-idriver  ibias  0  50u
+xbias    vdd ibias_vco ibias ibias_div ibias_pd iref vmid vvar0 vvar1 vvar2 vset 0 vdd vdd 0 bias
+xload_vco  ibias_vco ibias_vco vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div  ibias_div ibias_div 0    0    sky130_fd_pr__nfet_01v8     w=4 l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xload_pd   ibias_pd  ibias_pd  0    0    sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xload_ref  iref      iref      0    0    sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * Tank, 0.45 V peak a side
 xcoil_p  tank_p  0  coil

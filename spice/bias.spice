@@ -29,9 +29,10 @@
 * iunit is a core branch at 27 C. A core copy J into a res_high_po R gives
 * a slope J R tcore, tcore being the straight-line fit from -40 to 105 C on
 * the bias bench. The ladder's own current stays ilb because the reference
-* and the bottom segment carry the same slope.
+* and the bottom segment carry the same slope. The ladder is drawn as
+* copies of one 10 uA ladder in parallel, so its levels are those of one.
 .param iunit   = 4.85u    tcore   = 3.34e-3  ilb     = 10u
-.param rth     = 120k     kbase   = 1
+.param rth     = 120k     kbase   = 1        copies  = 4
 .param slope   = {vvar_slope*1e-3/tcore}
 .param vthb    = {vvar0_v-slope}
 .param rb0     = {vthb/ilb}
@@ -62,8 +63,8 @@ XMA1  vgp    qa     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2
 XMA2  a1     qb     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ weak inversion, low Vgs
 XMA3  a1     a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMA4  vgp    a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
-XMA5  ta     np     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half of np, 2.5 uA
-XCa   vgp    vdd    sky130_fd_pr__cap_mim_m3_1  w=15   l=15                                                    $ 0.5 pF, dominant pole
+XMA5  ta     np     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one np unit, 5 uA, slews vgp back after the kick
+XCa   vgp    vdd    sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF, dominant pole; settles by 0.9 us at ss, -40 C
 
 * core start-up
 * With no current the amplifier has no tail and vgp floats; st pulls it down
@@ -136,51 +137,53 @@ XMC2  c1     tap0   tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2
 XMC3  c1     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMC4  gb     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMC5  tc     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews tap2 at 20 V/us
-XMCp  tap2   gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ pass, 0.18 V across at 1.71 V and 105 C
+XMCp  tap2   gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  m={copies} mult={copies} $ one a copy, so gb and the offset stay
 XCc   gb     tap2   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
 XMCo  gb     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pass off when disabled
-XRv2  tap2   tap1   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
-XRv1  tap1   tap0   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar1_v-vvar0_v)/ilb-rhead)/rsq-0.247}   $ 10 uA ladder
-XRv0  tap0   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rb0-rhead)/rsq-0.247}                     $ 10 uA plus the injection
-XMJb  tap0   vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={kbase+max(kbot,0)} $ kbase plus kbot units
-XMKb  tap0   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={kbase+max(-kbot,0)} $ kbase less kbot units
+XRv2  tap2   tap1   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247} m={copies} mult={copies} $ 4 x 10 uA
+XRv1  tap1   tap0   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar1_v-vvar0_v)/ilb-rhead)/rsq-0.247} m={copies} mult={copies} $ 4 x 10 uA
+XRv0  tap0   vss    vss    sky130_fd_pr__res_high_po   w=1    l={(rb0-rhead)/rsq-0.247} m={copies} mult={copies} $ 4 x 10 uA plus the injection
+XMJb  tap0   vgp    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m={copies*(kbase+max(kbot,0))} mult={copies*(kbase+max(kbot,0))} $ kbase plus kbot units, each copy
+XMKb  tap0   np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m={copies*(kbase+max(-kbot,0))} mult={copies*(kbase+max(-kbot,0))} $ kbase less kbot units, each copy
 
 * varactor bias filters
 * The core's noise (0.6 uV/rtHz at 1 MHz at tt) reached the varactor gates
 * above the loop bandwidth, so each tap is a 27 kHz low-pass. Its 6 us time
 * constant would outlast calibration, so a switch shorts the 4 Mohm part
 * after en until the timer runs out. rentry keeps the caps off the
-* amplifier's loop. At 1.71 V the amplifier has no headroom to charge tap0
-* faster than the ladder's RC does, so the caps are small. The gates draw
-* no DC current, so the levels are the ladder's. rsqn is res_high_po's
-* ohms a square at w=0.35, 7% above rsq.
+* amplifier's loop. While shorted, the caps hang on the ladder's taps and
+* only the top tap is driven, so the ladder runs at 4 x 10 uA: the lower
+* caps charge through its segments, and an overshoot drains only through them.
+* The gates draw no DC current, so the levels are the ladder's. rsqn is
+* res_high_po's ohms a square at w=0.35, 7% above rsq.
 .param rentry = 20k      rfilter = 4meg     rsqn = 348
+.param timer_side = 31
 XRe0  tap0   feed0  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the amplifier from the cap
 XRf0  feed0  vvar0  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
-XMF0  feed0  fast   vvar0  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, least injected charge
+XMF0  feed0  fast   vvar0  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt, conducts at 0.7 V and ss, -40 C
 XCf0  vvar0  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
 XRe1  tap1   feed1  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the ladder from the cap
 XRf1  feed1  vvar1  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
-XMF1  feed1  timer  vvar1  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt, conducts at 1.2 V
+XMF1  feed1  release vvar1 vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt, conducts at 1.2 V; off gate 0.5 V above
 XCf1  vvar1  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
 XRe2  tap2   feed2  vss    sky130_fd_pr__res_high_po   w=1    l={(rentry-rhead)/rsq-0.247}                  $ isolates the amplifier from the cap
 XRf2  feed2  vvar2  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 27 kHz with 1.46 pF
-XMF2  feed2  timer  vvar2  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ lvt, as XMF1
+XMF2  feed2  release vvar2 vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ standard Vt: off gate only 60 mV above at 1.71 V
 XCf2  vvar2  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
 
 * filter start-up timer
-* A 1/32 copy of a constant-gm unit charges XCw from en. The nfet switch
-* opens as fast falls, 2.5 to 3.6 us after en; the pfet switches take the
-* ramp itself and let go slowly, so their channel charge returns to the
-* taps. Each vvar is within 0.2 mV of its level 2.7 us after en at every
-* corner. The copy hangs on vp, a diode node: the drain's step into triode
-* at the top of the ramp would kick vgp, the bandgap amplifier's output,
-* and with it every level.
-XMWc  timer  vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/32 unit, 0.3 uA
+* A copy of the pump reference, 0.4 vdd over res_high_po, charges XCw from
+* en, and the inverter's threshold is near half of vdd, so the length
+* moves with the resistor and capacitor corners only, not with the supply
+* or the constant-gm current. fast and release open every switch at once,
+* after the taps settle and before the trim starts 1.5 us after en.
+XMWc  timer  oa     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/16 of XMR1, 1.6 uA
 XMWr  timer  enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties the timer when disabled
-XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF, about 3 us
+XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w={timer_side} l={timer_side}                                   $ about 1.15 us at tt
 XMW1p fast   timer  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
 XMW1n fast   timer  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
+XMW2p release fast  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow edge, channel charge back to the taps
+XMW2n release fast  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow edge, channel charge back to the taps
 
 * ---------------------------------------------------------------- oscillator tail reference
 * Eleven PTAT units, cascoded from the constant-gm generator. The core's
@@ -189,7 +192,7 @@ XMW1n fast   timer  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0
 * shorted like the varactor filters until the timer runs out. np carries
 * 5 uA, so a larger cap would hold the tail back when the trim starts.
 XRq   np     quiet  vss    sky130_fd_pr__res_high_po   w=0.35 l={rfilter*0.35/rsqn}                         $ 22 kHz with 1.46 pF and the gates
-XMFq  np     fast   quiet  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, least injected charge
+XMFq  np     fast   quiet  vss    sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ lvt, conducts at ss, -40 C
 XCq   quiet  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                                                    $ 1.46 pF
 XMN5  nvco   quiet  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   m=11 $ 11 units, 50 uA with nvco below np
 XMN6  ibias_vco vcn nvco   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
@@ -219,9 +222,14 @@ XMN4  vcp    vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1
 XRcp  vcpd   vcp    vss    sky130_fd_pr__res_high_po   w=1    l=60                                        $ 0.2 V below a unit Vgs
 XMP4  vcpd   vcpd   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ unit
 
-* sink, 50 uA
-XMN7  ndrv   vn     vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ 5 units
-XMN8  ibias_drv vcn ndrv   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5  $ cascode
+* driver sink, 50 uA
+* From the pump reference, 0.4 vdd over res_high_po, whose spread is the
+* resistor's and the supply's; a constant-gm copy moved 2.5 times over the
+* corners and took the followers from 2.0 to 4.9 mA a side.
+XMDc  nref   oa     vdd    vdd    sky130_fd_pr__pfet_01v8     w=6.4  l=2    ad=1.86   as=1.86   pd=14.18 ps=14.18  $ 0.4 of XMR1, 10 uA
+XMDd  nref   nref   vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ unit, 10 uA
+XMN7  ndrv   nref   vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5 mult=5 $ 5 units
+XMN8  ibias_drv vcn ndrv   vss    sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   m=5 mult=5 $ cascode
 
 * sources, 50 uA and 10 uA
 XMP5  pdiv   vp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58  m=5  $ 5 units

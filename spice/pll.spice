@@ -45,5 +45,7 @@ Cwire_fb      fb       vss  6f
 Cwire_tap     tap      vss  6f
 Cwire_ref     ref      vss  6f
 Cwire_up      up       vss  4f
+Cwire_upb     upb      vss  4f
 Cwire_dn      dn       vss  4f
+Cwire_dnb     dnb      vss  4f
 .ends pll
