@@ -63,7 +63,7 @@ XMA1  vgp    qa     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2
 XMA2  a1     qb     ta     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ weak inversion, low Vgs
 XMA3  a1     a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMA4  vgp    a1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
-XMA5  ta     np     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ one np unit, 5 uA, slews vgp back after the kick
+XMA5  ta     np     vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ half of np, 2.5 uA
 XCa   vgp    vdd    sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF, dominant pole; settles by 0.9 us at ss, -40 C
 
 * core start-up
@@ -137,7 +137,7 @@ XMC2  c1     tap0   tc     vss    sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2
 XMC3  c1     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMC4  gb     c1     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ load mirror
 XMC5  tc     np     vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ 5 uA, slews tap2 at 20 V/us
-XMCp  tap2   gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  m={copies} mult={copies} $ one a copy, so gb and the offset stay
+XMCp  tap2   gb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58  m={copies} mult={copies} $ one a copy, so gb and the amplifier's offset hold
 XCc   gb     tap2   sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                                    $ 0.25 pF Miller
 XMCo  gb     en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ pass off when disabled
 XRv2  tap2   tap1   vss    sky130_fd_pr__res_high_po   w=1    l={((vvar2_v-vvar1_v)/ilb-rhead)/rsq-0.247} m={copies} mult={copies} $ 4 x 10 uA
@@ -179,7 +179,7 @@ XCf2  vvar2  vss    sky130_fd_pr__cap_mim_m3_1  w=27   l=27                     
 * after the taps settle and before the trim starts 1.5 us after en.
 XMWc  timer  oa     vdd    vdd    sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ 1/16 of XMR1, 1.6 uA
 XMWr  timer  enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ empties the timer when disabled
-XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w={timer_side} l={timer_side}                                   $ about 1.15 us at tt
+XCw   timer  vss    sky130_fd_pr__cap_mim_m3_1  w={timer_side} l={timer_side}                                   $ 1.9 pF, 0.85 us from en at tt
 XMW1p fast   timer  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
 XMW1n fast   timer  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, little current on the slow ramp
 XMW2p release fast  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ slow edge, channel charge back to the taps
