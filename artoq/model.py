@@ -419,7 +419,7 @@ class Plant:
 
 # ---------------------------------------------------------------- linear loop
 
-def _detector_current(parameters, vctrl=None, scale=1.0):
+def detector_current(parameters, vctrl=None, scale=1.0):
     """Charge per second of edge offset: each side's pump current times its measured
     charge gain, averaged over the two sides."""
     voltage = parameters.vmid if vctrl is None else vctrl
@@ -445,7 +445,7 @@ def open_loop(parameters, gain, frequencies, vctrl=None, scale=1.0):
     filter_ = (1 + s * tau["zero"]) / (s * (p.c1 + p.c2) * (1 + s * tau["pole"]))
     tuning = (1 + s * tau["tuning_zero"]) / (1 + s * tau["tuning_pole"])
     delay = np.exp(-s / (2 * p.reference_hz))
-    return _detector_current(p, vctrl, scale) * gain * filter_ * tuning * delay / (p.divide * s)
+    return detector_current(p, vctrl, scale) * gain * filter_ * tuning * delay / (p.divide * s)
 
 
 def _phase_deg(parameters, frequency_hz):
@@ -610,7 +610,7 @@ def closed_loop_noise(parameters, gain, frequencies, sources, pump_share=None):
     tau = _time_constants(p)
     tuned = (gain / frequencies) ** 2 * high_pass
     share = p.reset_overlap * p.reference_hz if pump_share is None else pump_share
-    icp = _detector_current(p)
+    icp = detector_current(p)
 
     result = {}
     for name, (kind, source_frequencies, density) in sources.items():

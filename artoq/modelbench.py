@@ -8,6 +8,7 @@ import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -51,7 +52,7 @@ SHIFT = 0.02
 # Lock runs of the PFD bench
 CYCLE = 1 / REFERENCE
 FIRST_EDGE = 2e-9
-OVERLAP_CYCLES = 3
+OVERLAP_CYCLES = 2                      # the first cycle starts the run; the second is measured
 SWING = 30e-12                          # feedback offset of the charge-gain runs
 SPUR_CYCLES = 4
 SPUR_FROM = 12e-9
@@ -324,6 +325,44 @@ def node(corner, folder, band, trim):
     return result
 
 
+# Node charge runs: a 20 mV step with the oscillator running. The start-up
+# kick settles the tank and the varactors' mean charge in about 6 ns and the
+# varactor gates follow a step through their bias resistors in about 8 ns,
+# so the step comes at 10 ns and the run ends 14 ns later. Each charge is the
+# mean over the 4 ns before the step or the end, about 13 tank cycles.
+CHARGE_STEP = 0.02
+CHARGE_RISE = 10e-9
+CHARGE_STOP = 24e-9
+CHARGE_WINDOW = 4e-9
+
+
+def node_charge(corner, folder, band, trim, level):
+    """Capacitance of vctrl less the filter at `level`, the oscillator running (F)."""
+    parameters = {**bits("band", band, 3), **bits("trim", trim, 4), "level": f"{level:.5f}",
+                  "step": CHARGE_STEP, "rise": f"{CHARGE_RISE:.4e}", "tstop": f"{CHARGE_STOP:.4e}",
+                  "kick": f"{START_CURRENT:.4e}", "tmax": f"{1 / TARGET / 50:.4e}"}
+    simulate(folder, deck("charge.sp", corner, corner.temp, parameters, lines=[wire_load()]),
+             done="charge done")
+    data = table_file(folder / "charge.txt", 6)
+    return step_capacitance(data[:, 0], -data[:, 1], data[:, 3] - data[:, 5], (CHARGE_RISE, CHARGE_STOP))
+
+
+def step_capacitance(time, current, tank, ends, step=CHARGE_STEP, window=CHARGE_WINDOW):
+    """Capacitance from the current into the node across a step: the mean charge over
+    the window before the step's start, and over the window before the run's end."""
+    swing = tank[time > ends[0] - window]
+    if swing.size < 2 or np.ptp(swing) < 0.2:
+        raise BenchError("the oscillator is not running in the node charge run")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    means = []
+    for end in ends:
+        inside = (time >= end - window) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"too few points before {end:.3e} s in the node charge run")
+        means.append(float(np.mean(charge[inside])))
+    return (means[1] - means[0]) / step
+
+
 def match_pair(frequency, value):
     """Time constants of the pair (1 + s tz)/(1 + s tp) that equals value at one frequency,
     or None where no pair with positive time constants does."""
@@ -397,8 +436,9 @@ def single_pulse(time, wave, level, start, stop):
     return rising[0], falling[0]
 
 
-def lock_cycles(run, vdd, first=1):
-    """Overlap of the up and down pulses and the pump's net charge, each cycle from `first`."""
+def lock_cycles(run, vdd, first=1, least=2):
+    """Overlap of the up and down pulses and the pump's net charge, each cycle from `first`;
+    at least `least` cycles."""
     time, current = run["time"], run["current"]
     overlaps, charges = [], []
     k = first
@@ -411,8 +451,8 @@ def lock_cycles(run, vdd, first=1):
         inside = (time >= start) & (time <= stop)
         charges.append(np.trapezoid(current[inside], time[inside]))
         k += 1
-    if len(overlaps) < 2:
-        raise measure.WaveformError("fewer than two whole cycles in the PFD run")
+    if len(overlaps) < least:
+        raise measure.WaveformError(f"fewer than {least} whole cycles in the PFD run")
     return np.asarray(overlaps), np.asarray(charges)
 
 
@@ -427,6 +467,13 @@ def charge_gains(zero, late, early, curves, swing=SWING):
         raise BenchError("the charge gains need each run's cycles and both pump currents")
     return (float((np.mean(late) - np.mean(zero)) / (swing * up)),
             float((np.mean(zero) - np.mean(early)) / (swing * down)))
+
+
+def detector_gains(results, vdd):
+    """Overlap and net charge at zero offset, and the charge gains, from the overlap runs."""
+    overlaps, charges = lock_cycles(results["overlap"], vdd, least=1)
+    late, early = (lock_cycles(results[f"overlap_{name}"], vdd, least=1)[1] for name in ("late", "early"))
+    return overlaps, charges, charge_gains(charges, late, early, results["pump"])
 
 
 # ---------------------------------------------------------------- impulse sensitivity
@@ -599,7 +646,16 @@ def fit_tasks(corner):
                                     pfd(corner, folder / f"overlap_{name}", 0.9, offset, OVERLAP_CYCLES), ())
     tasks["node"] = (lambda _: node(corner, folder / "node", 0, 0), ())
     tasks["pump"] = (lambda _: pump(corner, folder / "pump"), ())
+    tasks.update(charge_tasks(corner, lambda inputs: (inputs["searched"], inputs["trim"]["trim"]),
+                              ("trim", "searched")))
     return tasks
+
+
+def charge_tasks(corner, codes, inputs=()):
+    """The node charge runs at each of GAIN_AT, at the band and trim that codes(inputs) gives."""
+    return {f"charge{k}": (lambda found, k=k, level=level: node_charge(
+        corner, corner.folder / f"charge{k}", *codes(found), level), inputs)
+        for k, level in enumerate(GAIN_AT)}
 
 
 OUTSIDE = tuple(control for control in CONTROLS if control not in CENTRE)
@@ -665,10 +721,11 @@ def assemble(corner, results, bands, amplitude, vmid, middle_shares):
     """Parameters from a band table, the amplitudes and the pump, node and overlap runs."""
     curves = results["pump"]
     node_result = results["node"]
-    overlaps, charges = lock_cycles(results["overlap"], corner.vdd)
-    gains_up_down = charge_gains(charges, *(lock_cycles(results[f"overlap_{name}"], corner.vdd)[1]
-                                            for name in ("late", "early")), curves)
+    overlaps, charges, gains_up_down = detector_gains(results, corner.vdd)
     middle = GAIN_AT.index(0.9)
+    nodes = [results[f"charge{k}"] for k in range(len(GAIN_AT))]
+    if not all(0 < capacitance < 5e-12 for capacitance in nodes):
+        raise BenchError(f"node capacitance out of reach: {nodes}")
     resistance, series, varactor, miss = tuning_pair(node_result, middle, middle_shares)
     parameters = model.Parameters(
         corner=corner.name, vdd=corner.vdd, reference_hz=REFERENCE,
@@ -678,10 +735,10 @@ def assemble(corner, results, bands, amplitude, vmid, middle_shares):
         reset_overlap=float(np.mean(overlaps)),
         gain_up=gains_up_down[0], gain_down=gains_up_down[1],
         resistor=node_result["resistor"], c1=node_result["c1"],
-        c2=node_result["c2"] + node_result["node"][middle],
+        c2=node_result["c2"] + nodes[middle],
         tuning_resistance=resistance, tuning_series=series, tuning_varactor=varactor,
         amplitude=amplitude, vmid=vmid)
-    details = {"node": node_result, "pair_miss": miss, "peak": tuning_peak(node_result, middle, middle_shares),
+    details = {"node": node_result, "nodes": nodes, "pair_miss": miss, "peak": tuning_peak(node_result, middle, middle_shares),
                "charge": float(np.mean(charges)), "overlaps": overlaps}
     return parameters, details
 
@@ -693,6 +750,7 @@ def row_tasks(corner, band, trim):
     runs = band_runs([band], CONTROLS, trim) + share_runs(trim, at=(0.9,))
     tasks = {"row": (lambda _: oscillator(corner, corner.folder / "oscillator", corner.temp, runs), ())}
     tasks.update({name: blocks[name] for name in ("overlap", "overlap_late", "overlap_early", "node", "pump")})
+    tasks.update(charge_tasks(corner, lambda _: (band, trim)))
     return tasks
 
 
@@ -722,10 +780,10 @@ def fit(corner, vdd, temp, header, netlist, folder, band=None, trim=None):
 
 
 def at_voltage(parameters, details, index):
-    """Parameters with the node capacitance and tuning pair measured at GAIN_AT[index]."""
+    """Parameters with the node capacitance (transient) and tuning pair measured at GAIN_AT[index]."""
     node_result = details["node"]
     resistance, series, varactor, _ = tuning_pair(node_result, index, details["shares"][index])
-    return dataclasses.replace(parameters, c2=node_result["c2"] + node_result["node"][index],
+    return dataclasses.replace(parameters, c2=node_result["c2"] + details["nodes"][index],
                                tuning_resistance=resistance, tuning_series=series,
                                tuning_varactor=varactor)
 
@@ -865,7 +923,7 @@ def run(corner):
     figures += results["cold"]
     figures += [("model_band", lock["band"]), ("model_trim", lock["trim"]), ("model_vlock", lock["vlock"]),
                 ("model_count_error", lock["count_error"])]
-    figures += detail_figures(parameters, details, lock["band"])
+    figures += detail_figures(parameters, details)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures += [("run_minutes", (time.time() - began) / 60),
                 ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
@@ -909,14 +967,24 @@ def spur_figures(run_result, corner, gain):
 
 
 def margin_figures(parameters, details, band):
-    bandwidths, margins = [], []
-    for index, voltage in enumerate(GAIN_AT):
-        bandwidth, margin = model.worst_bandwidth_margin(at_voltage(parameters, details, index), band,
-                                                         at=(voltage,))
+    """The bandwidth and margin rows, then the parameters that set them: the filter, and
+    at each of GAIN_AT the oscillator's gain, the detector current, C2 and the tuning pair."""
+    bandwidths, margins, inputs = [], [], []
+    for index, (voltage, gain) in enumerate(zip(GAIN_AT, model.local_gains(parameters, band, GAIN_AT))):
+        local = at_voltage(parameters, details, index)
+        bandwidth, margin = model.bandwidth_margin(local, gain, voltage)
         bandwidths.append(bandwidth)
         margins.append(margin)
-    return [("bandwidth_mhz", measure.worst(bandwidths, target=2e6) / 1e6),
-            ("phase_margin_deg", min(margins))]
+        inputs += [("gain_mhz_per_v", gain / 1e6),
+                   ("detector_ua", model.detector_current(local, voltage) * 1e6),
+                   ("loop_c2_pf", local.c2 * 1e12),
+                   ("tuning_zero_ns", local.tuning_resistance * local.tuning_series * 1e9),
+                   ("tuning_pole_ns", local.tuning_resistance
+                    * (local.tuning_series + local.tuning_varactor) * 1e9)]
+    return ([("bandwidth_mhz", measure.worst(bandwidths, target=2e6) / 1e6),
+             ("phase_margin_deg", min(margins)),
+             ("filter_r_kohm", parameters.resistor / 1e3), ("filter_c1_pf", parameters.c1 * 1e12)]
+            + inputs)
 
 
 def jitter_figures(parameters, results, gain, corner):
@@ -963,28 +1031,39 @@ def jitter_figures(parameters, results, gain, corner):
                         measure.integrated_jitter(frequency, density, JITTER_LOW, JITTER_HIGH, TARGET) * 1e12))
     figures.append(("isf_rms_per_fc", float(np.sqrt(np.mean(kicked["sensitivity"] ** 2))) * 1e-15))
     figures.append(("tail_pushing_mhz_per_ma", pushing / 1e6 * 1e-3))
-    if os.environ.get("ARTOQ_PLOTS") == "1":
-        plot_noise(frequency, shaped, ROOT / "plots" / "phase_noise.png", corner.name)
+    if corner.name == "tt":
+        noise_plot(frequency, shaped, jitter, corner)
     return figures
 
 
-def plot_noise(frequency, shaped, path, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-    figure, axes = pyplot.subplots(figsize=(5, 3.4), dpi=90)
-    for name, density in shaped.items():
-        axes.semilogx(frequency, 10 * np.log10(density / 2), label=name)
-    axes.semilogx(frequency, 10 * np.log10(sum(shaped.values()) / 2), "k", label="total")
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source, {corner}, estimate")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    pyplot.close(figure)
+def revision():
+    """The git short hash of the project, marked when the tree has changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "revision unknown (no git)"
+    return f"revision {head}" + (" with changes" if changes else "")
+
+
+def noise_plot(frequency, shaped, jitter, corner):
+    """phase_noise.txt and phase_noise.png in the run folder, copied to plots/ when
+    ARTOQ_PLOTS=1."""
+    from artoq import plots
+    names = list(shaped)
+    total = sum(shaped.values())
+    data = corner.folder / "phase_noise.txt"
+    header = "\n".join([f"model bench, {corner.name}, {revision()}", f"jitter_ps = {jitter * 1e12:.6g}",
+                        " ".join(["frequency_hz", "total", *names])])
+    np.savetxt(data, np.column_stack([frequency, total, *(shaped[name] for name in names)]),
+               fmt="%.9e", header=header)
+    picture = corner.folder / "phase_noise.png"
+    plots.phase_noise(data, picture)
+    if os.environ.get("ARTOQ_PLOTS") == "1":
+        for path in (data, picture):
+            shutil.copyfile(path, ROOT / "plots" / path.name)
 
 
 def cold_start(parameters, corner):
@@ -1002,44 +1081,112 @@ def cold_start(parameters, corner):
     return [("lock_time_us", float(found[0]))]
 
 
-def detail_figures(parameters, details, band):
+def detail_figures(parameters, details):
     node_result = details["node"]
     middle = GAIN_AT.index(0.9)
-    figures = [("filter_r_kohm", parameters.resistor / 1e3), ("filter_c1_pf", parameters.c1 * 1e12),
-               ("filter_c2_drawn_pf", node_result["c2"] * 1e12)]
-    figures += [("vctrl_node_pf", capacitance * 1e12) for capacitance in node_result["node"]]
+    figures = [("filter_c2_drawn_pf", node_result["c2"] * 1e12)]
+    figures += [("vctrl_node_pf", capacitance * 1e12) for capacitance in details["nodes"]]
+    figures += [("vctrl_node_ac_pf", capacitance * 1e12) for capacitance in node_result["node"]]
     for k, entry in enumerate(node_result["slices"][middle]):
         figures += [(f"slice{k}_rb_kohm", entry["rb"] / 1e3), (f"slice{k}_cs_ff", entry["series"] * 1e15),
                     (f"slice{k}_cv_ff", entry["varactor"] * 1e15),
                     (f"slice{k}_rb_c_ns", entry["rb"] * entry["capacitance"] * 1e9)]
     figures += [("tuning_fit_miss_pct", 100 * details["pair_miss"]),
                 ("tuning_peak_db", details["peak"][0]), ("tuning_peak_mhz", details["peak"][1] / 1e6),
-                ("tuning_zero_ns", parameters.tuning_resistance * parameters.tuning_series * 1e9),
-                ("tuning_pole_ns", parameters.tuning_resistance
-                 * (parameters.tuning_series + parameters.tuning_varactor) * 1e9),
                 ("reset_overlap_ps", parameters.reset_overlap * 1e12),
                 ("charge_gain_up", parameters.gain_up), ("charge_gain_down", parameters.gain_down),
                 ("pump_up_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_up)) * 1e6),
                 ("pump_down_ua", float(np.interp(0.9, parameters.pump_controls, parameters.pump_down)) * 1e6),
                 ("vmid_v", parameters.vmid)]
-    figures += [("gain_mhz_per_v", gain / 1e6) for gain in model.local_gains(parameters, band, GAIN_AT)]
     return figures
 
 
-def main():
+# ---------------------------------------------------------------- short bench: loop gain
+
+SLOPE_CONTROLS = tuple(control for voltage in GAIN_AT for control in (voltage - 0.04, voltage + 0.04))
+
+
+def gain_tasks(corner):
+    """The short bench's measurements: pump, PFD charge gains, filter and node, the slices'
+    shares, and the oscillator's gain in the band that calibration picks at the corner."""
+    folder = corner.folder
+    blocks = fit_tasks(corner)
+    tasks = {name: blocks[name] for name in ("overlap", "overlap_late", "overlap_early", "pump", "node")}
+    tasks["search"] = (lambda _: oscillator(corner, folder / "search", corner.temp,
+                                            [(band, -1, -1, -1) for band in range(BANDS)], searching=True), ())
+    tasks["band"] = (lambda inputs: searched_band(model.nominal(corner.name), inputs["search"]), ("search",))
+    tasks["slopes"] = (lambda inputs: oscillator(
+        corner, folder / "slopes", corner.temp,
+        band_runs([inputs["band"]], SLOPE_CONTROLS, inputs["search"]["trim"])), ("search", "band"))
+    tasks["shares"] = (lambda inputs: oscillator(corner, folder / "shares", corner.temp,
+                                                 share_runs(inputs["search"]["trim"])), ("search",))
+    return tasks
+
+
+def gain_figures(corner, results):
+    """Loop bandwidth at each of GAIN_AT from the measured pump, charge gains, filter, tuning
+    pair and oscillator gain, as the model takes them, but with the node's capacitance from
+    its AC analysis in place of the charge runs."""
+    curves = results["pump"]
+    _, _, (gain_up, gain_down) = detector_gains(results, corner.vdd)
+    node_result = results["node"]
+    gain_shares, _ = shares(results["shares"], 0)
+    base = dataclasses.replace(
+        model.nominal(corner.name), reference_hz=REFERENCE, pump_controls=PUMP_CONTROLS,
+        pump_up=curves["up"], pump_down=curves["down"], pump_leakage=curves["idle"],
+        gain_up=gain_up, gain_down=gain_down, resistor=node_result["resistor"], c1=node_result["c1"])
+    frequency = results["slopes"]["frequency"].reshape(len(GAIN_AT), 2)
+    gains = (frequency[:, 1] - frequency[:, 0]) / 0.08
+    if np.any(gains <= 0):
+        raise BenchError("the oscillator's gain is not positive in the searched band")
+    figures = [("search_band", results["band"]), ("search_trim", results["search"]["trim"]),
+               ("pump_up_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["up"])) * 1e6),
+               ("pump_down_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["down"])) * 1e6),
+               ("charge_gain_up", gain_up), ("charge_gain_down", gain_down),
+               ("filter_r_kohm", base.resistor / 1e3), ("filter_c1_pf", base.c1 * 1e12)]
+    for index, (voltage, gain) in enumerate(zip(GAIN_AT, gains)):
+        resistance, series, varactor, _ = tuning_pair(node_result, index, gain_shares[index])
+        local = dataclasses.replace(base, c2=node_result["c2"] + node_result["node"][index],
+                                    tuning_resistance=resistance, tuning_series=series,
+                                    tuning_varactor=varactor)
+        bandwidth, _ = model.bandwidth_margin(local, gain, voltage)
+        figures += [("gain_mhz_per_v", gain / 1e6),
+                    ("detector_ua", model.detector_current(local, voltage) * 1e6),
+                    ("loop_c2_pf", local.c2 * 1e12),
+                    ("tuning_zero_ns", resistance * series * 1e9),
+                    ("tuning_pole_ns", resistance * (series + varactor) * 1e9),
+                    ("bandwidth_mhz", bandwidth / 1e6)]
+    return figures
+
+
+def gain_bench(corner):
+    began = time.time()
+    figures = gain_figures(corner, schedule(gain_tasks(corner), light=("band",)))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return figures + [("run_minutes", (time.time() - began) / 60),
+                      ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
+
+
+def main(part="model"):
     corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                     float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"],
                     os.environ["SIGNOFF_NETLIST"], pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
-    print("* jitter_ps is an estimate: kicked-transient impulse sensitivity and .noise "
-          "densities through the linear loop, not a noise transient", flush=True)
-    for name, value in run(corner):
+    if part == "gain":
+        figures = gain_bench(corner)
+    elif part == "model":
+        print("* jitter_ps is an estimate: kicked-transient impulse sensitivity and .noise "
+              "densities through the linear loop, not a noise transient", flush=True)
+        figures = run(corner)
+    else:
+        raise BenchError(f"unknown part {part}: model or gain")
+    for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(*sys.argv[1:2]))
     except (BenchError, measure.WaveformError, KeyError, ValueError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 # ============================================================================
-# plots.py  Lock transient and tuning-curve plots from bench runs
+# plots.py  Lock transient, tuning-curve and phase-noise plots from bench runs
 # ============================================================================
 
 import importlib.util
@@ -75,6 +75,47 @@ def tuning(folder, target):
     figure.savefig(target)
 
 
+def read_noise(path):
+    """The phase-noise data file: its stamp, source names, frequency and densities.
+
+    The first lines are comments: the stamp, then `jitter_ps = VALUE`, then the
+    column names; each row is a frequency and one-sided densities in rad^2/Hz, the
+    total first.
+    """
+    lines = pathlib.Path(path).read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    found = [re.fullmatch(r"jitter_ps = (\S+)", line) for line in comments]
+    jitter = [float(match.group(1)) for match in found if match]
+    if len(comments) != 3 or len(jitter) != 1:
+        raise measure.WaveformError(f"{path} lacks its stamp, jitter line or column names")
+    names = comments[2].split()
+    table = np.loadtxt(path, ndmin=2)
+    if names[:2] != ["frequency_hz", "total"] or table.shape[1] != len(names) or table.shape[0] < 2:
+        raise measure.WaveformError(f"{path} does not hold frequency, total and each source")
+    return {"stamp": comments[0], "jitter_ps": jitter[0], "names": names[2:], "frequency": table[:, 0],
+            "total": table[:, 1], "sources": table[:, 2:]}
+
+
+def phase_noise(data, target):
+    """L(f) of each source and their total, from the model bench's data file."""
+    noise = read_noise(data)
+    frequency = noise["frequency"]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
+    for name, density in zip(noise["names"], noise["sources"].T):
+        axes.semilogx(frequency, 10 * np.log10(density / 2), linewidth=1.0, label=name)
+    axes.semilogx(frequency, 10 * np.log10(noise["total"] / 2), "k", linewidth=1.2, label="total")
+    axes.axvspan(10e3, 50e6, color="grey", alpha=0.08)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Phase noise by source (model)\n{noise['stamp']}, "
+                   f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz", fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
     kind, folder, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning}[kind](folder, target)
+    {"lock": lock, "tuning": tuning, "noise": phase_noise}[kind](folder, target)

@@ -2,10 +2,16 @@
 # test_modelbench.py  Known answers for the model bench's measurements
 # ============================================================================
 
+import math
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
-from artoq import measure, model, modelbench
+from artoq import measure, model, modelbench, plots
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 VDD = 1.8
 PERIOD = 1 / 3.2e9
@@ -224,7 +230,8 @@ def test_lighter_fit_needs_both_band_and_trim(tmp_path):
 def test_lighter_fit_measures_one_band_and_the_blocks(tmp_path):
     corner = modelbench.Corner("tt", 1.8, 27, "header", "cells", tmp_path)
     tasks = modelbench.row_tasks(corner, 3, 7)
-    assert list(tasks) == ["row", "overlap", "overlap_late", "overlap_early", "node", "pump"]
+    assert list(tasks) == ["row", "overlap", "overlap_late", "overlap_early", "node", "pump",
+                           "charge0", "charge1", "charge2"]
     assert all(inputs == () for _, inputs in tasks.values())
 
 
@@ -296,3 +303,157 @@ def test_charge_gains_need_every_run():
               "down": np.full(modelbench.PUMP_CONTROLS.size, 100e-6)}
     with pytest.raises(modelbench.BenchError):
         modelbench.charge_gains([0.0], [], [-3e-15], curves)
+
+
+# ---------------------------------------------------------------- node charge
+
+def charge_record(capacitance, step=0.02, drift=0.0):
+    """Current into a node of `capacitance` stepped at 10 ns through a 3 ns settling,
+    with the tank's second harmonic riding on it, and the tank's own swing."""
+    time = np.arange(0, 24e-9, 1e-12)
+    ramp = np.clip((time - 10e-9) / 1e-9, 0, 1)
+    voltage = step * ramp - step * np.exp(-np.clip(time - 11e-9, 0, None) / 3e-9) * (time > 11e-9) * 0.3
+    current = capacitance * np.gradient(voltage, time) + 20e-6 * np.sin(4 * np.pi * 3.2e9 * time) + drift
+    tank = 0.9 * np.sin(2 * np.pi * 3.2e9 * time)
+    return time, current, tank
+
+
+def test_step_capacitance_known_answer():
+    time, current, tank = charge_record(0.5e-12)
+    found = modelbench.step_capacitance(time, current, tank, (10e-9, 24e-9))
+    assert found == pytest.approx(0.5e-12, rel=0.01)
+
+
+def test_step_capacitance_fails_on_a_still_tank():
+    time, current, tank = charge_record(0.5e-12)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.step_capacitance(time, current, 0.01 * tank, (10e-9, 24e-9))
+
+
+# ---------------------------------------------------------------- short bench
+
+def unity_gain(gain, icp=100e-6, resistor=22.3e3, c1=16.0e-12, c2=0.84e-12, zero=4e-9, pole=5e-9, divide=32):
+    """Unity-gain frequency of the loop with its tuning pair, by bisection on |G| = 1."""
+    series = c1 * c2 / (c1 + c2)
+
+    def magnitude(w):
+        impedance = math.hypot(1, w * resistor * c1) / (w * (c1 + c2) * math.hypot(1, w * resistor * series))
+        tuning = math.hypot(1, w * zero) / math.hypot(1, w * pole)
+        return icp * gain * impedance * tuning / (divide * w)
+
+    low, high = 2 * math.pi * 1e4, 2 * math.pi * 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return math.sqrt(low * high) / (2 * math.pi)
+
+
+def short_bench_results(current):
+    """What the short bench measures: a flat pump of `current` each side with charge gains
+    of 1, the designed filter and node, a 4 and 5 ns tuning pair, and 190 MHz/V."""
+    curves = {name: np.full(modelbench.PUMP_CONTROLS.size, value)
+              for name, value in (("up", current), ("down", current), ("idle", 0.0))}
+    frequency = np.geomspace(1e5, 5e6, 40)
+    s = 2j * np.pi * frequency
+    slice_ = {"frequency": frequency, "response": (1 + s * 4e-9) / (1 + s * 5e-9), "capacitance": 100e-15}
+    node = {"resistor": 22.3e3, "c1": 16.0e-12, "c2": 0.15e-12, "node": [0.69e-12] * 3,
+            "slices": [[slice_] * 3] * 3}
+    base = 3.2e9
+    return {"pump": curves, "node": node,
+            "overlap": lock_record(200e-12, 0.0, 2),
+            "overlap_late": lock_record(200e-12, current * 0.3, 2),
+            "overlap_early": lock_record(200e-12, -current * 0.3, 2),
+            "search": {"trim": 7}, "band": 3,
+            "shares": {"frequency": np.array([base, base - 1e6, base - 2e6, base - 1e6] * 3)},
+            "slopes": {"frequency": base + 190e6 * (np.asarray(modelbench.SLOPE_CONTROLS) - 0.9)}}
+
+
+def test_short_bench_bandwidth_known_answer():
+    corner = modelbench.Corner("tt", VDD, 27, "header", "cells", ".")
+    figures = modelbench.gain_figures(corner, short_bench_results(100e-6))
+    named = dict(figures)
+    assert named["charge_gain_up"] == pytest.approx(1.0, rel=0.01)
+    assert named["charge_gain_down"] == pytest.approx(1.0, rel=0.01)
+    assert [value for name, value in figures if name == "loop_c2_pf"] == pytest.approx([0.84] * 3)
+    assert [value for name, value in figures if name == "tuning_pole_ns"] == pytest.approx([5.0] * 3, rel=0.01)
+    assert [value for name, value in figures if name == "gain_mhz_per_v"] == pytest.approx([190.0] * 3)
+    bandwidths = [value for name, value in figures if name == "bandwidth_mhz"]
+    assert bandwidths == pytest.approx([unity_gain(190e6) / 1e6] * 3, rel=0.01)
+
+
+def test_short_bench_sees_a_quarter_pump():
+    corner = modelbench.Corner("tt", VDD, 27, "header", "cells", ".")
+    figures = modelbench.gain_figures(corner, short_bench_results(25e-6))
+    bandwidths = [value for name, value in figures if name == "bandwidth_mhz"]
+    assert bandwidths == pytest.approx([unity_gain(190e6, icp=25e-6) / 1e6] * 3, rel=0.01)
+    assert max(bandwidths) < 1.4
+
+
+# ---------------------------------------------------------------- phase-noise plot
+
+def test_noise_data_integrates_to_its_stamp(tmp_path):
+    # White sources of 1e-12 and 3e-12 rad^2/Hz give sqrt(4e-12 x 49.99 MHz) / (2 pi 3.2 GHz)
+    frequency = modelbench.NOISE_GRID
+    shaped = {"oscillator": np.full(frequency.size, 1e-12), "pump": np.full(frequency.size, 3e-12)}
+    expected = math.sqrt(4e-12 * (50e6 - 10e3)) / (2 * math.pi * 3.2e9)
+    corner = modelbench.Corner("tt", VDD, 27, "header", "cells", tmp_path)
+    modelbench.noise_plot(frequency, shaped, expected, corner)
+    noise = plots.read_noise(tmp_path / "phase_noise.txt")
+    assert noise["names"] == ["oscillator", "pump"]
+    assert noise["jitter_ps"] == pytest.approx(expected * 1e12, rel=1e-5)
+    found = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, 3.2e9)
+    assert found == pytest.approx(expected, rel=1e-4)
+    assert (tmp_path / "phase_noise.png").stat().st_size > 0
+
+
+def test_committed_noise_plot_integrates_to_its_figure():
+    noise = plots.read_noise(ROOT / "plots" / "phase_noise.txt")
+    assert noise["stamp"].startswith("model bench, tt, revision ")
+    assert "with changes" not in noise["stamp"]
+    assert noise["total"] == pytest.approx(noise["sources"].sum(axis=1), rel=1e-6)
+    found = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, 3.2e9)
+    assert found * 1e12 == pytest.approx(noise["jitter_ps"], rel=1e-4)
+
+
+# ---------------------------------------------------------------- printed loop parameters
+
+def printed(path):
+    """Each `name = value` line of a bench's output, values in print order."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if found:
+            figures.setdefault(found.group(1), []).append(float(found.group(2)))
+    return figures
+
+
+def open_loop(frequency, current, gain, resistor, c1, c2, zero, pole, divide=32, reference=100e6):
+    """Pump, filter, tuning pair, oscillator, 1/N and half a reference period's delay."""
+    s = 2j * np.pi * frequency
+    series = c1 * c2 / (c1 + c2)
+    impedance = (1 + s * resistor * c1) / (s * (c1 + c2) * (1 + s * resistor * series))
+    tuning = (1 + s * zero) / (1 + s * pole)
+    return current * gain * impedance * tuning * np.exp(-s / (2 * reference)) / (divide * s)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_printed_margin_and_bandwidth_follow_the_printed_parameters(corner):
+    figures = printed(ROOT / "tests" / "cases" / f"model_{corner}.txt")
+    resistor = figures["filter_r_kohm"][0] * 1e3
+    c1 = figures["filter_c1_pf"][0] * 1e-12
+    bandwidths, margins = [], []
+    for k in range(3):
+        values = (figures["detector_ua"][k] * 1e-6, figures["gain_mhz_per_v"][k] * 1e6, resistor, c1,
+                  figures["loop_c2_pf"][k] * 1e-12, figures["tuning_zero_ns"][k] * 1e-9,
+                  figures["tuning_pole_ns"][k] * 1e-9)
+        low, high = 1e4, 1e9
+        for _ in range(100):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(open_loop(middle, *values)) > 1 else (low, middle)
+        unity = math.sqrt(low * high)
+        # G s^2 holds all but the two integrators' -180 deg, so its angle is the margin
+        bandwidths.append(unity / 1e6)
+        margins.append(float(np.degrees(np.angle(open_loop(unity, *values) * (2j * np.pi * unity) ** 2))))
+    worst = max(bandwidths, key=lambda value: abs(value - 2.0))
+    assert figures["bandwidth_mhz"] == pytest.approx([worst], rel=1e-4)
+    assert figures["phase_margin_deg"] == pytest.approx([min(margins)], abs=0.01)
