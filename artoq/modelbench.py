@@ -469,6 +469,17 @@ def charge_gains(zero, late, early, curves, swing=SWING):
             float((np.mean(zero) - np.mean(early)) / (swing * down)))
 
 
+def mean_charge_gain(late, early, curves, swing=SWING):
+    """Charge a second of feedback offset over the mean of the two pump currents at 0.9 V,
+    from cycles `swing` late and early. Their difference is the detector current that the
+    loop gain takes, 2 swing (gain_up up + gain_down down) / 2, without the zero-offset run."""
+    up = float(np.interp(0.9, PUMP_CONTROLS, curves["up"]))
+    down = float(np.interp(0.9, PUMP_CONTROLS, curves["down"]))
+    if min(len(late), len(early)) < 1 or min(up, down) <= 0:
+        raise BenchError("the charge gain needs both runs' cycles and both pump currents")
+    return float((np.mean(late) - np.mean(early)) / (swing * (up + down)))
+
+
 def detector_gains(results, vdd):
     """Overlap and net charge at zero offset, and the charge gains, from the overlap runs."""
     overlaps, charges = lock_cycles(results["overlap"], vdd, least=1)
@@ -1107,11 +1118,12 @@ SLOPE_CONTROLS = tuple(control for voltage in GAIN_AT for control in (voltage - 
 
 
 def gain_tasks(corner):
-    """The short bench's measurements: pump, PFD charge gains, filter and node, the slices'
-    shares, and the oscillator's gain in the band that calibration picks at the corner."""
+    """The short bench's measurements: pump, the PFD's charge gain, filter and node, the
+    slices' shares, and the oscillator's gain in the band that calibration picks at the
+    corner."""
     folder = corner.folder
     blocks = fit_tasks(corner)
-    tasks = {name: blocks[name] for name in ("overlap", "overlap_late", "overlap_early", "pump", "node")}
+    tasks = {name: blocks[name] for name in ("overlap_late", "overlap_early", "pump", "node")}
     tasks["search"] = (lambda _: oscillator(corner, folder / "search", corner.temp,
                                             [(band, -1, -1, -1) for band in range(BANDS)], searching=True), ())
     tasks["band"] = (lambda inputs: searched_band(model.nominal(corner.name), inputs["search"]), ("search",))
@@ -1126,15 +1138,16 @@ def gain_tasks(corner):
 def gain_figures(corner, results):
     """Loop bandwidth at each of GAIN_AT from the measured pump, charge gains, filter, tuning
     pair and oscillator gain, as the model takes them, but with the node's capacitance from
-    its AC analysis in place of the charge runs."""
+    its AC analysis in place of the charge runs, and one charge gain for both sides."""
     curves = results["pump"]
-    _, _, (gain_up, gain_down) = detector_gains(results, corner.vdd)
+    late, early = (lock_cycles(results[f"overlap_{name}"], corner.vdd, least=1)[1] for name in ("late", "early"))
+    gain = mean_charge_gain(late, early, curves)
     node_result = results["node"]
     gain_shares, _ = shares(results["shares"], 0)
     base = dataclasses.replace(
         model.nominal(corner.name), reference_hz=REFERENCE, pump_controls=PUMP_CONTROLS,
         pump_up=curves["up"], pump_down=curves["down"], pump_leakage=curves["idle"],
-        gain_up=gain_up, gain_down=gain_down, resistor=node_result["resistor"], c1=node_result["c1"])
+        gain_up=gain, gain_down=gain, resistor=node_result["resistor"], c1=node_result["c1"])
     frequency = results["slopes"]["frequency"].reshape(len(GAIN_AT), 2)
     gains = (frequency[:, 1] - frequency[:, 0]) / 0.08
     if np.any(gains <= 0):
@@ -1142,8 +1155,7 @@ def gain_figures(corner, results):
     figures = [("search_band", results["band"]), ("search_trim", results["search"]["trim"]),
                ("pump_up_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["up"])) * 1e6),
                ("pump_down_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["down"])) * 1e6),
-               ("charge_gain_up", gain_up), ("charge_gain_down", gain_down),
-               ("filter_r_kohm", base.resistor / 1e3), ("filter_c1_pf", base.c1 * 1e12)]
+               ("charge_gain", gain), ("filter_r_kohm", base.resistor / 1e3), ("filter_c1_pf", base.c1 * 1e12)]
     for index, (voltage, gain) in enumerate(zip(GAIN_AT, gains)):
         resistance, series, varactor, _ = tuning_pair(node_result, index, gain_shares[index])
         local = dataclasses.replace(base, c2=node_result["c2"] + node_result["node"][index],

@@ -298,6 +298,15 @@ def test_charge_gains_on_each_side():
     assert down == pytest.approx(1.1, rel=1e-9)
 
 
+def test_mean_charge_gain_is_the_detector_current():
+    curves = {"up": np.full(modelbench.PUMP_CONTROLS.size, 100e-6),
+              "down": np.full(modelbench.PUMP_CONTROLS.size, 80e-6)}
+    late = [0.2e-15 + 1.2 * 100e-6 * 30e-12]
+    early = [0.2e-15 - 1.1 * 80e-6 * 30e-12]
+    gain = modelbench.mean_charge_gain(late, early, curves)
+    assert 0.5 * gain * (100e-6 + 80e-6) == pytest.approx(0.5 * (1.2 * 100e-6 + 1.1 * 80e-6), rel=1e-9)
+
+
 def test_charge_gains_need_every_run():
     curves = {"up": np.full(modelbench.PUMP_CONTROLS.size, 100e-6),
               "down": np.full(modelbench.PUMP_CONTROLS.size, 100e-6)}
@@ -360,7 +369,6 @@ def short_bench_results(current):
             "slices": [[slice_] * 3] * 3}
     base = 3.2e9
     return {"pump": curves, "node": node,
-            "overlap": lock_record(200e-12, 0.0, 2),
             "overlap_late": lock_record(200e-12, current * 0.3, 2),
             "overlap_early": lock_record(200e-12, -current * 0.3, 2),
             "search": {"trim": 7}, "band": 3,
@@ -371,9 +379,7 @@ def short_bench_results(current):
 def test_short_bench_bandwidth_known_answer():
     corner = modelbench.Corner("tt", VDD, 27, "header", "cells", ".")
     figures = modelbench.gain_figures(corner, short_bench_results(100e-6))
-    named = dict(figures)
-    assert named["charge_gain_up"] == pytest.approx(1.0, rel=0.01)
-    assert named["charge_gain_down"] == pytest.approx(1.0, rel=0.01)
+    assert dict(figures)["charge_gain"] == pytest.approx(1.0, rel=0.01)
     assert [value for name, value in figures if name == "loop_c2_pf"] == pytest.approx([0.84] * 3)
     assert [value for name, value in figures if name == "tuning_pole_ns"] == pytest.approx([5.0] * 3, rel=0.01)
     assert [value for name, value in figures if name == "gain_mhz_per_v"] == pytest.approx([190.0] * 3)
