@@ -749,7 +749,8 @@ def assemble(corner, results, bands, amplitude, vmid, middle_shares):
         c2=node_result["c2"] + nodes[middle],
         tuning_resistance=resistance, tuning_series=series, tuning_varactor=varactor,
         amplitude=amplitude, vmid=vmid)
-    details = {"node": node_result, "nodes": nodes, "pair_miss": miss, "peak": tuning_peak(node_result, middle, middle_shares),
+    details = {"node": node_result, "nodes": nodes, "pair_miss": miss,
+               "peak": tuning_peak(node_result, middle, middle_shares),
                "charge": float(np.mean(charges)), "overlaps": overlaps}
     return parameters, details
 
@@ -1140,14 +1141,15 @@ def gain_figures(corner, results):
     pair and oscillator gain, as the model takes them, but with the node's capacitance from
     its AC analysis in place of the charge runs, and one charge gain for both sides."""
     curves = results["pump"]
-    late, early = (lock_cycles(results[f"overlap_{name}"], corner.vdd, least=1)[1] for name in ("late", "early"))
-    gain = mean_charge_gain(late, early, curves)
+    late, early = (lock_cycles(results[f"overlap_{name}"], corner.vdd, least=1)[1]
+                   for name in ("late", "early"))
+    charge_gain = mean_charge_gain(late, early, curves)
     node_result = results["node"]
     gain_shares, _ = shares(results["shares"], 0)
     base = dataclasses.replace(
         model.nominal(corner.name), reference_hz=REFERENCE, pump_controls=PUMP_CONTROLS,
         pump_up=curves["up"], pump_down=curves["down"], pump_leakage=curves["idle"],
-        gain_up=gain, gain_down=gain, resistor=node_result["resistor"], c1=node_result["c1"])
+        gain_up=charge_gain, gain_down=charge_gain, resistor=node_result["resistor"], c1=node_result["c1"])
     frequency = results["slopes"]["frequency"].reshape(len(GAIN_AT), 2)
     gains = (frequency[:, 1] - frequency[:, 0]) / 0.08
     if np.any(gains <= 0):
@@ -1155,7 +1157,8 @@ def gain_figures(corner, results):
     figures = [("search_band", results["band"]), ("search_trim", results["search"]["trim"]),
                ("pump_up_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["up"])) * 1e6),
                ("pump_down_ua", float(np.interp(0.9, PUMP_CONTROLS, curves["down"])) * 1e6),
-               ("charge_gain", gain), ("filter_r_kohm", base.resistor / 1e3), ("filter_c1_pf", base.c1 * 1e12)]
+               ("charge_gain", charge_gain), ("filter_r_kohm", base.resistor / 1e3),
+               ("filter_c1_pf", base.c1 * 1e12)]
     for index, (voltage, gain) in enumerate(zip(GAIN_AT, gains)):
         resistance, series, varactor, _ = tuning_pair(node_result, index, gain_shares[index])
         local = dataclasses.replace(base, c2=node_result["c2"] + node_result["node"][index],
