@@ -288,3 +288,78 @@ The changes after the first loop (temperature, supply-independent references, 19
      - The loop bench's pilot and ten cycles on the new wiring (row
        lock_count, every corner); the logic bench's stand-in oscillator
        runs only with both enables high.
+
+4. Review of the signed integer loop
+====================================
+
+The landed integer loop was read again by reviewers who had no part in it,
+one each for the circuits, the model and its benches, and the logic, and
+the plan's next parts by a fourth. Each finding below was checked against
+the project's files or recomputed before its fix. R38 to R41 concern
+fractional mode, which is not built yet; their fixes are in the plan and
+their rows stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The pair's |Vgs| and |Vds| were estimated at 2.0 to 2.3 V at the
+       start code (trim 15), over the 1.8 V devices' 1.95 V, and no bench
+       measured the pair's stress.
+     - serious
+     - The oscillator bench prints the pair's largest |Vgs|, |Vgd| and
+       |Vds| and each varactor's gate-to-well voltage at trim 0, 15, the
+       calibrated code and every code the trim visits. Measured, the
+       estimate was high: 1.522 (tt), 1.457 (ss) and 1.589 V (ff), at
+       trim 15. The trim now starts at 8 and rises only where the
+       amplitude is short.
+     - Own row pair_stress (at most 1.95 V, oscillator bench, every
+       corner) and its check at every crossing in make crossings.
+   * - R28
+     - At ff, 1.89 V, -40 C with res and cap high, vvar2 rang +225, -161
+       and +57 mV and was 38 mV high at 1.0 us; the crossing record gave
+       "inf" for its start-up and counted no miss.
+     - serious
+     - The varactor ladder is four 10 uA copies in parallel and the
+       start switches are wider, so the shorted filter capacitors charge
+       without railing the regulator; the core's compensation is 0.25 pF.
+       Every output settles within 1% by 852 ns (ss, -40 C) at every
+       corner and crossing (430 ns at the case above).
+     - Bias bench's start-up check in make crossings, where an unsettled
+       start-up is a miss; tests/test_crossings.py.
+   * - R29
+     - The filter timer ran on the constant-gm current and ran out 4.66
+       us after en, after band search had begun, and the top filter
+       switch (low-Vt) leaked at ff, 105 C (vvar2's filter 1.2 against
+       3.7 MOhm).
+     - serious
+     - The timer charges from a copy of the pump reference (0.4 vdd over
+       res_high_po) and opens every switch at once 637 to 1221 ns after
+       en, after the biases settle and before the trim at 1.5 us; the top
+       switch is standard-Vt (3.52 MOhm at that crossing).
+     - Bias bench's timer and filter-impedance checks at every corner and
+       crossing in make crossings.
+   * - R30
+     - ibias_drv moved from 32.5 to 81.8 uA over the crossings, while the
+       quadrature bench fed the driver an ideal 50 uA.
+     - serious
+     - The driver's current comes from the pump reference through an
+       NMOS mirror, 39.6 to 60.3 uA over corners and crossings; the
+       quadrature bench takes it from the bias block.
+     - Rows iq_phase_error and duty_cycle with the bias block in the
+       quadrature bench; power at ff's models, 1.89 V and 105 C in
+       runs/power.txt (make power).
+   * - R31
+     - up and dn carried 4 fF wire estimates in the top wiring and upb and
+       dnb none.
+     - minor
+     - 4 fF on all four, in the top wiring and the PFD bench. The 9.5 ps
+       static offset at ff with res and cap high is not from the loads
+       (9.9 ps before).
+     - PFD bench's static offset at the crossings in make crossings.
