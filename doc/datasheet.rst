@@ -16,8 +16,8 @@ self-biased buffers square into 20 fF each. The followers also feed a CML
 divide-by-2 and a divide-by-16 with a TSPC first stage. A tri-state PFD, a
 cascoded charge pump and a second-order passive filter close the loop. The
 bias block holds vmid and the varactor biases from a pnp bandgap, feeds the
-oscillator's tail from a PTAT branch and serves the other blocks from a
-constant-gm core. A peak detector serves the calibration logic, which trims
+oscillator's tail from a PTAT branch and the driver from the pump's
+reference, and serves the other blocks from a constant-gm core. A peak detector serves the calibration logic, which trims
 the tail, searches the band and reports lock. The polyphase network and its
 four buffers are drawn as one cell, ``phases``.
 
@@ -211,11 +211,13 @@ following table, in reference cycles of 10 ns.
      - bias enabled, fixed wait
      - 100
    * - Start
-     - oscillator on at trim 15 and band 4, hold on
+     - oscillator on at trim 8 and band 4, hold on
      - 50
    * - Trim
-     - successive approximation over 4 bits: from 15, each bit from the top
-       is cleared and stays cleared while ``high`` holds after 0.3 us
+     - successive approximation over 4 bits from 8: each bit from the top
+       is tried set and stays set while ``high`` is low in at least 4 of the
+       window's last 7 samples, which keeps the highest code at or below
+       the set point
      - 4 x 30
    * - Band trials
      - successive approximation over 3 bits, then the neighbour across the
@@ -231,15 +233,18 @@ following table, in reference cycles of 10 ns.
        is set and the sequencer parks.
      - up to 800
    * - Lock
-     - 64 consecutive good cycles
+     - 64 consecutive good cycles, declared on the edge that registers the
+       64th and never on one that registers a slip or an outside cycle
      - 64
 
 Both edges of the 200 MHz tap are counted, each by its own counter behind its
 own window synchroniser, so a count is worth 6.25 MHz over 128 reference
 cycles and 3.125 MHz over 256. Release starts 11.68 us after reset, and
-``lock_fail`` comes at 19.68 us at the latest. If ``high`` is still low at
-trim 15, STATUS bit 4 is set, the trim stays at 15 and the sequence goes on,
-since a dead oscillator is then caught by the count.
+``lock_fail`` comes at 19.68 us at the latest. If the trim ends at 15, that
+code was tried and found short, so STATUS bit 4 is set, the trim stays at 15
+and the sequence goes on, since a dead oscillator is then caught by the
+count. With the trim overridden, bit 4 is set when ``high`` is low in the
+majority of the start step's last 7 cycles.
 
 A good cycle has no slip (fb/2 sampled on the reference's falling edge) and
 ``outside`` low. Lock is lost on the first slip or when ``outside`` is high in
@@ -288,8 +293,8 @@ reset_n rises.
      - pump current, 0.75, 1.0, 1.25 or 1.5 x 100 uA
    * - 5
      - STATUS
-     - 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short,
-       7:5 step
+     - 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short
+       (the trim ended at 15), 7:5 step
      - 0x00
      - steps 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost,
        7 parked
@@ -298,7 +303,8 @@ reset_n rises.
      - 7:0
      - 0x00
      - signed error of the last window, saturating at -128 and +127, as the
-       count less 512 after a trial and less 1024 after the check
+       count less 512 after a trial and less 1024 after the check; a start
+       clears it
    * - 7
      - ID
      - 7:0

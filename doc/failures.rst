@@ -735,3 +735,87 @@ Each gives its attempts and its best figure.
        alone gives 0.09 ps, on the cell alone 2.69 ps (tt).
      - No attempt yet. A regulated or filtered supply for the buffers is
        the remedy.
+
+1.15 Whole loop in the sign-off and the fourth review's repairs
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The whole transistor loop did not fit the sign-off (1.14 before
+       this revision): 1.0 us from 20 mV above the lock voltage took 40 to
+       59 minutes a corner.
+     - The start 20 mV off lock added a frequency error that needed 0.8 to
+       1.0 us to settle, while the 6.25 ps step cap sets every step.
+     - The loop starts at the recorded lock voltage, both filter nodes
+       there, with the reference 100 ps early, and runs 0.5 us (80,600
+       steps, 15 to 16 minutes with three corners and other runs beside
+       them). The 20 mV pull-in stays as make lock.
+   * - ff's first recording run, from a lock voltage of 1.0900 V estimated
+       on band 6 by two 15 ns runs 0.05 V apart, ended still moving at
+       1.0680 V; the second, from 1.0680 V, ended at 1.0738 V, 5.8 mV off
+       its start and so stale.
+     - The estimate is a straight line through the band's curve, and at ff
+       the oscillator's start-up lifts vctrl by about 17 mV, which drains
+       into C1 over the run.
+     - The preset is the second run's last 100 ns, 1.0738 V; on the final
+       revision the run ends 1.61 mV from it.
+   * - The whole loop's reference spur read 3 to 7 dB above the model's
+       (-66.1 against -73.2 dBc at tt).
+     - The loop is still settling at 0.5 us: its pump delivers -0.90 fC a
+       cycle over the last 100 ns, and the 100 MHz ripple grows with that
+       net charge (513 uV against the model's 249 uV at tt). What the
+       model leaves out, the tank's second harmonic on vctrl (18 mV peak
+       at 6.4 GHz, locked to the reference), moves the balance point by
+       1.6 ps and the spur by -0.4 dB; the oscillator draws 2.2 nA from
+       vctrl (runs by hand at tt, schematic with the drawn cell
+       extracted).
+     - The loop bench prints its net charge a cycle beside its spur, from
+       the zero node rebuilt through R into C1. The model's spur run is
+       unchanged, since at zero net charge the two agree within 0.5 dB.
+   * - The logic kept the lowest trim code above the set point, while the
+       oscillator and model benches and the loop's presets keep the
+       highest code at or below it. Moving the oscillator bench to the
+       logic's rule put ff at trim 5, where the locking band's gain fell
+       to 158.76 MHz/V.
+     - Two statements of one rule.
+     - The logic follows the benches' rule, starting at 8 and working
+       upward.
+   * - At ff, 1.89 V and -40 C with res and cap high the varactor biases
+       never settled after enable.
+     - While the filters were shorted the lower capacitors charged only
+       through the 10 uA ladder, the regulator railed, and its overshoot
+       drained only through the ladder.
+     - Four ladder copies in parallel and wider low-threshold start
+       switches; every crossing settles by 852 ns.
+   * - The filter timer ran out 4.66 us after enable at one crossing.
+     - It was charged from the constant-gm current.
+     - It charges from a copy of the pump reference; its length still
+       spreads 1.9 to 1 with the resistor and capacitor corners, inside
+       the window from the biases' settling to the trim.
+   * - Doubling the bandgap core amplifier's tail moved vmid by +3 to +10
+       mV; shortening the ladder's resistors for 40 uA moved vvar2 by up
+       to 13 mV; a standard-threshold switch on vvar1 carried only 3 uA at
+       ss and -40 C.
+     - The amplifier's offset is multiplied by the bandgap's gain; the
+       ladder's contact heads do not scale with its length; vvar1's switch
+       has too little gate drive at 1.71 V.
+     - Reverted; parallel ladder copies in place of shorter resistors; the
+       vvar1 switch stays low-threshold, and only the top switch is
+       standard.
+   * - The short bench's first bandwidth read 2.66 MHz at tt, over 2.6.
+     - It left out the tuning pair: the varactor gates follow vctrl by 3 to
+       16% at 2 MHz.
+     - The tuning pair from the node's AC analysis, weighted by the
+       slices' shares: 2.40 MHz at tt.
+   * - The vctrl node capacitance with the oscillator running was expected
+       about 0.17 pF above the AC figure.
+     - The filter's 0.69 pF design figure is from an earlier revision; in
+       transient with the oscillator running at 0.54, 0.9 and 1.26 V the
+       node reads within 4% of the AC analysis (0.41 to 0.61 pF).
+     - The model takes the transient figure; bandwidth and margin moved by
+       at most 0.3 deg and 0.02 MHz.

@@ -1,6 +1,6 @@
 # Artoq
 
-Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, and serves the other blocks from a constant-gm core. The varactor biases and the tail reference's gates sit behind 22 to 27 kHz low-passes that keep the bandgap's noise off the tank; a timer started by en shorts them for the first 2.5 to 3.6 us, so they settle before the trim and band search. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock. The polyphase network and its four buffers are drawn as one cell, `phases`, and every sign-off bench simulates it extracted.
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer. One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor varactor slices and a 3-bit MIM bank drives, through two source followers, a passive three-stage RC polyphase network, whose outputs four AC-coupled self-biased buffers square into 20 fF each. The followers also feed a CML divide-by-2 and a divide-by-16 (TSPC first stage), so N = 32 against a 100 MHz reference. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop. The bias block holds vmid and the three varactor biases from a pnp bandgap, independent of the supply, feeds the oscillator's tail from a PTAT branch so the tank's amplitude holds over temperature, feeds the driver from the pump's reference (0.4 vdd over res_high_po), and serves the other blocks from a constant-gm core. The varactor biases and the tail reference's gates sit behind 22 to 27 kHz low-passes that keep the bandgap's noise off the tank; a timer started by en shorts them for the first 0.64 to 1.22 us, after every bias has settled and before the trim. A peak detector serves the calibration logic, which trims the tail, searches the band and reports lock. The polyphase network and its four buffers are drawn as one cell, `phases`, and every sign-off bench simulates it extracted.
 
 The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based on a Single-Stage LC VCO in 0.25-um CMOS Process" (Lin, Wang, Chiu, Lu and Chuang), carried to SKY130 as `doc/adaptation.rst` describes.
 
@@ -25,21 +25,21 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## 2. Calibration logic
 
-The logic in `rtl/` (top module `calibration`, one module a file) is clocked by the 100 MHz reference. After reset it enables the bias, starts the oscillator at trim 15 and band 4 with vctrl held at vmid, trims the tail against the peak detector, searches the band by counting both edges of the 200 MHz tap, releases the loop and declares lock after 64 good cycles. Each tap edge has its own counter and its own window synchroniser, so the sum of the two counts can be odd and a count is worth 6.25 MHz over 128 reference cycles. The chosen band is counted once more over 256 cycles (3.125 MHz a count), and the search fails when that count is 16 or more (50 MHz) from 3.2 GHz. A good cycle has no slip (fb/2 sampled on the reference's falling edge) and `outside` low. Lock is lost on the first slip or when `outside` is high in 4 of 16 cycles, and the loss is sticky unless relock is enabled. Every flop of the tap and feedback domains resets asynchronously and is released through a synchroniser of its own domain.
+The logic in `rtl/` (top module `calibration`, one module a file) is clocked by the 100 MHz reference. After reset it enables the bias, starts the oscillator at trim 8 and band 4 with vctrl held at vmid, trims the tail against the peak detector, searches the band by counting both edges of the 200 MHz tap, releases the loop and declares lock after 64 good cycles. Each tap edge has its own counter and its own window synchroniser, so the sum of the two counts can be odd and a count is worth 6.25 MHz over 128 reference cycles. The chosen band is counted once more over 256 cycles (3.125 MHz a count), and the search fails when that count is 16 or more (50 MHz) from 3.2 GHz. A good cycle has no slip (fb/2 sampled on the reference's falling edge) and `outside` low. Lock is lost on the first slip or when `outside` is high in 4 of 16 cycles, and the loss is sticky unless relock is enabled. Every flop of the tap and feedback domains resets asynchronously and is released through a synchroniser of its own domain.
 
 The sequence is given in the following table, in reference cycles of 10 ns.
 
 | Step | Action | Cycles |
 |---|---|---|
 | Bias | bias enabled, fixed wait | 100 |
-| Start | oscillator on at trim 15, band 4, hold on | 50 |
-| Trim | successive approximation over 4 bits: from 15, each bit from the top is cleared and stays cleared while `high` holds after 0.3 us | 4 x 30 |
+| Start | oscillator on at trim 8, band 4, hold on | 50 |
+| Trim | successive approximation over 4 bits from 8: each bit from the top is tried set and stays set while `high` is low in at least 4 of the window's last 7 samples, which keeps the highest code at or below the set point | 4 x 30 |
 | Band trials | successive approximation over 3 bits, then the neighbour across the target; the smaller error wins, a tie goes to the lower code (20 settling, 128 counting, 6 reading) | 4 x 154 |
 | Band check | the chosen band counted over 256 cycles; 16 counts or more sets `search_fail` and parks with hold on | 282 |
 | Release | hold off, pump on; `lock_fail` and park after 800 cycles without lock | up to 800 |
-| Lock | 64 consecutive good cycles | 64 |
+| Lock | 64 consecutive good cycles, declared on the edge that registers the 64th and never on one that registers a slip or an outside cycle | 64 |
 
-Release starts 11.68 us after reset, and `lock_fail` comes at 19.68 us at the latest. If `high` is still low at trim 15, STATUS bit 4 is set, the trim stays at 15 and the sequence goes on, since a dead oscillator is then caught by the count.
+Release starts 11.68 us after reset, and `lock_fail` comes at 19.68 us at the latest. If the trim ends at 15, that code was tried and found short, so STATUS bit 4 is set, the trim stays at 15 and the sequence goes on, since a dead oscillator is then caught by the count. With the trim overridden, bit 4 is set when `high` is low in the majority of the start step's last 7 cycles.
 
 The ports of `calibration` are listed in the following table.
 
@@ -74,8 +74,8 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 | 2 | TRIM | 3:0 | 15 | write: override value; read: trim in use |
 | 3 | AMPLITUDE | 1:0 | 2 | set point code |
 | 4 | PUMP | 1:0 | 1 | pump code |
-| 5 | STATUS | 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short, 7:5 step | 0x00 | steps: 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost, 7 parked |
-| 6 | COUNT | 7:0 | 0x00 | signed error of the last window, saturating at -128 and +127: count less 512 after a trial, count less 1024 after the check |
+| 5 | STATUS | 0 locked, 1 search_fail, 2 lock_fail, 3 lock_lost, 4 amplitude short (the trim ended at 15), 7:5 step | 0x00 | steps: 0 bias, 1 start, 2 trim, 3 search, 4 release, 5 locked, 6 lost, 7 parked |
+| 6 | COUNT | 7:0 | 0x00 | signed error of the last window, saturating at -128 and +127: count less 512 after a trial, count less 1024 after the check; a start clears it |
 | 7 | ID | 7:0 | 0x32 | constant |
 
 `flow/run.py` (`make flow`, and the sign-off's bench `flow`) takes `rtl/` through the stock OpenROAD flow under `$FLOW_HOME` for sky130hd, routed to the end, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), the Liberty views just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup and 0.15 ns for hold. The SDC derates cells and nets by 5%, early and late, and clocks the reference and the feedback at 100 MHz and the tap at 200 MHz, whose falling edge clocks the second counter. The three clocks are asynchronous to each other. Every crossing lands on a synchroniser, except the two tap counts, which the reference domain sums only after their acknowledge has passed its synchroniser. Each crossing keeps a bound of the capturing clock's period and no hold check, and reset_n, high and outside are bounded at 5 ns. The script then reads the routed design's worst slacks with one corner's Liberty loaded at a time, and counts the detailed router's markers, the antenna violations and the markers of the flow's KLayout DRC deck on the final GDS. The flow's own `make lvs` fails as installed and is not used.
