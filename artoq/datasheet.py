@@ -27,6 +27,7 @@ SOURCE = {
     "network":    "extracted",    # the drawn cell alone
     "phases":     "extracted",    # the drawn cell's bounding box
     "model":      "model",
+    "gain":       "model",        # pump and node benches through the loop model's bandwidth
     "loop":       "extracted",    # whole transistor loop and settling run hold the drawn cell
     "logic":      "model",        # the logic in Icarus around the loop model
     "reset":      "RTL",          # the logic alone in Icarus

@@ -59,6 +59,8 @@ SETTLING_STEP = 100e-12
 # of a 0.5 us whole transistor loop from those codes, started at the earlier
 # preset with the reference 100 ps early (python3 -m artoq.loopbench CORNER
 # whole BAND TRIM VLOCK, schematic blocks with the drawn cell extracted).
+# ff moved to band 6, so its first run started from a straight-line estimate
+# of 1.0900 V and its preset is the last 100 ns of a second run.
 # The tank's second harmonic rides on vctrl at about 30 mV peak to peak, so
 # a single sample is no lock voltage.
 PRESET = {

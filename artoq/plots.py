@@ -40,7 +40,7 @@ def lock(folder, target):
     lower.axhline(0, color="grey", linewidth=0.5)
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title("Whole transistor loop, typical corner (schematic, phases extracted)")
+    upper.set_title("Whole transistor loop at tt, 20 mV pull-in\n(schematic blocks, phases extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

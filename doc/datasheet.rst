@@ -153,46 +153,53 @@ limits. A stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
 
-The whole transistor loop needs 40 to 45 minutes a corner on one core for
-1.0 us, over the 30 minutes that a sign-off bench may take, so the loop bench
-skips it and its two lock rows are not measured above. The runs by hand
-listed in the following table stand for them. Each is
-``python3 -m artoq.loopbench CORNER whole`` on revision 4d38559, whose
-circuits this revision keeps, the schematic blocks with the drawn cell
-extracted, started at the corner's preset codes 20 mV above its
-lock voltage with the reference 100 ps early. The lock error is the largest
-phase error over the last 20 reference cycles, against a limit of 25 ps.
+The lock rows come from the whole transistor loop, schematic blocks with the
+drawn cell extracted, started at each corner's preset band, trim and lock
+voltage with the reference 100 ps early and run for 0.5 us. Its figures in
+the clean-clone CI run of 4e87b2b are listed in the following table. The
+lock error is the largest phase error over the last 20 reference cycles,
+the correction the mean frequency over the first ten feedback cycles less
+3.2 GHz, signed toward the initial error, and vctrl the mean over the last
+100 ns, which must lie within 5 mV of the preset.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 14 14 14 34
+   :widths: 10 16 14 14 14 14 18
 
    * - Corner
-     - Run length (us)
+     - Preset band, trim, vctrl (V)
      - Lock error (ps)
+     - Correction (kHz)
      - Power (mW)
      - vctrl (V)
      - Minutes on one core
    * - tt
-     - 1.0
-     - 4.37
-     - 29.80
-     - 0.9260
-     - 40.6 (``make lock``)
+     - 3, 7, 0.9271
+     - 10.99
+     - 2526
+     - 29.51
+     - 0.9269
+     - 10.2
    * - ss
-     - 1.5
-     - 3.06
-     - 25.83
-     - 0.9463
-     - 58.9
+     - 1, 12, 0.9459
+     - 13.67
+     - 2731
+     - 23.98
+     - 0.9469
+     - 9.7
    * - ff
-     - 1.0
-     - 4.70
-     - 35.87
-     - 0.7565
-     - 45.3
+     - 6, 4, 1.0738
+     - 21.40
+     - 2561
+     - 38.03
+     - 1.0722
+     - 9.8
 
-At 1.0 us the ss run's error was 19.29 ps, still closing.
+Every feedback cycle held 32 oscillator cycles at each corner. The power row
+is judged at tt alone. The 20 mV pull-in of ``make lock`` (1.0 us, recorded
+in ``runs/lock_tt.txt``, ``runs/lock_ss.txt`` and ``runs/lock_ff.txt``, revision
+77916e6, whose circuits 4e87b2b keeps) ended at 5.39 ps at tt, 22.05 ps at
+ss and 1.59 ps at ff.
 
 4. Calibration sequence
 =======================
@@ -314,65 +321,74 @@ reset_n rises.
 6. Power by block
 =================
 
-The supply current of each block was measured in the locked loop at tt by
+The supply current of each block was measured in the locked loop by
 ``make power`` (``artoq/power.py``, recorded in ``runs/power.txt``) on
-revision 4d38559, whose circuits this revision keeps. It runs
-the whole transistor loop (schematic blocks, the drawn cell ``phases``
-extracted) from the loop bench's preset codes and lock voltage, with each
-block's vdd pin on its own 0 V source, and averages over the last three of
-five reference cycles. The currents are listed in the following table beside
-the budget at typical (Artoq architecture, section 6).
+revision 4e87b2b. It runs the whole transistor
+loop (schematic blocks, the drawn cell ``phases`` extracted) from the loop
+bench's preset codes and lock voltage, with each block's vdd pin on its own
+0 V source, and averages over the last three of five reference cycles. The
+currents at tt are listed in the following table beside the budget at
+typical (Artoq architecture, section 6), with ff's models at 1.89 V and
+105 C, the highest power, beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 34 12 12 12
+   :widths: 26 30 11 11 11 11
 
    * - Budget line
      - Blocks
      - Budget (mA)
-     - Simulated (mA)
-     - Power (mW)
+     - tt (mA)
+     - tt (mW)
+     - ff, 1.89 V, 105 C (mW)
    * - Oscillator tail
      - vco
      - 1.2
-     - 1.006
+     - 1.007
      - 1.81
+     - 2.21
    * - Driver
      - driver
      - 6.0
-     - 6.042
-     - 10.87
+     - 5.827
+     - 10.49
+     - 14.63
    * - Four buffers
      - phases
      - 6.0
-     - 7.330
-     - 13.19
+     - 7.339
+     - 13.21
+     - 21.83
    * - Dividers
      - divide2, divide16
      - 2.0
-     - 1.680
-     - 3.02
+     - 1.681
+     - 3.03
+     - 4.66
    * - PFD, pump, bias, detector
      - pfd, chargepump, bias, peakdetector, loopfilter
      - 0.6
-     - 0.550
-     - 0.99
+     - 0.613
+     - 1.09
+     - 1.49
    * - Logic
      - calibration
      - 0.4 (estimate)
      - not simulated
      -
+     -
    * - Total
      -
      - 16.2
-     - 16.609
-     - 29.90
+     - 16.467
+     - 29.64
+     - 44.82
 
 The four buffers draw more than their share, so the blocks alone exceed the
 budget's total before the logic is counted. With the logic's estimate added,
-the IP draws about 30.6 mW at tt, inside the specification's 36 mW. The
-sign-off's closed-loop power row in section 3 comes from the loop bench's
-ten transistor cycles, not from this run.
+the IP draws about 30.4 mW at tt, inside the specification's 36 mW, which
+holds at typical alone. The sign-off's closed-loop power row in section 3
+comes from the whole loop's last 20 cycles.
 
 7. Area
 =======
@@ -380,7 +396,7 @@ ten transistor cycles, not from this run.
 The drawn cell ``phases``, the polyphase network and its four buffers, is
 87.60 by 114.15 um (``layout/phases.py``), and its area is the
 ``phases_area`` row of section 3. The calibration logic, placed and routed
-by the stock OpenROAD flow (``make flow``), takes 10928 um2 of standard
+by the stock OpenROAD flow (``make flow``), takes 11631 um2 of standard
 cells in a die of 163.2 by 163.2 um, 43% of its core. The oscillator,
 driver, dividers, PFD, pump, filter, bias, peak detector and coils are not
 drawn, so the IP's area is not known yet.
@@ -395,20 +411,23 @@ every corner must cover, and the locking band is drawn heavier.
 .. image:: ../plots/tuning_curves.png
 
 The lock transient of the whole transistor loop at tt is shown below
-(``make lock``, schematic blocks with the drawn cell extracted). It starts
-20 mV above the lock voltage with the reference 100 ps early.
+(``make lock``, revision 77916e6, schematic blocks with the drawn cell
+extracted). It starts 20 mV above the lock voltage with the reference 100 ps
+early.
 
 .. image:: ../plots/lock_transient.png
 
 The settling run's response to a 50 ps reference step at tt is shown below
-beside the model's (loop bench, behavioural oscillator and dividers with the
-transistor PFD, pump, filter and bias, schematic).
+beside the model's (loop bench of the CI run of 4e87b2b, behavioural
+oscillator and dividers with the transistor PFD, pump, filter and bias,
+schematic).
 
 .. image:: ../plots/settling.png
 
-The phase noise by source at tt is shown below (model bench, an estimate from
-the oscillator's impulse sensitivity and ``.noise`` of each source through
-the loop model).
+The phase noise by source at tt is shown below (model bench of the CI run of
+4e87b2b, an estimate from the oscillator's impulse sensitivity and
+``.noise`` of each source through the loop model). Its data stand beside it
+in ``plots/phase_noise.txt``.
 
 .. image:: ../plots/phase_noise.png
 
@@ -420,10 +439,11 @@ that ``layout/phases.py`` writes).
 9. Open items
 =============
 
-The items still open at this revision are those of ``signoff/pending``,
-listed in the following table with their best figures. Each is shown out of
-reach by analysis and three recorded attempts (Artoq design failures,
-section 1.14).
+The items still open at this revision are those of ``signoff/pending``.
+Fractional mode is not built yet, so its fourteen binding rows and its
+parts stand there as not built. The one item out of reach, by analysis and
+three recorded attempts (Artoq design failures, section 1.14), is listed in
+the following table with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -432,22 +452,12 @@ section 1.14).
    * - Item
      - Open because
      - Best figure
-   * - ``lock_typical``
-     - the whole transistor loop needs 40.5 minutes at tt, over the 30 a
-       sign-off bench may take
-     - 4.37 ps at tt, run by hand (section 3)
-   * - ``lock_every_corner``
-     - the same at every corner
-     - 4.37 ps (tt), 3.06 ps (ss, 1.5 us), 4.70 ps (ff), runs by hand
-   * - CI budget
-     - half the sign-off run's CPU minutes plus its longest bench
-     - about 120 minutes against 100
    * - gain at two crossings
      - the locking band's local gain at ff, 105 C and 1.71 V, and at ss
        with res and cap low (``make crossings``, schematic)
      - 153.3 and 155.9 MHz/V against at least 161.5
 
 Two stretch rows miss, and gate nothing: the I/Q phase error within 1 deg
-(worst -2.15 deg at ss, extracted) and the edge shift under supply ripple
+(worst 2.29 deg at ss, extracted) and the edge shift under supply ripple
 (worst 3.27 ps at ss, extracted). The jitter stretch row (at most 1.2 ps) is
 met, 0.70 ps at ss (model).

@@ -309,12 +309,12 @@ their rows stand in the pending list.
      - Fix
      - Covered by
    * - R27
-     - The pair's |Vgs| and |Vds| were estimated at 2.0 to 2.3 V at the
+     - The pair's \|Vgs\| and \|Vds\| were estimated at 2.0 to 2.3 V at the
        start code (trim 15), over the 1.8 V devices' 1.95 V, and no bench
        measured the pair's stress.
      - serious
-     - The oscillator bench prints the pair's largest |Vgs|, |Vgd| and
-       |Vds| and each varactor's gate-to-well voltage at trim 0, 15, the
+     - The oscillator bench prints the pair's largest \|Vgs\|, \|Vgd\| and
+       \|Vds\| and each varactor's gate-to-well voltage at trim 0, 15, the
        calibrated code and every code the trim visits. Measured, the
        estimate was high: 1.522 (tt), 1.457 (ss) and 1.589 V (ff), at
        trim 15. The trim now starts at 8 and rises only where the
@@ -363,3 +363,110 @@ their rows stand in the pending list.
        static offset at ff with res and cap high is not from the loads
        (9.9 ps before).
      - PFD bench's static offset at the crossings in make crossings.
+   * - R32
+     - plots/phase_noise.png predated the bias filters: its total
+       integrated to about 7 ps against the printed 0.57 ps.
+     - minor
+     - Each typical model run draws the plot and writes its data beside
+       it, stamped with the revision and the jitter figure;
+       plots/phase_noise.png is the CI run's of 4e87b2b (0.575 ps).
+     - tests/test_modelbench.py integrates the committed plot's data to
+       its stamped figure, and a run's data to the figure it printed.
+   * - R33
+     - The model's C2 came from an AC analysis about a point where the
+       tank does not oscillate, 0.669 pF in all against 0.84 pF designed,
+       which was thought to read the margin about 2.5 deg high.
+     - minor
+     - The node's capacitance is taken from a transient charge step with
+       the oscillator running at 0.54, 0.9 and 1.26 V. It reads within 4%
+       of the AC figure (0.60, 0.50 and 0.41 pF at tt), so the margin
+       moved by at most 0.3 deg; the 0.84 pF design figure came from an
+       earlier revision. C2 and the tuning pair are printed beside the
+       rows.
+     - Row phase_margin (61.8, 62.9, 59.6 deg); the test in
+       tests/test_modelbench.py that reproduces the printed bandwidth and
+       margin from the printed parameters at each corner.
+   * - R34
+     - A slipped model or run put NaN into the agreement, which np.max
+       carried into model_error_pct while the bench exited 0.
+     - minor
+     - A non-finite cycle in either response is an error that names the
+       count of such cycles.
+     - tests/test_loopbench.py (a slipped response in either argument
+       fails).
+   * - R35
+     - The ten-cycle correction had no reference: from a stale lock
+       voltage the loop corrected upward whatever the feedback's error,
+       and ff's preset used band 5 where the oscillator bench calibrates
+       band 6.
+     - serious
+     - The whole loop judges the correction, the mean frequency over its
+       first ten feedback cycles less 32 x fref, signed toward the initial
+       error. A run whose vctrl over its last 100 ns lies more than 5 mV
+       from its preset fails as stale. Presets re-recorded on this
+       revision from each corner's calibrated band and trim (ff on band
+       6).
+     - Rows lock_correction and lock_count from the whole loop at every
+       corner; tests/test_loopbench.py (sign either way, a stale preset
+       either side).
+   * - R36
+     - A slip on the 64th good cycle declared lock and was never
+       reported, because the sequencer tested only achieved on the edge
+       where the slip cleared the run count.
+     - serious
+     - Lock is declared on the edge that registers the 64th good cycle,
+       never on one that registers a slip or an outside cycle.
+     - Logic bench cases slip_run_63, slip_run_64 and slip_run_65; on the
+       earlier logic the slip on the 65th verdict was never reported.
+   * - R37
+     - With high never rising the trim stepped 15, 7, 11, 13, 14, 15;
+       with high rising late STATUS flagged a short amplitude while the
+       trim ended at 6; each bit rested on one sample of high.
+     - serious
+     - The trim starts at 8 and works upward, keeping the highest code at
+       or below the set point (the benches' rule; the earlier logic kept
+       the code above it). Each bit is a majority of 4 of the window's
+       last 7 samples, and STATUS bit 4 is set only when the trim ends at
+       15. A start clears COUNT.
+     - Logic bench cases amplitude_short, high_never, high_late and
+       high_glitch.
+   * - R38
+     - Fractional mode's quantization noise was integrated two-sided,
+       1.41 times low.
+     - serious
+     - A modulus step of one oscillator cycle (a CML 2/3 cell at 3.2 GHz)
+       and a third filter pole for fractional mode.
+     - Not built yet: rows frac_jitter, frac_bandwidth and
+       frac_phase_margin, listed in the pending list.
+   * - R39
+     - The doubler's duty error and the offset current reach the spur
+       limit.
+     - serious
+     - The third pole, an offset current sized for the one-cycle step,
+       both spurs counted.
+     - Not built yet: row frac_reference_spur at 45 and 55% duty,
+       listed.
+   * - R40
+     - The fractional feedback clock is 3.75 ns at its shortest, and the
+       slip check never alternates in fractional mode.
+     - serious
+     - The flow constrains the feedback clock at its shortest period less
+       the reload lead; the slip check alternates in both modes.
+     - Not built yet: the flow rows on the fractional logic and its logic
+       bench cases.
+   * - R41
+     - The spread and the target's rounding overflow the control window.
+     - serious
+     - A window comparator on vctrl read after release, which steps the
+       band once and relocks.
+     - Not built yet: row frac_control_window, listed.
+   * - R42
+     - A run from a stale preset hides its own step response (about 8% of
+       a 50 ps step each 1 mV).
+     - serious
+     - Lock, count and correction come from the whole loop started at the
+       recorded lock voltage with a 100 ps error, which fails a stale
+       preset; the agreement stays with the settling run and its still
+       run.
+     - Rows lock_typical, lock_every_corner, lock_count, lock_correction,
+       power and model_agreement at every corner.

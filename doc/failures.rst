@@ -493,11 +493,12 @@ Every run named is a schematic simulation unless it says extracted.
        error to 0.13% (about 22 mV of vctrl), sets all 161,200 steps;
        each takes 3.7 Newton iterations of about 3 ms, 76% of it in the
        433 kit MOS devices.
-     - Open. Attempts on the 20 ns pilot at tt: bypass on (no gain),
+     - Attempts on the 20 ns pilot at tt: bypass on (no gain),
        SPARSE in place of KLU (30% slower), Gear (75% slower and 0.38%
        off in frequency), a 100 ps cap (faster, 0.54% off, about 100 mV
-       of vctrl), a 3.125 ps cap (twice the time). The loop bench skips
-       the run on its recorded time and its rows stay listed.
+       of vctrl), a 3.125 ps cap (twice the time). The loop bench skipped
+       the run on its recorded time until the start at the lock voltage
+       (1.15) brought it to 0.5 us.
    * - The 400 ns recording runs at tt and ss had not settled (-70 and
        -76 ps at 400 ns), and ff's preset came from the model's band
        search, 31 mV below the transistor loop's.
@@ -662,7 +663,8 @@ with one corner's Liberty alone.
 ---------------------------------------
 
 The rows below stay open at the release, or are stretch rows that missed.
-Each gives its attempts and its best figure.
+Each gives its attempts and its best figure. The whole loop's time and the CI
+budget, once here, were met by this revision (1.15).
 
 .. list-table::
    :header-rows: 1
@@ -671,36 +673,9 @@ Each gives its attempts and its best figure.
    * - What failed
      - Cause
      - Attempts and best figure
-   * - The whole transistor loop, at tt and at every corner, does not fit
-       the sign-off's 30 minutes a corner: 1.0 us needs 40.5 (tt) and
-       45.3 (ff) minutes on one core, and 1.5 us at ss 58.9.
-     - The 6.25 ps step cap sets every step (1.11), and from the preset
-       start (20 mV above the lock voltage, the reference 100 ps early)
-       the loop needs 0.8 to 1.0 us to come within 25 ps.
-     - Attempt 1: ngspice settings on the 20 ns pilot (1.11), none sound
-       and faster. Attempt 2: a shorter run, read off the 1.0 us runs:
-       the largest error over 20 cycles is 51.9, 74.5 and 36.8 ps at 0.6
-       us and 20.3, 41.2 and 5.6 ps at 0.8 us (tt, ss, ff), so a run
-       short enough has not settled. Attempt 3: a smaller start, 5 mV
-       above the lock voltage and the reference 25 ps early, for 0.5 us
-       at tt: 9.83 ps in 23.1 minutes, but the mean error still moved 4
-       ps every 100 ns and the tail fit found no settled offset, and three
-       such runs would add about 70 CPU minutes to a run already over its
-       budget; not kept. Best: 4.37 ps (tt, 1.0 us), 3.06 ps (ss, 1.5 us),
-       4.70 ps (ff, 1.0 us), runs by hand, the drawn cell extracted.
-   * - The CI budget, half the sign-off run's CPU minutes plus its longest
-       bench, is about 120 minutes against 100 (clean-clone run of
-       815fd09, 199 CPU minutes, the loop bench 21 minutes at tt).
-     - The loop bench's two settling runs (9 to 10 minutes a corner), the
-       model bench (about 11 CPU minutes a corner) and the flow (16 CPU
-       minutes) dominate.
-     - Attempt 1: the model bench cut from 24 to 13 to 14 CPU minutes a
-       corner. Attempt 2: the loop bench fits one band, not all. Attempt
-       3: the settling run on 100 ps steps with trtol=1, about half the
-       points (1.11). Best: 112 minutes before the flow.
    * - The locking band's local gain at two crossings of the corners
-       (make crossings, schematic): 153.3 to 167.5 MHz/V at ff, 105 C and
-       1.71 V, and 155.9 to 191.1 at ss with res and cap low, against
+       (make crossings, schematic): 153.3 to 167.2 MHz/V at ff, 105 C and
+       1.71 V, and 155.9 to 190.7 at ss with res and cap low, against
        161.5 to 218.5.
      - Hot, each slice's bell moves about 0.25 V down; with the MIM low the
        series capacitors weaken every slice, so the low and middle
@@ -716,8 +691,9 @@ Each gives its attempts and its best figure.
        and the locking bands and trims move, so the loop's presets would
        need new whole runs; not kept (oscillator bench runs by hand,
        schematic).
-   * - I/Q phase error, stretch (within 1 deg): -1.57 to 1.24 (tt), -2.15
-       to 2.11 (ss), -1.15 to 1.14 deg (ff), quadrature bench, extracted.
+   * - I/Q phase error, stretch (within 1 deg): -1.51 to 1.46 (tt), -1.37
+       to 2.29 (ss), -1.31 to 0.98 deg (ff), quadrature bench with the
+       driver fed by the bias block, extracted (CI run of 4e87b2b).
      - Threshold mismatch in the buffers: sigma 0.78 of 0.85 deg at ss
        (schematic); without mismatch the error is within 0.2 to 0.5 deg.
        Sigma falls as one over the root of the buffers' power, so about
@@ -819,3 +795,14 @@ Each gives its attempts and its best figure.
        node reads within 4% of the AC analysis (0.41 to 0.61 pF).
      - The model takes the transient figure; bandwidth and margin moved by
        at most 0.3 deg and 0.02 MHz.
+   * - The CI budget, half the sign-off run's CPU minutes plus its longest
+       bench, was about 120 minutes against 100 (1.14 before this
+       revision).
+     - The model bench's 7 to 11 CPU minutes a corner, rerun at three
+       corners by the planted pump fault, and the ten-cycle runs beside
+       the settling runs.
+     - The pump fault reruns a short bench of its own (gain, 1.3 to 1.7
+       CPU minutes a corner); the model bench's PFD overlap runs last two
+       cycles, not three; the whole loop replaces the ten cycles. Clean
+       clone of 4e87b2b: 91.4 CPU minutes, the loop bench 11.0 minutes at
+       ff, so 56.7 minutes.

@@ -589,6 +589,18 @@ def trim_entry(loop):
     return record - 1 if record is not None else None
 
 
+def trimmed(loop, checks, parameters, locked, trim=None):
+    """The trim kept, the flag clear and lock, after a disturbed trim step."""
+    if trim is None:
+        search = first_step(loop, SEARCH)
+        trim = loop.records[search]["trim"] if search is not None else None
+    checks.check("trim_result", trim == calibrated_trim(parameters),
+                 f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
+    checks.check("flag_clear", not loop.status & 0x10, f"STATUS 0x{loop.status:02x}")
+    checks.check("locked", locked is not None)
+    known(loop, checks)
+
+
 @cocotb.test()
 async def high_late(dut):
     """The flag held low through the start step and 10 cycles into the first trim window.
@@ -613,13 +625,7 @@ async def high_late(dut):
         loop.high_forced = late
         await loop.start()
         locked = await lock(loop)
-        search = first_step(loop, SEARCH)
-        trim = loop.records[search]["trim"] if search is not None else None
-        checks.check("trim_result", trim == calibrated_trim(parameters),
-                     f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
-        checks.check("flag_clear", not loop.status & 0x10, f"STATUS 0x{loop.status:02x}")
-        checks.check("locked", locked is not None)
-        known(loop, checks)
+        trimmed(loop, checks, parameters, locked)
     finally:
         checks.save()
 
@@ -658,11 +664,7 @@ async def high_glitch(dut):
         placed = bool(entry) and len(glitched) == 5 and glitched[0] == entry[0] - DECISION_LAG
         checks.check("glitches", placed, f"{len(glitched)} one-cycle glitches, the first "
                      f"{entry[0] - glitched[0] if entry and glitched else None} cycles before the trim step")
-        checks.check("trim_result", trim == calibrated_trim(parameters),
-                     f"trim {trim}, highest code at or below the set point {calibrated_trim(parameters)}")
-        checks.check("flag_clear", not loop.status & 0x10, f"STATUS 0x{loop.status:02x}")
-        checks.check("locked", locked is not None)
-        known(loop, checks)
+        trimmed(loop, checks, parameters, locked, trim)
     finally:
         checks.save()
 
