@@ -57,7 +57,14 @@ cdecouple_rippled  rail_rippled    damp_rippled    {cdecouple}
 rdecouple_rippled  damp_rippled    0               {rdecouple}
 
 * Clean copy
-idriver_clean    ibias_clean  0  50u
+* Each copy's driver takes its current from a bias block on its own rail;
+* the block's other outputs end on diodes like their receivers'.
+xbias_clean    rail_clean ibias_vco_clean ibias_clean ibias_div_clean ibias_pd_clean iref_clean
++                vmid_clean vvar0_clean vvar1_clean vvar2_clean vset_clean 0 rail_clean rail_clean 0 bias
+xload_vco_clean  ibias_vco_clean ibias_vco_clean rail_clean rail_clean sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div_clean  ibias_div_clean ibias_div_clean 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pd_clean   ibias_pd_clean  ibias_pd_clean  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ref_clean  iref_clean      iref_clean      0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdriver_clean    tank_p tank_n drive_p_clean drive_n_clean ibias_clean rail_clean 0 driver
 xphases_clean    drive_p_clean drive_n_clean out_i_clean out_q_clean out_ib_clean out_qb_clean
 +                rail_clean 0 phases
@@ -69,7 +76,12 @@ cload_ib_clean   out_ib_clean   0  20f
 cload_qb_clean   out_qb_clean   0  20f
 
 * Rippled copy
-idriver_rippled    ibias_rippled  0  50u
+xbias_rippled    rail_rippled ibias_vco_rippled ibias_rippled ibias_div_rippled ibias_pd_rippled iref_rippled
++                vmid_rippled vvar0_rippled vvar1_rippled vvar2_rippled vset_rippled 0 rail_rippled rail_rippled 0 bias
+xload_vco_rippled  ibias_vco_rippled ibias_vco_rippled rail_rippled rail_rippled sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div_rippled  ibias_div_rippled ibias_div_rippled 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pd_rippled   ibias_pd_rippled  ibias_pd_rippled  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ref_rippled  iref_rippled      iref_rippled      0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdriver_rippled    tank_p tank_n drive_p_rippled drive_n_rippled ibias_rippled rail_rippled 0 driver
 xphases_rippled    drive_p_rippled drive_n_rippled out_i_rippled out_q_rippled out_ib_rippled
 +                  out_qb_rippled rail_rippled 0 phases

@@ -459,5 +459,5 @@ the following table with its best figure.
 
 Two stretch rows miss, and gate nothing: the I/Q phase error within 1 deg
 (worst 2.29 deg at ss, extracted) and the edge shift under supply ripple
-(worst 3.27 ps at ss, extracted). The jitter stretch row (at most 1.2 ps) is
+(worst 3.28 ps at ss, extracted). The jitter stretch row (at most 1.2 ps) is
 met, 0.70 ps at ss (model).

@@ -353,7 +353,8 @@ their rows stand in the pending list.
        NMOS mirror, 39.6 to 60.3 uA over corners and crossings; the
        quadrature bench takes it from the bias block.
      - Rows iq_phase_error and duty_cycle with the bias block in the
-       quadrature bench; power at ff's models, 1.89 V and 105 C in
+       quadrature bench, and supply_ripple with a bias block on each
+       copy's rail; power at ff's models, 1.89 V and 105 C in
        runs/power.txt (make power).
    * - R31
      - up and dn carried 4 fF wire estimates in the top wiring and upb and

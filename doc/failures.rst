@@ -704,8 +704,8 @@ budget, once here, were met by this revision (1.15).
        sample of ten), -0.73 to 0.63 deg (ff), schematic. Not kept: it is
        not drawn, and it would cost the area row about 1000 to 2000 um2.
    * - Edge shift under 10 mV of supply ripple at 10 MHz, stretch (at
-       most 2 ps): 2.78 (tt), 3.27 (ss), 1.85 ps (ff), ripple bench,
-       extracted.
+       most 2 ps): 2.82 (tt), 3.28 (ss), 1.97 ps (ff), ripple bench with
+       each driver fed by a bias block on its own rail, extracted.
      - The buffers' self-bias points follow the rail, 2.4 to 5.0 mV
        peak, and each stage's delay follows them. Ripple on the driver
        alone gives 0.09 ps, on the cell alone 2.69 ps (tt).
@@ -783,6 +783,13 @@ budget, once here, were met by this revision (1.15).
      - Reverted; parallel ladder copies in place of shorter resistors; the
        vvar1 switch stays low-threshold, and only the top switch is
        standard.
+   * - The ripple bench and make drift still fed the driver an ideal 50
+       uA after the quadrature bench took the bias block's current.
+     - Both benches were written before the driver's reference moved.
+     - The ripple bench feeds each copy's driver from a bias block on
+       its own rail (2.82, 3.28 and 1.97 ps against 2.78, 3.27 and 1.85).
+       make drift, outside the sign-off, keeps the ideal feed; its figure
+       is the lock voltage, which the driver's current barely moves.
    * - The short bench's first bandwidth read 2.66 MHz at tt, over 2.6.
      - It left out the tuning pair: the varactor gates follow vctrl by 3 to
        16% at 2 MHz.

@@ -132,7 +132,7 @@ The results are listed in the following table. Unless the run column says otherw
 | I/Q phase error (extracted cell) | within 3 deg | -1.51 to 1.46 | -1.37 to 2.29 | -1.31 to 0.98 | quadrature |
 | I/Q phase error, stretch (extracted cell) | within 1 deg | missed | missed | missed | quadrature |
 | Duty cycle (extracted cell) | 47 to 53% | 50.3 to 50.8 | 49.0 to 49.8 | 50.9 to 51.3 | quadrature |
-| Edge shift, 10 mV supply ripple at 10 MHz, stretch (extracted cell) | at most 2 ps | 2.78 | 3.27 | 1.85 | ripple |
+| Edge shift, 10 mV supply ripple at 10 MHz, stretch (extracted cell) | at most 2 ps | 2.82 | 3.28 | 1.97 | ripple |
 | Reference spur (model) | at most -40 dBc | -73.2 | -74.7 | -69.5 | model |
 | Bandwidth, worst of three gains (model) | 1.4 to 2.6 MHz | 2.40 | 1.82 | 2.09 | model |
 | Phase margin, worst of three gains (model) | at least 55 deg | 61.8 | 62.9 | 59.6 | model |
@@ -152,7 +152,7 @@ The results are listed in the following table. Unless the run column says otherw
 | Lock voltage drift of a fixed band, -40 to 105 C | within 0.12 V | -44 to +40 mV | -23 to +1 mV | -111 to +93 mV | drift |
 | Pump mismatch, 0.5 to 1.3 V, also at 1.71 V | under 2% | 0.03 to 0.44 | -0.06 to 0.45 | 0.08 to 0.55 | pump |
 
-The ripple bench's edge shift misses its 2 ps stretch at tt and ss. The buffers' self-bias points follow the rail by 2.4 to 5.0 mV peak, since each settles in a few nanoseconds against the ripple's 100 ns, and each stage's delay follows them: ripple on the driver alone gives 0.09 ps and on the cell alone 2.69 ps at tt, most of it in the last two stages, which swing nearly rail to rail (runs by hand on the ripple bench's deck, before the bias repairs). The ripple bench still feeds each driver an ideal 50 uA, near the bias block's 48.7 uA at tt.
+The ripple bench's edge shift misses its 2 ps stretch at tt and ss. The buffers' self-bias points follow the rail by 2.4 to 5.0 mV peak, since each settles in a few nanoseconds against the ripple's 100 ns, and each stage's delay follows them: ripple on the driver alone gives 0.09 ps and on the cell alone 2.69 ps at tt, most of it in the last two stages, which swing nearly rail to rail (runs by hand on the ripple bench's deck, before the bias repairs). Each copy's driver takes its current from a bias block on its own rail, so the rippled copy's current follows the ripple as the chip's would; the ideal 50 uA fed before gave 2.78, 3.27 and 1.85 ps.
 
 The model's jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions. Each typical model run draws `phase_noise.png` with its data beside it, stamped with the revision and the jitter figure; `plots/phase_noise.png` is the one of the CI run of 62a9e8e. The pump's share is the largest, 0.41 to 0.61 ps, then the oscillator's, 0.25 to 0.27 ps, the filter's, 0.11 to 0.17 ps, and the bias's, 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.20 and 1.24 at tt, 1.18 and 1.19 at ss, 1.11 and 1.13 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The vctrl node's capacitance comes from a transient charge step with the oscillator running at 0.54, 0.9 and 1.26 V: 0.60, 0.50 and 0.41 pF at tt, within 4% of an AC analysis, so C2 in all is 0.75, 0.65 and 0.56 pF; the model bench prints C2 and the tuning pair at each voltage beside its bandwidth and margin. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12, and at ff band 5, where it picks 6: both sit at a boundary. The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
