@@ -156,7 +156,7 @@ limits. A stretch row is printed and gates nothing.
 The lock rows come from the whole transistor loop, schematic blocks with the
 drawn cell extracted, started at each corner's preset band, trim and lock
 voltage with the reference 100 ps early and run for 0.5 us. Its figures in
-the clean-clone CI run of 62a9e8e are listed in the following table. The
+the clean-clone CI run of cd23b38 are listed in the following table. The
 lock error is the largest phase error over the last 20 reference cycles,
 the correction the mean frequency over the first ten feedback cycles less
 3.2 GHz, signed toward the initial error, and vctrl the mean over the last
@@ -179,21 +179,21 @@ the correction the mean frequency over the first ten feedback cycles less
      - 2526
      - 29.51
      - 0.9269
-     - 10.1
+     - 10.2
    * - ss
      - 1, 12, 0.9459
      - 13.67
      - 2731
      - 23.98
      - 0.9469
-     - 9.5
+     - 9.6
    * - ff
      - 6, 4, 1.0738
      - 21.40
      - 2561
      - 38.03
      - 1.0722
-     - 9.8
+     - 9.6
 
 Every feedback cycle held 32 oscillator cycles at each corner. The power row
 is judged at tt alone. The 20 mV pull-in of ``make lock`` (1.0 us, recorded
@@ -418,14 +418,14 @@ early.
 .. image:: ../plots/lock_transient.png
 
 The settling run's response to a 50 ps reference step at tt is shown below
-beside the model's (loop bench of the CI run of 62a9e8e, behavioural
+beside the model's (loop bench of the CI run of cd23b38, behavioural
 oscillator and dividers with the transistor PFD, pump, filter and bias,
 schematic).
 
 .. image:: ../plots/settling.png
 
 The phase noise by source at tt is shown below (model bench of the CI run of
-62a9e8e, an estimate from the oscillator's impulse sensitivity and
+cd23b38, an estimate from the oscillator's impulse sensitivity and
 ``.noise`` of each source through the loop model). Its data stand beside it
 in ``plots/phase_noise.txt``.
 

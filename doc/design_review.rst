@@ -370,7 +370,7 @@ their rows stand in the pending list.
      - minor
      - Each typical model run draws the plot and writes its data beside
        it, stamped with the revision and the jitter figure;
-       plots/phase_noise.png is the CI run's of 62a9e8e (0.575 ps).
+       plots/phase_noise.png is the CI run's of cd23b38 (0.575 ps).
      - tests/test_modelbench.py integrates the committed plot's data to
        its stamped figure, and a run's data to the figure it printed.
    * - R33

@@ -693,7 +693,7 @@ budget, once here, were met by this revision (1.15).
        schematic).
    * - I/Q phase error, stretch (within 1 deg): -1.51 to 1.46 (tt), -1.37
        to 2.29 (ss), -1.31 to 0.98 deg (ff), quadrature bench with the
-       driver fed by the bias block, extracted (CI run of 62a9e8e).
+       driver fed by the bias block, extracted (CI run of cd23b38).
      - Threshold mismatch in the buffers: sigma 0.78 of 0.85 deg at ss
        (schematic); without mismatch the error is within 0.2 to 0.5 deg.
        Sigma falls as one over the root of the buffers' power, so about
@@ -811,5 +811,5 @@ budget, once here, were met by this revision (1.15).
      - The pump fault reruns a short bench of its own (gain, 1.3 to 1.7
        CPU minutes a corner); the model bench's PFD overlap runs last two
        cycles, not three; the whole loop replaces the ten cycles. Clean
-       clone of 62a9e8e: 96.3 CPU minutes, the loop bench 10.8 minutes at
-       ff, so 59.0 minutes.
+       clone of cd23b38: 97.6 CPU minutes, the loop bench 10.8 minutes at
+       tt, so 59.6 minutes.

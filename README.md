@@ -80,7 +80,7 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 
 `flow/run.py` (`make flow`, and the sign-off's bench `flow`) takes `rtl/` through the stock OpenROAD flow under `$FLOW_HOME` for sky130hd, routed to the end, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), the Liberty views just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup and 0.15 ns for hold. The SDC derates cells and nets by 5%, early and late, and clocks the reference and the feedback at 100 MHz and the tap at 200 MHz, whose falling edge clocks the second counter. The three clocks are asynchronous to each other. Every crossing lands on a synchroniser, except the two tap counts, which the reference domain sums only after their acknowledge has passed its synchroniser. Each crossing keeps a bound of the capturing clock's period and no hold check, and reset_n, high and outside are bounded at 5 ns. The script then reads the routed design's worst slacks with one corner's Liberty loaded at a time, and counts the detailed router's markers, the antenna violations and the markers of the flow's KLayout DRC deck on the final GDS. The flow's own `make lvs` fails as installed and is not used.
 
-The flow's figures are listed in the following table (the flow bench of the clean-clone CI run of revision 62a9e8e, 5.4 minutes with two threads).
+The flow's figures are listed in the following table (the flow bench of the clean-clone CI run of revision cd23b38, 4.8 minutes with two threads).
 
 | Figure | Limit | Slow alone | Fast alone |
 |---|---|---|---|
@@ -95,11 +95,11 @@ The flow's figures are listed in the following table (the flow bench of the clea
 
 The polyphase network and its four buffers are drawn device by device on the kit's layers by `layout/phases.py` (klayout.db) as the cell `phases`, 87.60 by 114.15 um; `make layout` writes `build/layout/phases.gds`, and `plots/layout_phases.png` (`layout/picture.py`) shows it. Signal flows down. Two input tracks feed the network's three stages. Each stage is a row of four branches, a 5.73 by 7.53 um res_high_po beside its MIM capacitor, every branch the same drawing one 17.2 um column on; branch k takes its capacitor from node k-1 on a bus of four node tracks below the row. Every track spans the full width whichever columns it joins and lies between two vss shields, so each node sees the same load, and every capacitor's drop from its bus has one length. Each row has a dummy capacitor before its first branch and a dummy resistor after its last, tied to vss. Each buffer stands under its output branch as a column of four tiles, one a stage: the coupling capacitor with the stage's 20 kOhm bias resistor folded in four under it, then the inverter as a strip of horizontal fingers, nfet and pfet facing across the gate strap, its gate from the plate above and its drain to the plate below. The buffers stand in a row with one orientation, between met4 shields, each with its supply rails down its sides.
 
-`signoff run signoff/phases.toml` in the clean-clone CI run of revision 62a9e8e found nothing in DRC (the kit's KLayout deck and Magic's full rules), matched in LVS (Magic and netgen), and caught the planted layout fault, one first-stage capacitor drawn on the wrong input, in LVS. It judges the cell alone on its network bench (`benches/network.sp`): the extracted cell (capacitance only) driven from 0.5 V with 0.19 V a side through the followers' 50 ohm, each output on 20 fF.
+`signoff run signoff/phases.toml` in the clean-clone CI run of revision cd23b38 found nothing in DRC (the kit's KLayout deck and Magic's full rules), matched in LVS (Magic and netgen), and caught the planted layout fault, one first-stage capacitor drawn on the wrong input, in LVS. It judges the cell alone on its network bench (`benches/network.sp`): the extracted cell (capacitance only) driven from 0.5 V with 0.19 V a side through the followers' 50 ohm, each output on 20 fF.
 
 Drawing the cell changed the buffer. On the first floorplan the extracted chain gave -9.8 to 7.3 deg at ss: its wiring put 8 to 11 fF on each buffer node, where each stage's pole sits near 3.2 GHz. The buffer now has low-threshold nfets, 0.15 um long in stages 2 and 3, short tiled wiring, and its output stage coupled and self-biased as the gain stages (Artoq design failures, section 1.12).
 
-The driver takes its current from the bias block in the quadrature bench, as in the loop. The quadrature figures are listed in the following table, from the clean-clone CI run of revision 62a9e8e. "quadrature" is the driver on its tank, fed by the bias block, into the extracted cell (10 mismatch samples at 3.15 and 3.25 GHz); "network" is the cell alone in `signoff/phases.toml`.
+The driver takes its current from the bias block in the quadrature bench, as in the loop. The quadrature figures are listed in the following table, from the clean-clone CI run of revision cd23b38. "quadrature" is the driver on its tank, fed by the bias block, into the extracted cell (10 mismatch samples at 3.15 and 3.25 GHz); "network" is the cell alone in `signoff/phases.toml`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -112,11 +112,11 @@ The I/Q stretch row (within 1 deg) is missed at every corner. Threshold mismatch
 
 ## 4. Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its limit, corner, source and run; its table of electrical characteristics, `doc/characteristics.rst`, is written by `make datasheet` (`artoq/datasheet.py`) from the sign-off values of the clean-clone CI run of revision 62a9e8e.
+The datasheet, `doc/datasheet.rst`, gives every figure with its limit, corner, source and run; its table of electrical characteristics, `doc/characteristics.rst`, is written by `make datasheet` (`artoq/datasheet.py`) from the sign-off values of the clean-clone CI run of revision cd23b38.
 
 Every figure below names the run that made it and is a simulation of the transistor blocks on the kit's models, schematic but for the drawn cell `phases`, which is extracted (capacitance only) wherever a bench holds it, unless it is marked model (the loop model fitted to the blocks at that corner).
 
-The results are listed in the following table. Unless the run column says otherwise, each figure is from the clean-clone CI run of revision 62a9e8e (`make check`, whose `signoff run signoff/pll.toml` runs each bench at each corner): "vco", "quadrature", "ripple" (two copies of the driver and the cell on one tank, one supply rippled through 0.5 ohm, 2 nH and 100 pF of decoupling), "model", "gain", "loop", "logic" and "reset" are those benches. "drift" is `make drift` (figures first written in 1c4bb54) and "pump" is `make pump` (`runs/pump_mismatch.txt`, 1074147), both recorded before this revision's bias repairs, which kept the bias block's levels, and not rerun.
+The results are listed in the following table. Unless the run column says otherwise, each figure is from the clean-clone CI run of revision cd23b38 (`make check`, whose `signoff run signoff/pll.toml` runs each bench at each corner): "vco", "quadrature", "ripple" (two copies of the driver and the cell on one tank, one supply rippled through 0.5 ohm, 2 nH and 100 pF of decoupling), "model", "gain", "loop", "logic" and "reset" are those benches. "drift" is `make drift` (figures first written in 1c4bb54) and "pump" is `make pump` (`runs/pump_mismatch.txt`, 1074147), both recorded before this revision's bias repairs, which kept the bias block's levels, and not rerun.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -154,15 +154,15 @@ The results are listed in the following table. Unless the run column says otherw
 
 The ripple bench's edge shift misses its 2 ps stretch at tt and ss. The buffers' self-bias points follow the rail by 2.4 to 5.0 mV peak, since each settles in a few nanoseconds against the ripple's 100 ns, and each stage's delay follows them: ripple on the driver alone gives 0.09 ps and on the cell alone 2.69 ps at tt, most of it in the last two stages, which swing nearly rail to rail (runs by hand on the ripple bench's deck, before the bias repairs). Each copy's driver takes its current from a bias block on its own rail, so the rippled copy's current follows the ripple as the chip's would; the ideal 50 uA fed before gave 2.78, 3.27 and 1.85 ps.
 
-The model's jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions. Each typical model run draws `phase_noise.png` with its data beside it, stamped with the revision and the jitter figure; `plots/phase_noise.png` is the one of the CI run of 62a9e8e. The pump's share is the largest, 0.41 to 0.61 ps, then the oscillator's, 0.25 to 0.27 ps, the filter's, 0.11 to 0.17 ps, and the bias's, 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.20 and 1.24 at tt, 1.18 and 1.19 at ss, 1.11 and 1.13 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The vctrl node's capacitance comes from a transient charge step with the oscillator running at 0.54, 0.9 and 1.26 V: 0.60, 0.50 and 0.41 pF at tt, within 4% of an AC analysis, so C2 in all is 0.75, 0.65 and 0.56 pF; the model bench prints C2 and the tuning pair at each voltage beside its bandwidth and margin. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12, and at ff band 5, where it picks 6: both sit at a boundary. The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
+The model's jitter estimate comes from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the oscillator, pump, filter and bias through the loop's transfer functions. Each typical model run draws `phase_noise.png` with its data beside it, stamped with the revision and the jitter figure; `plots/phase_noise.png` is the one of the CI run of cd23b38. The pump's share is the largest, 0.41 to 0.61 ps, then the oscillator's, 0.25 to 0.27 ps, the filter's, 0.11 to 0.17 ps, and the bias's, 0.11 to 0.16 ps. The model carries the PFD and pump's charge a second of offset over the pump's current, measured on each side 30 ps late and early: 1.20 and 1.24 at tt, 1.18 and 1.19 at ss, 1.11 and 1.13 at ff (up and down leading), because the PFD ends the leading pulse later than the trailing one. The vctrl node's capacitance comes from a transient charge step with the oscillator running at 0.54, 0.9 and 1.26 V: 0.60, 0.50 and 0.41 pF at tt, within 4% of an AC analysis, so C2 in all is 0.75, 0.65 and 0.56 pF; the model bench prints C2 and the tuning pair at each voltage beside its bandwidth and margin. The model bench's band search at ss picks trim 13, where the oscillator bench picks 12, and at ff band 5, where it picks 6: both sit at a boundary. The drift figure is the largest move of the lock voltage at 0.54, 0.9 and 1.26 V, with band and trim searched at one temperature end and held at the other; ss covers 1.71 and 1.89 V, ff both supplies too.
 
-The whole transistor loop runs in the sign-off at every corner. The loop bench starts it at the corner's preset band, trim and lock voltage, both filter nodes there, with the reference 100 ps early, and runs 0.5 us (80,600 steps of at most 6.25 ps). A 20 ns pilot first predicts the run's minutes, which the bench prints beside the minutes measured, but never skips the run. From the whole run it prints the largest phase error over the last 20 reference cycles, the oscillator cycles counted on the saved tank in each feedback cycle, the mean frequency over the first ten feedback cycles less 3.2 GHz (signed so that a correction toward the initial error is positive; the feedback starts 99.7 ps late, so the oscillator must speed up), the supply power over the last 20 cycles and the mean vctrl over the last 100 ns. That vctrl must lie within 5 mV of the preset, or the preset is stale and the bench fails. In the CI run of 62a9e8e the loop ended 0.18, 1.04 and 1.61 mV from the presets (tt, ss, ff), in 10.1, 9.5 and 9.8 minutes on one core each with the rest of the sign-off beside them, against pilot predictions of 12.6, 9.8 and 22.8 minutes. The largest error in the last 20 cycles is the tail of the loop's overshoot: from the 100 ps start the error swings to -11, -14 and -21 ps near 300 ns and closes again at 0.3 to 0.6 ps a cycle, which at ff leaves 3.6 ps of margin. The presets are bands 3, 1 and 6 with trims 7, 12 and 4, the oscillator bench's calibration at each corner, and lock voltages 0.9271, 0.9459 and 1.0738 V, each the last 100 ns of a 0.5 us run of this work from the earlier preset (ff from a second run, its first estimate having been 22 mV off).
+The whole transistor loop runs in the sign-off at every corner. The loop bench starts it at the corner's preset band, trim and lock voltage, both filter nodes there, with the reference 100 ps early, and runs 0.5 us (80,600 steps of at most 6.25 ps). A 20 ns pilot first predicts the run's minutes, which the bench prints beside the minutes measured, but never skips the run. From the whole run it prints the largest phase error over the last 20 reference cycles, the oscillator cycles counted on the saved tank in each feedback cycle, the mean frequency over the first ten feedback cycles less 3.2 GHz (signed so that a correction toward the initial error is positive; the feedback starts 99.7 ps late, so the oscillator must speed up), the supply power over the last 20 cycles and the mean vctrl over the last 100 ns. That vctrl must lie within 5 mV of the preset, or the preset is stale and the bench fails. In the CI run of cd23b38 the loop ended 0.18, 1.04 and 1.61 mV from the presets (tt, ss, ff), in 10.2, 9.6 and 9.6 minutes on one core each with the rest of the sign-off beside them, against pilot predictions of 11.5, 11.5 and 22.0 minutes. The largest error in the last 20 cycles is the tail of the loop's overshoot: from the 100 ps start the error swings to -11, -14 and -21 ps near 300 ns and closes again at 0.3 to 0.6 ps a cycle, which at ff leaves 3.6 ps of margin. The presets are bands 3, 1 and 6 with trims 7, 12 and 4, the oscillator bench's calibration at each corner, and lock voltages 0.9271, 0.9459 and 1.0738 V, each the last 100 ns of a 0.5 us run of this work from the earlier preset (ff from a second run, its first estimate having been 22 mV off).
 
 The whole loop also prints its own reference spur, from the 100 MHz component of vctrl over its last 100 ns and the fitted band's gain at the lock voltage: -65.3, -70.0 and -61.2 dBc against the model bench's -73.2, -74.7 and -69.5. The gap is not a part the model leaves out. At 0.5 us the loop is still settling, and its pump delivers -1.16, -0.63 and -1.96 fC a cycle (printed beside the spur, from the filter's zero node rebuilt through R into C1); the 100 MHz ripple grows with that net charge. In runs by hand at tt (schematic, the drawn cell extracted) the model's PFD deck at the same net charges gave the loop's ripple, and at zero net charge the one effect the model leaves out, the tank's second harmonic on vctrl (18 mV peak, locked to the reference), moved the spur by -0.4 dB; the oscillator draws 2.2 nA from vctrl.
 
 The 20 mV pull-in, `make lock CORNER=C`, runs the whole loop for 1.0 us from 20 mV above the preset with the reference 100 ps early and records its figures in `runs/lock_C.txt`; the tt run draws `plots/lock_transient.png`. On revision 77916e6, whose circuits 4e87b2b keeps, it ended at 5.39 ps (tt), 22.05 ps (ss, still closing from the start's overshoot) and 1.59 ps (ff), with power 29.51, 23.98 and 38.03 mW, in 21.9, 20.8 and 22.7 minutes on one core, the three side by side with other runs beside them. `make power` (`runs/power.txt`, revision 4e87b2b) gives each block's share in the locked loop at tt and at ff's models with 1.89 V and 105 C (29.64 and 44.82 mW; the datasheet, section 6). `make cycles CORNER=C` runs the ten transistor cycles from lock with the feedback 50 ps late, which the sign-off no longer runs.
 
-The settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is (`plots/settling.png`, from the CI run of 62a9e8e). A non-finite cycle in either response is an error.
+The settling run, the fitted behavioural oscillator and dividers with the transistor PFD, pump, filter and bias, steps the reference by 50 ps beside a still copy of itself, and the response is their difference, as the model's is (`plots/settling.png`, from the CI run of cd23b38). A non-finite cycle in either response is an error.
 
 `make behavioural` closes the transistor PFD, pump, filter and bias on the behavioural oscillator and dividers. The first loop's -14 ps static offset there came from the behavioural feedback edge, which rose in 88 ps against the transistor divider's 39 ps: the PFD's flip-flop delays a slower clock edge by about 0.25 ps for each ps of rise. With a 43 ps edge the offset is -1.7 ps (behavioural oscillator at 190 MHz/V, schematic blocks, tt), and the settling run copies the feedback rise time measured on the transistor pilot.
 
@@ -174,7 +174,7 @@ The tests (the drawn cell's GDS from its script, pytest on the measurements, the
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of revision 62a9e8e (an empty HOME, beside the shared lock) on the 8-core machine, with nothing else running, took 16.0 minutes and 96.3 CPU minutes (GNU time, user and system). The drawn cell's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN, every row met but the fourteen fractional rows, which are not built yet and stand in `signoff/pending`; the faults check caught all three planted faults in 3.0 minutes. The PLL's spec check took 12.4 minutes. Its longest bench was the loop bench, 10.8 minutes at ff (the whole loop 9.8 minutes beside its fit and settling runs), then the flow, 5.4 minutes, and the model bench, 4.6 to 4.7 minutes and 4.6 to 5.0 CPU minutes a corner. Half the CPU sum plus the longest bench is 59.0 minutes, inside the 100 that lets a 2-core machine finish within CI's 120. The run before it, of 4e87b2b with three pull-in runs and a crossings sweep beside it, took 16.7 minutes and 91.4 CPU minutes with the same figures.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of revision cd23b38 (an empty HOME, beside the shared lock) on the 8-core machine, with nothing else running, took 15.6 minutes and 97.6 CPU minutes (GNU time, user and system). The drawn cell's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN, every row met but the fourteen fractional rows, which are not built yet and stand in `signoff/pending`; the faults check caught all three planted faults in 2.7 minutes. The PLL's spec check took 12.3 minutes. Its longest bench was the loop bench, 10.8 minutes at tt (the whole loop 10.2 minutes beside its fit and settling runs), then the flow, 4.8 minutes, and the model bench, 4.4 to 4.6 minutes and 4.4 to 4.8 CPU minutes a corner. Half the CPU sum plus the longest bench is 59.6 minutes, inside the 100 that lets a 2-core machine finish within CI's 120. Clean-clone runs of 4e87b2b, 62a9e8e and b44cacb gave the same figures but the ripple bench's (16.0 to 16.7 minutes, 91.4 to 96.3 CPU minutes).
 
 The main job runs the whole transistor loop from 20 mV above the preset for 1.0 us at one corner, records its figures in `runs/lock_CORNER.txt` and, at tt, draws `plots/lock_transient.png`:
 
