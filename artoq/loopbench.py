@@ -534,11 +534,18 @@ def first_correction(tank_time, tank, feedback, error):
     return math.copysign(1.0, error) * (mean - DIVIDE / REFERENCE_PERIOD), mean
 
 
-def whole_figures(waves, vdd, tref):
-    """Lock error, counts, correction, power and vctrl of a whole-loop run."""
-    figures = lock_figures(waves, vdd)
+def lock_window(waves, vdd):
+    """The last 100 ns, ending at the last reference edge."""
     last = last_offsets(waves, vdd, LAST_CYCLES)[0]
-    figures["vctrl_lock_v"] = mean_over(*waves[2], last[-1] - LOCK_WINDOW, last[-1])
+    return last[-1] - LOCK_WINDOW, last[-1]
+
+
+def whole_figures(waves, vdd, tref):
+    """Lock error, counts, correction, power and vctrl of a whole-loop run, with the
+    window of the last 100 ns."""
+    figures = lock_figures(waves, vdd)
+    figures["window"] = lock_window(waves, vdd)
+    figures["vctrl_lock_v"] = mean_over(*waves[2], *figures["window"])
     feedback = feedback_cycles(waves, vdd, tref)
     tank_time, tank = waves[4]
     figures["counts"] = cycle_counts(tank_time, tank, feedback)
@@ -550,12 +557,12 @@ def whole_figures(waves, vdd, tref):
     return figures
 
 
-def whole_spur(waves, vdd, gain):
-    """Reference spur of the whole loop from vctrl's ripple over its last 100 ns, by
+def whole_spur(waves, window, gain):
+    """Reference spur of the whole loop from vctrl's ripple over the window, by
     narrow-band FM with the fitted band's gain at the lock voltage."""
-    last = last_offsets(waves, vdd, LAST_CYCLES)[0]
+    start, stop = window
     time_axis, vctrl = waves[2]
-    keep = (time_axis >= last[-1] - LOCK_WINDOW) & (time_axis <= last[-1])
+    keep = (time_axis >= start) & (time_axis <= stop)
     return measure.spur_dbc(time_axis[keep], vctrl[keep], 1 / REFERENCE_PERIOD, gain)
 
 
@@ -571,17 +578,16 @@ def zero_node(time_axis, vctrl, resistor, capacitor):
     return zero
 
 
-def net_charge(waves, vdd, parameters):
-    """Net pump charge a reference cycle over the last 100 ns, from the charge held on
-    C1 (the zero node rebuilt from vctrl) and on C2."""
-    last = last_offsets(waves, vdd, LAST_CYCLES)[0]
-    start, stop = last[-1] - LOCK_WINDOW, last[-1]
+def net_charge(waves, window, parameters):
+    """Net pump charge a reference cycle over the window, from the charge held on C1
+    (the zero node rebuilt from vctrl) and on C2."""
+    start, stop = window
     time_axis, vctrl = waves[2]
     zero = zero_node(time_axis, vctrl, parameters.resistor, parameters.c1)
     held = parameters.c1 * zero + parameters.c2 * vctrl
     early = mean_over(time_axis, held, start - REFERENCE_PERIOD, start)
     late = mean_over(time_axis, held, stop - REFERENCE_PERIOD, stop)
-    return float((late - early) / (LOCK_WINDOW / REFERENCE_PERIOD))
+    return float((late - early) / ((stop - start) / REFERENCE_PERIOD))
 
 
 def report_whole(whole, vdd, preset):
@@ -603,10 +609,16 @@ def report_whole(whole, vdd, preset):
     return waves, figures
 
 
-def stale(figures, preset):
-    """Fail when the run's mean vctrl over its last 100 ns is off the preset."""
+def from_preset(figures, preset):
+    """The run's mean vctrl over its last 100 ns less the preset, printed."""
     moved = figures["vctrl_lock_v"] - preset["vlock"]
     print(f"vctrl_from_preset_mv = {moved * 1e3:.2f}")
+    return moved
+
+
+def stale(figures, preset):
+    """Fail when the run's mean vctrl over its last 100 ns is off the preset."""
+    moved = from_preset(figures, preset)
     if abs(moved) > STALE:
         raise LoopError(f"the preset is stale: vctrl settled at {figures['vctrl_lock_v']:.4f} V,"
                         f" {moved * 1e3:+.1f} mV from the preset {preset['vlock']:.4f} V; re-record"
@@ -714,9 +726,9 @@ def main():
     # Whole loop
     waves, figures = report_whole(whole, vdd, preset)
     gain = model.local_gains(parameters, preset["band"], at=(figures["vctrl_lock_v"],))[0]
-    print(f"whole_spur_dbc = {whole_spur(waves, vdd, gain):.2f}")
+    print(f"whole_spur_dbc = {whole_spur(waves, figures['window'], gain):.2f}")
     print(f"whole_gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"whole_net_charge_fc = {net_charge(waves, vdd, parameters) * 1e15:.3f}")
+    print(f"whole_net_charge_fc = {net_charge(waves, figures['window'], parameters) * 1e15:.3f}")
     stale(figures, preset)
     return 0
 
@@ -778,7 +790,7 @@ def standalone(corner, part, band=None, trim=None, vlock=None, stop=None):
         stop = stop or (PULL_IN_STOP if part == "pullin" else WHOLE)
         whole, _ = whole_loop(header, netlist, preset, folder / part, vdd, stop=stop, pull_in=pull_in)
         _, figures = report_whole(whole, vdd, preset)
-        print(f"vctrl_from_preset_mv = {(figures['vctrl_lock_v'] - preset['vlock']) * 1e3:.2f}")
+        from_preset(figures, preset)
     elif part == "cycles":
         run = Run(folder / "pilot", deck(header, netlist, preset, PILOT, 2 * PILOT))
         ten_cycles(header, netlist, preset, folder / "cycles", vdd, start_kick(run.wait(), vdd))

@@ -289,7 +289,7 @@ def test_whole_spur_reads_the_ripple_by_narrow_band_fm():
     time, _ = data[2]
     # 1 mV peak at 100 MHz with 200 MHz/V: 20 log10(0.2e6 / 2e8) = -60 dBc
     data[2] = (time, 0.926 + 1e-3 * np.sin(2 * np.pi * 1e8 * time))
-    assert loopbench.whole_spur(data, VDD, 200e6) == pytest.approx(-60.0, abs=0.2)
+    assert loopbench.whole_spur(data, loopbench.lock_window(data, VDD), 200e6) == pytest.approx(-60.0, abs=0.2)
 
 
 def test_net_charge_follows_the_held_charge():
@@ -303,7 +303,7 @@ def test_net_charge_follows_the_held_charge():
         expected = sign * (parameters.c1 + parameters.c2) * 1e-4
         tau = parameters.resistor * parameters.c1
         settled = 1 - np.exp(-(time[-1] - 100e-9) / tau)
-        assert loopbench.net_charge(data, VDD, parameters) == pytest.approx(expected * settled, rel=0.05)
+        assert loopbench.net_charge(data, loopbench.lock_window(data, VDD), parameters) == pytest.approx(expected * settled, rel=0.05)
 
 
 def test_zero_node_lags_a_step_by_its_time_constant():
