@@ -405,14 +405,15 @@ drawn, so the IP's area is not known yet.
 ========
 
 The tuning curves of every band at tt, at the oscillator bench's calibrated
-trim, are shown below (``make plots``, schematic). The grey band is the range
+trim, are shown below (``make plots`` on revision d53234c, schematic). The
+grey band is the range
 every corner must cover, and the locking band is drawn heavier.
 
 .. image:: ../plots/tuning_curves.png
 
 The lock transient of the whole transistor loop at tt is shown below
-(``make lock``, revision 77916e6, schematic blocks with the drawn cell
-extracted). It starts 20 mV above the lock voltage with the reference 100 ps
+(the run of ``make lock`` on revision 77916e6, whose circuits d53234c keeps,
+schematic blocks with the drawn cell extracted). It starts 20 mV above the lock voltage with the reference 100 ps
 early.
 
 .. image:: ../plots/lock_transient.png
@@ -432,7 +433,8 @@ in ``plots/phase_noise.txt``.
 .. image:: ../plots/phase_noise.png
 
 The drawn cell ``phases`` is shown below (``layout/picture.py`` from the GDS
-that ``layout/phases.py`` writes).
+that ``layout/phases.py`` writes, redrawn by ``make plots`` on revision
+d53234c).
 
 .. image:: ../plots/layout_phases.png
 
