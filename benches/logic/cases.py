@@ -4,12 +4,16 @@
 
 import cocotb
 import numpy as np
-from cocotb.triggers import FallingEdge
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from artoq import model
-from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, CONTROL, COUNT, IDENTITY, LOST, PARKED, PUMP,
-                     RELEASE, RELOCK, SEARCH, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE,
-                     TRIMMING, Checks, Loop, calibrated_trim, closest_band, shifted, signed8)
+import spread
+from artoq import model, modulator
+from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, BIAS, CONTROL, COUNT, DITHER, DOUBLER, FRACTIONAL,
+                     IDENTITY, INPUTS_AT_REST, LOCKED, LOST, MODE, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
+                     SPREAD, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE, TRIMMING, WINDOW, WINDOW_SPAN,
+                     Checks, Loop, calibrated_trim, closest_band, number, program, reference_clocks,
+                     shifted, signed8, word, write)
 
 LIMIT = 2500             # cycles to lock or park, 25 us
 HOLD_CYCLES = 200        # cycles watched after an outcome
@@ -724,6 +728,457 @@ async def reset_in_search(dut):
         result = (locked["band"], locked["trim"]) if locked else None
         checks.check("same_result", result == (closest_band(parameters), calibrated_trim(parameters)),
                      f"band and trim {result}")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+# ---------------------------------------------------------------- modulator
+
+FEEDBACK_PS = 5000       # 200 MHz, a plain clock into feedback
+FEEDBACK_LAG_PS = 1000   # its edges 1 ns after the reference's
+RUN_LIMIT = 400          # reference cycles from the MODE write to the modulator running
+COMPARED = 4000          # feedback cycles compared with the mirror
+MEAN_CYCLES = 1 << 15
+SPREAD_PERIODS = 3
+SUM_BOUND = 2.01         # MASH 1-1-1's running-sum error, cycles, with the dither's drift
+WORDS = [(16, 0), (16, 1), (15, 1 << 23), (15, (1 << 24) - 1), (15, (1 << 24) - 37), (16, 37),
+         (15, 0xC00000), (16, 0x400000)]
+
+
+def word_name(integer, fraction):
+    return f"word_{integer}_{fraction:06x}"
+
+
+class Stream:
+    """The logic with band and trim overridden and feedback a plain clock.
+
+    The sequence goes from the start step to release and locks on the clock, so a
+    fractional MODE runs the modulator from release on. The modulus is read after
+    every rising feedback edge.
+    """
+
+    def __init__(self, dut, period_ps=FEEDBACK_PS):
+        self.dut = dut
+        self.period_ps = period_ps
+        self.values = []
+        self.clocks = []
+
+    async def start(self):
+        dut = self.dut
+        for name, value in INPUTS_AT_REST:
+            getattr(dut, name).value = value
+        self.clocks = reference_clocks(dut)
+        cocotb.start_soon(self._feedback())
+        cocotb.start_soon(self._read())
+        await FallingEdge(dut.reference)
+        for _ in range(5):
+            await FallingEdge(dut.reference)
+        dut.reset_n.value = 1
+        for _ in range(3):
+            await FallingEdge(dut.reference)
+        await write(dut, BAND, 4)
+        await write(dut, TRIM, 8)
+        await write(dut, CONTROL, BAND_OVERRIDE | TRIM_OVERRIDE)
+
+    async def _feedback(self):
+        await Timer(FEEDBACK_LAG_PS, unit="ps")
+        clock = Clock(self.dut.feedback, self.period_ps, unit="ps")
+        self.clocks.append(clock)
+        clock.start()
+
+    async def _read(self):
+        while True:
+            await RisingEdge(self.dut.feedback)
+            await ReadOnly()
+            self.values.append(number(self.dut.modulus))
+
+    async def run(self, integer, fraction, mode, count):
+        """count values of the modulus from the clear at the MODE write, or None.
+
+        The clear holds the modulus at 32, so the stream starts at the first other
+        value after a 32.
+        """
+        mark = len(self.values)
+        await program(self.dut, integer, fraction, mode)
+        start = None
+        for _ in range(RUN_LIMIT):
+            await FallingEdge(self.dut.reference)
+            cleared = next((i for i in range(mark, len(self.values)) if self.values[i] == 32), None)
+            if cleared is not None:
+                start = next((i for i in range(cleared, len(self.values)) if self.values[i] != 32), None)
+            if start is not None:
+                break
+        if start is None:
+            return None
+        remaining = start + count - len(self.values)
+        if remaining > 0:
+            await Timer((remaining + 2) * self.period_ps, unit="ps")
+        return self.values[start:start + count]
+
+
+def compared(stream, w0, mode):
+    """(passed, detail) of a stream against the mirror's, cycle by cycle."""
+    if stream is None:
+        return False, "the modulator never ran"
+    expected = modulator.stream(w0, mode, len(stream))
+    wrong = [i for i, (got, want) in enumerate(zip(stream, expected)) if got != want]
+    if not wrong:
+        return True, f"{len(stream)} cycles equal"
+    first = wrong[0]
+    return False, (f"{len(wrong)} of {len(stream)} cycles differ, the first at {first}: "
+                   f"{stream[first]} against {int(expected[first])}")
+
+
+def corrections(stream, w0, mode):
+    """y of the stream past the latency, from the RTL's own values."""
+    values = np.array([value if value is not None else -99 for value in stream[modulator.LATENCY:]])
+    whole, _ = modulator.classic(w0, mode, len(values))
+    return values - whole
+
+
+async def words(dut, case, mode):
+    checks = Checks(case, [word_name(*pair) for pair in WORDS] + ["range", "locked_through", "outputs_known"])
+    try:
+        bench = Stream(dut)
+        await bench.start()
+        lowest, highest, unlocked = 0, 0, []
+        for integer, fraction in WORDS:
+            w0 = modulator.word(integer, fraction)
+            stream = await bench.run(integer, fraction, mode, COMPARED)
+            checks.check(word_name(integer, fraction), *compared(stream, w0, mode))
+            if stream is not None:
+                y = corrections(stream, w0, mode)
+                lowest, highest = min(lowest, int(y.min())), max(highest, int(y.max()))
+            if number(dut.locked) != 1 or number(dut.fractional) != 1:
+                unlocked.append(word_name(integer, fraction))
+        checks.check("range", -3 <= lowest and highest <= 4, f"y from {lowest} to {highest}")
+        checks.check("locked_through", not unlocked,
+                     "lost lock or left fractional mode: " + " ".join(unlocked) if unlocked else "")
+        missing = [name for name in ("modulus", "fractional", "doubler") if number(getattr(dut, name)) is None]
+        checks.check("outputs_known", not missing and None not in bench.values,
+                     "unknown: " + " ".join(missing) if missing else "")
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def modulator_words(dut):
+    """Each word's modulus stream against the mirror, dither off."""
+    await words(dut, "modulator_words", FRACTIONAL | DOUBLER)
+
+
+@cocotb.test()
+async def modulator_words_dither(dut):
+    await words(dut, "modulator_words_dither", FRACTIONAL | DOUBLER | DITHER)
+
+
+@cocotb.test()
+async def modulator_mean(dut):
+    """The running sum of the modulus stays within the quantiser's bound of the word's."""
+    checks = Checks("modulator_mean", ["mean", "mean_dither"])
+    try:
+        bench = Stream(dut)
+        await bench.start()
+        integer, fraction = word(3.17e9)
+        w0 = modulator.word(integer, fraction)
+        for name, mode in (("mean", FRACTIONAL | DOUBLER), ("mean_dither", FRACTIONAL | DOUBLER | DITHER)):
+            stream = await bench.run(integer, fraction, mode, MEAN_CYCLES + modulator.LATENCY)
+            if stream is None or None in stream:
+                checks.check(name, False, "the modulator never ran or left an unknown modulus")
+                continue
+            values = np.array(stream[modulator.LATENCY:], dtype=float)
+            target = w0 / 2 ** 24
+            error = np.cumsum(values - target)
+            ppm = (values.mean() - target) / target * 1e6
+            checks.check(name, np.max(np.abs(error)) <= SUM_BOUND,
+                         f"running sum within {np.max(np.abs(error)):.3f} cycles of the word's over "
+                         f"{values.size} cycles, mean {ppm:+.3f} ppm of N")
+    finally:
+        checks.save()
+
+
+async def spread_case(dut, case, mode, period_ps):
+    checks = Checks(case, ["stream", "depth", "rate"])
+    try:
+        bench = Stream(dut, period_ps)
+        await bench.start()
+        integer, fraction = 16, 0
+        w0 = modulator.word(integer, fraction)
+        half = modulator.half_period(bool(mode & DOUBLER))
+        stream = await bench.run(integer, fraction, mode, SPREAD_PERIODS * 2 * half + modulator.LATENCY)
+        checks.check("stream", *compared(stream, w0, mode))
+        try:
+            if stream is None or None in stream:
+                raise ValueError("the modulator never ran or left an unknown modulus")
+            depth, rate = spread.spread_figures(stream[modulator.LATENCY:], 1e12 / period_ps)
+        except ValueError as error:
+            depth = rate = None
+            detail = str(error)
+        checks.check("depth", depth is not None and 4900 <= depth <= 5100,
+                     f"{depth:.1f} ppm of N" if depth is not None else detail)
+        checks.check("rate", rate is not None and 30e3 <= rate <= 33e3,
+                     f"{rate / 1e3:.3f} kHz at {1e6 / period_ps:.0f} MHz feedback" if rate is not None else detail)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def modulator_spread(dut):
+    """Spread at 3.2 GHz: depth and rate measured on the RTL's own modulus at 200 MHz."""
+    await spread_case(dut, "modulator_spread", FRACTIONAL | DOUBLER | SPREAD, FEEDBACK_PS)
+
+
+@cocotb.test()
+async def modulator_spread_single(dut):
+    """The same without the doubler, at 100 MHz, with its half period of 1587."""
+    await spread_case(dut, "modulator_spread_single", FRACTIONAL | SPREAD, 2 * FEEDBACK_PS)
+
+
+# ---------------------------------------------------------------- fractional loop
+
+FRACTIONAL_LIMIT = 3000  # cycles to lock in fractional mode, 30 us
+CHANNEL_MODE = FRACTIONAL | DOUBLER | DITHER
+WINDOW_HOLD = 20         # cycles at vmid before the band step's release
+SLIP_WATCH = 500         # cycles watched for a false slip
+SLIP_REPORT = 6          # dropped pulse to lock_lost, cycles
+
+
+def channel_target(hertz, mode):
+    """Channel the search aims at: the word's, or the spread's centre."""
+    integer, fraction = word(hertz, bool(mode & DOUBLER))
+    w0 = modulator.word(integer, fraction)
+    if mode & SPREAD:
+        w0 -= modulator.depth(w0) / 2
+    compared = 200e6 if mode & DOUBLER else 100e6
+    return w0 / 2 ** 24 * compared
+
+
+def fractional_band(parameters, hertz, mode):
+    """Band that the model's search keeps for the channel's targets."""
+    from artoq import fractional
+    integer, fraction = word(hertz, bool(mode & DOUBLER))
+    targets = fractional.search_targets(modulator.word(integer, fraction), bool(mode & SPREAD))
+    band, _ = model.search_band(parameters, targets)
+    return band
+
+
+async def fractional_lock(loop, hertz, mode=CHANNEL_MODE, limit=FRACTIONAL_LIMIT):
+    """Channel programmed (the MODE write restarts the sequence); the record at lock, or None."""
+    integer, fraction = word(hertz, bool(mode & DOUBLER))
+    await loop.program(integer, fraction, mode)
+    written = len(loop.records)
+    record = await loop.until(lambda record: record["locked"] == 1 and record["index"] > written, limit)
+    await loop.cycles(4)
+    return record
+
+
+def in_mode(record, fractional):
+    return record is not None and record["fractional"] == int(fractional) and record["doubler"] == int(fractional)
+
+
+def late_after(loop, record):
+    """Modulus loads made before the logic produced them, after a record."""
+    return [index for index in loop.feed.late if record is not None and index >= record["index"]]
+
+
+async def search_channel(dut, case, hertz, mode=CHANNEL_MODE):
+    checks = Checks(case, ["band", "locked", "mode", "window_clear", "in_time", "lock_held", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        await loop.start()
+        locked = await fractional_lock(loop, hertz, mode)
+        await loop.cycles(HOLD_CYCLES)
+        expected = fractional_band(parameters, hertz, mode)
+        rows = loop.since_release()
+        released = next((row for previous, row in zip(rows, rows[1:])
+                         if previous["hold"] == 1 and row["hold"] == 0), None)
+        band = released["band"] if released else None
+        checks.check("band", band == expected,
+                     f"band {band} at release, the model's search for {channel_target(hertz, mode) / 1e6:.3f} MHz "
+                     f"{expected}")
+        checks.check("locked", locked is not None,
+                     f"{loop.microseconds(locked):.2f} us from reset, vctrl {locked['vctrl']:.3f} V" if locked else
+                     f"STATUS 0x{loop.status:02x}")
+        checks.check("mode", in_mode(locked, True), "fractional and doubler on at lock")
+        window = await loop.read(WINDOW)
+        checks.check("window_clear", window == 0, f"WINDOW 0x{window:02x}" if window is not None else "unknown")
+        late = late_after(loop, locked)
+        checks.check("in_time", locked is not None and not late,
+                     f"{len(late)} modulus loads after lock before the logic made them")
+        after = loop.records[locked["index"]:] if locked else []
+        checks.check("lock_held", bool(after) and all(row["locked"] == 1 and row["lock_lost"] == 0 for row in after),
+                     f"{len(after)} cycles after lock")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def fractional_3150(dut):
+    await search_channel(dut, "fractional_3150", 3.15e9)
+
+
+@cocotb.test()
+async def fractional_3200(dut):
+    await search_channel(dut, "fractional_3200", 3.2e9)
+
+
+@cocotb.test()
+async def fractional_3250(dut):
+    await search_channel(dut, "fractional_3250", 3.25e9)
+
+
+@cocotb.test()
+async def fractional_spread(dut):
+    """Spread on at 3.2 GHz: the search aims at the spread's centre."""
+    await search_channel(dut, "fractional_spread", 3.2e9, CHANNEL_MODE | SPREAD)
+
+
+# ---------------------------------------------------------------- window check
+
+async def window_case(dut, case, hertz, mode, drift):
+    """Every band moved by drift once the loop is released, as after a search at one
+    temperature end, so the lock point falls outside vmid +- 0.3 V."""
+    checks = Checks(case, ["outside_first", "band_stepped", "held_at_vmid", "locked_after_step",
+                           "inside", "window_register", "mode", "outputs_known"])
+    try:
+        parameters = nominal()
+        loop = Loop(dut, parameters)
+        loop.drifted = shifted(parameters, drift)
+        await loop.start()
+        if mode:
+            locked = await fractional_lock(loop, hertz, mode)
+        else:
+            locked = await lock(loop)
+        await loop.cycles(HOLD_CYCLES)
+        rows = loop.since_release()
+        searched = fractional_band(parameters, hertz, mode) if mode else closest_band(parameters)
+        towards = 1 if drift > 0 else -1
+        released = [row["index"] for previous, row in zip(rows, rows[1:]) if previous["hold"] == 1 and row["hold"] == 0]
+        second = released[-1] if len(released) >= 2 else None
+        first = released[-2] if second is not None else None
+        flagged = [row for row in loop.records[first:second] if row["window_low" if drift > 0 else "window_high"]] \
+            if first is not None else []
+        checks.check("outside_first", bool(flagged),
+                     f"{len(flagged)} cycles with vctrl beyond vmid {'-' if drift > 0 else '+'} {WINDOW_SPAN} V "
+                     "before the step")
+        bands = [row["band"] for row in loop.records[first:]] if first is not None else []
+        checks.check("band_stepped", bands and bands[0] == searched and bands[-1] == searched + towards
+                     and len(set(bands)) == 2,
+                     f"band {bands[0] if bands else None} to {bands[-1] if bands else None}, "
+                     f"searched {searched}, expected {searched + towards}")
+        held = None
+        if second is not None:
+            held = sum(1 for row in loop.records[first:second] if row["hold"] == 1)
+        checks.check("held_at_vmid", held is not None and abs(held - WINDOW_HOLD) <= 2,
+                     f"held {held} cycles between the two releases" if held is not None else
+                     f"{len(released)} releases")
+        early = [row["index"] for row in loop.records[loop.release_cycle:second or len(loop.records)]
+                 if row["locked"] == 1]
+        checks.check("locked_after_step", locked is not None and not early and second is not None
+                     and locked["index"] > second,
+                     f"lock {locked['index'] - second if locked and second else None} cycles after the second "
+                     f"release, {len(early)} locked cycles before it")
+        voltage = locked["vctrl"] if locked else None
+        checks.check("inside", voltage is not None and abs(voltage - parameters.vmid) < WINDOW_SPAN,
+                     f"vctrl {voltage:.3f} V at lock" if voltage is not None else "never locked")
+        expected = (0x01 if drift > 0 else 0x02) | 0x04
+        window = await loop.read(WINDOW)
+        checks.check("window_register", window == expected,
+                     f"WINDOW 0x{window:02x}, 0x{expected:02x} expected" if window is not None else "unknown")
+        checks.check("mode", in_mode(locked, bool(mode)), "fractional" if mode else "integer")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def window_integer(dut):
+    """Bands 110 MHz faster after the search: vctrl settles low, the code rises by one."""
+    await window_case(dut, "window_integer", 3.2e9, 0, 110e6)
+
+
+@cocotb.test()
+async def window_fractional(dut):
+    """Bands 90 MHz slower after the search at 3.2 GHz: vctrl settles high, the code falls by one."""
+    await window_case(dut, "window_fractional", 3.2e9, CHANNEL_MODE, -90e6)
+
+
+# ---------------------------------------------------------------- fractional slip
+
+async def fractional_slip(dut, case, duty):
+    """Locked in fractional mode with an uneven reference: no false slip; then one feedback
+    pulse dropped on the logic's input, and later a whole reference period of them."""
+    checks = Checks(case, ["locked", "no_false_slip", "pulse_caught", "period_caught", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal(), duty=duty)
+        await loop.start()
+        await loop.write(CONTROL, RELOCK)
+        locked = await fractional_lock(loop, 3.2e9)
+        checks.check("locked", in_mode(locked, True),
+                     f"{loop.microseconds(locked):.2f} us from reset" if locked else f"STATUS 0x{loop.status:02x}")
+        await loop.cycles(SLIP_WATCH)
+        watched = loop.records[locked["index"]:] if locked else []
+        checks.check("no_false_slip", bool(watched) and all(row["locked"] == 1 and row["lock_lost"] == 0
+                                                            for row in watched),
+                     f"{len(watched)} cycles at {duty:.0%} duty")
+
+        for name, pulses in (("pulse_caught", 1), ("period_caught", 2)):
+            again = await loop.until(lambda record: record["locked"] == 1, FRACTIONAL_LIMIT)
+            await loop.cycles(50)
+            drop = len(loop.records) + 5
+            loop.dropped[drop] = pulses
+            lost = await loop.until(lambda record: record["locked"] == 0, 40)
+            delay = lost["index"] - drop if lost else None
+            checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT and lost["lock_lost"] == 1,
+                         f"lock fell {delay} cycles after {pulses} dropped pulse{'s' if pulses > 1 else ''}"
+                         if lost else f"lock kept after {pulses} dropped pulse{'s' if pulses > 1 else ''}")
+        known(loop, checks)
+    finally:
+        checks.save()
+
+
+@cocotb.test()
+async def fractional_slip_45(dut):
+    await fractional_slip(dut, "fractional_slip_45", 0.45)
+
+
+@cocotb.test()
+async def fractional_slip_55(dut):
+    await fractional_slip(dut, "fractional_slip_55", 0.55)
+
+
+# ---------------------------------------------------------------- mode change
+
+@cocotb.test()
+async def mode_change(dut):
+    """MODE written while locked, integer to fractional and back: each write restarts the
+    sequence, lock returns in the new mode and lock_lost stays clear."""
+    checks = Checks("mode_change", ["locked_integer", "restarted", "locked_fractional", "restarted_back",
+                                    "locked_back", "never_lost", "outputs_known"])
+    try:
+        loop = Loop(dut, nominal())
+        await loop.start()
+        first = await lock(loop)
+        checks.check("locked_integer", in_mode(first, False))
+        await loop.cycles(100)
+
+        for restarted, locked_name, mode in (("restarted", "locked_fractional", CHANNEL_MODE),
+                                             ("restarted_back", "locked_back", 0)):
+            written = len(loop.records)
+            record = await fractional_lock(loop, 3.2e9, mode)
+            steps = [row["step"] for row in loop.records[written:]]
+            order = [step for i, step in enumerate(steps) if i == 0 or step != steps[i - 1]]
+            names = [STEP_NAMES[step] for step in order]
+            checks.check(restarted, names[-6:] == FULL_SEQUENCE and BIAS in order,
+                         " ".join(names))
+            checks.check(locked_name, in_mode(record, bool(mode)),
+                         f"{(record['index'] - written) * 1e-2:.2f} us after the write" if record else "no lock")
+            await loop.cycles(100)
+        checks.check("never_lost", all(row["lock_lost"] == 0 for row in loop.records) and not loop.status & 0x08,
+                     f"STATUS 0x{loop.status:02x}")
         known(loop, checks)
     finally:
         checks.save()

@@ -2,6 +2,7 @@
 # harness.py  Loop model closed around the logic in cocotb
 # ============================================================================
 
+import collections
 import dataclasses
 import json
 import os
@@ -14,19 +15,31 @@ from cocotb.utils import get_sim_time
 from artoq import model
 
 PERIOD_NS = 10
+PERIOD_PS = PERIOD_NS * 1000
 DETECTOR_CYCLES = 20          # peak detector settles in 200 ns
 OUTSIDE_DELAY_PS = 1000       # PFD window flop, about 1 ns after the edge
+DOUBLER_DELAY_PS = 2500       # doubler's delay line, a quarter period
+COMPARATOR_DELAY_PS = 3000    # window comparators on vctrl
+WINDOW_SPAN = 0.3             # comparator thresholds from vmid, V
 
 # Registers
 CONTROL, BAND, TRIM, AMPLITUDE, PUMP, STATUS, COUNT, IDENTITY = range(8)
+INTEGER, FRACTION0, FRACTION1, FRACTION2, MODE, WINDOW = range(8, 14)
 START, RELOCK, BAND_OVERRIDE, TRIM_OVERRIDE = 1, 2, 4, 8
+
+# MODE bits
+FRACTIONAL, DOUBLER, SPREAD, DITHER = 1, 2, 4, 8
 
 # Steps in STATUS[7:5]
 BIAS, STARTUP, TRIMMING, SEARCH, RELEASE, LOCKED, LOST, PARKED = range(8)
 STEP_NAMES = ("bias", "start", "trim", "search", "release", "locked", "lost", "parked")
 
 OUTPUTS = ("bias_enable", "oscillator_enable", "band", "trim", "amplitude", "pump",
-           "hold", "locked", "search_fail", "lock_fail", "lock_lost", "rdata")
+           "hold", "locked", "search_fail", "lock_fail", "lock_lost", "rdata",
+           "modulus", "fractional", "doubler")
+INPUTS_AT_REST = (("reset_n", 0), ("tap", 0), ("feedback", 0), ("high", 0), ("outside", 0),
+                  ("window_high", 0), ("window_low", 0), ("reference_delayed", 0),
+                  ("addr", STATUS), ("wdata", 0), ("write", 0))
 
 
 def number(handle):
@@ -39,6 +52,48 @@ def number(handle):
 
 def signed8(value):
     return value - 256 if value >= 128 else value
+
+
+def reference_clocks(dut, duty=0.5):
+    """The reference and its copy through the doubler's delay line, with one duty."""
+    high = {} if duty == 0.5 else {"period_high": duty * PERIOD_NS}
+    reference = Clock(dut.reference, PERIOD_NS, unit="ns", **high)
+    delayed = Clock(dut.reference_delayed, PERIOD_NS, unit="ns", **high)
+    reference.start()
+
+    async def late():
+        await Timer(DOUBLER_DELAY_PS, unit="ps")
+        delayed.start()
+
+    cocotb.start_soon(late())
+    return [reference, delayed]
+
+
+def word(hertz, doubler=True):
+    """(INT, FRAC) of the channel nearest hertz, against 200 MHz with the doubler."""
+    reference = 1e9 / PERIOD_NS
+    compared = 2 * reference if doubler else reference
+    value = round(hertz / compared * 2 ** 24)
+    return value >> 24, value & 0xFFFFFF
+
+
+async def write(dut, address, value, watched=STATUS):
+    """One register write, the bus then left on the watched address."""
+    await FallingEdge(dut.reference)
+    dut.addr.value = address
+    dut.wdata.value = value
+    dut.write.value = 1
+    await FallingEdge(dut.reference)
+    dut.write.value = 0
+    dut.addr.value = watched
+
+
+async def program(dut, integer, fraction, mode, watched=STATUS):
+    """INT, FRAC and then MODE, which takes the word and restarts the sequence."""
+    await write(dut, INTEGER, integer, watched)
+    for byte, address in enumerate((FRACTION0, FRACTION1, FRACTION2)):
+        await write(dut, address, (fraction >> (8 * byte)) & 0xFF, watched)
+    await write(dut, MODE, mode, watched)
 
 
 # ---------------------------------------------------------------- checks
@@ -68,6 +123,48 @@ class Checks:
                                          "passed": passed, "detail": detail}) + "\n")
 
 
+# ---------------------------------------------------------------- modulus
+
+class ModulusFeed:
+    """The logic's modulus, read just after each feedback rising edge, as the plant's source.
+
+    The value read after edge k sets cycle k+1, so the plant pops one value as each cycle
+    starts. A pulse dropped on the logic's input is still read, since the divider loads
+    what the logic holds. The plant runs a whole comparison period ahead, so when two
+    rising edges fall in one period the second needs a value the logic has not yet made;
+    the divider then takes the value the logic holds, the load is counted as late, and
+    the value read for it later is dropped, which keeps every later cycle on its own value.
+    """
+
+    def __init__(self):
+        self.queue = collections.deque()
+        self.held = 32
+        self.owed = 0
+        self.late = []              # record index of each late load
+        self.index = 0
+
+    def restart(self):
+        """Fed from here on: the next cycle takes the value the logic holds now."""
+        self.queue = collections.deque([self.held])
+        self.owed = 0
+
+    def __call__(self):
+        if self.queue:
+            return self.queue.popleft()
+        self.owed += 1
+        self.late.append(self.index)
+        return self.held
+
+    def read(self, value):
+        if value is None:
+            value = self.held
+        self.held = value
+        if self.owed:
+            self.owed -= 1
+        else:
+            self.queue.append(value)
+
+
 # ---------------------------------------------------------------- loop
 
 class Loop:
@@ -75,35 +172,45 @@ class Loop:
 
     At each rising reference edge the logic's outputs set the Plant, which is advanced one
     cycle; its feedback and tap edges are then driven at their own times (1 ps), the PFD's
-    window flag 1 ns after the edge and the peak detector's flag 200 ns late.
+    window flag 1 ns after the edge and the peak detector's flag 200 ns late. With the
+    logic's doubler on, the Plant is advanced to the falling reference edge and again,
+    at that edge, to the next rising one, so each call holds one PFD comparison. The
+    window comparators follow the Plant's vctrl at the end of each call, 3 ns late.
     """
 
-    def __init__(self, dut, parameters, tap_phase=0.0, tap_rate=1.0):
+    def __init__(self, dut, parameters, tap_phase=0.0, tap_rate=1.0, duty=None):
         self.dut = dut
         self.parameters = parameters
+        self.duty = parameters.reference_duty if duty is None else duty
+        self.high_ps = round(self.duty * PERIOD_PS)
         self.plant = model.Plant(parameters)
         self.plant.tap_phase = tap_phase
         self.plant.tap_rate = tap_rate
+        self.feed = ModulusFeed()
         self.records = []
         self.high_queue = [False] * DETECTOR_CYCLES
         self.swallowed = set()          # cycles whose feedback pulse is dropped
+        self.dropped = {}               # cycle -> pulses dropped from its first, doubler on
         self.outside_forced = None      # cycle index -> bool, ORed with the PFD
         self.high_forced = None         # (cycle index, detector flag) -> flag driven
+        self.drifted = None             # Parameters the Plant takes when hold first falls
         self.release_cycle = None
         self.tick = Event()
         self.unknown = set()
         self.watched = STATUS           # address held between bus accesses
         self.status = 0
         self.count = None
+        self.clocks = []
+        self._pulses = 0
+        self._inside = False
 
     # ------------------------------------------------ start and reset
 
     async def start(self):
         dut = self.dut
-        for name, value in (("reset_n", 0), ("tap", 0), ("feedback", 0), ("high", 0),
-                            ("outside", 0), ("addr", STATUS), ("wdata", 0), ("write", 0)):
+        for name, value in INPUTS_AT_REST:
             getattr(dut, name).value = value
-        Clock(dut.reference, PERIOD_NS, unit="ns").start()
+        self.clocks = reference_clocks(dut, self.duty)
         cocotb.start_soon(self._drive())
         await self.reset()
 
@@ -148,43 +255,100 @@ class Loop:
             plant.hold = bool(known["hold"]) or values["hold"] is None
             plant.pump_code = known["pump"]
             plant.enabled = bool(known["oscillator_enable"] and known["bias_enable"])
-            cycle = plant.cycle(now * 1e-12)
+            if self.drifted is not None and not plant.hold:
+                plant.parameters, self.drifted = self.drifted, None
+            fractional = bool(known["fractional"])
+            if fractional and plant.modulus is None:
+                self.feed.restart()
+            plant.modulus = self.feed if fractional else None
+            plant.fractional = fractional
+            plant.doubler = bool(known["doubler"])
 
             index = len(self.records)
-            self.high_queue.append(cycle.high)
-            high = self.high_queue.pop(0)
-            if self.high_forced is not None:
-                high = bool(self.high_forced(index, high))
-            outside = cycle.outside
-            if self.outside_forced is not None:
-                outside = outside or bool(self.outside_forced(index))
+            self.feed.index = index
+            if plant.doubler:
+                self._pulses += self.dropped.get(index, 0) + (index in self.swallowed)
+                falling = now + self.high_ps
+                first = plant.cycle(now * 1e-12, end=falling * 1e-12)
+                self._schedule(now, falling, first, index, first=True)
+                await FallingEdge(dut.reference)
+                second = plant.cycle(falling * 1e-12, end=(now + PERIOD_PS) * 1e-12)
+                self._schedule(falling, now + PERIOD_PS, second, index, first=False)
+                halves = [first, second]
+            else:
+                cycle = plant.cycle(now * 1e-12)
+                self._schedule(now, now + PERIOD_PS, cycle, index, first=True)
+                halves = [cycle]
 
+            last = halves[-1]
             record = dict(values)
             record.update(index=index, time=now * 1e-12, status=self.status,
-                          step=self.status >> 5, count=self.count, vctrl=cycle.vctrl,
-                          frequency=cycle.frequency, error=cycle.error,
-                          outside=outside, high=high, feedback_edges=len(cycle.feedback_edges))
+                          step=self.status >> 5, count=self.count, vctrl=last.vctrl,
+                          frequency=last.frequency, error=halves[0].error,
+                          errors=[half.error for half in halves],
+                          outside=self._outside, high=self._high,
+                          window_high=last.vctrl > self.parameters.vmid + WINDOW_SPAN,
+                          window_low=last.vctrl < self.parameters.vmid - WINDOW_SPAN,
+                          feedback_edges=sum(len(half.feedback_edges) for half in halves),
+                          late=len(self.feed.late))
             self.records.append(record)
-
-            # Edges and flags of this cycle
-            events = [(now + OUTSIDE_DELAY_PS, dut.outside, int(outside)),
-                      (now + OUTSIDE_DELAY_PS, dut.high, int(high))]
-            if index not in self.swallowed:
-                events += [(round(at * 1e12), dut.feedback, level) for at, level in cycle.feedback_edges]
-            events += [(round(at * 1e12), dut.tap, level) for at, level in cycle.tap_edges]
-            events.sort(key=lambda event: event[0])
-            cocotb.start_soon(self._play(now, events))
 
             tick, self.tick = self.tick, Event()
             tick.set()
 
-    @staticmethod
-    async def _play(now, events):
+    def _schedule(self, now, end, cycle, index, first):
+        """Drive one Plant call's edges and flags, each at its own time."""
+        dut = self.dut
+        events = []
+        if first:
+            self.high_queue.append(cycle.high)
+            high = self.high_queue.pop(0)
+            if self.high_forced is not None:
+                high = bool(self.high_forced(index, high))
+            self._high = high
+            self._outside = False
+            events.append((now + OUTSIDE_DELAY_PS, dut.high, int(high)))
+        outside = cycle.outside
+        if self.outside_forced is not None:
+            outside = outside or bool(self.outside_forced(index))
+        self._outside = self._outside or outside
+        events.insert(0, (now + OUTSIDE_DELAY_PS, dut.outside, int(outside)))
+
+        # Feedback; with the doubler on, whole pulses are dropped from the cycle's first
+        # rising edge, else every edge of a swallowed cycle
+        for at, level in cycle.feedback_edges:
+            moment = round(at * 1e12)
+            played = True
+            if self.plant.doubler:
+                if level == 1 and self._pulses:
+                    self._pulses -= 1
+                    self._inside, played = True, False
+                elif level == 0 and self._inside:
+                    self._inside, played = False, False
+            elif index in self.swallowed:
+                played = False
+            if played:
+                events.append((moment, dut.feedback, level))
+            if level == 1:
+                events.append((moment + 1, None, None))
+        events += [(round(at * 1e12), dut.tap, level) for at, level in cycle.tap_edges]
+
+        # Window comparators on vctrl
+        vmid = self.parameters.vmid
+        events.append((end + COMPARATOR_DELAY_PS, dut.window_high, int(cycle.vctrl > vmid + WINDOW_SPAN)))
+        events.append((end + COMPARATOR_DELAY_PS, dut.window_low, int(cycle.vctrl < vmid - WINDOW_SPAN)))
+        events.sort(key=lambda event: event[0])
+        cocotb.start_soon(self._play(now, events))
+
+    async def _play(self, now, events):
         for at, handle, level in events:
             delay = max(at, now + 1) - int(get_sim_time(unit="ps"))
             if delay > 0:
                 await Timer(delay, unit="ps")
-            handle.value = level
+            if handle is None:
+                self.feed.read(number(self.dut.modulus))
+            else:
+                handle.value = level
 
     # ------------------------------------------------ waiting
 
@@ -208,14 +372,10 @@ class Loop:
     # ------------------------------------------------ bus
 
     async def write(self, address, value):
-        dut = self.dut
-        await FallingEdge(dut.reference)
-        dut.addr.value = address
-        dut.wdata.value = value
-        dut.write.value = 1
-        await FallingEdge(dut.reference)
-        dut.write.value = 0
-        dut.addr.value = self.watched
+        await write(self.dut, address, value, self.watched)
+
+    async def program(self, integer, fraction, mode):
+        await program(self.dut, integer, fraction, mode, self.watched)
 
     async def read(self, address):
         """Register value, or None when unknown."""

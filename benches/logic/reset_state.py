@@ -6,11 +6,10 @@ import json
 import os
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from harness import OUTPUTS, PERIOD_NS, STATUS, number
+from harness import INPUTS_AT_REST, OUTPUTS, number, reference_clocks
 
 RESET_CYCLES = 5
 RUN_CYCLES = 1300        # through bias, start, trim and a search on a dead tap
@@ -31,10 +30,9 @@ async def reset_state(dut):
 
     try:
         # Inputs at rest; tap and feedback never toggle
-        for name, value in (("reset_n", 0), ("tap", 0), ("feedback", 0), ("high", 0),
-                            ("outside", 0), ("addr", STATUS), ("wdata", 0), ("write", 0)):
+        for name, value in INPUTS_AT_REST:
             getattr(dut, name).value = value
-        Clock(dut.reference, PERIOD_NS, unit="ns").start()
+        reference_clocks(dut)
 
         # In reset
         await Timer(1, unit="ns")

@@ -20,6 +20,7 @@ for folder in (ROOT, HERE):
 
 TOP = "calibration"
 SEED = 1
+CHANNELS = (3.15e9, 3.25e9)      # fractional range, N of 15.75 to 16.25 at 200 MHz
 
 LOGIC_CASES = [
     "nominal_lock", "bands_high", "bands_low",
@@ -30,6 +31,9 @@ LOGIC_CASES = [
     "dead_tap", "half_rate_tap",
     "slip", "relock", "slip_run_63", "slip_run_64", "slip_run_65", "slipping_loop", "outside_pattern", "outside_held",
     "amplitude_short", "high_never", "high_late", "high_glitch", "overrides", "reset_in_search",
+    "modulator_words", "modulator_words_dither", "modulator_mean", "modulator_spread", "modulator_spread_single",
+    "fractional_3150", "fractional_3200", "fractional_3250", "fractional_spread",
+    "window_integer", "window_fractional", "fractional_slip_45", "fractional_slip_55", "mode_change",
 ]
 
 
@@ -150,11 +154,12 @@ def reset():
 
 # ---------------------------------------------------------------- cold start
 
-def cold_start(parameters):
-    """Time from reset to lock (us) of the logic around a Parameters' loop.
+def cold_start(parameters, channel=None):
+    """Time from reset to lock (us) of the logic around a Parameters' loop, in
+    fractional mode at a channel (Hz) when one is given.
 
     Raises BenchError when the simulation can't run or the loop does not lock
-    within 40 us.
+    within 40 us, or locks in the wrong mode.
     """
     base = base_folder()
     base.mkdir(parents=True, exist_ok=True)
@@ -162,8 +167,10 @@ def cold_start(parameters):
     source = folder / "parameters.json"
     parameters.save(source)
     record = folder / "startup.json"
-    results, log = simulate(folder, "startup", ["cold_start"],
-                            {"LOOP_PARAMETERS": str(source), "STARTUP_RESULTS": str(record)})
+    environment = {"LOOP_PARAMETERS": str(source), "STARTUP_RESULTS": str(record)}
+    if channel is not None:
+        environment["LOOP_CHANNEL"] = repr(float(channel))
+    results, log = simulate(folder, "startup", ["cold_start"], environment)
     _, failed = failed_cases(results)
     if failed or not record.exists():
         raise BenchError(f"the cold start did not finish; see {log}")
@@ -172,11 +179,13 @@ def cold_start(parameters):
     if found["lock_time_us"] is None:
         raise BenchError(f"no lock within 40 us (band {found.get('band')}, trim {found.get('trim')}, "
                          f"STATUS 0x{found.get('status', 0):02x}); see {folder}")
+    if found.get("fractional") != int(channel is not None):
+        raise BenchError(f"locked with fractional {found.get('fractional')}; see {folder}")
     shutil.rmtree(folder, ignore_errors=True)
     return float(found["lock_time_us"])
 
 
-def cold(path):
+def cold(path, channel=None):
     from artoq import model
     if path is None:
         raise BenchError("cold needs --parameters FILE")
@@ -184,7 +193,9 @@ def cold(path):
         parameters = model.Parameters.load(path)
     except (OSError, ValueError, TypeError) as error:
         raise BenchError(f"can't read parameters from {path}: {error}") from error
-    print(f"lock_time_us = {cold_start(parameters):.3f}")
+    if channel is not None and not CHANNELS[0] <= channel <= CHANNELS[1]:
+        raise BenchError(f"channel {channel:.6g} Hz lies outside {CHANNELS[0]:.4g} to {CHANNELS[1]:.4g} Hz")
+    print(f"lock_time_us = {cold_start(parameters, channel):.3f}")
     return 0
 
 
@@ -194,13 +205,14 @@ def main():
     parser = argparse.ArgumentParser(description="Logic bench, reset test and cold start")
     parser.add_argument("bench", choices=("logic", "reset", "cold"))
     parser.add_argument("--parameters", help="Parameters JSON for the cold start")
+    parser.add_argument("--channel", type=float, help="fractional cold start at this output frequency, Hz")
     arguments = parser.parse_args()
     try:
         if arguments.bench == "logic":
             return logic()
         if arguments.bench == "reset":
             return reset()
-        return cold(arguments.parameters)
+        return cold(arguments.parameters, arguments.channel)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
