@@ -58,6 +58,16 @@ class Parameters:
     setpoint: float = 0.45
     vmid: float = 0.9
 
+    # Fractional mode; the planned values until their blocks are drawn
+    reference_duty: float = 0.5         # reference high time over its period
+    doubler_delay: float = 2.5e-9       # doubler's delay line, planned, s
+    prescaler_delay: float = 60e-12     # 2/3 cell, oscillator edge to its output, planned, s
+    divider_delay: float = 150e-12      # divider output retimed by the prescaler, planned, s
+    r3: float = 13.3e3                  # third pole's series resistor to the oscillator, planned, ohm
+    c3: float = 0.3e-12                 # third pole's capacitor, counted in c2, planned, F
+    offset_current: float = 9e-6        # drawn from vctrl in fractional mode, planned, A
+    fractional_scale: float = 0.5       # pump current in fractional mode over its code's
+
     def __post_init__(self):
         for name in ARRAYS:
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
@@ -68,6 +78,10 @@ class Parameters:
         for name in ("pump_up", "pump_down", "pump_leakage"):
             if getattr(self, name).shape != self.pump_controls.shape:
                 raise ValueError(f"{name} must match pump_controls")
+        if not 0 < self.c3 < self.c2 or self.r3 <= 0:
+            raise ValueError("the third pole needs r3 > 0 and 0 < c3 < c2")
+        if not 0 < self.reference_duty < 1:
+            raise ValueError("the reference duty must lie between 0 and 1")
 
     def save(self, path):
         record = dataclasses.asdict(self)
@@ -161,6 +175,36 @@ class Cycle:
     error: float = math.nan             # fb rising edge less this cycle's reference edge, s
 
 
+class _Filter:
+    """One configuration of the filter and tuning path in modal form: the pump feeds
+    node `pump`, the tuning pair sits behind node `oscillator`, and node `tuning` is the
+    pair's own state."""
+
+    def __init__(self, system, pump, oscillator, tuning, capacitance, period, share):
+        rates, vectors = np.linalg.eig(system)
+        if np.max(np.abs(rates.imag)) > 0 or np.linalg.cond(vectors) > 1e8:
+            raise ValueError("filter and tuning poles coincide; the modal form does not apply")
+        rates = rates.real
+        vectors = vectors.real
+        inverse = np.linalg.inv(vectors)
+        feed = np.zeros(len(system))
+        feed[pump] = 1 / capacitance
+        self.size = len(system)
+        self.vectors = vectors
+        self.inverse = inverse
+        self.rates = [float(rate) if abs(rate) * period > 1e-12 else 0.0 for rate in rates]
+        self.input = [float(value) for value in inverse @ feed]
+        self.vctrl_row = [float(value) for value in vectors[pump]]
+        self.seen_row = [float(value) for value in share * vectors[oscillator] + (1 - share) * vectors[tuning]]
+
+    def modes_for(self, voltages):
+        voltages = np.array(np.broadcast_to(np.asarray(voltages, dtype=float), (self.size,)))
+        return [float(value) for value in self.inverse @ voltages]
+
+    def voltages(self, modes):
+        return self.vectors @ np.asarray(modes, dtype=float)
+
+
 class Plant:
     """Oscillator, dividers, tri-state PFD, pump and filter, advanced edge by edge.
 
@@ -173,6 +217,16 @@ class Plant:
     8/tap_rate). Started at phase 0, the plant's first fb edge comes after 32 cycles, which is
     where a first reference edge puts it in lock. A reference edge must not come before the
     plant's own time, the end of the last cycle.
+
+    With `fractional` set, R3 takes C3 off vctrl and the oscillator sits behind it, the
+    pump runs at fractional_scale of its code's current, and offset_current is drawn from
+    vctrl so that the reference leads in every cycle. The state becomes [vctrl on C2 - C3,
+    C1, C3, tuning state], charge kept across the switch. `modulus`, when given, is called
+    as each feedback cycle starts (at its rising edge) and returns that cycle's length in
+    oscillator cycles; fb falls half of it after it rises. With `doubler` set, a cycle is
+    half a reference period unless its end is given, since the PFD compares at both
+    reference edges. The divider's delays are left out of the edges: a fixed delay of every
+    fb edge only moves the lock phase, and the linear loop counts them.
     """
 
     def __init__(self, parameters, vctrl=None, time=0.0, phase=0.0):
@@ -187,11 +241,17 @@ class Plant:
         self.hold = False
         self.pump_code = 1
         self.enabled = True
+        self.doubler = False
+        self.modulus = None
         self.tap_phase = 0.0
         self.tap_rate = 1.0
         self.time = float(time)
         self.phase = float(phase)
         self.tap_level = False
+        self.trace = None
+        self._fractional = False
+        self._rising = None
+        self._falling = None
 
         # PFD
         self.up = False
@@ -208,34 +268,61 @@ class Plant:
         self._pump_down = _Table(p.pump_controls, p.pump_down)
         self._leakage = _Table(p.pump_controls, p.pump_leakage)
 
-        # Filter and tuning modes
+        # Filter and tuning modes: integer, then with the third pole
         tuning = p.tuning_resistance * (p.tuning_series + p.tuning_varactor)
         share = p.tuning_series / (p.tuning_series + p.tuning_varactor) if tuning > 0 else 1.0
         a2 = 1 / (p.resistor * p.c2)
         a1 = 1 / (p.resistor * p.c1)
         pole = 1 / tuning if tuning > 0 else 0.0
         system = np.array([[-a2, a2, 0.0], [a1, -a1, 0.0], [pole, 0.0, -pole]])
-        rates, vectors = np.linalg.eig(system)
-        if np.max(np.abs(rates.imag)) > 0 or np.linalg.cond(vectors) > 1e8:
-            raise ValueError("filter and tuning poles coincide; the modal form does not apply")
-        rates = rates.real
-        vectors = vectors.real
-        inverse = np.linalg.inv(vectors)
-        self._rates = [float(rate) if abs(rate) * self.period > 1e-12 else 0.0 for rate in rates]
-        self._input = [float(value) for value in inverse @ np.array([1 / p.c2, 0.0, 0.0])]
-        self._vctrl_row = [float(value) for value in vectors[0]]
-        self._seen_row = [float(value) for value in share * vectors[0] + (1 - share) * vectors[2]]
-        self._inverse = inverse
-        self._modes_at_vmid = self._modes_for(p.vmid)
+        self._integer = _Filter(system, 0, 0, 2, p.c2, self.period, share)
+        side = p.c2 - p.c3
+        b2, b3, a3 = 1 / (p.resistor * side), 1 / (p.r3 * side), 1 / (p.r3 * p.c3)
+        system = np.array([[-b2 - b3, b2, b3, 0.0], [a1, -a1, 0.0, 0.0],
+                           [a3, 0.0, -a3, 0.0], [0.0, 0.0, pole, -pole]])
+        self._third = _Filter(system, 0, 2, 3, side, self.period, share)
+        self._use(self._integer)
         self.modes = self._modes_for(p.vmid if vctrl is None else float(vctrl))
 
     # ------------------------------------------------ state
 
+    def _use(self, configuration):
+        self._filter = configuration
+        self._rates = configuration.rates
+        self._input = configuration.input
+        self._vctrl_row = configuration.vctrl_row
+        self._seen_row = configuration.seen_row
+        self._modes_at_vmid = self._modes_for(self.parameters.vmid)
+
     def _modes_for(self, voltage):
-        return [float(value) for value in self._inverse @ np.full(3, voltage)]
+        return self._filter.modes_for(voltage)
+
+    @property
+    def fractional(self):
+        return self._fractional
+
+    @fractional.setter
+    def fractional(self, value):
+        """Switch the third pole in or out. Charge is kept: switched in, C3 starts at
+        vctrl; switched out, C3 and C2 - C3 share their charge."""
+        value = bool(value)
+        if value == self._fractional:
+            return
+        p = self.parameters
+        nodes = self._filter.voltages(self.modes)
+        if value:
+            nodes = [nodes[0], nodes[1], nodes[0], nodes[2]]
+            self._use(self._third)
+        else:
+            shared = ((p.c2 - p.c3) * nodes[0] + p.c3 * nodes[2]) / p.c2
+            nodes = [shared, nodes[1], nodes[3]]
+            self._use(self._integer)
+        self._fractional = value
+        self.modes = self._modes_for(nodes)
 
     @property
     def vctrl(self):
+        """The pump's node, which the window comparators watch."""
         return sum(row * mode for row, mode in zip(self._vctrl_row, self.modes))
 
     @property
@@ -253,6 +340,9 @@ class Plant:
         voltage = self.vctrl
         scale = PUMP_SCALE[self.pump_code]
         current = self._leakage(voltage)
+        if self._fractional:
+            scale *= self.parameters.fractional_scale
+            current -= self.parameters.offset_current
         if self.up:
             current += scale * self._pump_up(voltage)
         if self.down:
@@ -281,6 +371,28 @@ class Plant:
 
     # ------------------------------------------------ segments
 
+    def _counted(self):
+        """True when fb follows a modulus source or the fractional divider, whose edges
+        are kept as the phases of the next rise and fall; else fb is the fixed divide."""
+        if self.modulus is None and not self._fractional:
+            self._rising = self._falling = None
+            return False
+        if self._rising is None:
+            divide = self.parameters.divide
+            self._rising = divide * (math.floor(self.phase / divide) + 1.0)
+            self._falling = self._rising - divide / 2
+            if self._falling <= self.phase:
+                self._falling = None
+        return True
+
+    def _next_modulus(self):
+        if self.modulus is None:
+            return float(self.parameters.divide)
+        length = self.modulus()
+        if not (isinstance(length, (int, np.integer)) and length > 0):
+            raise ValueError(f"the modulus source gave {length!r}, not a positive whole number of cycles")
+        return float(length)
+
     def _advance(self, stop, cycle):
         """Integrate to stop, or to the first fb rising edge that the PFD acts on.
         Returns the time of that edge, or None."""
@@ -295,8 +407,8 @@ class Plant:
         if self.enabled:
             steps = max(1, math.ceil(duration / self.substep))
             offsets = np.linspace(0.0, duration, steps + 1)
-            rates = np.interp(self._seen_over(offsets, current),
-                              self.parameters.controls, self.parameters.bands[self.band])
+            seen = self._seen_over(offsets, current)
+            rates = np.interp(seen, self.parameters.controls, self.parameters.bands[self.band])
             phases = np.empty_like(offsets)
             phases[0] = self.phase
             np.cumsum(0.5 * (rates[1:] + rates[:-1]) * np.diff(offsets), out=phases[1:])
@@ -304,15 +416,26 @@ class Plant:
 
             # Cut at the next fb rising edge where the PFD listens for one
             listening = not self.down and self.reset_end is None
-            divide = self.parameters.divide
-            rising = divide * (math.floor(self.phase / divide) + 1.0)
+            counted = self._counted()
+            if counted:
+                rising = self._rising
+            else:
+                divide = self.parameters.divide
+                rising = divide * (math.floor(self.phase / divide) + 1.0)
             if listening and phases[-1] >= rising:
                 duration = float(np.interp(rising, phases, offsets))
                 keep = offsets < duration
+                if self.trace is not None:
+                    seen = np.append(seen[keep], np.interp(duration, offsets, seen))
                 offsets = np.append(offsets[keep], duration)
                 phases = np.append(phases[keep], rising)
                 feedback_time = self.time + duration
-            self._record(offsets, phases, cycle)
+            if counted:
+                self._record_counted(offsets, phases, cycle)
+            else:
+                self._record(offsets, phases, cycle)
+            if self.trace is not None:
+                self.trace.extend(zip((self.time + offsets).tolist(), seen.tolist()))
             self.phase = float(phases[-1])
 
         self.modes = self._modes_after(duration, current)
@@ -327,6 +450,28 @@ class Plant:
         for m in range(math.floor(first / half) + 1, math.floor(last / half) + 1):
             at = self.time + float(np.interp(half * m, phases, offsets))
             cycle.feedback_edges.append((at, int(m % 2 == 0)))
+        self._record_tap(offsets, phases, cycle)
+
+    def _record_counted(self, offsets, phases, cycle):
+        last = phases[-1]
+        while True:
+            if self._falling is not None and self._falling <= last:
+                at = self.time + float(np.interp(self._falling, phases, offsets))
+                cycle.feedback_edges.append((at, 0))
+                self._falling = None
+            elif self._rising <= last:
+                at = self.time + float(np.interp(self._rising, phases, offsets))
+                cycle.feedback_edges.append((at, 1))
+                length = self._next_modulus()
+                self._falling = self._rising + length / 2
+                self._rising += length
+            else:
+                break
+        self._record_tap(offsets, phases, cycle)
+
+    def _record_tap(self, offsets, phases, cycle):
+        first, last = phases[0], phases[-1]
+        half = self.parameters.divide / 2
         if self.tap_rate > 0:
             spacing = half / 2 / self.tap_rate
             shift = half * self.tap_phase
@@ -397,14 +542,18 @@ class Plant:
             elif self.reset_end is not None and self.time >= self.reset_end:
                 self._pulse_ended(cycle)
 
-    def cycle(self, reference_edge):
-        """Advance to reference_edge + one reference period, with that reference edge."""
+    def cycle(self, reference_edge, end=None):
+        """Advance to end, with the PFD's reference edge at reference_edge. The end is one
+        reference period on by default, half of one with the doubler on."""
         if reference_edge < self.time - 1e-15:
             raise ValueError(f"reference edge at {reference_edge:.6e} s precedes the plant at {self.time:.6e} s")
+        if end is None:
+            end = reference_edge + (self.period / 2 if self.doubler else self.period)
+        elif not end > reference_edge:
+            raise ValueError(f"cycle end at {end:.6e} s is not after its reference edge at {reference_edge:.6e} s")
         cycle = Cycle()
         self._run(reference_edge, cycle)
         self._reference_edge(cycle, reference_edge)
-        end = reference_edge + self.period
         self._run(end, cycle)
 
         # Pulse still running at the end

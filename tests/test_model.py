@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -357,3 +358,131 @@ def test_spur_of_a_known_ripple_at_the_model_gain(nominal):
     vctrl = 0.97 + 0.5e-3 * np.sin(2 * np.pi * time / PERIOD)
     expected = 20 * np.log10(gain * 0.5e-3 / (2 * 100e6))
     assert measure.spur_dbc(time, vctrl, 100e6, gain) == pytest.approx(expected, abs=0.02)
+
+
+# ---------------------------------------------------------------- integer results kept
+
+def test_integer_step_response_unchanged(nominal):
+    saved = np.loadtxt("tests/cases/integer_step.txt")
+    voltage = model.lock_voltage(nominal, 3)
+    for column, step in enumerate((50e-12, -50e-12)):
+        response = model.step_response(nominal, 3, voltage, step=step, cycles=300)
+        assert np.array_equal(response, saved[:, column])
+
+
+def test_integer_acquisition_unchanged(nominal):
+    saved = np.loadtxt("tests/cases/integer_acquire.txt")
+    plant = model.Plant(nominal, vctrl=model.lock_voltage(nominal, 3) + 0.05)
+    plant.band = 3
+    for k, row in enumerate(saved):
+        cycle = plant.cycle(10e-9 * (k + 1))
+        rises = rising(cycle)
+        assert (0.0 if math.isnan(cycle.error) else cycle.error) == row[0]
+        assert cycle.vctrl == row[1]
+        assert (len(cycle.feedback_edges), len(cycle.tap_edges)) == (row[2], row[3])
+        assert (rises[0] if rises else 0.0) == row[4]
+
+
+def test_old_parameters_load_with_the_planned_values(nominal, tmp_path):
+    path = tmp_path / "old.json"
+    nominal.save(path)
+    record = json.loads(path.read_text())
+    for name in ("reference_duty", "doubler_delay", "prescaler_delay", "divider_delay", "r3", "c3",
+                 "offset_current", "fractional_scale"):
+        del record[name]
+    path.write_text(json.dumps(record))
+    loaded = model.Parameters.load(path)
+    assert loaded.reference_duty == 0.5
+    assert loaded.fractional_scale == 0.5
+    assert loaded.c3 == nominal.c3 and loaded.r3 == nominal.r3
+
+
+def test_third_pole_must_fit_in_c2(nominal):
+    with pytest.raises(ValueError):
+        dataclasses.replace(nominal, c3=nominal.c2)
+
+
+# ---------------------------------------------------------------- fractional controls
+
+def fractional_plant(parameters, band=3, source=None):
+    plant = model.Plant(parameters, vctrl=model.lock_voltage(parameters, band))
+    plant.band = band
+    plant.fractional = True
+    plant.doubler = True
+    plant.modulus = source if source is not None else (lambda: 16)
+    start = 16 / model.frequency(parameters, band, plant.seen)
+    return plant, start
+
+
+def test_offset_current_sets_the_reference_lead(nominal):
+    # Settled lead is Ioff T / (Icp scale), 9 uA x 5 ns / 50 uA = 0.9 ns
+    plant, start = fractional_plant(nominal)
+    errors = [plant.cycle(start + k * PERIOD / 2).error for k in range(3000)]
+    assert np.allclose(errors[-50:], 0.9e-9, rtol=0.01)
+
+
+def test_offset_sign_keeps_the_reference_leading(nominal):
+    plant, start = fractional_plant(dataclasses.replace(nominal, offset_current=-9e-6))
+    errors = [plant.cycle(start + k * PERIOD / 2).error for k in range(3000)]
+    assert np.allclose(errors[-50:], -0.9e-9, rtol=0.01)
+
+
+def test_modulus_source_sets_the_next_cycle(nominal):
+    lengths = [15, 17, 16, 14, 18] * 200
+    given = iter(lengths)
+    plant, start = fractional_plant(nominal, source=lambda: next(given))
+    cycles = [plant.cycle(start + k * PERIOD / 2) for k in range(600)]
+    rises = np.array([time for cycle in cycles for time in rising(cycle)])
+    spacing = np.diff(rises) * model.frequency(nominal, 3, plant.seen)
+
+    # The first rise ends the fixed cycle; the source's first value sets the one after it
+    assert np.allclose(spacing[400:500], lengths[400:500], atol=0.05)
+
+
+def test_feedback_falls_half_its_cycle_after_rising(nominal):
+    given = iter([17] * 2000)
+    plant, start = fractional_plant(nominal, source=lambda: next(given))
+    cycles = [plant.cycle(start + k * PERIOD / 2) for k in range(400)]
+    edges = [edge for cycle in cycles for edge in cycle.feedback_edges][-40:]
+    levels = [level for _, level in edges]
+    assert levels == [levels[0], 1 - levels[0]] * 20
+    times = np.array([time for time, _ in edges])
+    high = [later - earlier for (earlier, level), (later, _) in zip(edges, edges[1:]) if level]
+    assert np.allclose(np.array(high) * model.frequency(nominal, 3, plant.seen), 8.5, atol=0.05)
+    assert times.size == 40
+
+
+def test_bad_modulus_fails(nominal):
+    plant, start = fractional_plant(nominal, source=lambda: 16.5)
+    with pytest.raises(ValueError):
+        for k in range(40):
+            plant.cycle(start + k * PERIOD / 2)
+
+
+def test_third_pole_switch_keeps_charge(nominal):
+    plant = model.Plant(nominal, vctrl=0.8)
+    plant.fractional = True
+    assert plant.vctrl == pytest.approx(0.8) and plant.seen == pytest.approx(0.8)
+    plant.modes = plant._filter.modes_for([0.7, 0.8, 1.0, 0.9])
+    plant.fractional = False
+    shared = ((nominal.c2 - nominal.c3) * 0.7 + nominal.c3 * 1.0) / nominal.c2
+    assert plant.vctrl == pytest.approx(shared, abs=1e-12)
+
+
+def test_fractional_pump_runs_at_half_current(nominal):
+    plant = model.Plant(nominal, vctrl=0.9)
+    plant.up = True
+    full = plant._current()
+    plant.fractional = True
+    assert plant._current() == pytest.approx(0.5 * full - nominal.offset_current)
+
+
+def test_cycle_end_given_and_checked(nominal):
+    plant, start = fractional_plant(nominal)
+    plant.cycle(start, end=start + 4.5e-9)
+    assert plant.time == pytest.approx(start + 4.5e-9)
+    with pytest.raises(ValueError):
+        plant.cycle(start + 5e-9, end=start + 5e-9)
+    plant.doubler = False
+    plant.cycle(start + 5e-9)
+    assert plant.time == pytest.approx(start + 15e-9)
