@@ -1006,7 +1006,8 @@ async def search_channel(dut, case, hertz, mode=CHANNEL_MODE):
         checks.check("window_clear", window == 0, f"WINDOW 0x{window:02x}" if window is not None else "unknown")
         late = late_after(loop, locked)
         checks.check("in_time", locked is not None and not late,
-                     f"{len(late)} modulus loads after lock before the logic made them")
+                     f"{len(late)} modulus loads after lock before the logic made them, "
+                     f"{len(loop.feed.late)} in the whole run")
         after = loop.records[locked["index"]:] if locked else []
         checks.check("lock_held", bool(after) and all(row["locked"] == 1 and row["lock_lost"] == 0 for row in after),
                      f"{len(after)} cycles after lock")
