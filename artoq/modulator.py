@@ -22,7 +22,7 @@ import numpy as np
 
 FRACTION_BITS = 24
 MODULUS = 1 << FRACTION_BITS
-LATENCY = 6
+LATENCY = 42
 INTEGER_MODULUS = 32
 
 # MODE register bits
@@ -154,6 +154,21 @@ def stream(w0, mode, count):
     part, correction = classic(w0, mode, max(count - LATENCY, 0))
     late = np.full(min(count, LATENCY), integer, dtype=np.int64)
     return np.concatenate([late, part + correction]) & 63
+
+
+def band_targets(w0, mode):
+    """Band search's trial and check targets, both-edge tap counts.
+
+    32 N and 64 N rounded (16 N and 32 N without the doubler), N the word or,
+    with the spread, its centre W0 - D/2; 512 and 1024 in integer mode.
+    """
+    if not mode & FRACTIONAL:
+        return 512, 1024
+    twice_centre = 2 * int(w0) - (depth(w0) if mode & SPREAD else 0)
+    shift = 19 if mode & DOUBLER else 20
+    check = (twice_centre + (1 << (shift - 1))) >> shift
+    trial = (twice_centre + (1 << shift)) >> (shift + 1)
+    return min(trial, 2047), min(check, 2047)
 
 
 def mean_ratio(w0, mode, count):

@@ -2,20 +2,26 @@
 // modulator.sv  MASH 1-1-1 with spread and dither, feedback clocked
 // ============================================================================
 
-// Every sum is split into 12-bit slices, each a cycle after the one below
-// it, so no carry chain is longer than 12 bits at the feedback's 3.75 ns.
-// Slot k of the pipeline handles cycle n's data on the k-th edge after n.
+// Bit-level pipeline: bit k of every sum is added a cycle after bit k-1,
+// so each flop sees one full adder in the feedback's 3.75 ns; a 4-bit
+// ripple already misses at the slow corner. Slot s handles cycle n's bit
+// on edge s + n of the run.
 //
-//   slot 0  spread counter, offset bits [7:0]
-//   slot 1  offset [19:8], dither LFSR, stage 1 low
-//   slot 2  offset [31:20], stage 1 high, stage 2 low
-//   slot 3  offset [37:32] (the integer), stage 2 high, stage 3 low
-//   slot 4  stage 3 high
-//   slot 5  cancellation network
-//   slot 6  modulus
+//   slots 0-37   offset register v, bit s in slot s
+//   slots 8-31   stage 1 input, bit i gated into a flop in slot i + 8
+//   slots 9-32   stage 1, bit i in slot i + 9; stage 2 one slot later,
+//                stage 3 two slots later
+//   slots 34-35  cancellation network, y
+//   slots 36-41  modulus = P + y, bit k in slot 36 + k
+//   slot 42      modulus aligned and driven
 //
 // The offset is kept as v = 256 W0 + 255 - offset, whose bits [37:8] are
-// W = W0 - (offset >> 8) with no subtractor.
+// W = W0 - (offset >> 8) with no subtractor. Every adder runs from the
+// first edge of the run and is fed zeros until its slot, so no enable sits
+// in a carry path: the step enters v through flops gated by the slot, and
+// W enters stage 1 the same way. While run is low everything is held
+// clear and the modulus is 32; from the run's first edge it holds INT for
+// 42 edges, then P[n] + y[n].
 
 module modulator (
     input  logic        feedback,
@@ -29,78 +35,72 @@ module modulator (
     output logic [5:0]  modulus
 );
 
+    localparam int VALUE_BITS  = 38;
+    localparam int STEP_BITS   = 20;
+    localparam int OFFSET_BITS = 8;
+    localparam int FRACTION    = 24;
+    localparam int LAST        = FRACTION - 1;
+    localparam int SLOTS       = OFFSET_BITS + FRACTION;
+    localparam int TAIL        = SLOTS;
+
     localparam logic [5:0]  INTEGER_MODULUS = 6'd32;
     localparam logic [22:0] SEED            = 23'h5A3C17;
 
-    // Half period of the spread, in feedback cycles
-    localparam logic [11:0] HALF_DOUBLER = 12'd3175;
-    localparam logic [11:0] HALF_SINGLE  = 12'd1587;
+    // Half period of the spread, 3175 feedback cycles with the doubler and
+    // 1587 without, counted by a 12-bit LFSR (x^12 + x^11 + x^10 + x^4 + 1)
+    // from all ones; these are its states two cycles before each end
+    localparam logic [11:0] COUNT_START   = 12'hFFF;
+    localparam logic [11:0] AHEAD_DOUBLER = 12'h9B0;
+    localparam logic [11:0] AHEAD_SINGLE  = 12'h3B5;
 
-    logic        feedback_reset_n;
-    logic        running;
-    logic [4:0]  slot;
-    logic [19:0] step;
-    logic [11:0] half_end;
+    logic                    feedback_reset_n;
+    logic                    running;
+    logic [SLOTS:0]          reached;
+    logic [SLOTS-1:0]        slot;
+    logic [VALUE_BITS-1:0]   clear;
+    logic [STEP_BITS-1:0]    step;
+    logic [11:0]             ahead;
 
     // Spread
-    logic [11:0] counter;
-    logic        falling;
-    logic        rising;
-    logic        rising_a;
-    logic        rising_b;
-    logic        rising_p;
+    logic [11:0]             counter;
+    logic                    turning;
+    logic                    falling;
+    logic                    rising_now;
+    logic [VALUE_BITS-1:1]   rising_late;
+    logic [VALUE_BITS-1:0]   rising;
 
-    // Offset register v in slices, and their carries
-    logic [7:0]  value_f;
-    logic [11:0] value_a;
-    logic [11:0] value_b;
-    logic [5:0]  value_p;
-    logic        carry_f;
-    logic        carry_a;
-    logic        carry_b;
-    logic [8:0]  sum_f;
-    logic [12:0] sum_a;
-    logic [12:0] sum_b;
-    logic [5:0]  sum_p;
+    // Offset register v, its operand and carries
+    logic [VALUE_BITS-1:0]   value;
+    logic [VALUE_BITS-2:0]   value_carry;
+    logic [STEP_BITS-1:1]    operand_late;
+    logic [VALUE_BITS-1:0]   operand;
 
     // Dither
-    logic [22:0] lfsr;
-    logic        dither_bit;
+    logic [22:0]             lfsr;
+    logic                    dither_bit;
 
-    // Accumulators, low and high slices, and their carries
-    logic [11:0] first_low;
-    logic [11:0] first_high;
-    logic [11:0] second_low;
-    logic [11:0] second_high;
-    logic [11:0] third_low;
-    logic [11:0] third_high;
-    logic        first_half;
-    logic        second_half;
-    logic        third_half;
-    logic        first_carry;
-    logic        second_carry;
-    logic        third_carry;
-    logic [12:0] first_low_sum;
-    logic [12:0] first_high_sum;
-    logic [12:0] second_low_sum;
-    logic [12:0] second_high_sum;
-    logic [12:0] third_low_sum;
-    logic [12:0] third_high_sum;
+    // Accumulators, the first one's input, and carries
+    logic [LAST:0]           input_bits;
+    logic [LAST:0]           first;
+    logic [LAST:0]           second;
+    logic [LAST:0]           third;
+    logic [LAST:0]           first_carry;
+    logic [LAST:0]           second_carry;
+    logic [LAST:0]           third_carry;
 
-    // Carries aligned for the cancellation network
-    logic        first_carry_1;
-    logic        first_carry_2;
-    logic        second_carry_1;
-    logic        second_carry_2;
-    logic        third_carry_1;
-    logic        third_carry_2;
-    logic [3:0]  correction;
-    logic [3:0]  correction_next;
+    // Cancellation network
+    logic                    first_late;
+    logic                    second_late;
+    logic                    third_late;
+    logic [3:0]              partial_next;
+    logic [3:0]              partial;
+    logic [3:0]              partial_more;
+    logic [3:0]              correction;
 
-    // Integer part aligned with the correction
-    logic [5:0]  integer_3;
-    logic [5:0]  integer_4;
-    logic [5:0]  integer_5;
+    // Modulus
+    logic [5:0]              addend;
+    logic [5:0]              total;
+    logic [4:0]              total_carry;
 
     // Feedback-domain reset release
     synchroniser release_reset (
@@ -118,210 +118,286 @@ module modulator (
         .synchronised (running)
     );
 
-    // Slot k enabled from the k-th edge of the run
+    // reached[s] is set from edge s of the run, and clears a flop whose
+    // first data arrives in slot s or later; the clear thus follows the
+    // data, and no one net clears all 450 flops, which misses at the slow
+    // corner. Before its data arrives a flop only ever adds zeros.
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n)
             slot <= '0;
         else
-            slot <= running ? {slot[3:0], 1'b1} : 5'd0;
+            slot <= running ? {slot[SLOTS-2:0], 1'b1} : '0;
     end
 
-    // The word, the increment and the mode are still while running
-    assign step     = spread ? increment : 20'd0;
-    assign half_end = doubler ? HALF_DOUBLER - 12'd1 : HALF_SINGLE - 12'd1;
+    assign reached = {slot, running};
 
-    // ------------------------------------------------ slot 0
+    // The word, the step and the mode are still while running
+    assign step     = spread ? increment : '0;
+    assign clear    = {word, 8'hFF};
+    assign ahead    = doubler ? AHEAD_DOUBLER : AHEAD_SINGLE;
 
-    // Offset rises by the step in the first half period, falls in the second
-    assign rising = spread && !falling;
-    assign sum_f  = {1'b0, value_f} + {1'b0, step[7:0] ^ {8{rising}}} + {8'd0, rising};
+    // ------------------------------------------------ spread
+
+    // Counter through each half period; turning, decoded a cycle ahead,
+    // marks its last cycle. A binary counter's carry misses at the slow
+    // corner. The offset rises by the step in the first half period and
+    // falls by it in the second.
+    assign rising_now = spread && !falling;
+    assign rising     = {rising_late, rising_now};
 
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n) begin
-            counter  <= '0;
-            falling  <= 1'b0;
-            value_f  <= 8'hFF;
-            carry_f  <= 1'b0;
-            rising_a <= 1'b0;
+            counter <= '0;
+            turning <= 1'b0;
+            falling <= 1'b0;
         end else if (!running) begin
-            counter  <= '0;
-            falling  <= 1'b0;
-            value_f  <= 8'hFF;
-            carry_f  <= 1'b0;
-            rising_a <= 1'b0;
+            counter <= COUNT_START;
+            turning <= 1'b0;
+            falling <= 1'b0;
         end else begin
-            counter  <= (counter == half_end) ? 12'd0 : counter + 12'd1;
-            falling  <= falling ^ (counter == half_end);
-            value_f  <= sum_f[7:0];
-            carry_f  <= sum_f[8];
-            rising_a <= rising;
+            counter <= turning ? COUNT_START
+                               : {counter[10:0], counter[11] ^ counter[10] ^ counter[9] ^ counter[3]};
+            turning <= (counter == ahead);
+            falling <= falling ^ turning;
         end
     end
 
-    // ------------------------------------------------ slot 1
+    for (genvar s = 1; s < VALUE_BITS; s++) begin : direction_bit
+        localparam int FROM = s - 1 < SLOTS ? s - 1 : SLOTS;
 
-    assign dither_bit    = dither && lfsr[0];
-    assign sum_a         = {1'b0, value_a} + {1'b0, step[19:8] ^ {12{rising_a}}} + {12'd0, carry_f};
-    assign first_low_sum = {1'b0, first_low} + {1'b0, value_a} + {12'd0, dither_bit};
+        always_ff @(posedge feedback or negedge feedback_reset_n) begin
+            if (!feedback_reset_n)
+                rising_late[s] <= 1'b0;
+            else
+                rising_late[s] <= reached[FROM] && rising[s-1];
+        end
+    end
+
+    // ------------------------------------------------ offset
+
+    // v falls by the step while the offset rises, v + ~step + 1. Bit s of
+    // the operand is cycle n's in slot s and zero before: above the step it
+    // is the sign alone, which fills with zeros; below, a flop gated by
+    // the slot holds it.
+    for (genvar s = 1; s < STEP_BITS; s++) begin : operand_bit
+        always_ff @(posedge feedback or negedge feedback_reset_n) begin
+            if (!feedback_reset_n)
+                operand_late[s] <= 1'b0;
+            else
+                operand_late[s] <= reached[s-1] && (step[s] ^ rising[s-1]);
+        end
+    end
+
+    assign operand = {rising_late[VALUE_BITS-1:STEP_BITS], operand_late, step[0] ^ rising_now};
+
+    for (genvar s = 0; s < VALUE_BITS; s++) begin : offset_bit
+        localparam int FROM = s < SLOTS ? s : SLOTS;
+        logic carry_in;
+
+        if (s == 0) begin : lowest
+            assign carry_in = rising_now;
+        end else begin : upper
+            assign carry_in = value_carry[s-1];
+        end
+
+        always_ff @(posedge feedback or negedge feedback_reset_n) begin
+            if (!feedback_reset_n)
+                value[s] <= 1'b0;
+            else if (!reached[FROM])
+                value[s] <= clear[s];
+            else
+                value[s] <= value[s] ^ operand[s] ^ carry_in;
+        end
+
+        // The top bit's carry leaves the register
+        if (s < VALUE_BITS - 1) begin : carried
+            always_ff @(posedge feedback or negedge feedback_reset_n) begin
+                if (!feedback_reset_n)
+                    value_carry[s] <= 1'b0;
+                else if (!reached[FROM])
+                    value_carry[s] <= 1'b0;
+                else
+                    value_carry[s] <= (value[s] & operand[s]) | (carry_in & (value[s] ^ operand[s]));
+            end
+        end
+    end
+
+    // ------------------------------------------------ dither
+
+    always_ff @(posedge feedback or negedge feedback_reset_n) begin
+        if (!feedback_reset_n)
+            lfsr <= SEED;
+        else if (!reached[OFFSET_BITS])
+            lfsr <= SEED;
+        else
+            lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+    end
+
+    // ------------------------------------------------ accumulators
+
+    // W[n] mod 2^24 and the dither bit gated into flops in their slots
+    always_ff @(posedge feedback or negedge feedback_reset_n) begin
+        if (!feedback_reset_n) begin
+            input_bits <= '0;
+            dither_bit <= 1'b0;
+        end else begin
+            input_bits <= value[OFFSET_BITS+LAST:OFFSET_BITS] & reached[OFFSET_BITS+LAST:OFFSET_BITS];
+            dither_bit <= dither && lfsr[0] && reached[OFFSET_BITS];
+        end
+    end
+
+    // Stage 1 adds the input, stage 2 the new first accumulator, stage 3
+    // the new second, each a slot after the one before
+    for (genvar i = 0; i < FRACTION; i++) begin : accumulator_bit
+        logic first_in;
+        logic second_in;
+        logic third_in;
+
+        if (i == 0) begin : lowest
+            assign first_in  = dither_bit;
+            assign second_in = 1'b0;
+            assign third_in  = 1'b0;
+        end else begin : upper
+            assign first_in  = first_carry[i-1];
+            assign second_in = second_carry[i-1];
+            assign third_in  = third_carry[i-1];
+        end
+
+        always_ff @(posedge feedback or negedge feedback_reset_n) begin
+            if (!feedback_reset_n) begin
+                first[i]        <= 1'b0;
+                first_carry[i]  <= 1'b0;
+                second[i]       <= 1'b0;
+                second_carry[i] <= 1'b0;
+                third[i]        <= 1'b0;
+                third_carry[i]  <= 1'b0;
+            end else if (!reached[i+OFFSET_BITS]) begin
+                first[i]        <= 1'b0;
+                first_carry[i]  <= 1'b0;
+                second[i]       <= 1'b0;
+                second_carry[i] <= 1'b0;
+                third[i]        <= 1'b0;
+                third_carry[i]  <= 1'b0;
+            end else begin
+                first[i]        <= first[i] ^ input_bits[i] ^ first_in;
+                first_carry[i]  <= (first[i] & input_bits[i]) | (first_in & (first[i] ^ input_bits[i]));
+                second[i]       <= second[i] ^ first[i] ^ second_in;
+                second_carry[i] <= (second[i] & first[i]) | (second_in & (second[i] ^ first[i]));
+                third[i]        <= third[i] ^ second[i] ^ third_in;
+                third_carry[i]  <= (third[i] & second[i]) | (third_in & (third[i] ^ second[i]));
+            end
+        end
+    end
+
+    // ------------------------------------------------ cancellation
+
+    // y = c1 + c2 - c2' + c3 - 2 c3' + c3'', in -3 .. +4. All but c3 are
+    // summed in slot 34, with and without c3, which picks one in slot 35.
+    // c1 leaves its stage two slots before c3, and c2 one slot before.
+    assign partial_next = {3'd0, first_late}
+                        + {3'd0, second_carry[LAST]} - {3'd0, second_late}
+                        - {2'd0, third_carry[LAST], 1'b0} + {3'd0, third_late};
 
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n) begin
-            value_a    <= '0;
-            carry_a    <= 1'b0;
-            rising_b   <= 1'b0;
-            lfsr       <= SEED;
-            first_low  <= '0;
-            first_half <= 1'b0;
-        end else if (!running) begin
-            value_a    <= word[11:0];
-            carry_a    <= 1'b0;
-            rising_b   <= 1'b0;
-            lfsr       <= SEED;
-            first_low  <= '0;
-            first_half <= 1'b0;
-        end else if (slot[0]) begin
-            value_a    <= sum_a[11:0];
-            carry_a    <= sum_a[12];
-            rising_b   <= rising_a;
-            lfsr       <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-            first_low  <= first_low_sum[11:0];
-            first_half <= first_low_sum[12];
+            first_late   <= 1'b0;
+            second_late  <= 1'b0;
+            third_late   <= 1'b0;
+            partial      <= '0;
+            partial_more <= '0;
+            correction   <= '0;
+        end else if (!reached[TAIL]) begin
+            first_late   <= 1'b0;
+            second_late  <= 1'b0;
+            third_late   <= 1'b0;
+            partial      <= '0;
+            partial_more <= '0;
+            correction   <= '0;
+        end else begin
+            first_late   <= first_carry[LAST];
+            second_late  <= second_carry[LAST];
+            third_late   <= third_carry[LAST];
+            partial      <= partial_next;
+            partial_more <= partial_next + 4'd1;
+            correction   <= third_carry[LAST] ? partial_more : partial;
         end
     end
 
-    // ------------------------------------------------ slot 2
+    // ------------------------------------------------ modulus
 
-    assign sum_b          = {1'b0, value_b} + {1'b0, {12{rising_b}}} + {12'd0, carry_a};
-    assign first_high_sum = {1'b0, first_high} + {1'b0, value_b} + {12'd0, first_half};
-    assign second_low_sum = {1'b0, second_low} + {1'b0, first_low};
+    // Bit k of P + y in slot 36 + k: P's bit k leaves v in slot 32 + k and
+    // waits 4 slots, y's bit k waits k slots, and bit k of the sum waits
+    // 5 - k slots for the others
+    assign addend = {{2{correction[3]}}, correction};
 
-    always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n) begin
-            value_b     <= '0;
-            carry_b     <= 1'b0;
-            rising_p    <= 1'b0;
-            first_high  <= '0;
-            first_carry <= 1'b0;
-            second_low  <= '0;
-            second_half <= 1'b0;
-        end else if (!running) begin
-            value_b     <= word[23:12];
-            carry_b     <= 1'b0;
-            rising_p    <= 1'b0;
-            first_high  <= '0;
-            first_carry <= 1'b0;
-            second_low  <= '0;
-            second_half <= 1'b0;
-        end else if (slot[1]) begin
-            value_b     <= sum_b[11:0];
-            carry_b     <= sum_b[12];
-            rising_p    <= rising_b;
-            first_high  <= first_high_sum[11:0];
-            first_carry <= first_high_sum[12];
-            second_low  <= second_low_sum[11:0];
-            second_half <= second_low_sum[12];
+    for (genvar k = 0; k < 6; k++) begin : modulus_bit
+        logic [3:0]   integer_late;
+        logic [5-k:0] total_late;
+        logic         addend_in;
+        logic         carry_in;
+        logic         sum;
+
+        // y's bit k, k slots late
+        if (k == 0) begin : lowest
+            assign addend_in = addend[0];
+            assign carry_in  = 1'b0;
+        end else begin : upper
+            logic [k-1:0] addend_late;
+
+            always_ff @(posedge feedback or negedge feedback_reset_n) begin
+                if (!feedback_reset_n)
+                    addend_late <= '0;
+                else if (!reached[TAIL])
+                    addend_late <= '0;
+                else begin
+                    for (int j = k - 1; j > 0; j--)
+                        addend_late[j] <= addend_late[j-1];
+                    addend_late[0] <= addend[k];
+                end
+            end
+
+            assign addend_in = addend_late[k-1];
+            assign carry_in  = total_carry[k-1];
         end
+
+        assign sum = integer_late[3] ^ addend_in ^ carry_in;
+
+        always_ff @(posedge feedback or negedge feedback_reset_n) begin
+            if (!feedback_reset_n) begin
+                integer_late <= '0;
+                total_late   <= '0;
+            end else if (!reached[TAIL]) begin
+                integer_late <= {4{word[24+k]}};
+                total_late   <= {(6-k){word[24+k]}};
+            end else begin
+                integer_late <= {integer_late[2:0], value[32+k]};
+                for (int j = 5 - k; j > 0; j--)
+                    total_late[j] <= total_late[j-1];
+                total_late[0] <= sum;
+            end
+        end
+
+        if (k < 5) begin : carried
+            always_ff @(posedge feedback or negedge feedback_reset_n) begin
+                if (!feedback_reset_n)
+                    total_carry[k] <= 1'b0;
+                else if (!reached[TAIL])
+                    total_carry[k] <= 1'b0;
+                else
+                    total_carry[k] <= (integer_late[3] & addend_in) | (carry_in & (integer_late[3] ^ addend_in));
+            end
+        end
+
+        assign total[k] = total_late[5-k];
     end
 
-    // ------------------------------------------------ slot 3
-
-    assign sum_p           = value_p + {6{rising_p}} + {5'd0, carry_b};
-    assign second_high_sum = {1'b0, second_high} + {1'b0, first_high} + {12'd0, second_half};
-    assign third_low_sum   = {1'b0, third_low} + {1'b0, second_low};
-
-    always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n) begin
-            value_p       <= '0;
-            integer_3     <= '0;
-            first_carry_1 <= 1'b0;
-            second_high   <= '0;
-            second_carry  <= 1'b0;
-            third_low     <= '0;
-            third_half    <= 1'b0;
-        end else if (!running) begin
-            value_p       <= word[29:24];
-            integer_3     <= word[29:24];
-            first_carry_1 <= 1'b0;
-            second_high   <= '0;
-            second_carry  <= 1'b0;
-            third_low     <= '0;
-            third_half    <= 1'b0;
-        end else if (slot[2]) begin
-            value_p       <= sum_p;
-            integer_3     <= value_p;
-            first_carry_1 <= first_carry;
-            second_high   <= second_high_sum[11:0];
-            second_carry  <= second_high_sum[12];
-            third_low     <= third_low_sum[11:0];
-            third_half    <= third_low_sum[12];
-        end
-    end
-
-    // ------------------------------------------------ slot 4
-
-    assign third_high_sum = {1'b0, third_high} + {1'b0, second_high} + {12'd0, third_half};
-
-    always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n) begin
-            integer_4      <= '0;
-            first_carry_2  <= 1'b0;
-            second_carry_1 <= 1'b0;
-            third_high     <= '0;
-            third_carry    <= 1'b0;
-        end else if (!running) begin
-            integer_4      <= word[29:24];
-            first_carry_2  <= 1'b0;
-            second_carry_1 <= 1'b0;
-            third_high     <= '0;
-            third_carry    <= 1'b0;
-        end else if (slot[3]) begin
-            integer_4      <= integer_3;
-            first_carry_2  <= first_carry_1;
-            second_carry_1 <= second_carry;
-            third_high     <= third_high_sum[11:0];
-            third_carry    <= third_high_sum[12];
-        end
-    end
-
-    // ------------------------------------------------ slot 5
-
-    // y = c1 + c2 - c2' + c3 - 2 c3' + c3'', in -3 .. +4
-    assign correction_next = {3'd0, first_carry_2}
-                           + {3'd0, second_carry_1} - {3'd0, second_carry_2}
-                           + {3'd0, third_carry} - {2'd0, third_carry_1, 1'b0} + {3'd0, third_carry_2};
-
-    always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n) begin
-            integer_5      <= '0;
-            correction     <= '0;
-            second_carry_2 <= 1'b0;
-            third_carry_1  <= 1'b0;
-            third_carry_2  <= 1'b0;
-        end else if (!running) begin
-            integer_5      <= word[29:24];
-            correction     <= '0;
-            second_carry_2 <= 1'b0;
-            third_carry_1  <= 1'b0;
-            third_carry_2  <= 1'b0;
-        end else if (slot[4]) begin
-            integer_5      <= integer_4;
-            correction     <= correction_next;
-            second_carry_2 <= second_carry_1;
-            third_carry_1  <= third_carry;
-            third_carry_2  <= third_carry_1;
-        end
-    end
-
-    // ------------------------------------------------ slot 6
-
-    // The integer part alone until the first corrected cycle arrives
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n)
             modulus <= INTEGER_MODULUS;
         else if (!running)
             modulus <= INTEGER_MODULUS;
         else
-            modulus <= integer_5 + {{2{correction[3]}}, correction};
+            modulus <= total;
     end
 
 endmodule

@@ -150,6 +150,17 @@ def test_stream_latency():
     assert np.array_equal(stream[modulator.LATENCY:], part + y)
 
 
+def test_band_targets():
+    assert modulator.band_targets(modulator.word(16, 0), 0) == (512, 1024)
+    assert modulator.band_targets(modulator.word(15, 0xC00000), DOUBLER) == (512, 1024)
+    assert modulator.band_targets(modulator.word(16, 0), FRACTIONAL | DOUBLER) == (512, 1024)
+    assert modulator.band_targets(modulator.word(15, 0xC00000), FRACTIONAL | DOUBLER) == (504, 1008)
+    assert modulator.band_targets(modulator.word(16, 0x400000), FRACTIONAL | DOUBLER) == (520, 1040)
+    # centre 2501 ppm below 16: 32 x 15.960 = 510.7, 64 x 15.960 = 1021.4
+    assert modulator.band_targets(modulator.word(16, 0), FRACTIONAL | DOUBLER | SPREAD) == (511, 1021)
+    assert modulator.band_targets(modulator.word(32, 0), FRACTIONAL) == (512, 1024)
+
+
 # ---------------------------------------------------------------- RTL
 
 RTL_CASES = [
