@@ -5,9 +5,16 @@
 current_design calibration
 
 # Clocks
-create_clock -name reference -period 10.0 [get_ports reference]
-create_clock -name tap       -period 5.0  [get_ports tap]
-create_clock -name feedback  -period 10.0 [get_ports feedback]
+# The feedback's shortest period is 3.75 ns (modulus 12 in fractional mode),
+# and the divider loads the next modulus one prescaler period, 0.625 ns,
+# before the edge that ends it, so the modulator closes at 3.125 ns. The
+# delayed reference is the doubler's delay line, 2.5 ns within about 0.5 ns.
+create_clock -name reference         -period 10.0  [get_ports reference]
+create_clock -name reference_delayed -period 10.0  -waveform {2.5 7.5} [get_ports reference_delayed]
+create_clock -name tap               -period 5.0   [get_ports tap]
+create_clock -name feedback          -period 3.125 [get_ports feedback]
+set_clock_latency -source -early -0.5 [get_clocks reference_delayed]
+set_clock_latency -source -late   0.5 [get_clocks reference_delayed]
 set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 set_clock_transition 0.15 [all_clocks]
@@ -24,33 +31,49 @@ set_load 0.010 [all_outputs]
 set register_inputs [get_ports {addr[*] wdata[*] write}]
 set_input_delay -clock reference -max 3.0 $register_inputs
 set_input_delay -clock reference -min 0.5 $register_inputs
-set_output_delay -clock reference -max 3.0 [all_outputs]
-set_output_delay -clock reference -min 0.0 [all_outputs]
+set reference_outputs [delete_from_list [all_outputs] [get_ports {modulus[*]}]]
+set_output_delay -clock reference -max 3.0 $reference_outputs
+set_output_delay -clock reference -min 0.0 $reference_outputs
+
+# Modulus to the divider
+# The divider loads it 0.625 ns before the feedback edge that ends the next
+# cycle, which the clock's period already takes off; 0.4 ns is left for the
+# route there and its load flops' setup. The load before, 0.625 ns ahead of
+# the edge that launches the new value, sets the hold side: the value may
+# change from 0.5 ns before that edge.
+set_output_delay -clock feedback -max  0.4 [get_ports {modulus[*]}]
+set_output_delay -clock feedback -min  0.5 [get_ports {modulus[*]}]
 
 # Asynchronous inputs
 # reset_n is released through a synchroniser in each domain, and high from
-# the peak detector's comparator passes a two-flop synchroniser. outside
-# from the PFD lands on a single flop clocked by the reference's falling
-# edge, which a rising-edge flop reads half a cycle later, so it has half a
-# cycle to settle. Their paths keep a bound of one tap period, and no hold
-# check.
-set asynchronous_inputs [get_ports {reset_n high outside}]
+# the peak detector's comparator and the two window comparators pass a
+# two-flop synchroniser each. outside from the PFD lands on a single flop
+# clocked by the reference's falling edge, which a rising-edge flop reads
+# half a cycle later, so it has half a cycle to settle. Their paths keep a
+# bound of one tap period, and no hold check.
+set asynchronous_inputs [get_ports {reset_n high outside window_high window_low}]
 set_input_delay -clock reference 0.0 $asynchronous_inputs
 set_max_delay 5.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
-# Crossings between the three clocks
-# The tap and feedback are asynchronous to the reference. fb/2 lands on the
-# same single falling-edge flop as outside, half a cycle from the feedback's
-# edge when locked. Every other crossing lands on a synchroniser, except the
-# two tap counts, which the reference registers only after their
-# acknowledge has passed its synchroniser, so a count holds still for two
-# reference cycles before it is used. Each crossing keeps a bound of the
-# capturing clock's period, and no hold check.
-set periods {reference 10.0 tap 5.0 feedback 10.0}
-foreach launch {reference tap feedback} {
-    foreach capture {reference tap feedback} {
-        if {$launch ne $capture} {
+# Crossings between the clocks
+# The reference and its delayed copy are one clock, timed as such: the
+# divided feedback is sampled on the delayed falling edge, in the gap
+# between feedback edges, and read on the next reference rising edge. The
+# tap and the feedback are asynchronous to the reference and each other.
+# The divided feedback lands on that single sampling flop; the run, the
+# doubler and the feedback's reset release land on synchronisers; the
+# operating word, its spread step and the mode change only while the
+# modulator is held clear, never while it runs. Every other crossing lands
+# on a synchroniser, except the two tap counts, which the reference
+# registers only after their acknowledge has passed its synchroniser, so a
+# count holds still for two reference cycles before it is used. Each
+# crossing keeps a bound of the capturing clock's period, and no hold check.
+set periods {reference 10.0 reference_delayed 10.0 tap 5.0 feedback 3.125}
+set groups {reference reference tap tap feedback feedback reference_delayed reference}
+foreach launch {reference reference_delayed tap feedback} {
+    foreach capture {reference reference_delayed tap feedback} {
+        if {[dict get $groups $launch] ne [dict get $groups $capture]} {
             set_max_delay [dict get $periods $capture] -ignore_clock_latency \
                 -from [get_clocks $launch] -to [get_clocks $capture]
             set_false_path -hold -from [get_clocks $launch] -to [get_clocks $capture]

@@ -1,15 +1,18 @@
 // ============================================================================
-// calibration.sv  Calibration logic top: sequencer, counter, lock, registers
+// calibration.sv  Calibration logic top: sequencer, counter, lock, modulator
 // ============================================================================
 
 module calibration (
     input  logic       reference,
+    input  logic       reference_delayed,
     input  logic       reset_n,
     input  logic       tap,
     input  logic       feedback,
     input  logic       high,
     input  logic       outside,
-    input  logic [2:0] addr,
+    input  logic       window_high,
+    input  logic       window_low,
+    input  logic [3:0] addr,
     input  logic [7:0] wdata,
     input  logic       write,
     output logic       bias_enable,
@@ -19,6 +22,9 @@ module calibration (
     output logic [1:0] amplitude,
     output logic [1:0] pump,
     output logic       hold,
+    output logic       fractional,
+    output logic       doubler,
+    output logic [5:0] modulus,
     output logic       locked,
     output logic       search_fail,
     output logic       lock_fail,
@@ -45,6 +51,14 @@ module calibration (
     logic        amplitude_short;
     logic [2:0]  step;
     logic [7:0]  count;
+    logic        window_high_sync;
+    logic        window_low_sync;
+    logic [3:0]  window_flags;
+    logic [29:0] word;
+    logic [3:0]  mode;
+    logic [10:0] trial_target;
+    logic [10:0] check_target;
+    logic [19:0] increment;
 
     // Reference-domain reset release
     synchroniser release_reset (
@@ -62,6 +76,21 @@ module calibration (
         .synchronised (high_sync)
     );
 
+    // Window comparators on vctrl
+    synchroniser window_high_flops (
+        .clock        (reference),
+        .reset_n      (reference_reset_n),
+        .data         (window_high),
+        .synchronised (window_high_sync)
+    );
+
+    synchroniser window_low_flops (
+        .clock        (reference),
+        .reset_n      (reference_reset_n),
+        .data         (window_low),
+        .synchronised (window_low_sync)
+    );
+
     sequencer sequencer (
         .reference         (reference),
         .reset_n           (reference_reset_n),
@@ -70,6 +99,12 @@ module calibration (
         .relock            (relock),
         .band_override     (band_override),
         .trim_override     (trim_override),
+        .fractional_mode   (mode[0]),
+        .doubler_mode      (mode[1]),
+        .trial_target      (trial_target),
+        .check_target      (check_target),
+        .window_high       (window_high_sync),
+        .window_low        (window_low_sync),
         .total             (total),
         .achieved          (achieved),
         .slip              (slip),
@@ -79,6 +114,9 @@ module calibration (
         .band              (band_search),
         .trim              (trim_search),
         .hold              (hold),
+        .fractional        (fractional),
+        .doubler           (doubler),
+        .window_flags      (window_flags),
         .window            (window),
         .detector_clear    (detector_clear),
         .locked            (locked),
@@ -100,15 +138,50 @@ module calibration (
     );
 
     lock_detector lock_detector (
-        .reference   (reference),
-        .reset_n     (reference_reset_n),
-        .raw_reset_n (reset_n),
+        .reference         (reference),
+        .reference_delayed (reference_delayed),
+        .reset_n           (reference_reset_n),
+        .raw_reset_n       (reset_n),
+        .feedback          (feedback),
+        .outside           (outside),
+        .doubler           (doubler),
+        .fractional        (fractional),
+        .clear             (detector_clear),
+        .achieved          (achieved),
+        .slip              (slip),
+        .crowded           (crowded)
+    );
+
+    // Fractional channel: search targets, spread step, modulator
+    channel_target channel_target (
+        .reference    (reference),
+        .reset_n      (reference_reset_n),
+        .word         (word),
+        .fractional   (mode[0]),
+        .doubler      (mode[1]),
+        .spread       (mode[2]),
+        .trial_target (trial_target),
+        .check_target (check_target)
+    );
+
+    spread_step spread_step (
+        .reference (reference),
+        .reset_n   (reference_reset_n),
+        .word      (word),
+        .doubler   (mode[1]),
+        .increment (increment)
+    );
+
+    modulator modulator (
         .feedback    (feedback),
-        .outside     (outside),
-        .clear       (detector_clear),
-        .achieved    (achieved),
-        .slip        (slip),
-        .crowded     (crowded)
+        .raw_reset_n (reset_n),
+        .run         (fractional),
+        .word        (word),
+        .increment   (increment),
+        .doubler     (mode[1]),
+        .spread      (mode[2]),
+        .dither      (mode[3]),
+        .modulus     (modulus)
     );
 
     registers registers (
@@ -121,6 +194,7 @@ module calibration (
         .trim_in_use   (trim),
         .status        ({step, amplitude_short, lock_lost, lock_fail, search_fail, locked}),
         .count         (count),
+        .window_flags  (window_flags),
         .start         (start),
         .relock        (relock),
         .band_override (band_override),
@@ -129,6 +203,8 @@ module calibration (
         .trim_value    (trim_value),
         .amplitude     (amplitude),
         .pump          (pump),
+        .word          (word),
+        .mode          (mode),
         .rdata         (rdata)
     );
 

@@ -4,10 +4,13 @@
 
 module lock_detector (
     input  logic reference,
+    input  logic reference_delayed,
     input  logic reset_n,
     input  logic raw_reset_n,
     input  logic feedback,
     input  logic outside,
+    input  logic doubler,
+    input  logic fractional,
     input  logic clear,
     output logic achieved,
     output logic slip,
@@ -18,6 +21,8 @@ module lock_detector (
     localparam int OUTSIDE_LIMIT = 4;
 
     logic        feedback_reset_n;
+    logic        doubler_sync;
+    logic        second;
     logic        half;
     logic        half_sample;
     logic        outside_sample;
@@ -27,7 +32,8 @@ module lock_detector (
     logic [15:0] history;
     logic [4:0]  outside_count;
 
-    // Feedback divided by two
+    // Feedback divided by two, or by four with the doubler, so it toggles
+    // once a reference cycle in both modes
     synchroniser release_reset (
         .clock        (feedback),
         .reset_n      (raw_reset_n),
@@ -35,23 +41,39 @@ module lock_detector (
         .synchronised (feedback_reset_n)
     );
 
+    synchroniser doubler_sync_flops (
+        .clock        (feedback),
+        .reset_n      (feedback_reset_n),
+        .data         (doubler),
+        .synchronised (doubler_sync)
+    );
+
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n)
-            half <= 1'b0;
-        else
-            half <= ~half;
+        if (!feedback_reset_n) begin
+            second <= 1'b0;
+            half   <= 1'b0;
+        end else begin
+            second <= doubler_sync && !second;
+            if (!doubler_sync || second)
+                half <= ~half;
+        end
     end
 
-    // Samples on the falling reference edge, half a cycle from the
-    // feedback's edge when locked
+    // The divided feedback is sampled on the delayed reference's falling
+    // edge, 7.5 ns into the cycle, in the gap between feedback edges in
+    // both modes; the PFD's window flag on the reference's falling edge
+    always_ff @(negedge reference_delayed or negedge reset_n) begin
+        if (!reset_n)
+            half_sample <= 1'b0;
+        else
+            half_sample <= half;
+    end
+
     always_ff @(negedge reference or negedge reset_n) begin
-        if (!reset_n) begin
-            half_sample    <= 1'b0;
+        if (!reset_n)
             outside_sample <= 1'b0;
-        end else begin
-            half_sample    <= half;
+        else
             outside_sample <= outside;
-        end
     end
 
     // A slip leaves two equal samples in a row
@@ -63,7 +85,8 @@ module lock_detector (
         end else begin
             half_last     <= half_sample;
             slip          <= (half_sample == half_last);
-            outside_cycle <= outside_sample;
+            // The modulator's excursion reaches the 1 ns window
+            outside_cycle <= outside_sample && !fractional;
         end
     end
 

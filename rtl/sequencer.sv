@@ -10,6 +10,12 @@ module sequencer (
     input  logic        relock,
     input  logic        band_override,
     input  logic        trim_override,
+    input  logic        fractional_mode,
+    input  logic        doubler_mode,
+    input  logic [10:0] trial_target,
+    input  logic [10:0] check_target,
+    input  logic        window_high,
+    input  logic        window_low,
     input  logic [10:0] total,
     input  logic        achieved,
     input  logic        slip,
@@ -19,6 +25,9 @@ module sequencer (
     output logic [2:0]  band,
     output logic [3:0]  trim,
     output logic        hold,
+    output logic        fractional,
+    output logic        doubler,
+    output logic [3:0]  window_flags,
     output logic        window,
     output logic        detector_clear,
     output logic        locked,
@@ -49,14 +58,11 @@ module sequencer (
     localparam logic [9:0] CHECK_CYCLES   = 10'd256;
     localparam logic [9:0] READ_CYCLES    = 10'd6;
     localparam logic [9:0] RELEASE_CYCLES = 10'd800;
+    localparam logic [9:0] STEP_CYCLES    = 10'd20;
 
     // Band search passes: three trial bits, the neighbour, the check
     localparam logic [2:0] NEIGHBOUR_PASS = 3'd3;
     localparam logic [2:0] CHECK_PASS     = 3'd4;
-
-    // Both-edge counts at 3.2 GHz
-    localparam logic [10:0] TRIAL_TARGET = 11'd512;
-    localparam logic [10:0] CHECK_TARGET = 11'd1024;
 
     // Check error that fails the search, 50 MHz at 3.125 MHz a count
     localparam logic [11:0] CHECK_LIMIT = 12'd16;
@@ -90,10 +96,15 @@ module sequencer (
     logic [2:0]         votes;
     logic [2:0]         tally;
     logic               amplitude_high;
+    logic               stepping;
+    logic               stepped;
+    logic               window_out;
+    logic               can_step;
+    logic [2:0]         window_band;
 
     // Window of this pass
     assign checking   = (pass == CHECK_PASS);
-    assign target     = checking ? CHECK_TARGET : TRIAL_TARGET;
+    assign target     = checking ? check_target : trial_target;
     assign window_end = SETTLE_CYCLES + (checking ? CHECK_CYCLES : TRIAL_CYCLES) - 10'd1;
     assign read_end   = window_end + READ_CYCLES;
 
@@ -116,6 +127,14 @@ module sequencer (
     // Neighbour of the last trial, across the target
     assign neighbour = kept ? ((band == 3'd7) ? 3'd6 : band + 3'd1) : band - 3'd1;
 
+    // Window check: vctrl high means the band is too slow, so the code
+    // falls by one; low, it rises. A band at either end, both flags at once
+    // or an overridden band is not stepped.
+    assign window_out  = window_high || window_low;
+    assign can_step    = !band_override && (window_high ? band != 3'd0 : band != 3'd7)
+                      && !(window_high && window_low);
+    assign window_band = window_high ? band - 3'd1 : band + 3'd1;
+
     always_ff @(posedge reference or negedge reset_n) begin
         if (!reset_n) begin
             step              <= BIAS;
@@ -132,6 +151,11 @@ module sequencer (
             lock_fail         <= 1'b0;
             lock_lost         <= 1'b0;
             amplitude_short   <= 1'b0;
+            fractional        <= 1'b0;
+            doubler           <= 1'b0;
+            window_flags      <= '0;
+            stepping          <= 1'b0;
+            stepped           <= 1'b0;
             position          <= 2'd3;
             votes             <= '0;
             pass              <= 3'd0;
@@ -154,12 +178,17 @@ module sequencer (
             lock_fail         <= 1'b0;
             lock_lost         <= 1'b0;
             amplitude_short   <= 1'b0;
+            fractional        <= 1'b0;
+            doubler           <= 1'b0;
+            window_flags      <= '0;
+            stepping          <= 1'b0;
+            stepped           <= 1'b0;
             count             <= '0;
             votes             <= '0;
         end else begin
             bias_enable    <= 1'b1;
             timer          <= timer + 10'd1;
-            detector_clear <= !(step == RELEASE || step == LOCKED);
+            detector_clear <= !((step == RELEASE && !stepping) || step == LOCKED);
 
             // Votes of high, cleared as each window ends
             if ((step == START || step == TRIM) && timer > hold_end - VOTE_CYCLES)
@@ -195,6 +224,9 @@ module sequencer (
                             step            <= RELEASE;
                             hold            <= 1'b0;
                             detector_clear  <= 1'b1;
+                            fractional      <= fractional_mode;
+                            doubler         <= fractional_mode && doubler_mode;
+                            stepped         <= 1'b0;
                             amplitude_short <= !amplitude_high;
                         end
                     end
@@ -222,6 +254,9 @@ module sequencer (
                                 step           <= RELEASE;
                                 hold           <= 1'b0;
                                 detector_clear <= 1'b1;
+                                fractional     <= fractional_mode;
+                                doubler        <= fractional_mode && doubler_mode;
+                                stepped        <= 1'b0;
                             end
                         end
                     end
@@ -274,21 +309,50 @@ module sequencer (
                                     step           <= RELEASE;
                                     hold           <= 1'b0;
                                     detector_clear <= 1'b1;
+                                    fractional     <= fractional_mode;
+                                    doubler        <= fractional_mode && doubler_mode;
+                                    stepped        <= 1'b0;
                                 end
                             end
                         endcase
                     end
                 end
 
-                // Loop acquires
+                // Loop acquires. Where lock would be declared the window
+                // flags are read once a release: one set steps the band
+                // toward the window, holds vctrl at vmid for 20 cycles and
+                // releases again, with a new timeout, and lock waits for
+                // the relock.
                 RELEASE: begin
-                    if (achieved && !detector_clear) begin
-                        step   <= LOCKED;
-                        locked <= 1'b1;
+                    if (stepping) begin
+                        if (timer == STEP_CYCLES - 1) begin
+                            stepping       <= 1'b0;
+                            hold           <= 1'b0;
+                            detector_clear <= 1'b1;
+                            timer          <= '0;
+                        end
+                    end else if (achieved && !detector_clear) begin
+                        if (!stepped)
+                            window_flags[1:0] <= {window_high, window_low};
+                        if (!stepped && window_out && can_step) begin
+                            window_flags[2] <= 1'b1;
+                            stepped         <= 1'b1;
+                            stepping        <= 1'b1;
+                            band            <= window_band;
+                            hold            <= 1'b1;
+                            detector_clear  <= 1'b1;
+                            timer           <= '0;
+                        end else begin
+                            window_flags[3] <= window_out;
+                            step            <= LOCKED;
+                            locked          <= 1'b1;
+                        end
                     end else if (timer == RELEASE_CYCLES - 1) begin
-                        step      <= PARKED;
-                        lock_fail <= 1'b1;
-                        hold      <= 1'b1;
+                        step       <= PARKED;
+                        lock_fail  <= 1'b1;
+                        hold       <= 1'b1;
+                        fractional <= 1'b0;
+                        doubler    <= 1'b0;
                     end
                 end
 
@@ -301,6 +365,7 @@ module sequencer (
                             step           <= RELEASE;
                             timer          <= '0;
                             detector_clear <= 1'b1;
+                            stepped        <= 1'b0;
                         end else begin
                             step <= LOST;
                         end
