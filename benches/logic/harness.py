@@ -101,11 +101,18 @@ class Loop:
     async def start(self):
         dut = self.dut
         for name, value in (("reset_n", 0), ("tap", 0), ("feedback", 0), ("high", 0),
-                            ("outside", 0), ("addr", STATUS), ("wdata", 0), ("write", 0)):
+                            ("outside", 0), ("addr", STATUS), ("wdata", 0), ("write", 0),
+                            ("reference_delayed", 0), ("window_high", 0), ("window_low", 0)):
             getattr(dut, name).value = value
         Clock(dut.reference, PERIOD_NS, unit="ns").start()
+        cocotb.start_soon(self._delayed_reference())
         cocotb.start_soon(self._drive())
         await self.reset()
+
+    async def _delayed_reference(self):
+        """The doubler's delay line: the reference a quarter period late."""
+        await Timer(PERIOD_NS * 250, unit="ps")
+        Clock(self.dut.reference_delayed, PERIOD_NS, unit="ns").start()
 
     async def reset(self, cycles=5):
         """Reset held for some cycles, released on a falling edge.
