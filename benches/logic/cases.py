@@ -977,13 +977,16 @@ def in_mode(record, fractional):
     return record is not None and record["fractional"] == int(fractional) and record["doubler"] == int(fractional)
 
 
-def late_after(loop, record):
-    """Modulus loads made before the logic produced them, after a record."""
-    return [index for index in loop.feed.late if record is not None and index >= record["index"]]
+def followed(loop, checks):
+    """Every modulus load made ahead of the logic matched the value it then made."""
+    checks.check("modulus_followed", not loop.feed.wrong,
+                 f"{len(loop.feed.late)} modulus loads before the logic made them, "
+                 f"{len(loop.feed.wrong)} unlike the logic's")
 
 
 async def search_channel(dut, case, hertz, mode=CHANNEL_MODE):
-    checks = Checks(case, ["band", "locked", "mode", "window_clear", "in_time", "lock_held", "outputs_known"])
+    checks = Checks(case, ["band", "locked", "mode", "window_clear", "modulus_followed", "lock_held",
+                           "outputs_known"])
     try:
         parameters = nominal()
         loop = Loop(dut, parameters)
@@ -1004,10 +1007,7 @@ async def search_channel(dut, case, hertz, mode=CHANNEL_MODE):
         checks.check("mode", in_mode(locked, True), "fractional and doubler on at lock")
         window = await loop.read(WINDOW)
         checks.check("window_clear", window == 0, f"WINDOW 0x{window:02x}" if window is not None else "unknown")
-        late = late_after(loop, locked)
-        checks.check("in_time", locked is not None and not late,
-                     f"{len(late)} modulus loads after lock before the logic made them, "
-                     f"{len(loop.feed.late)} in the whole run")
+        followed(loop, checks)
         after = loop.records[locked["index"]:] if locked else []
         checks.check("lock_held", bool(after) and all(row["locked"] == 1 and row["lock_lost"] == 0 for row in after),
                      f"{len(after)} cycles after lock")
@@ -1043,7 +1043,7 @@ async def window_case(dut, case, hertz, mode, drift):
     """Every band moved by drift once the loop is released, as after a search at one
     temperature end, so the lock point falls outside vmid +- 0.3 V."""
     checks = Checks(case, ["outside_first", "band_stepped", "held_at_vmid", "locked_after_step",
-                           "inside", "window_register", "mode", "outputs_known"])
+                           "inside", "window_register", "mode", "modulus_followed", "outputs_known"])
     try:
         parameters = nominal()
         loop = Loop(dut, parameters)
@@ -1090,6 +1090,7 @@ async def window_case(dut, case, hertz, mode, drift):
         checks.check("window_register", window == expected,
                      f"WINDOW 0x{window:02x}, 0x{expected:02x} expected" if window is not None else "unknown")
         checks.check("mode", in_mode(locked, bool(mode)), "fractional" if mode else "integer")
+        followed(loop, checks)
         known(loop, checks)
     finally:
         checks.save()
@@ -1112,7 +1113,8 @@ async def window_fractional(dut):
 async def fractional_slip(dut, case, duty):
     """Locked in fractional mode with an uneven reference: no false slip; then one feedback
     pulse dropped on the logic's input, and later a whole reference period of them."""
-    checks = Checks(case, ["locked", "no_false_slip", "pulse_caught", "period_caught", "outputs_known"])
+    checks = Checks(case, ["locked", "no_false_slip", "pulse_caught", "period_caught", "modulus_followed",
+                           "outputs_known"])
     try:
         loop = Loop(dut, nominal(), duty=duty)
         await loop.start()
@@ -1136,6 +1138,7 @@ async def fractional_slip(dut, case, duty):
             checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT and lost["lock_lost"] == 1,
                          f"lock fell {delay} cycles after {pulses} dropped pulse{'s' if pulses > 1 else ''}"
                          if lost else f"lock kept after {pulses} dropped pulse{'s' if pulses > 1 else ''}")
+        followed(loop, checks)
         known(loop, checks)
     finally:
         checks.save()
@@ -1158,7 +1161,7 @@ async def mode_change(dut):
     """MODE written while locked, integer to fractional and back: each write restarts the
     sequence, lock returns in the new mode and lock_lost stays clear."""
     checks = Checks("mode_change", ["locked_integer", "restarted", "locked_fractional", "restarted_back",
-                                    "locked_back", "never_lost", "outputs_known"])
+                                    "locked_back", "never_lost", "modulus_followed", "outputs_known"])
     try:
         loop = Loop(dut, nominal())
         await loop.start()
@@ -1180,6 +1183,7 @@ async def mode_change(dut):
             await loop.cycles(100)
         checks.check("never_lost", all(row["lock_lost"] == 0 for row in loop.records) and not loop.status & 0x08,
                      f"STATUS 0x{loop.status:02x}")
+        followed(loop, checks)
         known(loop, checks)
     finally:
         checks.save()

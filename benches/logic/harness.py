@@ -12,7 +12,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from artoq import model
+from artoq import model, modulator
 
 PERIOD_NS = 10
 PERIOD_PS = PERIOD_NS * 1000
@@ -21,6 +21,8 @@ OUTSIDE_DELAY_PS = 1000       # PFD window flop, about 1 ns after the edge
 DOUBLER_DELAY_PS = 2500       # doubler's delay line, a quarter period
 COMPARATOR_DELAY_PS = 3000    # window comparators on vctrl
 WINDOW_SPAN = 0.3             # comparator thresholds from vmid, V
+INTEGER_MODULUS = 32
+STREAM_CYCLES = 1 << 16       # mirror's stream kept for late modulus loads
 
 # Registers
 CONTROL, BAND, TRIM, AMPLITUDE, PUMP, STATUS, COUNT, IDENTITY = range(8)
@@ -131,36 +133,58 @@ class ModulusFeed:
     The value read after edge k sets cycle k+1, so the plant pops one value as each cycle
     starts. A pulse dropped on the logic's input is still read, since the divider loads
     what the logic holds. The plant runs a whole comparison period ahead, so when two
-    rising edges fall in one period the second needs a value the logic has not yet made;
-    the divider then takes the value the logic holds, the load is counted as late, and
-    the value read for it later is dropped, which keeps every later cycle on its own value.
+    rising edges fall in one period the second needs a value the logic has not yet made.
+    That load is counted as late and takes the mirror's value at the logic's place in its
+    stream (or the value held, before the stream starts or with no word programmed); the
+    logic's own value, read later, is checked against it and then dropped.
     """
 
     def __init__(self):
         self.queue = collections.deque()
-        self.held = 32
-        self.owed = 0
+        self.guesses = collections.deque()
+        self.held = INTEGER_MODULUS
+        self.expected = None
         self.late = []              # record index of each late load
+        self.wrong = []             # record index of each late load that the logic contradicted
         self.index = 0
+        self.restart()
+
+    def expect(self, w0, mode):
+        """The word and mode just programmed, for late loads."""
+        self.expected = modulator.stream(w0, mode, STREAM_CYCLES)
 
     def restart(self):
         """Fed from here on: the next cycle takes the value the logic holds now."""
         self.queue = collections.deque([self.held])
-        self.owed = 0
+        self.guesses = collections.deque()
+        self.produced = 0
+        self.started = self.held != INTEGER_MODULUS
+
+    def _guess(self):
+        place = self.produced + len(self.guesses)
+        if self.expected is None or not self.started or place >= len(self.expected):
+            return self.held
+        return int(self.expected[place])
 
     def __call__(self):
         if self.queue:
             return self.queue.popleft()
-        self.owed += 1
+        value = self._guess()
+        self.guesses.append((value, self.index))
         self.late.append(self.index)
-        return self.held
+        return value
 
-    def read(self, value):
+    def read(self, value, played=True):
         if value is None:
             value = self.held
         self.held = value
-        if self.owed:
-            self.owed -= 1
+        if played:
+            self.started = self.started or value != INTEGER_MODULUS
+            self.produced += self.started
+        if self.guesses:
+            guess, index = self.guesses.popleft()
+            if guess != value:
+                self.wrong.append(index)
         else:
             self.queue.append(value)
 
@@ -330,7 +354,7 @@ class Loop:
             if played:
                 events.append((moment, dut.feedback, level))
             if level == 1:
-                events.append((moment + 1, None, None))
+                events.append((moment + 1, None, played))
         events += [(round(at * 1e12), dut.tap, level) for at, level in cycle.tap_edges]
 
         # Window comparators on vctrl
@@ -346,7 +370,7 @@ class Loop:
             if delay > 0:
                 await Timer(delay, unit="ps")
             if handle is None:
-                self.feed.read(number(self.dut.modulus))
+                self.feed.read(number(self.dut.modulus), level)
             else:
                 handle.value = level
 
@@ -375,6 +399,7 @@ class Loop:
         await write(self.dut, address, value, self.watched)
 
     async def program(self, integer, fraction, mode):
+        self.feed.expect(modulator.word(integer, fraction), mode)
         await program(self.dut, integer, fraction, mode, self.watched)
 
     async def read(self, address):
