@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = (ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "spread_step.sv",
+SOURCES = (ROOT / "rtl" / "modulator.sv", ROOT / "rtl" / "channel_setup.sv",
            ROOT / "rtl" / "synchroniser.sv", ROOT / "benches" / "model" / "modulator_bench.sv")
 
 

@@ -153,23 +153,17 @@ module calibration (
     );
 
     // Fractional channel: search targets, spread step, modulator
-    channel_target channel_target (
+    channel_setup channel_setup (
         .reference    (reference),
         .reset_n      (reference_reset_n),
+        .start        (start),
         .word         (word),
         .fractional   (mode[0]),
         .doubler      (mode[1]),
         .spread       (mode[2]),
+        .increment    (increment),
         .trial_target (trial_target),
         .check_target (check_target)
-    );
-
-    spread_step spread_step (
-        .reference (reference),
-        .reset_n   (reference_reset_n),
-        .word      (word),
-        .doubler   (mode[1]),
-        .increment (increment)
     );
 
     modulator modulator (

@@ -92,7 +92,9 @@ module modulator (
     logic                    first_late;
     logic                    second_late;
     logic                    third_late;
+    logic [4:0]              carries;
     logic [3:0]              partial_next;
+    logic [3:0]              more_next;
     logic [3:0]              partial;
     logic [3:0]              partial_more;
     logic [3:0]              correction;
@@ -293,10 +295,84 @@ module modulator (
 
     // y = c1 + c2 - c2' + c3 - 2 c3' + c3'', in -3 .. +4. All but c3 are
     // summed in slot 34, with and without c3, which picks one in slot 35.
-    // c1 leaves its stage two slots before c3, and c2 one slot before.
-    assign partial_next = {3'd0, first_late}
-                        + {3'd0, second_carry[LAST]} - {3'd0, second_late}
-                        - {2'd0, third_carry[LAST], 1'b0} + {3'd0, third_late};
+    // c1 leaves its stage two slots before c3, and c2 one slot before. The
+    // sums are written as tables: an adder chain here misses at the slow
+    // corner.
+    assign carries = {first_late, second_carry[LAST], second_late, third_carry[LAST], third_late};
+
+    always_comb begin
+        // c1 + c2 - c2' - 2 c3' + c3''
+        case (carries)
+            5'b00000: partial_next = 4'd0;
+            5'b00001: partial_next = 4'd1;
+            5'b00010: partial_next = -4'sd2;
+            5'b00011: partial_next = -4'sd1;
+            5'b00100: partial_next = -4'sd1;
+            5'b00101: partial_next = 4'd0;
+            5'b00110: partial_next = -4'sd3;
+            5'b00111: partial_next = -4'sd2;
+            5'b01000: partial_next = 4'd1;
+            5'b01001: partial_next = 4'd2;
+            5'b01010: partial_next = -4'sd1;
+            5'b01011: partial_next = 4'd0;
+            5'b01100: partial_next = 4'd0;
+            5'b01101: partial_next = 4'd1;
+            5'b01110: partial_next = -4'sd2;
+            5'b01111: partial_next = -4'sd1;
+            5'b10000: partial_next = 4'd1;
+            5'b10001: partial_next = 4'd2;
+            5'b10010: partial_next = -4'sd1;
+            5'b10011: partial_next = 4'd0;
+            5'b10100: partial_next = 4'd0;
+            5'b10101: partial_next = 4'd1;
+            5'b10110: partial_next = -4'sd2;
+            5'b10111: partial_next = -4'sd1;
+            5'b11000: partial_next = 4'd2;
+            5'b11001: partial_next = 4'd3;
+            5'b11010: partial_next = 4'd0;
+            5'b11011: partial_next = 4'd1;
+            5'b11100: partial_next = 4'd1;
+            5'b11101: partial_next = 4'd2;
+            5'b11110: partial_next = -4'sd1;
+            default:  partial_next = 4'd0;
+        endcase
+
+        // The same plus one, for c3 set
+        case (carries)
+            5'b00000: more_next = 4'd1;
+            5'b00001: more_next = 4'd2;
+            5'b00010: more_next = -4'sd1;
+            5'b00011: more_next = 4'd0;
+            5'b00100: more_next = 4'd0;
+            5'b00101: more_next = 4'd1;
+            5'b00110: more_next = -4'sd2;
+            5'b00111: more_next = -4'sd1;
+            5'b01000: more_next = 4'd2;
+            5'b01001: more_next = 4'd3;
+            5'b01010: more_next = 4'd0;
+            5'b01011: more_next = 4'd1;
+            5'b01100: more_next = 4'd1;
+            5'b01101: more_next = 4'd2;
+            5'b01110: more_next = -4'sd1;
+            5'b01111: more_next = 4'd0;
+            5'b10000: more_next = 4'd2;
+            5'b10001: more_next = 4'd3;
+            5'b10010: more_next = 4'd0;
+            5'b10011: more_next = 4'd1;
+            5'b10100: more_next = 4'd1;
+            5'b10101: more_next = 4'd2;
+            5'b10110: more_next = -4'sd1;
+            5'b10111: more_next = 4'd0;
+            5'b11000: more_next = 4'd3;
+            5'b11001: more_next = 4'd4;
+            5'b11010: more_next = 4'd1;
+            5'b11011: more_next = 4'd2;
+            5'b11100: more_next = 4'd2;
+            5'b11101: more_next = 4'd3;
+            5'b11110: more_next = 4'd0;
+            default:  more_next = 4'd1;
+        endcase
+    end
 
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n) begin
@@ -318,7 +394,7 @@ module modulator (
             second_late  <= second_carry[LAST];
             third_late   <= third_carry[LAST];
             partial      <= partial_next;
-            partial_more <= partial_next + 4'd1;
+            partial_more <= more_next;
             correction   <= third_carry[LAST] ? partial_more : partial;
         end
     end

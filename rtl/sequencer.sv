@@ -64,9 +64,6 @@ module sequencer (
     localparam logic [2:0] NEIGHBOUR_PASS = 3'd3;
     localparam logic [2:0] CHECK_PASS     = 3'd4;
 
-    // Check error that fails the search, 50 MHz at 3.125 MHz a count
-    localparam logic [11:0] CHECK_LIMIT = 12'd16;
-
     // Trim starts in the middle, so the top codes run only where the
     // amplitude needs them; 15 stresses the pair most
     localparam logic [3:0] TRIM_START = 4'd8;
@@ -82,10 +79,16 @@ module sequencer (
     logic [2:0]         last_band;
     logic signed [11:0] last_error;
     logic signed [11:0] error;
-    logic [11:0]        magnitude;
     logic [11:0]        last_magnitude;
+    logic signed [12:0] lower_bound;
+    logic signed [12:0] upper_bound;
+    logic signed [12:0] count_wide;
     logic               kept;
+    logic               closer;
+    logic               on_bound;
     logic               better;
+    logic               near;
+    logic               saturated;
     logic [3:0]         trim_result;
     logic [2:0]         neighbour;
     logic               checking;
@@ -108,13 +111,22 @@ module sequencer (
     assign window_end = SETTLE_CYCLES + (checking ? CHECK_CYCLES : TRIAL_CYCLES) - 10'd1;
     assign read_end   = window_end + READ_CYCLES;
 
-    // Count error, full width
-    assign error          = $signed({1'b0, total}) - $signed({1'b0, target});
-    assign magnitude      = error[11] ? 12'(-error) : 12'(error);
-    assign last_magnitude = last_error[11] ? 12'(-last_error) : 12'(last_error);
-    assign kept           = !error[11];
-    assign better         = magnitude < last_magnitude
-                         || (magnitude == last_magnitude && band < last_band);
+    // Count error, full width. The count is ready one cycle before it is
+    // read, so every decision on it takes one adder: the neighbour's
+    // comparison is against bounds worked out from the third trial while
+    // the neighbour settles, and the check limit and COUNT's saturation
+    // are read off the error's top bits.
+    assign error      = $signed({1'b0, total}) - $signed({1'b0, target});
+    assign count_wide = $signed({2'b0, total});
+    assign kept       = !error[11];
+    // Within 15 counts; 16 (50 MHz at 3.125 MHz a count) fails the check
+    assign near       = (error[11:4] == 8'h00) || (error[11:4] == 8'hFF && error[3:0] != 4'd0);
+    assign saturated  = (error[11:7] != 5'h00) && (error[11:7] != 5'h1F);
+
+    // |error| below the third trial's, or equal with a lower band
+    assign closer   = count_wide > lower_bound && count_wide < upper_bound;
+    assign on_bound = count_wide == lower_bound || count_wide == upper_bound;
+    assign better   = closer || (on_bound && band < last_band);
 
     // Majority of high over the last cycles of a start or trim window
     assign hold_end       = (step == START) ? START_CYCLES - 10'd1 : TRIM_CYCLES - 10'd1;
@@ -134,6 +146,19 @@ module sequencer (
     assign can_step    = !band_override && (window_high ? band != 3'd0 : band != 3'd7)
                       && !(window_high && window_low);
     assign window_band = window_high ? band - 3'd1 : band + 3'd1;
+
+    // Bounds of the neighbour's count, from the third trial's error
+    always_ff @(posedge reference or negedge reset_n) begin
+        if (!reset_n) begin
+            last_magnitude <= '0;
+            lower_bound    <= '0;
+            upper_bound    <= '0;
+        end else begin
+            last_magnitude <= last_error[11] ? 12'(-last_error) : 12'(last_error);
+            lower_bound    <= $signed({2'b0, target}) - $signed({1'b0, last_magnitude});
+            upper_bound    <= $signed({2'b0, target}) + $signed({1'b0, last_magnitude});
+        end
+    end
 
     always_ff @(posedge reference or negedge reset_n) begin
         if (!reset_n) begin
@@ -280,10 +305,8 @@ module sequencer (
                         pass  <= pass + 3'd1;
 
                         // COUNT, error against this window's target
-                        if (error > 12'sd127)
-                            count <= 8'sd127;
-                        else if (error < -12'sd128)
-                            count <= -8'sd128;
+                        if (saturated)
+                            count <= error[11] ? 8'h80 : 8'h7F;
                         else
                             count <= error[7:0];
 
@@ -302,7 +325,7 @@ module sequencer (
                                     band <= last_band;
                             end
                             default: begin
-                                if (magnitude >= CHECK_LIMIT) begin
+                                if (!near) begin
                                     step        <= PARKED;
                                     search_fail <= 1'b1;
                                 end else begin

@@ -2,6 +2,9 @@
 # test_modulator.py  Modulator mirror's known answers, and the RTL against it
 # ============================================================================
 
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -186,3 +189,65 @@ def test_rtl_stream_equals_mirror(tmp_path, w0, mode, cycles):
 def test_sequence_raises_on_bad_input(tmp_path):
     with pytest.raises(sequence.SequenceError):
         sequence.modulus_stream(tmp_path, 1 << 30, 0, 10)
+
+
+TARGET_BENCH = """
+module target_bench;
+    logic        reference = 1'b0;
+    logic        reset_n   = 1'b0;
+    logic [29:0] word;
+    logic [3:0]  mode;
+    logic [19:0] increment;
+    logic [10:0] trial_target;
+    logic [10:0] check_target;
+
+    channel_setup setup (
+        .reference    (reference),
+        .reset_n      (reset_n),
+        .start        (1'b0),
+        .word         (word),
+        .fractional   (mode[0]),
+        .doubler      (mode[1]),
+        .spread       (mode[2]),
+        .increment    (increment),
+        .trial_target (trial_target),
+        .check_target (check_target)
+    );
+
+    always #5 reference = ~reference;
+
+    initial begin
+        if (!$value$plusargs("word=%d", word) || !$value$plusargs("mode=%d", mode))
+            $fatal(1, "+word and +mode are needed");
+        #12 reset_n = 1'b1;
+        #600 $display("targets %0d %0d step %0d", trial_target, check_target, increment);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("w0, mode", [
+    (modulator.word(16, 0), DOUBLER | SPREAD),
+    (modulator.word(16, 0), FRACTIONAL | DOUBLER | SPREAD),
+    (modulator.word(15, 0xC00000), FRACTIONAL | DOUBLER),
+    (modulator.word(16, 0x400000), FRACTIONAL | DOUBLER | SPREAD),
+    (modulator.word(16, 0x123456), FRACTIONAL | SPREAD),
+    (modulator.word(32, 0x7FFFFF), FRACTIONAL),
+    (modulator.word(63, 0xFFFFFF), FRACTIONAL | DOUBLER),
+])
+def test_rtl_targets_and_step_equal_mirror(tmp_path, w0, mode):
+    bench = tmp_path / "target_bench.sv"
+    bench.write_text(TARGET_BENCH)
+    image = tmp_path / "target.vvp"
+    build = subprocess.run([sequence.tool("iverilog"), "-g2012", "-o", str(image), str(bench),
+                            str(sequence.ROOT / "rtl" / "channel_setup.sv")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run([sequence.tool("vvp"), "-n", str(image), f"+word={w0}", f"+mode={mode}"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.findall(r"^targets (\d+) (\d+) step (\d+)$", run.stdout, re.MULTILINE)
+    assert len(found) == 1, run.stdout
+    trial, check, step = map(int, found[0])
+    assert (trial, check) == modulator.band_targets(w0, mode)
+    assert step == modulator.increment(w0, bool(mode & DOUBLER))

@@ -26,12 +26,17 @@ module modulator_bench;
     always #5.0 reference = ~reference;
     always #2.5 feedback  = ~feedback;
 
-    spread_step step (
-        .reference (reference),
-        .reset_n   (reset_n),
-        .word      (word),
-        .doubler   (mode[1]),
-        .increment (increment)
+    channel_setup setup (
+        .reference    (reference),
+        .reset_n      (reset_n),
+        .start        (1'b0),
+        .word         (word),
+        .fractional   (mode[0]),
+        .doubler      (mode[1]),
+        .spread       (mode[2]),
+        .increment    (increment),
+        .trial_target (),
+        .check_target ()
     );
 
     modulator dut (
@@ -69,8 +74,9 @@ module modulator_bench;
             $fatal(1);
         end
         file = $fopen("modulus.txt", "w");
+        // The step is worked out over 53 reference cycles after reset
         #23 reset_n = 1'b1;
-        #100 run = 1'b1;
+        #700 run = 1'b1;
     end
 
 endmodule
