@@ -3,6 +3,7 @@
 # ============================================================================
 
 import numpy as np
+from scipy.signal import windows as signal_windows
 
 
 class WaveformError(ValueError):
@@ -216,6 +217,98 @@ def integrated_jitter(frequency, phase_psd, low=10e3, high=50e6, carrier=3.2e9, 
     density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(phase_psd)))
     variance = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(grid))
     return float(np.sqrt(variance) / (2 * np.pi * carrier))
+
+
+def phase_spur(phase, rate_hz, lowest_hz=10e3):
+    """Largest line of a phase sequence (rad, sampled at rate_hz): (dBc, Hz).
+
+    The straight-line trend is removed and a flat-top window read bin by bin, so a tone
+    of peak phase deviation b reads 20 log10(b / 2), each sideband's level, wherever it
+    falls between bins. Bins below lowest_hz, or within eight bins of zero, are left out.
+    Every bin counts, so the figure bounds any spur from above by the noise in a bin.
+    """
+    if phase is None:
+        raise WaveformError("phase sequence missing")
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size < 1024:
+        raise WaveformError("a phase sequence needs at least 1024 samples")
+    if not np.all(np.isfinite(phase)):
+        raise WaveformError("phase sequence holds a non-finite value")
+    if not (np.isfinite(rate_hz) and rate_hz > 0):
+        raise WaveformError("sample rate must be positive")
+    index = np.arange(phase.size)
+    residue = phase - np.polyval(np.polyfit(index, phase, 1), index)
+    window = signal_windows.flattop(phase.size, sym=False)
+    amplitude = 2 * np.abs(np.fft.rfft(residue * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(phase.size, 1 / rate_hz)
+    keep = (frequency >= lowest_hz) & (np.arange(frequency.size) >= 8)
+    if not np.any(keep):
+        raise WaveformError("no bin above the lowest frequency")
+    largest = np.argmax(np.where(keep, amplitude, -1.0))
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitude[largest] / 2)
+    return float(level), float(frequency[largest])
+
+
+def swings(time, value, level, hysteresis):
+    """Crossings of level by a noisy wave, counted once per swing: each is the first
+    crossing after the wave was last beyond level -+ hysteresis on the side it leaves."""
+    side = np.where(value < level - hysteresis, -1, np.where(value > level + hysteresis, 1, 0))
+    beyond = np.nonzero(side)[0]
+    found = {"rise": [], "fall": []}
+    for before, after in zip(beyond[:-1], beyond[1:]):
+        if side[before] == side[after]:
+            continue
+        direction = "rise" if side[after] > 0 else "fall"
+        span = slice(max(before - 1, 0), min(after + 2, value.size))
+        found[direction].append(crossings(time[span], value[span], level, direction)[0])
+    return np.asarray(found["rise"]), np.asarray(found["fall"])
+
+
+def spread(time, frequency, nominal_hz, smoothing=64):
+    """Depth (ppm below nominal_hz) and rate (Hz) of a triangular down-spread, from a
+    sampled output frequency.
+
+    Rises of the smoothed record through its mean, once per swing, give the period. A
+    straight line is fitted to the raw record over 80% of each ramp about every crossing,
+    and the bottom is where each falling line meets the next rising one, so a spread
+    upward reads near zero.
+    """
+    time, frequency = checked(time, frequency)
+    if not (np.isfinite(nominal_hz) and nominal_hz > 0):
+        raise WaveformError("nominal frequency must be positive")
+    smoothing = int(smoothing)
+    if not 1 <= smoothing <= time.size // 8:
+        raise WaveformError("smoothing must span 1 to an eighth of the record")
+    smoothed = np.convolve(frequency, np.ones(smoothing) / smoothing, mode="valid")
+    middle = time[(smoothing - 1) // 2:(smoothing - 1) // 2 + smoothed.size]
+    level = float(np.mean(smoothed))
+    rises, falls = swings(middle, smoothed, level, 0.25 * np.ptp(smoothed))
+    if rises.size < 2:
+        raise WaveformError("the record holds fewer than two rises, so no whole period")
+    period = float(np.median(np.diff(rises)))
+
+    lines = []
+    reach = 0.4 * period / 2
+    for crossing in np.sort(np.concatenate([rises, falls])):
+        if crossing - reach < time[0] or crossing + reach > time[-1]:
+            continue
+        inside = (time >= crossing - reach) & (time <= crossing + reach)
+        if np.count_nonzero(inside) < 8:
+            raise WaveformError("too few samples on a ramp")
+        slope, offset = np.polyfit(time[inside] - crossing, frequency[inside], 1)
+        lines.append((crossing, slope, offset))
+
+    # Troughs where a falling line meets the next rising one
+    bottoms = []
+    for (first, fall, at_first), (second, rise, at_second) in zip(lines[:-1], lines[1:]):
+        if fall < 0 < rise:
+            meet = (at_second - at_first + fall * first - rise * second) / (fall - rise)
+            bottoms.append(at_first + fall * (meet - first))
+    if not bottoms:
+        raise WaveformError("no whole trough inside the record")
+    bottom = float(np.mean(bottoms))
+    return (nominal_hz - bottom) / nominal_hz * 1e6, 1 / period
 
 
 # ---------------------------------------------------------------- files

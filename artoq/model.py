@@ -63,9 +63,9 @@ class Parameters:
     doubler_delay: float = 2.5e-9       # doubler's delay line, planned, s
     prescaler_delay: float = 60e-12     # 2/3 cell, oscillator edge to its output, planned, s
     divider_delay: float = 150e-12      # divider output retimed by the prescaler, planned, s
-    r3: float = 13.3e3                  # third pole's series resistor to the oscillator, planned, ohm
-    c3: float = 0.3e-12                 # third pole's capacitor, counted in c2, planned, F
-    offset_current: float = 9e-6        # drawn from vctrl in fractional mode, planned, A
+    r3: float = 26.5e3                  # third pole at 20 MHz, series to the oscillator, planned, ohm
+    c3: float = 0.3e-12                 # oscillator side of R3, counted in c2, planned, F
+    offset_current: float = 5e-6        # drawn from vctrl in fractional mode, planned, A
     fractional_scale: float = 0.5       # pump current in fractional mode over its code's
 
     def __post_init__(self):
@@ -660,34 +660,36 @@ def band_count(parameters, band):
     return math.floor(frequency(parameters, band, parameters.vmid) * window / (parameters.divide / 4))
 
 
-def search_band(parameters):
-    """Band search as the logic does it: (band, check count less 1024).
+def search_band(parameters, targets=(COUNT_NOMINAL, CHECK_NOMINAL)):
+    """Band search as the logic does it: (band, check count less its target).
 
     Successive approximation from the top bit keeps a bit while the 128-cycle count is
     still at or above 512 (frequency falls as the code rises). The neighbour on the other
     side of the target (band + 1 for a count above 512, band - 1 below) is then counted,
     and the band with the smaller count error kept; a tie keeps the lower code. The band
     kept is counted again over 256 cycles (3.125 MHz a count), and the search fails when
-    that error is CHECK_LIMIT or more either way.
+    that error is CHECK_LIMIT or more either way. A fractional channel gives its own trial
+    and check targets in place of 512 and 1024.
     """
+    trial, check = targets
     bands = parameters.bands.shape[0]
     band = 0
     bit = bands // 2
     while bit:
-        if band_count(parameters, band | bit) >= COUNT_NOMINAL:
+        if band_count(parameters, band | bit) >= trial:
             band |= bit
         bit //= 2
-    error = band_count(parameters, band) - COUNT_NOMINAL
+    error = band_count(parameters, band) - trial
     neighbour = band + 1 if error > 0 else band - 1
     if error != 0 and 0 <= neighbour < bands:
-        other = band_count(parameters, neighbour) - COUNT_NOMINAL
+        other = band_count(parameters, neighbour) - trial
         if abs(other) < abs(error) or (abs(other) == abs(error) and neighbour < band):
             band = neighbour
 
     # Check of the band kept
     window = CHECK_CYCLES / parameters.reference_hz
     edges = math.floor(frequency(parameters, band, parameters.vmid) * window / (parameters.divide / 4))
-    return band, edges - CHECK_NOMINAL
+    return band, edges - check
 
 
 # ---------------------------------------------------------------- step response

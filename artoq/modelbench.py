@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -16,7 +17,7 @@ import time
 import numpy as np
 from scipy import optimize
 
-from artoq import measure, model, spice
+from artoq import fractional, measure, model, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -936,6 +937,7 @@ def run(corner):
     figures += [("model_band", lock["band"]), ("model_trim", lock["trim"]), ("model_vlock", lock["vlock"]),
                 ("model_count_error", lock["count_error"])]
     figures += detail_figures(parameters, details)
+    figures += fractional_figures(corner, lock, results, ends)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures += [("run_minutes", (time.time() - began) / 60),
                 ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
@@ -999,7 +1001,10 @@ def margin_figures(parameters, details, band):
             + inputs)
 
 
-def jitter_figures(parameters, results, gain, corner):
+def noise_inputs(parameters, results):
+    """Device noise at the lock point on NOISE_GRID: the free-running oscillator's phase
+    PSD (tank and tail), the varactor gates' voltage PSD, the filter's short-circuit
+    current PSD, the pump's current PSD with both sides on, and the tail's pushing."""
     kicked = results["isf"]
     noise = results["noise"]
     prelude = results["prelude"]
@@ -1020,19 +1025,30 @@ def jitter_figures(parameters, results, gain, corner):
                                     np.log(noise["tail"][:, 1] ** 2)))
     gate_density = np.exp(np.interp(np.log(frequency), np.log(noise["gate"][:, 0]),
                                     np.log(noise["gate"][:, 1] ** 2)))
-
-    # Filter: short-circuit current noise over its own admittance
     filter_current = np.exp(np.interp(np.log(frequency), np.log(control["filter"][:, 0]),
                                       np.log(control["filter"][:, 1] ** 2)))
+    return {"frequency": frequency, "pushing": pushing,
+            "oscillator": white / frequency ** 2 + pushing ** 2 * tail_density / frequency ** 2,
+            "gate": gate_density, "filter": filter_current,
+            "pump": (control["pump"][:, 0], control["pump"][:, 1] ** 2)}
+
+
+def jitter_figures(parameters, results, gain, corner):
+    kicked = results["isf"]
+    inputs = noise_inputs(parameters, results)
+    frequency = inputs["frequency"]
+    pushing = inputs["pushing"]
+
+    # Filter: short-circuit current noise over its own admittance
     s = 2j * np.pi * frequency
     admittance = s * parameters.c2 + s * parameters.c1 / (1 + s * parameters.resistor * parameters.c1)
-    filter_voltage = filter_current / np.abs(admittance) ** 2
+    filter_voltage = inputs["filter"] / np.abs(admittance) ** 2
 
     sources = {
-        "oscillator": ("oscillator", frequency, white / frequency ** 2 + pushing ** 2 * tail_density / frequency ** 2),
-        "pump": ("pump", control["pump"][:, 0], control["pump"][:, 1] ** 2),
+        "oscillator": ("oscillator", frequency, inputs["oscillator"]),
+        "pump": ("pump", *inputs["pump"]),
         "filter": ("control", frequency, filter_voltage),
-        "bias": ("oscillator", frequency, gain ** 2 * gate_density / frequency ** 2),
+        "bias": ("oscillator", frequency, gain ** 2 * inputs["gate"] / frequency ** 2),
     }
     shaped = model.closed_loop_noise(parameters, gain, frequency, sources)
     total = sum(shaped.values())
@@ -1113,6 +1129,338 @@ def detail_figures(parameters, details):
     return figures
 
 
+# ---------------------------------------------------------------- fractional mode
+
+# Failures that leave one row unmeasured; the other figures are still printed
+FAILURES = []
+
+FRACTIONAL_SETTLE = 2048
+PUMP_NOMINAL = 100e-6
+FRACTIONAL_CYCLES = 1 << 16
+TRACED_CYCLES = 1024
+DUTIES = (0.45, 0.55)
+SPREAD_PERIODS = 3
+SPREAD_SMOOTHING = 64
+
+# Channels near an integer (195 kHz and 781 kHz off N = 16) beside the three of the
+# jitter runs, of which 3.2 GHz is an integer with dither
+NEAR_INTEGER = (16 * fractional.ONE + (1 << 14), 16 * fractional.ONE - (1 << 16))
+
+
+def fractional_runs():
+    """The edge runs: name -> (word, mode, cycles, duty, traced)."""
+    runs = {}
+    for channel in fractional.CHANNELS:
+        runs[f"channel{channel / 1e9:.2f}"] = (fractional.word(channel), fractional.RUNNING,
+                                               FRACTIONAL_CYCLES, 0.5, 0)
+    for k, value in enumerate(NEAR_INTEGER):
+        runs[f"near{k}"] = (value, fractional.RUNNING, FRACTIONAL_CYCLES, 0.5, 0)
+    for duty in DUTIES:
+        runs[f"duty{round(100 * duty)}"] = (fractional.word(TARGET), fractional.RUNNING,
+                                            TRACED_CYCLES, duty, TRACED_CYCLES)
+    runs["spread"] = (fractional.word(TARGET), fractional.RUNNING | fractional.SPREAD,
+                      SPREAD_PERIODS * 2 * fractional.SPREAD_HALF, 0.5, 0)
+    return runs
+
+
+def modulus_source(folder, value, mode, cycles):
+    """The RTL modulator's stream, run alone in Icarus, with the integer part first: the
+    value after fb edge k sets cycle k + 1, so the plant's first cycle takes INT."""
+    from artoq import sequence
+    stream = sequence.modulus_stream(folder, value, mode, cycles)
+    return np.concatenate([[value >> fractional.FRACTION_BITS], stream]).astype(int)
+
+
+def edge_task(arguments):
+    """One edge run in a worker process, with the CPU seconds it took."""
+    began = time.process_time()
+    parameters, band, moduli, divide, cycles, duty, traced = arguments
+    run = fractional.edge_run(parameters, band, moduli, divide, cycles, FRACTIONAL_SETTLE, duty, traced)
+    return run, time.process_time() - began
+
+
+def channel_lock(parameters, value, spread=False):
+    """Band after search and the window check, and the lock voltage at the word (at the
+    spread's low end when it is on)."""
+    band, stepped = fractional.lock_point(parameters, value, spread)
+    low = value - fractional.spread_depth(value) if spread else value
+    return band, stepped, fractional.held_voltage(parameters, band, fractional.ratio(low) * fractional.PFD_HZ)
+
+
+def fractional_margins(parameters, details, band, divide):
+    """Bandwidth farthest from 2 MHz and least margin over the band's gains at GAIN_AT,
+    each with the node capacitance and tuning pair measured there."""
+    bandwidths, margins = [], []
+    for index, (voltage, gain) in enumerate(zip(GAIN_AT, model.local_gains(parameters, band, GAIN_AT))):
+        local = at_voltage(parameters, details, index)
+        bandwidth, margin = fractional.bandwidth_margin(local, gain, divide, voltage)
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+    return measure.worst(bandwidths, target=2e6), min(margins)
+
+
+def other_rows(corner, temperature, bands, trim):
+    """Band table at another temperature and a trim code: the given bands measured over
+    CONTROLS, the others NaN."""
+    bands = sorted(set(bands))
+    found = oscillator(corner, corner.folder / f"fractional_rows{temperature:+g}", temperature,
+                       band_runs(bands, CONTROLS, trim))
+    table = np.full((BANDS, len(CONTROLS)), np.nan)
+    table[bands] = found["frequency"].reshape(len(bands), len(CONTROLS))
+    return table
+
+
+def crossed_voltages(corner, lock, ends, searches):
+    """Lock voltages at the spread's top and low end for each channel, the band searched
+    with the spread on at one temperature end, checked by the window there, and held at
+    the other end with the searched trim.
+
+    The window check at the search temperature reads the band's frequency at vmid there
+    and the corner's local gain at vmid, since only vmid is measured at that end.
+    """
+    parameters = lock["parameters"]
+    voltages, labels = [], []
+    for searched, held in ends:
+        search = searches[searched]
+        table = dataclasses.replace(parameters, controls=np.array([search["vmid"]]),
+                                    bands=search["frequency"].reshape(BANDS, 1), vmid=search["vmid"])
+        chosen = []
+        for channel in fractional.CHANNELS:
+            value = fractional.word(channel)
+            band, _ = model.search_band(table, fractional.search_targets(value, spread=True))
+            centre = fractional.ratio(value - fractional.spread_depth(value) / 2) * fractional.PFD_HZ
+            gain = float(model.local_gains(parameters, band, [parameters.vmid])[0])
+            estimate = search["vmid"] + (centre - search["frequency"][band]) / gain
+            band = int(np.clip(band + fractional.window_step(table, estimate), 0, BANDS - 1))
+            chosen.append((channel, value, band))
+        if held == corner.temp and search["trim"] == lock["trim"]:
+            rows = parameters
+        else:
+            rows = dataclasses.replace(parameters, bands=other_rows(corner, held, [band for *_, band in chosen],
+                                                                    search["trim"]))
+        for channel, value, band in chosen:
+            for end, word in (("top", value), ("low", value - fractional.spread_depth(value))):
+                target = fractional.ratio(word) * fractional.PFD_HZ
+                voltages.append(fractional.held_voltage(rows, band, target))
+                labels.append((searched, held, channel, end, band))
+    return voltages, labels
+
+
+def fractional_noise(parameters, inputs, gain, divide, vctrl, errors, celsius, frequency):
+    """Device noise of integer mode's sources through the fractional loop on `frequency`.
+
+    The pump conducts for the reference's lead and the reset overlap, so its density
+    with both sides on is weighted by half the mean lead plus the overlap, a share of
+    each PFD period, and by the fractional scale, since its current is halved. The offset
+    current is a copy of one side at its own current, on at every instant. R3 adds its
+    own thermal noise.
+    """
+    p = parameters
+    pump_frequency, pump_density = inputs["pump"]
+    side = float(np.interp(vctrl, p.pump_controls, p.pump_up))
+    lead = float(np.nanmean(errors))
+    share = (lead / 2 + p.reset_overlap) * fractional.PFD_HZ
+    grid = inputs["frequency"]
+    sources = {
+        "oscillator": ("oscillator", grid, inputs["oscillator"]),
+        "pump": ("current", pump_frequency, pump_density * share * p.fractional_scale),
+        "filter": ("current", grid, inputs["filter"]),
+        "third": ("third", None, model.thermal_density(p.r3, celsius)),
+        "bias": ("oscillator", grid, gain ** 2 * inputs["gate"] / grid ** 2),
+    }
+    if p.offset_current > 0:
+        sources["offset"] = ("current", pump_frequency, pump_density * p.offset_current / (2 * side))
+    return fractional.device_noise(p, gain, frequency, divide, sources, vctrl)
+
+
+def integrate(frequency, density, carrier):
+    return measure.integrated_jitter(frequency, density, JITTER_LOW, JITTER_HIGH, carrier) * 1e12
+
+
+def channel_jitter(parameters, inputs, band, value, run, moduli, celsius):
+    """Jitter at one channel on the edge run's Welch grid, extended flat to 10 kHz: the
+    device sources through the fractional loop, and the edge model's phase (quantization
+    and folding) beside the RTL sequence through the linear loop (quantization alone)."""
+    divide = fractional.ratio(value)
+    carrier = divide * fractional.PFD_HZ
+    vctrl = fractional.held_voltage(parameters, band, carrier)
+    gain = float(model.local_gains(parameters, band, [vctrl])[0])
+    welch, edge = fractional.phase_density(run.phases)
+    inside = welch > JITTER_LOW
+    frequency = np.concatenate([[JITTER_LOW], welch[inside]])
+    edge = np.concatenate([[edge[inside][0]], edge[inside]])
+    _, sequence_density = fractional.sequence_density(moduli, divide)
+    sequence_density = np.concatenate([[sequence_density[inside][0]], sequence_density[inside]])
+    quantization = sequence_density * np.abs(fractional.closed_loop(parameters, gain, frequency, divide, vctrl)) ** 2
+    shaped = fractional_noise(parameters, inputs, gain, divide, vctrl, run.errors, celsius, frequency)
+    device = sum(shaped.values())
+    parts = {"device": integrate(frequency, device, carrier), "edge": integrate(frequency, edge, carrier),
+             "quantization": integrate(frequency, quantization, carrier)}
+    parts["folding"] = math.sqrt(max(parts["edge"] ** 2 - parts["quantization"] ** 2, 0.0))
+    total = device + edge
+    return {"jitter": integrate(frequency, total, carrier), "parts": parts, "frequency": frequency, "carrier": carrier,
+            "shaped": shaped, "quantization": quantization, "edge": edge, "total": total,
+            "formula": integrate(frequency, fractional.quantization_density(
+                frequency, fractional.closed_loop(parameters, gain, frequency, divide, vctrl)), carrier)}
+
+
+def tracked_offset(parameters):
+    """Parameters with the offset current at the corner: a copy of the pump's reference,
+    it moves with the pump's current, planned at its nominal 100 uA."""
+    current = float(np.interp(parameters.vmid, parameters.pump_controls, parameters.pump_up))
+    return dataclasses.replace(parameters, offset_current=parameters.offset_current * current / PUMP_NOMINAL)
+
+
+def fractional_figures(corner, lock, results, ends):
+    """Every fractional figure at one corner, the planned values first."""
+    began = time.time()
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    details = lock["details"]
+    planned = lock["parameters"].offset_current
+    p = tracked_offset(lock["parameters"])
+    figures = [("frac_planned_doubler_delay_ns", p.doubler_delay * 1e9),
+               ("frac_planned_prescaler_delay_ps", p.prescaler_delay * 1e12),
+               ("frac_planned_divider_delay_ps", p.divider_delay * 1e12),
+               ("frac_planned_r3_kohm", p.r3 / 1e3), ("frac_planned_c3_pf", p.c3 * 1e12),
+               ("frac_planned_third_pole_mhz", 1 / (2 * np.pi * p.r3 * p.c3) / 1e6),
+               ("frac_planned_offset_ua", planned * 1e6), ("frac_offset_ua", p.offset_current * 1e6),
+               ("frac_pump_scale", p.fractional_scale)]
+
+    # Linear loop and lock voltage at each channel
+    bands = {}
+    for channel in fractional.CHANNELS:
+        value = fractional.word(channel)
+        band, stepped, vlock = channel_lock(p, value)
+        bands[value] = band
+        bandwidth, margin = fractional_margins(p, details, band, fractional.ratio(value))
+        figures += [("frac_channel_ghz", channel / 1e9), ("frac_band", band), ("frac_window_stepped", int(stepped)),
+                    ("frac_bandwidth_mhz", bandwidth / 1e6), ("frac_phase_margin_deg", margin),
+                    ("frac_vctrl_lock_v", vlock)]
+    for channel in fractional.CHANNELS:
+        band, stepped, vlock = channel_lock(p, fractional.word(channel), spread=True)
+        figures += [("frac_spread_low_band", band), ("frac_vctrl_lock_v", vlock)]
+    searches = {searched: results[f"search{searched}"] for searched, _ in ends}
+    voltages, labels = crossed_voltages(corner, lock, ends, searches)
+    for voltage, (searched, held, channel, end, band) in zip(voltages, labels):
+        figures += [(f"frac_crossed_band_{'cold' if searched == COLD else 'hot'}", band),
+                    ("frac_vctrl_lock_v", voltage)]
+
+    # Sequences of the RTL modulator, then the edge runs in parallel
+    runs = fractional_runs()
+    moduli = {}
+    for name, (value, mode, cycles, _, _) in runs.items():
+        moduli[name] = modulus_source(corner.folder / "sequence" / name, value, mode,
+                                      FRACTIONAL_SETTLE + cycles + 16)
+    tasks = {}
+    for name, (value, mode, cycles, duty, traced) in runs.items():
+        band = bands.get(value)
+        if band is None:
+            band = fractional.lock_point(p, value, bool(mode & fractional.SPREAD))[0]
+        tasks[name] = (p, band, moduli[name], fractional.ratio(value), cycles, duty, traced)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(edge_task, arguments) for name, arguments in tasks.items()}
+        colds = {channel: pool.submit(fractional_cold_start, p, corner, channel) for channel in fractional.CHANNELS}
+        done = {name: future.result() for name, future in futures.items()}
+        locks = []
+        for channel, future in colds.items():
+            try:
+                locks.append(("frac_lock_time_us", future.result()))
+            except BenchError as error:
+                FAILURES.append(str(error))
+    edges = {name: result[0] for name, result in done.items()}
+    edge_cpu = sum(result[1] for result in done.values())
+
+    # Jitter at each channel
+    inputs = noise_inputs(p, results)
+    worst = None
+    for channel in fractional.CHANNELS:
+        name = f"channel{channel / 1e9:.2f}"
+        value = fractional.word(channel)
+        used = moduli[name][1 + FRACTIONAL_SETTLE:1 + FRACTIONAL_SETTLE + FRACTIONAL_CYCLES]
+        found = channel_jitter(p, inputs, tasks[name][1], value, edges[name], used, corner.temp)
+        figures += [("frac_jitter_ps", found["jitter"])]
+        figures += [(f"frac_jitter_{part}_ps", found["parts"][part])
+                    for part in ("device", "quantization", "folding", "edge")]
+        figures.append(("frac_jitter_formula_ps", found["formula"]))
+        figures += [(f"frac_jitter_share_{name}_ps", integrate(found["frequency"], density, found["carrier"]))
+                    for name, density in found["shaped"].items()]
+        lead = edges[name].errors
+        figures += [("frac_lead_min_ns", float(np.nanmin(lead)) * 1e9),
+                    ("frac_lead_max_ns", float(np.nanmax(lead)) * 1e9)]
+        if worst is None or found["jitter"] > worst[1]["jitter"]:
+            worst = (channel, found)
+    if corner.name == "tt":
+        fractional_plot(corner, *worst)
+
+    # Fractional spurs and the mean frequency
+    for name, (value, mode, _, _, traced) in runs.items():
+        if name.startswith(("channel", "near")):
+            level, offset = measure.phase_spur(2 * np.pi * edges[name].phases, fractional.PFD_HZ)
+            figures += [("frac_spur_dbc", level), ("frac_spur_offset_mhz", offset / 1e6),
+                        ("frac_frequency_error_ppm", fractional.frequency_error_ppm(edges[name], value))]
+
+    # Reference spurs at 100 and 200 MHz
+    value = fractional.word(TARGET)
+    vlock = fractional.held_voltage(p, bands[value], TARGET)
+    gain = float(model.local_gains(p, bands[value], [vlock])[0])
+    for duty in DUTIES:
+        trace = edges[f"duty{round(100 * duty)}"].trace
+        amplitudes = measure.ripple_amplitudes(trace[:, 0], trace[:, 1], p.reference_hz, harmonics=2)
+        levels = 20 * np.log10(gain * amplitudes / (2 * np.arange(1, 3) * p.reference_hz))
+        figures += [("frac_reference_spur_dbc", measure.spur_dbc(trace[:, 0], trace[:, 1], p.reference_hz,
+                                                                 gain, harmonics=2)),
+                    ("frac_reference_spur_100mhz_dbc", levels[0]), ("frac_reference_spur_200mhz_dbc", levels[1])]
+
+    # Spread
+    run = edges["spread"]
+    middle = 0.5 * (run.times[1:] + run.times[:-1])
+    output = np.diff(run.phases) / np.diff(run.times)
+    depth, rate = measure.spread(middle, output, fractional.ratio(value) * fractional.PFD_HZ, SPREAD_SMOOTHING)
+    figures += [("spread_depth_ppm", depth), ("spread_rate_khz", rate / 1e3)]
+
+    figures += locks
+
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum((now.ru_utime + now.ru_stime) - (then.ru_utime + then.ru_stime) for now, then in zip(after, usage))
+    figures += [("frac_edge_cpu_minutes", edge_cpu / 60), ("frac_run_minutes", (time.time() - began) / 60),
+                ("frac_cpu_minutes", cpu / 60)]
+    return figures
+
+
+def fractional_plot(corner, channel, found):
+    """fractional_noise.txt and .png in the run folder, copied to plots/ when ARTOQ_PLOTS=1."""
+    from artoq import plots
+    names = list(found["shaped"])
+    data = corner.folder / "fractional_noise.txt"
+    header = "\n".join([f"model bench, {corner.name}, {revision()}, fractional at {channel / 1e9:.2f} GHz",
+                        f"frac_jitter_ps = {found['jitter']:.6g}",
+                        " ".join(["frequency_hz", "total", "edge", "quantization", *names])])
+    np.savetxt(data, np.column_stack([found["frequency"], found["total"], found["edge"], found["quantization"],
+                                      *(found["shaped"][name] for name in names)]), fmt="%.9e", header=header)
+    picture = corner.folder / "fractional_noise.png"
+    plots.fractional_noise(data, picture)
+    if os.environ.get("ARTOQ_PLOTS") == "1":
+        for path in (data, picture):
+            shutil.copyfile(path, ROOT / "plots" / path.name)
+
+
+def fractional_cold_start(parameters, corner, channel):
+    """Lock time from cold start in fractional mode: the logic in Icarus around the model."""
+    if not LOGIC.exists():
+        raise BenchError(f"{LOGIC} is missing, so the fractional cold start can't run")
+    folder = corner.folder / f"fractional_cold{channel / 1e9:.2f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "parameters.json"
+    parameters.save(path)
+    result = subprocess.run([sys.executable, str(LOGIC), "cold", "--parameters", str(path),
+                             "--channel", f"{channel:.6e}"], cwd=ROOT, capture_output=True, text=True)
+    (folder / "cold_start.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^lock_time_us\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(found) != 1:
+        raise BenchError(f"the fractional cold start at {channel / 1e9:.2f} GHz failed; see {folder / 'cold_start.log'}")
+    return float(found[0])
+
+
 # ---------------------------------------------------------------- short bench: loop gain
 
 SLOPE_CONTROLS = tuple(control for voltage in GAIN_AT for control in (voltage - 0.04, voltage + 0.04))
@@ -1191,12 +1539,18 @@ def main(part="model"):
     elif part == "model":
         print("* jitter_ps is an estimate: kicked-transient impulse sensitivity and .noise "
               "densities through the linear loop, not a noise transient", flush=True)
+        print("* frac_ figures: the fitted loop in fractional mode on the RTL modulator's stream (Icarus); "
+              "the doubler delay, prescaler and divider delays, R3, C3 and offset current are planned "
+              "(frac_planned_); frac_jitter_ps is an estimate, device densities through the linear loop "
+              "beside the edge model's quantization and folding", flush=True)
         figures = run(corner)
     else:
         raise BenchError(f"unknown part {part}: model or gain")
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    for failure in FAILURES:
+        print(f"modelbench: {failure}", file=sys.stderr)
+    return 1 if FAILURES else 0
 
 
 if __name__ == "__main__":

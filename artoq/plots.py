@@ -75,16 +75,16 @@ def tuning(folder, target):
     figure.savefig(target)
 
 
-def read_noise(path):
+def read_noise(path, figure="jitter_ps"):
     """The phase-noise data file: its stamp, source names, frequency and densities.
 
-    The first lines are comments: the stamp, then `jitter_ps = VALUE`, then the
+    The first lines are comments: the stamp, then `FIGURE = VALUE`, then the
     column names; each row is a frequency and one-sided densities in rad^2/Hz, the
     total first.
     """
     lines = pathlib.Path(path).read_text().splitlines()
     comments = [line[1:].strip() for line in lines if line.startswith("#")]
-    found = [re.fullmatch(r"jitter_ps = (\S+)", line) for line in comments]
+    found = [re.fullmatch(rf"{figure} = (\S+)", line) for line in comments]
     jitter = [float(match.group(1)) for match in found if match]
     if len(comments) != 3 or len(jitter) != 1:
         raise measure.WaveformError(f"{path} lacks its stamp, jitter line or column names")
@@ -116,6 +116,29 @@ def phase_noise(data, target):
     plt.close(figure)
 
 
+def fractional_noise(data, target):
+    """L(f) in fractional mode: the device sources, the RTL sequence's quantization through
+    the linear loop, the edge model's quantization with folding, and the total."""
+    noise = read_noise(data, "frac_jitter_ps")
+    frequency = noise["frequency"]
+    labels = {"edge": "quantization and folding (edge model)", "quantization": "quantization (linear)"}
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=80)
+    for name, density in zip(noise["names"], noise["sources"].T):
+        style = "--" if name == "quantization" else "-"
+        axes.semilogx(frequency, 10 * np.log10(density / 2), style, linewidth=1.0, label=labels.get(name, name))
+    axes.semilogx(frequency, 10 * np.log10(noise["total"] / 2), "k", linewidth=1.2, label="total")
+    axes.axvspan(10e3, 50e6, color="grey", alpha=0.08)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Fractional phase noise by source (model)\n{noise['stamp']}, "
+                   f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz", fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
     kind, folder, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning, "noise": phase_noise}[kind](folder, target)
+    {"lock": lock, "tuning": tuning, "noise": phase_noise, "fractional": fractional_noise}[kind](folder, target)

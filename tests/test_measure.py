@@ -271,3 +271,109 @@ def test_jitter_counts_only_its_band():
 def test_jitter_of_a_garbled_psd_fails(frequency, psd):
     with pytest.raises(measure.WaveformError):
         measure.integrated_jitter(frequency, psd)
+
+
+# ---------------------------------------------------------------- phase spur
+
+RATE = 200e6
+
+
+def tone(peak, frequency, count=1 << 16, rate=RATE):
+    index = np.arange(count)
+    return peak * np.sin(2 * np.pi * frequency * index / rate + 0.3)
+
+
+def test_phase_spur_of_a_known_tone():
+    # A peak deviation of 0.01 rad puts each sideband at 20 log10(0.005), -46.02 dBc
+    level, frequency = measure.phase_spur(tone(0.01, 1.2345e6), RATE)
+    assert level == pytest.approx(-46.02, abs=0.05)
+    assert frequency == pytest.approx(1.2345e6, abs=RATE / (1 << 16))
+
+
+def test_phase_spur_catches_a_doubled_tone():
+    level, _ = measure.phase_spur(tone(0.02, 1.2345e6), RATE)
+    assert level == pytest.approx(-40.0, abs=0.05)
+
+
+def test_phase_spur_ignores_the_trend_and_the_sign():
+    index = np.arange(1 << 16)
+    drift = 3.0 + 1e-3 * index
+    level, _ = measure.phase_spur(drift - tone(0.01, 5e6), RATE)
+    assert level == pytest.approx(-46.02, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.003), (0.003, 0.01)])
+def test_phase_spur_picks_the_larger_in_either_order(first, second):
+    level, frequency = measure.phase_spur(tone(first, 2e6) + tone(second, 7e6), RATE)
+    assert level == pytest.approx(-46.02, abs=0.1)
+    assert frequency == pytest.approx(2e6 if first > second else 7e6, abs=2 * RATE / (1 << 16))
+
+
+def test_phase_spur_leaves_out_the_lowest_bins():
+    level, frequency = measure.phase_spur(tone(0.1, 5e3) + tone(0.001, 3e6), RATE)
+    assert frequency == pytest.approx(3e6, abs=RATE / (1 << 16))
+
+
+@pytest.mark.parametrize("phase", [None, np.zeros(100), np.full(4096, np.nan), np.zeros((2, 4096))])
+def test_phase_spur_of_a_garbled_sequence_fails(phase):
+    with pytest.raises(measure.WaveformError):
+        measure.phase_spur(phase, RATE)
+
+
+def test_phase_spur_needs_a_rate():
+    with pytest.raises(measure.WaveformError):
+        measure.phase_spur(tone(0.01, 1e6), 0.0)
+
+
+# ---------------------------------------------------------------- spread
+
+NOMINAL = 3.2e9
+
+
+def triangle(depth_ppm=5000.0, rate=31.5e3, periods=3.2, noise_ppm=200.0, direction=-1, step=5e-9, start=0.3):
+    """A triangular spread below (direction -1) or above the nominal frequency, with
+    white noise on each sample."""
+    time = np.arange(0, periods / rate, step)
+    position = np.mod(time * rate + start, 1.0)
+    shape = 1 - 2 * np.abs(position - 0.5) * 2 + 1       # 0 at the ends, 2 at the middle
+    frequency = NOMINAL * (1 + direction * depth_ppm * 1e-6 * shape / 2)
+    noise = np.random.default_rng(7).normal(0.0, noise_ppm * 1e-6 * NOMINAL, time.size)
+    return time, frequency + noise
+
+
+def test_spread_of_a_known_triangle():
+    depth, rate = measure.spread(*triangle(), NOMINAL)
+    assert depth == pytest.approx(5000, abs=25)
+    assert rate == pytest.approx(31.5e3, rel=0.003)
+
+
+def test_spread_catches_a_doubled_depth_and_rate():
+    depth, rate = measure.spread(*triangle(depth_ppm=10000, rate=63e3, periods=6.4), NOMINAL)
+    assert depth == pytest.approx(10000, abs=50)
+    assert rate == pytest.approx(63e3, rel=0.003)
+
+
+def test_spread_upward_reads_near_zero():
+    depth, _ = measure.spread(*triangle(direction=1), NOMINAL)
+    assert abs(depth) < 50
+
+
+def test_spread_of_a_short_record_fails():
+    with pytest.raises(measure.WaveformError):
+        measure.spread(*triangle(periods=1.1), NOMINAL)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "shape", "nominal"])
+def test_spread_of_a_garbled_record_fails(garble):
+    time, frequency = triangle()
+    nominal = NOMINAL
+    if garble == "missing":
+        frequency = None
+    elif garble == "nan":
+        frequency[100] = np.nan
+    elif garble == "shape":
+        frequency = frequency[:-1]
+    else:
+        nominal = -1.0
+    with pytest.raises(measure.WaveformError):
+        measure.spread(time, frequency, nominal)

@@ -416,7 +416,7 @@ def fractional_plant(parameters, band=3, source=None):
 
 def test_offset_current_sets_the_reference_lead(nominal):
     # Settled lead is Ioff T / (Icp scale), 9 uA x 5 ns / 50 uA = 0.9 ns
-    plant, start = fractional_plant(nominal)
+    plant, start = fractional_plant(dataclasses.replace(nominal, offset_current=9e-6))
     errors = [plant.cycle(start + k * PERIOD / 2).error for k in range(3000)]
     assert np.allclose(errors[-50:], 0.9e-9, rtol=0.01)
 

@@ -463,3 +463,74 @@ def test_printed_margin_and_bandwidth_follow_the_printed_parameters(corner):
     worst = max(bandwidths, key=lambda value: abs(value - 2.0))
     assert figures["bandwidth_mhz"] == pytest.approx([worst], rel=1e-4)
     assert figures["phase_margin_deg"] == pytest.approx([min(margins)], abs=0.01)
+
+
+# ---------------------------------------------------------------- fractional mode
+
+def test_fractional_runs_cover_the_channels_and_enough_cycles():
+    runs = modelbench.fractional_runs()
+    words = {value for value, *_ in runs.values()}
+    from artoq import fractional
+    assert {fractional.word(channel) for channel in fractional.CHANNELS} <= words
+    for name, (value, mode, cycles, duty, traced) in runs.items():
+        if name.startswith(("channel", "near")):
+            assert cycles >= 1 << 16 and duty == 0.5 and not mode & fractional.SPREAD
+    assert sorted(duty for value, mode, cycles, duty, traced in runs.values() if traced) == [0.45, 0.55]
+    assert runs["spread"][2] >= 2 * 2 * fractional.SPREAD_HALF
+
+
+def test_near_integer_channels_lie_near_16():
+    from artoq import fractional
+    offsets = [abs(fractional.ratio(value) - 16) * fractional.PFD_HZ for value in modelbench.NEAR_INTEGER]
+    assert all(0 < offset < 1e6 for offset in offsets)
+
+
+def fractional_found(levels, frequency):
+    shaped = {name: np.full(frequency.size, level) for name, level in levels.items()}
+    edge = np.full(frequency.size, 2e-12)
+    return {"jitter": None, "frequency": frequency, "shaped": shaped, "edge": edge,
+            "quantization": np.full(frequency.size, 1.5e-12), "total": sum(shaped.values()) + edge}
+
+
+def test_fractional_noise_data_integrates_to_its_stamp(tmp_path):
+    # White device sources of 1e-12 and 3e-12 rad^2/Hz beside an edge model's 2e-12 give
+    # sqrt(6e-12 x 49.99 MHz) / (2 pi 3.25 GHz)
+    frequency = np.concatenate([[10e3], np.linspace(12.2e3, 100e6, 8192)])
+    found = fractional_found({"oscillator": 1e-12, "pump": 3e-12}, frequency)
+    expected = math.sqrt(6e-12 * (50e6 - 10e3)) / (2 * math.pi * 3.25e9)
+    found["jitter"] = expected * 1e12
+    corner = modelbench.Corner("tt", VDD, 27, "header", "cells", tmp_path)
+    modelbench.fractional_plot(corner, 3.25e9, found)
+    noise = plots.read_noise(tmp_path / "fractional_noise.txt", "frac_jitter_ps")
+    assert noise["names"] == ["edge", "quantization", "oscillator", "pump"]
+    assert noise["jitter_ps"] == pytest.approx(expected * 1e12, rel=1e-5)
+    total = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, 3.25e9)
+    assert total == pytest.approx(expected, rel=1e-4)
+    assert (tmp_path / "fractional_noise.png").stat().st_size > 0
+
+
+def test_committed_fractional_plot_integrates_to_its_figure():
+    noise = plots.read_noise(ROOT / "plots" / "fractional_noise.txt", "frac_jitter_ps")
+    found = re.fullmatch(r"model bench, tt, revision \w+, fractional at (\S+) GHz", noise["stamp"])
+    assert found, noise["stamp"]
+    carrier = float(found.group(1)) * 1e9
+
+    # Total is the device sources and the edge model; quantization is a part of the latter
+    names = noise["names"]
+    device = [k for k, name in enumerate(names) if name not in ("edge", "quantization")]
+    summed = noise["sources"][:, device].sum(axis=1) + noise["sources"][:, names.index("edge")]
+    assert noise["total"] == pytest.approx(summed, rel=1e-6)
+    total = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, carrier)
+    assert total * 1e12 == pytest.approx(noise["jitter_ps"], rel=1e-4)
+
+
+def test_fractional_margins_take_the_worst_gain(monkeypatch):
+    parameters = model.nominal("tt")
+    details = {"node": None}
+    monkeypatch.setattr(modelbench, "at_voltage", lambda parameters, details, index: parameters)
+    bandwidth, margin = modelbench.fractional_margins(parameters, details, 3, 16.0)
+    from artoq import fractional
+    found = [fractional.bandwidth_margin(parameters, gain, 16.0, voltage)
+             for voltage, gain in zip(modelbench.GAIN_AT, model.local_gains(parameters, 3, modelbench.GAIN_AT))]
+    assert margin == min(figure[1] for figure in found)
+    assert bandwidth == measure.worst([figure[0] for figure in found], target=2e6)
