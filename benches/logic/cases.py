@@ -942,6 +942,7 @@ CHANNEL_MODE = FRACTIONAL | DOUBLER | DITHER
 WINDOW_HOLD = 20         # cycles at vmid before the band step's release
 SLIP_WATCH = 500         # cycles watched for a false slip
 SLIP_REPORT = 6          # dropped pulse to lock_lost, cycles
+OUTSIDE_FORCED = 100     # cycles with the PFD's window flag forced in fractional mode
 
 
 def channel_target(hertz, mode):
@@ -1113,8 +1114,8 @@ async def window_fractional(dut):
 async def fractional_slip(dut, case, duty):
     """Locked in fractional mode with an uneven reference: no false slip; then one feedback
     pulse dropped on the logic's input, and later a whole reference period of them."""
-    checks = Checks(case, ["locked", "no_false_slip", "pulse_caught", "period_caught", "modulus_followed",
-                           "outputs_known"])
+    checks = Checks(case, ["locked", "no_false_slip", "outside_ignored", "pulse_caught", "period_caught",
+                           "modulus_followed", "outputs_known"])
     try:
         loop = Loop(dut, nominal(), duty=duty)
         await loop.start()
@@ -1127,6 +1128,15 @@ async def fractional_slip(dut, case, duty):
         checks.check("no_false_slip", bool(watched) and all(row["locked"] == 1 and row["lock_lost"] == 0
                                                             for row in watched),
                      f"{len(watched)} cycles at {duty:.0%} duty")
+
+        # PFD window flag forced, which fractional mode ignores
+        start = len(loop.records)
+        loop.outside_forced = lambda index: True
+        await loop.cycles(OUTSIDE_FORCED)
+        loop.outside_forced = None
+        forced = loop.records[start:]
+        checks.check("outside_ignored", bool(forced) and all(row["locked"] == 1 for row in forced),
+                     f"{len(forced)} cycles with the window flag forced")
 
         for name, pulses in (("pulse_caught", 1), ("period_caught", 2)):
             again = await loop.until(lambda record: record["locked"] == 1, FRACTIONAL_LIMIT)
