@@ -8,7 +8,7 @@ import math
 import numpy as np
 from scipy import optimize, signal
 
-from artoq import model
+from artoq import model, modulator
 
 FRACTION_BITS = 24
 ONE = 1 << FRACTION_BITS
@@ -20,8 +20,7 @@ WINDOW_REACH = 0.3                      # comparators at vmid +- 0.3 V
 FRACTIONAL, DOUBLER, SPREAD, DITHER = 1, 2, 4, 8
 RUNNING = FRACTIONAL | DOUBLER | DITHER
 
-# Spread: 1311 / 2^18 of the word (5001 ppm), half period in feedback cycles
-SPREAD_NUMERATOR, SPREAD_SHIFT = 1311, 18
+# Spread's half period in feedback cycles with the doubler
 SPREAD_HALF = 3175
 
 
@@ -38,15 +37,13 @@ def ratio(value):
 
 def spread_depth(value):
     """Depth of the down-spread in FRAC units."""
-    return (value * SPREAD_NUMERATOR) >> SPREAD_SHIFT
+    return modulator.depth(value)
 
 
 def search_targets(value, spread=False):
-    """Trial and check counts of the band search: 32 N and 64 N rounded, N at the
-    spread's centre when it is on."""
-    if spread:
-        value = value - spread_depth(value) / 2
-    return math.floor(32 * value / ONE + 0.5), math.floor(64 * value / ONE + 0.5)
+    """Trial and check counts of the band search, as the logic rounds them: 32 N and
+    64 N, N at the spread's centre when it is on."""
+    return modulator.band_targets(value, RUNNING | (SPREAD if spread else 0))
 
 
 # ---------------------------------------------------------------- linear loop

@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import pathlib
@@ -892,6 +893,7 @@ ENDS = {"tt": ((COLD, HOT), (HOT, COLD)), "ss": ((COLD, HOT),), "ff": ((HOT, COL
 def run(corner):
     """Every figure of the model bench at one corner, as (name, value) pairs in print order."""
     began = time.time()
+    revision()
     folder = corner.folder
     ends = ENDS.get(corner.name, ())
     blocks = tuple(fit_tasks(corner))
@@ -1064,8 +1066,10 @@ def jitter_figures(parameters, results, gain, corner):
     return figures
 
 
+@functools.cache
 def revision():
-    """The git short hash of the project, marked when the tree has changes."""
+    """The git short hash of the project, marked when the tree has changes; read once a
+    run, before its plots are copied into the tree."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()

@@ -37,8 +37,7 @@ def test_search_targets_at_the_spread_centre():
 
 def test_spread_depth_is_5001_ppm():
     value = 16 << 24
-    assert fractional.spread_depth(value) / value == pytest.approx(1311 / 2 ** 18)
-    assert fractional.spread_depth(value) == modulator.depth(value)
+    assert fractional.spread_depth(value) / value == pytest.approx(1311 / 2 ** 18, rel=1e-6)
 
 
 def test_window_step_falls_when_vctrl_is_high(nominal):
