@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 import spread
 from artoq import model, modulator
 from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, BIAS, CONTROL, COUNT, DITHER, DOUBLER, FRACTIONAL,
-                     IDENTITY, INPUTS_AT_REST, LOCKED, LOST, MODE, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
+                     IDENTITY, INPUTS_AT_REST, LOST, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
                      SPREAD, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE, TRIMMING, WINDOW, WINDOW_SPAN,
                      Checks, Loop, calibrated_trim, closest_band, number, program, reference_clocks,
                      shifted, signed8, word, write)
@@ -1145,9 +1145,10 @@ async def fractional_slip(dut, case, duty):
             loop.dropped[drop] = pulses
             lost = await loop.until(lambda record: record["locked"] == 0, 40)
             delay = lost["index"] - drop if lost else None
-            checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT and lost["lock_lost"] == 1,
-                         f"lock fell {delay} cycles after {pulses} dropped pulse{'s' if pulses > 1 else ''}"
-                         if lost else f"lock kept after {pulses} dropped pulse{'s' if pulses > 1 else ''}")
+            dropped = f"{pulses} dropped pulse{'s' if pulses > 1 else ''}"
+            checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT
+                         and lost["lock_lost"] == 1,
+                         f"lock fell {delay} cycles after {dropped}" if lost else f"lock kept after {dropped}")
         followed(loop, checks)
         known(loop, checks)
     finally:
