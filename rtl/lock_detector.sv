@@ -21,19 +21,17 @@ module lock_detector (
     localparam int OUTSIDE_LIMIT = 4;
 
     logic        feedback_reset_n;
-    logic        doubler_sync;
-    logic        second;
     logic        half;
-    logic        half_sample;
+    logic        early_sample;
+    logic        late_sample;
     logic        outside_sample;
-    logic        half_last;
+    logic        late_last;
     logic        outside_cycle;
     logic [6:0]  run;
     logic [15:0] history;
     logic [4:0]  outside_count;
 
-    // Feedback divided by two, or by four with the doubler, so it toggles
-    // once a reference cycle in both modes
+    // Feedback divided by two
     synchroniser release_reset (
         .clock        (feedback),
         .reset_n      (raw_reset_n),
@@ -41,34 +39,30 @@ module lock_detector (
         .synchronised (feedback_reset_n)
     );
 
-    synchroniser doubler_sync_flops (
-        .clock        (feedback),
-        .reset_n      (feedback_reset_n),
-        .data         (doubler),
-        .synchronised (doubler_sync)
-    );
-
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
-        if (!feedback_reset_n) begin
-            second <= 1'b0;
-            half   <= 1'b0;
-        end else begin
-            second <= doubler_sync && !second;
-            if (!doubler_sync || second)
-                half <= ~half;
-        end
+        if (!feedback_reset_n)
+            half <= 1'b0;
+        else
+            half <= ~half;
     end
 
-    // The divided feedback is sampled on the delayed reference's falling
-    // edge, 7.5 ns into the cycle, in the gap between feedback edges in
-    // both modes; the PFD's window flag on the reference's falling edge
+    // Samples on both edges of the delayed reference, 2.5 and 7.5 ns into
+    // the cycle, in the gaps between feedback edges in both modes
+    always_ff @(posedge reference_delayed or negedge reset_n) begin
+        if (!reset_n)
+            early_sample <= 1'b0;
+        else
+            early_sample <= half;
+    end
+
     always_ff @(negedge reference_delayed or negedge reset_n) begin
         if (!reset_n)
-            half_sample <= 1'b0;
+            late_sample <= 1'b0;
         else
-            half_sample <= half;
+            late_sample <= half;
     end
 
+    // The PFD's window flag on the reference's falling edge
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n)
             outside_sample <= 1'b0;
@@ -76,15 +70,19 @@ module lock_detector (
             outside_sample <= outside;
     end
 
-    // A slip leaves two equal samples in a row
+    // A slip leaves two equal samples in a row. With the doubler the
+    // divided feedback toggles between every two samples, so one dropped
+    // pulse is seen; in integer mode it toggles once a cycle, and the late
+    // samples alone alternate.
     always_ff @(posedge reference or negedge reset_n) begin
         if (!reset_n) begin
-            half_last     <= 1'b0;
+            late_last     <= 1'b0;
             slip          <= 1'b0;
             outside_cycle <= 1'b0;
         end else begin
-            half_last     <= half_sample;
-            slip          <= (half_sample == half_last);
+            late_last     <= late_sample;
+            slip          <= doubler ? (early_sample == late_last || late_sample == early_sample)
+                                     : (late_sample == late_last);
             // The modulator's excursion reaches the 1 ns window
             outside_cycle <= outside_sample && !fractional;
         end
