@@ -48,7 +48,7 @@ async def reset_state(dut):
             look(f"{get_sim_time(unit='ns'):.0f} ns")
 
         # Every register
-        for address in range(8):
+        for address in range(16):
             await FallingEdge(dut.reference)
             dut.addr.value = address
             await RisingEdge(dut.reference)
