@@ -24,6 +24,12 @@ export FAST_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
+# Adders
+# The kit's full-adder cells make ripple adders of about 0.76 ns a bit at
+# the slow corner, which the band search's 12-bit count error and the
+# modulator miss; without them Yosys keeps its parallel-prefix adders.
+export ADDER_MAP_FILE =
+
 # Repair
 export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.10

@@ -11,7 +11,7 @@
 //   slots 8-31   stage 1 input, bit i gated into a flop in slot i + 8
 //   slots 9-32   stage 1, bit i in slot i + 9; stage 2 one slot later,
 //                stage 3 two slots later
-//   slots 34-35  cancellation network, y
+//   slots 33-35  cancellation network, y
 //   slots 36-41  modulus = P + y, bit k in slot 36 + k
 //   slot 42      modulus aligned and driven
 //
@@ -89,10 +89,10 @@ module modulator (
     logic [LAST:0]           third_carry;
 
     // Cancellation network
-    logic                    first_late;
-    logic                    second_late;
-    logic                    third_late;
-    logic [4:0]              carries;
+    logic [2:0]              stage_carries;
+    logic [3:0]              late_sum;
+    logic [1:0]              early_next;
+    logic [1:0]              early;
     logic [3:0]              partial_next;
     logic [3:0]              more_next;
     logic [3:0]              partial;
@@ -103,6 +103,7 @@ module modulator (
     logic [5:0]              addend;
     logic [5:0]              total;
     logic [4:0]              total_carry;
+    logic [5:0]              modulus_stored;
 
     // Feedback-domain reset release
     synchroniser release_reset (
@@ -293,106 +294,81 @@ module modulator (
 
     // ------------------------------------------------ cancellation
 
-    // y = c1 + c2 - c2' + c3 - 2 c3' + c3'', in -3 .. +4. All but c3 are
-    // summed in slot 34, with and without c3, which picks one in slot 35.
-    // c1 leaves its stage two slots before c3, and c2 one slot before. The
-    // sums are written as tables: an adder chain here misses at the slow
-    // corner.
-    assign carries = {first_late, second_carry[LAST], second_late, third_carry[LAST], third_late};
+    // y = c1 + c2 - c2' + c3 - 2 c3' + c3'', in -3 .. +4, in three slots
+    // of small tables, since a 6-input sum in one misses at the slow corner:
+    // slot 33 sums c1 - c2' + c3'' (c1 leaves its stage two slots before
+    // c3, c2 one slot before), slot 34 adds c2 - 2 c3' with and without c3,
+    // and slot 35 picks one by c3. early holds the first sum plus one.
+    assign stage_carries = {first_carry[LAST], second_carry[LAST], third_carry[LAST]};
+    assign late_sum      = {early, second_carry[LAST], third_carry[LAST]};
 
     always_comb begin
-        // c1 + c2 - c2' - 2 c3' + c3''
-        case (carries)
-            5'b00000: partial_next = 4'd0;
-            5'b00001: partial_next = 4'd1;
-            5'b00010: partial_next = -4'sd2;
-            5'b00011: partial_next = -4'sd1;
-            5'b00100: partial_next = -4'sd1;
-            5'b00101: partial_next = 4'd0;
-            5'b00110: partial_next = -4'sd3;
-            5'b00111: partial_next = -4'sd2;
-            5'b01000: partial_next = 4'd1;
-            5'b01001: partial_next = 4'd2;
-            5'b01010: partial_next = -4'sd1;
-            5'b01011: partial_next = 4'd0;
-            5'b01100: partial_next = 4'd0;
-            5'b01101: partial_next = 4'd1;
-            5'b01110: partial_next = -4'sd2;
-            5'b01111: partial_next = -4'sd1;
-            5'b10000: partial_next = 4'd1;
-            5'b10001: partial_next = 4'd2;
-            5'b10010: partial_next = -4'sd1;
-            5'b10011: partial_next = 4'd0;
-            5'b10100: partial_next = 4'd0;
-            5'b10101: partial_next = 4'd1;
-            5'b10110: partial_next = -4'sd2;
-            5'b10111: partial_next = -4'sd1;
-            5'b11000: partial_next = 4'd2;
-            5'b11001: partial_next = 4'd3;
-            5'b11010: partial_next = 4'd0;
-            5'b11011: partial_next = 4'd1;
-            5'b11100: partial_next = 4'd1;
-            5'b11101: partial_next = 4'd2;
-            5'b11110: partial_next = -4'sd1;
-            default:  partial_next = 4'd0;
+        case (stage_carries)
+            3'b000: early_next = 2'd1;
+            3'b001: early_next = 2'd2;
+            3'b010: early_next = 2'd0;
+            3'b011: early_next = 2'd1;
+            3'b100: early_next = 2'd2;
+            3'b101: early_next = 2'd3;
+            3'b110: early_next = 2'd1;
+            3'b111: early_next = 2'd2;
+            default: early_next = 2'd1;
         endcase
 
-        // The same plus one, for c3 set
-        case (carries)
-            5'b00000: more_next = 4'd1;
-            5'b00001: more_next = 4'd2;
-            5'b00010: more_next = -4'sd1;
-            5'b00011: more_next = 4'd0;
-            5'b00100: more_next = 4'd0;
-            5'b00101: more_next = 4'd1;
-            5'b00110: more_next = -4'sd2;
-            5'b00111: more_next = -4'sd1;
-            5'b01000: more_next = 4'd2;
-            5'b01001: more_next = 4'd3;
-            5'b01010: more_next = 4'd0;
-            5'b01011: more_next = 4'd1;
-            5'b01100: more_next = 4'd1;
-            5'b01101: more_next = 4'd2;
-            5'b01110: more_next = -4'sd1;
-            5'b01111: more_next = 4'd0;
-            5'b10000: more_next = 4'd2;
-            5'b10001: more_next = 4'd3;
-            5'b10010: more_next = 4'd0;
-            5'b10011: more_next = 4'd1;
-            5'b10100: more_next = 4'd1;
-            5'b10101: more_next = 4'd2;
-            5'b10110: more_next = -4'sd1;
-            5'b10111: more_next = 4'd0;
-            5'b11000: more_next = 4'd3;
-            5'b11001: more_next = 4'd4;
-            5'b11010: more_next = 4'd1;
-            5'b11011: more_next = 4'd2;
-            5'b11100: more_next = 4'd2;
-            5'b11101: more_next = 4'd3;
-            5'b11110: more_next = 4'd0;
-            default:  more_next = 4'd1;
+        case (late_sum)
+            4'b0000: partial_next = -4'sd1;
+            4'b0001: partial_next = -4'sd3;
+            4'b0010: partial_next = 4'd0;
+            4'b0011: partial_next = -4'sd2;
+            4'b0100: partial_next = 4'd0;
+            4'b0101: partial_next = -4'sd2;
+            4'b0110: partial_next = 4'd1;
+            4'b0111: partial_next = -4'sd1;
+            4'b1000: partial_next = 4'd1;
+            4'b1001: partial_next = -4'sd1;
+            4'b1010: partial_next = 4'd2;
+            4'b1011: partial_next = 4'd0;
+            4'b1100: partial_next = 4'd2;
+            4'b1101: partial_next = 4'd0;
+            4'b1110: partial_next = 4'd3;
+            4'b1111: partial_next = 4'd1;
+            default: partial_next = 4'd0;
+        endcase
+
+        case (late_sum)
+            4'b0000: more_next    = 4'd0;
+            4'b0001: more_next    = -4'sd2;
+            4'b0010: more_next    = 4'd1;
+            4'b0011: more_next    = -4'sd1;
+            4'b0100: more_next    = 4'd1;
+            4'b0101: more_next    = -4'sd1;
+            4'b0110: more_next    = 4'd2;
+            4'b0111: more_next    = 4'd0;
+            4'b1000: more_next    = 4'd2;
+            4'b1001: more_next    = 4'd0;
+            4'b1010: more_next    = 4'd3;
+            4'b1011: more_next    = 4'd1;
+            4'b1100: more_next    = 4'd3;
+            4'b1101: more_next    = 4'd1;
+            4'b1110: more_next    = 4'd4;
+            4'b1111: more_next    = 4'd2;
+            default: more_next    = 4'd1;
         endcase
     end
 
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n) begin
-            first_late   <= 1'b0;
-            second_late  <= 1'b0;
-            third_late   <= 1'b0;
+            early        <= 2'd1;
             partial      <= '0;
             partial_more <= '0;
             correction   <= '0;
         end else if (!reached[TAIL]) begin
-            first_late   <= 1'b0;
-            second_late  <= 1'b0;
-            third_late   <= 1'b0;
+            early        <= 2'd1;
             partial      <= '0;
             partial_more <= '0;
             correction   <= '0;
         end else begin
-            first_late   <= first_carry[LAST];
-            second_late  <= second_carry[LAST];
-            third_late   <= third_carry[LAST];
+            early        <= early_next;
             partial      <= partial_next;
             partial_more <= more_next;
             correction   <= third_carry[LAST] ? partial_more : partial;
@@ -467,13 +443,18 @@ module modulator (
         assign total[k] = total_late[5-k];
     end
 
+    // Held as modulus less 32, so that every output flop resets to zero;
+    // a set flop is 0.3 ns slower at the slow corner, where the divider's
+    // budget leaves none
     always_ff @(posedge feedback or negedge feedback_reset_n) begin
         if (!feedback_reset_n)
-            modulus <= INTEGER_MODULUS;
+            modulus_stored <= '0;
         else if (!running)
-            modulus <= INTEGER_MODULUS;
+            modulus_stored <= '0;
         else
-            modulus <= total;
+            modulus_stored <= total ^ INTEGER_MODULUS;
     end
+
+    assign modulus = modulus_stored ^ INTEGER_MODULUS;
 
 endmodule
