@@ -63,7 +63,7 @@ class Parameters:
     doubler_delay: float = 2.5e-9       # doubler's delay line, planned, s
     prescaler_delay: float = 60e-12     # 2/3 cell, oscillator edge to its output, planned, s
     divider_delay: float = 150e-12      # divider output retimed by the prescaler, planned, s
-    r3: float = 26.5e3                  # third pole at 20 MHz, series to the oscillator, planned, ohm
+    r3: float = 21.2e3                  # third pole at 25 MHz, series to the oscillator, planned, ohm
     c3: float = 0.3e-12                 # oscillator side of R3, counted in c2, planned, F
     offset_current: float = 5e-6        # drawn from vctrl in fractional mode, planned, A
     fractional_scale: float = 0.5       # pump current in fractional mode over its code's
@@ -193,6 +193,7 @@ class _Filter:
         self.vectors = vectors
         self.inverse = inverse
         self.rates = [float(rate) if abs(rate) * period > 1e-12 else 0.0 for rate in rates]
+        self.rate_array = np.asarray(self.rates)
         self.input = [float(value) for value in inverse @ feed]
         self.vctrl_row = [float(value) for value in vectors[pump]]
         self.seen_row = [float(value) for value in share * vectors[oscillator] + (1 - share) * vectors[tuning]]
@@ -360,6 +361,8 @@ class Plant:
         return modes
 
     def _seen_over(self, offsets, current):
+        if self._fractional:
+            return self._seen_over_third(offsets, current)
         seen = np.zeros_like(offsets)
         for rate, gain, mode, row in zip(self._rates, self._input, self.modes, self._seen_row):
             if rate == 0.0:
@@ -368,6 +371,17 @@ class Plant:
                 decay = np.exp(rate * offsets)
                 seen += row * (mode * decay + gain * current * (decay - 1) / rate)
         return seen
+
+    def _seen_over_third(self, offsets, current):
+        """The same sum with all four modes in one exponential, for the long fractional runs."""
+        filter_ = self._filter
+        weights = [row * (mode + gain * current / rate) if rate else row * mode
+                   for rate, gain, mode, row in zip(self._rates, self._input, self.modes, self._seen_row)]
+        constant = -sum(row * gain * current / rate
+                        for rate, gain, row in zip(self._rates, self._input, self._seen_row) if rate)
+        slope = sum(row * gain * current for rate, gain, row in zip(self._rates, self._input, self._seen_row)
+                    if not rate)
+        return np.dot(weights, np.exp(np.multiply.outer(filter_.rate_array, offsets))) + constant + slope * offsets
 
     # ------------------------------------------------ segments
 

@@ -1138,7 +1138,7 @@ def detail_figures(parameters, details):
 # Failures that leave one row unmeasured; the other figures are still printed
 FAILURES = []
 
-FRACTIONAL_SETTLE = 2048
+FRACTIONAL_SETTLE = 1024
 PUMP_NOMINAL = 100e-6
 FRACTIONAL_CYCLES = 1 << 16
 TRACED_CYCLES = 1024
@@ -1203,15 +1203,53 @@ def fractional_margins(parameters, details, band, divide):
     return measure.worst(bandwidths, target=2e6), min(margins)
 
 
-def other_rows(corner, temperature, bands, trim):
-    """Band table at another temperature and a trim code: the given bands measured over
-    CONTROLS, the others NaN."""
-    bands = sorted(set(bands))
-    found = oscillator(corner, corner.folder / f"fractional_rows{temperature:+g}", temperature,
-                       band_runs(bands, CONTROLS, trim))
+def crossing(controls, rates):
+    """Control voltage where a measured row (NaN where not run) crosses zero between two
+    neighbouring controls, or None."""
+    for k in range(len(controls) - 1):
+        low, high = rates[k], rates[k + 1]
+        if np.isfinite(low) and np.isfinite(high) and low * high <= 0 and low != high:
+            return controls[k] + (controls[k + 1] - controls[k]) * low / (low - high)
+    return None
+
+
+def held_rows(corner, temperature, wanted, trim, parameters):
+    """Lock voltage of each (band, target) at another temperature and trim code.
+
+    Each band is run at the controls either side of its lock voltages in the corner's
+    table, all in one run; a band whose targets fall outside those is then run over the
+    rest of CONTROLS, and a target its row can't reach is pinned past the window.
+    """
+    folder = corner.folder / f"fractional_rows{temperature:+g}"
     table = np.full((BANDS, len(CONTROLS)), np.nan)
-    table[bands] = found["frequency"].reshape(len(bands), len(CONTROLS))
-    return table
+    runs = []
+    for band in sorted({band for band, _ in wanted}):
+        indices = set()
+        for _, target in (item for item in wanted if item[0] == band):
+            estimate = fractional.held_voltage(parameters, band, target)
+            k = int(np.clip(np.searchsorted(CONTROLS, estimate), 1, len(CONTROLS) - 1))
+            indices |= {k - 1, k}
+        runs += [(band, trim, CONTROLS[k], -1) for k in sorted(indices)]
+    found = oscillator(corner, folder, temperature, runs)
+    for (band, _, control, _), value in zip(runs, found["frequency"]):
+        table[band, CONTROLS.index(control)] = value
+
+    missing = sorted({band for band, target in wanted if crossing(CONTROLS, table[band] - target) is None})
+    if missing:
+        rest = [(band, trim, control, -1) for band in missing for k, control in enumerate(CONTROLS)
+                if np.isnan(table[band, k])]
+        if rest:
+            # Two runs at least, so a single control is run twice
+            found = oscillator(corner, folder.with_name(folder.name + "_rest"), temperature,
+                               rest if len(rest) > 1 else rest * 2)
+            for (band, _, control, _), value in zip(rest, found["frequency"]):
+                table[band, CONTROLS.index(control)] = value
+    rows = dataclasses.replace(parameters, bands=np.where(np.isnan(table), parameters.bands, table))
+    voltages = []
+    for band, target in wanted:
+        voltage = crossing(CONTROLS, table[band] - target)
+        voltages.append(voltage if voltage is not None else fractional.held_voltage(rows, band, target))
+    return voltages
 
 
 def crossed_voltages(corner, lock, ends, searches):
@@ -1237,16 +1275,16 @@ def crossed_voltages(corner, lock, ends, searches):
             estimate = search["vmid"] + (centre - search["frequency"][band]) / gain
             band = int(np.clip(band + fractional.window_step(table, estimate), 0, BANDS - 1))
             chosen.append((channel, value, band))
-        if held == corner.temp and search["trim"] == lock["trim"]:
-            rows = parameters
-        else:
-            rows = dataclasses.replace(parameters, bands=other_rows(corner, held, [band for *_, band in chosen],
-                                                                    search["trim"]))
+        wanted, names = [], []
         for channel, value, band in chosen:
             for end, word in (("top", value), ("low", value - fractional.spread_depth(value))):
-                target = fractional.ratio(word) * fractional.PFD_HZ
-                voltages.append(fractional.held_voltage(rows, band, target))
-                labels.append((searched, held, channel, end, band))
+                wanted.append((band, fractional.ratio(word) * fractional.PFD_HZ))
+                names.append((searched, held, channel, end, band))
+        if held == corner.temp and search["trim"] == lock["trim"]:
+            voltages += [fractional.held_voltage(parameters, band, target) for band, target in wanted]
+        else:
+            voltages += held_rows(corner, held, wanted, search["trim"], parameters)
+        labels += names
     return voltages, labels
 
 
