@@ -2,6 +2,7 @@
 # test_modelbench.py  Known answers for the model bench's measurements
 # ============================================================================
 
+import dataclasses
 import math
 import pathlib
 import re
@@ -534,3 +535,18 @@ def test_fractional_margins_take_the_worst_gain(monkeypatch):
              for voltage, gain in zip(modelbench.GAIN_AT, model.local_gains(parameters, 3, modelbench.GAIN_AT))]
     assert margin == min(figure[1] for figure in found)
     assert bandwidth == measure.worst([figure[0] for figure in found], target=2e6)
+
+
+def test_crossing_of_a_partly_measured_row():
+    controls = (0.5, 0.6, 0.7, 0.8)
+    assert modelbench.crossing(controls, np.array([np.nan, -2.0, 2.0, np.nan])) == pytest.approx(0.65)
+    assert modelbench.crossing(controls, np.array([-3.0, np.nan, 1.0, 2.0])) is None
+    assert modelbench.crossing(controls, np.array([1.0, 2.0, 3.0, 4.0])) is None
+
+
+def test_tracked_offset_follows_the_pump():
+    parameters = model.nominal("tt")
+    scaled = dataclasses.replace(parameters, pump_up=0.8 * parameters.pump_up)
+    assert modelbench.tracked_offset(scaled).offset_current == pytest.approx(
+        0.8 * modelbench.tracked_offset(parameters).offset_current, rel=1e-9)
+    assert modelbench.tracked_offset(parameters).offset_current == pytest.approx(parameters.offset_current, rel=1e-3)
