@@ -1213,20 +1213,22 @@ def crossing(controls, rates):
     return None
 
 
-def held_rows(corner, temperature, wanted, trim, parameters):
+def held_rows(corner, temperature, wanted, trim, parameters, shift=None):
     """Lock voltage of each (band, target) at another temperature and trim code.
 
     Each band is run at the controls either side of its lock voltages in the corner's
-    table, all in one run; a band whose targets fall outside those is then run over the
-    rest of CONTROLS, and a target its row can't reach is pinned past the window.
+    table, moved by shift[band] (Hz) where given, all in one run; a band whose targets
+    fall outside those is then run over the rest of CONTROLS, and a target its row can't
+    reach is pinned past the window.
     """
     folder = corner.folder / f"fractional_rows{temperature:+g}"
     table = np.full((BANDS, len(CONTROLS)), np.nan)
     runs = []
     for band in sorted({band for band, _ in wanted}):
         indices = set()
+        moved = (shift or {}).get(band, 0.0)
         for _, target in (item for item in wanted if item[0] == band):
-            estimate = fractional.held_voltage(parameters, band, target)
+            estimate = fractional.held_voltage(parameters, band, target - moved)
             k = int(np.clip(np.searchsorted(CONTROLS, estimate), 1, len(CONTROLS) - 1))
             indices |= {k - 1, k}
         runs += [(band, trim, CONTROLS[k], -1) for k in sorted(indices)]
@@ -1283,7 +1285,13 @@ def crossed_voltages(corner, lock, ends, searches):
         if held == corner.temp and search["trim"] == lock["trim"]:
             voltages += [fractional.held_voltage(parameters, band, target) for band, target in wanted]
         else:
-            voltages += held_rows(corner, held, wanted, search["trim"], parameters)
+            # Where the held end was searched too, its bands at vmid move the estimates
+            shift = None
+            if held in searches:
+                other = searches[held]
+                shift = {band: float(other["frequency"][band] - model.frequency(parameters, band, other["vmid"]))
+                         for band, _ in wanted}
+            voltages += held_rows(corner, held, wanted, search["trim"], parameters, shift)
         labels += names
     return voltages, labels
 
@@ -1381,7 +1389,7 @@ def fractional_figures(corner, lock, results, ends):
     for channel in fractional.CHANNELS:
         band, stepped, vlock = channel_lock(p, fractional.word(channel), spread=True)
         figures += [("frac_spread_low_band", band), ("frac_vctrl_lock_v", vlock)]
-    searches = {searched: results[f"search{searched}"] for searched, _ in ends}
+    searches = {end: results[f"search{end}"] for pair in ends for end in pair if f"search{end}" in results}
     voltages, labels = crossed_voltages(corner, lock, ends, searches)
     for voltage, (searched, held, channel, end, band) in zip(voltages, labels):
         figures += [(f"frac_crossed_band_{'cold' if searched == COLD else 'hot'}", band),

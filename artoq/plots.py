@@ -130,7 +130,7 @@ def fractional_noise(data, target):
     axes.axvspan(10e3, 50e6, color="grey", alpha=0.08)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Fractional phase noise by source (model)\n{noise['stamp']}, "
+    axes.set_title(f"Fractional phase noise by source (model)\n{noise['stamp']}\n"
                    f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6)
