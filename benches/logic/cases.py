@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 import spread
 from artoq import model, modulator
 from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, BIAS, CONTROL, COUNT, DITHER, DOUBLER, FRACTIONAL,
-                     IDENTITY, INPUTS_AT_REST, LOCKED, LOST, MODE, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
+                     IDENTITY, INPUTS_AT_REST, LOST, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
                      SPREAD, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE, TRIMMING, WINDOW, WINDOW_SPAN,
                      Checks, Loop, calibrated_trim, closest_band, number, program, reference_clocks,
                      shifted, signed8, word, write)
@@ -942,6 +942,7 @@ CHANNEL_MODE = FRACTIONAL | DOUBLER | DITHER
 WINDOW_HOLD = 20         # cycles at vmid before the band step's release
 SLIP_WATCH = 500         # cycles watched for a false slip
 SLIP_REPORT = 6          # dropped pulse to lock_lost, cycles
+OUTSIDE_FORCED = 100     # cycles with the PFD's window flag forced in fractional mode
 
 
 def channel_target(hertz, mode):
@@ -1113,8 +1114,8 @@ async def window_fractional(dut):
 async def fractional_slip(dut, case, duty):
     """Locked in fractional mode with an uneven reference: no false slip; then one feedback
     pulse dropped on the logic's input, and later a whole reference period of them."""
-    checks = Checks(case, ["locked", "no_false_slip", "pulse_caught", "period_caught", "modulus_followed",
-                           "outputs_known"])
+    checks = Checks(case, ["locked", "no_false_slip", "outside_ignored", "pulse_caught", "period_caught",
+                           "modulus_followed", "outputs_known"])
     try:
         loop = Loop(dut, nominal(), duty=duty)
         await loop.start()
@@ -1128,6 +1129,15 @@ async def fractional_slip(dut, case, duty):
                                                             for row in watched),
                      f"{len(watched)} cycles at {duty:.0%} duty")
 
+        # PFD window flag forced, which fractional mode ignores
+        start = len(loop.records)
+        loop.outside_forced = lambda index: True
+        await loop.cycles(OUTSIDE_FORCED)
+        loop.outside_forced = None
+        forced = loop.records[start:]
+        checks.check("outside_ignored", bool(forced) and all(row["locked"] == 1 for row in forced),
+                     f"{len(forced)} cycles with the window flag forced")
+
         for name, pulses in (("pulse_caught", 1), ("period_caught", 2)):
             again = await loop.until(lambda record: record["locked"] == 1, FRACTIONAL_LIMIT)
             await loop.cycles(50)
@@ -1135,9 +1145,10 @@ async def fractional_slip(dut, case, duty):
             loop.dropped[drop] = pulses
             lost = await loop.until(lambda record: record["locked"] == 0, 40)
             delay = lost["index"] - drop if lost else None
-            checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT and lost["lock_lost"] == 1,
-                         f"lock fell {delay} cycles after {pulses} dropped pulse{'s' if pulses > 1 else ''}"
-                         if lost else f"lock kept after {pulses} dropped pulse{'s' if pulses > 1 else ''}")
+            dropped = f"{pulses} dropped pulse{'s' if pulses > 1 else ''}"
+            checks.check(name, again is not None and lost is not None and delay <= SLIP_REPORT
+                         and lost["lock_lost"] == 1,
+                         f"lock fell {delay} cycles after {dropped}" if lost else f"lock kept after {dropped}")
         followed(loop, checks)
         known(loop, checks)
     finally:
