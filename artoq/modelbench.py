@@ -1176,11 +1176,14 @@ def modulus_source(folder, value, mode, cycles):
 
 
 def edge_task(arguments):
-    """One edge run in a worker process, with the CPU seconds it took."""
+    """The RTL modulator's stream and one edge run on it, in a worker process: the run,
+    the stream and the run's own CPU seconds."""
+    parameters, band, folder, value, mode, cycles, duty, traced = arguments
+    moduli = modulus_source(folder, value, mode, FRACTIONAL_SETTLE + cycles + 16)
     began = time.process_time()
-    parameters, band, moduli, divide, cycles, duty, traced = arguments
-    run = fractional.edge_run(parameters, band, moduli, divide, cycles, FRACTIONAL_SETTLE, duty, traced)
-    return run, time.process_time() - began
+    run = fractional.edge_run(parameters, band, moduli, fractional.ratio(value), cycles, FRACTIONAL_SETTLE,
+                              duty, traced)
+    return run, moduli, time.process_time() - began
 
 
 def channel_lock(parameters, value, spread=False):
@@ -1395,18 +1398,14 @@ def fractional_figures(corner, lock, results, ends):
         figures += [(f"frac_crossed_band_{'cold' if searched == COLD else 'hot'}", band),
                     ("frac_vctrl_lock_v", voltage)]
 
-    # Sequences of the RTL modulator, then the edge runs in parallel
+    # Each run on its own RTL modulator stream, in parallel
     runs = fractional_runs()
-    moduli = {}
-    for name, (value, mode, cycles, _, _) in runs.items():
-        moduli[name] = modulus_source(corner.folder / "sequence" / name, value, mode,
-                                      FRACTIONAL_SETTLE + cycles + 16)
     tasks = {}
     for name, (value, mode, cycles, duty, traced) in runs.items():
         band = bands.get(value)
         if band is None:
             band = fractional.lock_point(p, value, bool(mode & fractional.SPREAD))[0]
-        tasks[name] = (p, band, moduli[name], fractional.ratio(value), cycles, duty, traced)
+        tasks[name] = (p, band, corner.folder / "sequence" / name, value, mode, cycles, duty, traced)
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(edge_task, arguments) for name, arguments in tasks.items()}
         colds = {channel: pool.submit(fractional_cold_start, p, corner, channel) for channel in fractional.CHANNELS}
@@ -1418,7 +1417,8 @@ def fractional_figures(corner, lock, results, ends):
             except BenchError as error:
                 FAILURES.append(str(error))
     edges = {name: result[0] for name, result in done.items()}
-    edge_cpu = sum(result[1] for result in done.values())
+    moduli = {name: result[1] for name, result in done.items()}
+    edge_cpu = sum(result[2] for result in done.values())
 
     # Jitter at each channel
     inputs = noise_inputs(p, results)
