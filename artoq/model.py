@@ -4,6 +4,7 @@
 
 import bisect
 import dataclasses
+import functools
 import json
 import math
 from dataclasses import dataclass, field
@@ -173,6 +174,12 @@ class Cycle:
     vctrl: float = math.nan             # at the end of the cycle, V
     frequency: float = math.nan         # oscillator at the end, Hz (0 while disabled)
     error: float = math.nan             # fb rising edge less this cycle's reference edge, s
+
+
+@functools.cache
+def _fractions(steps):
+    """Substep points of a segment as shares of its length, for the fractional runs."""
+    return np.linspace(0.0, 1.0, steps + 1)
 
 
 class _Filter:
@@ -420,12 +427,17 @@ class Plant:
         feedback_time = None
         if self.enabled:
             steps = max(1, math.ceil(duration / self.substep))
-            offsets = np.linspace(0.0, duration, steps + 1)
+            if self._fractional:
+                offsets = duration * _fractions(steps)
+                spacing = duration / steps
+            else:
+                offsets = np.linspace(0.0, duration, steps + 1)
+                spacing = np.diff(offsets)
             seen = self._seen_over(offsets, current)
             rates = np.interp(seen, self.parameters.controls, self.parameters.bands[self.band])
             phases = np.empty_like(offsets)
             phases[0] = self.phase
-            np.cumsum(0.5 * (rates[1:] + rates[:-1]) * np.diff(offsets), out=phases[1:])
+            np.cumsum(0.5 * (rates[1:] + rates[:-1]) * spacing, out=phases[1:])
             phases[1:] += self.phase
 
             # Cut at the next fb rising edge where the PFD listens for one

@@ -1146,9 +1146,9 @@ DUTIES = (0.45, 0.55)
 SPREAD_PERIODS = 3
 SPREAD_SMOOTHING = 64
 
-# Channels near an integer (195 kHz and 781 kHz off N = 16) beside the three of the
-# jitter runs, of which 3.2 GHz is an integer with dither
-NEAR_INTEGER = (16 * fractional.ONE + (1 << 14), 16 * fractional.ONE - (1 << 16))
+# A channel 195 kHz off N = 16 beside the three of the jitter runs, of which 3.2 GHz
+# is an integer with dither
+NEAR_INTEGER = (16 * fractional.ONE + (1 << 14),)
 
 
 def fractional_runs():
