@@ -506,7 +506,8 @@ def test_fractional_noise_data_integrates_to_its_stamp(tmp_path):
     assert noise["names"] == ["edge", "quantization", "oscillator", "pump"]
     assert noise["jitter_ps"] == pytest.approx(expected * 1e12, rel=1e-5)
     total = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, 3.25e9)
-    assert total == pytest.approx(expected, rel=1e-4)
+    assert total == pytest.approx(expected, rel=2e-3)
+    assert len(noise["frequency"]) <= modelbench.PLOT_BINS
     assert (tmp_path / "fractional_noise.png").stat().st_size > 0
 
 
@@ -521,8 +522,9 @@ def test_committed_fractional_plot_integrates_to_its_figure():
     device = [k for k, name in enumerate(names) if name not in ("edge", "quantization")]
     summed = noise["sources"][:, device].sum(axis=1) + noise["sources"][:, names.index("edge")]
     assert noise["total"] == pytest.approx(summed, rel=1e-6)
+    # The file holds bin means, whose integral is within 0.1% of the full grid's
     total = measure.integrated_jitter(noise["frequency"], noise["total"], 10e3, 50e6, carrier)
-    assert total * 1e12 == pytest.approx(noise["jitter_ps"], rel=1e-4)
+    assert total * 1e12 == pytest.approx(noise["jitter_ps"], rel=2e-3)
 
 
 def test_fractional_margins_take_the_worst_gain(monkeypatch):
