@@ -21,8 +21,11 @@ export SLOW_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
+# No pins on the right edge: there the routed wire into each met3 pin
+# stopped 0.07 um short of it, which the KLayout deck flags as m3.2
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
+export PLACE_PINS_ARGS  = -exclude right:*
 
 # Adders
 # The kit's full-adder cells make ripple adders of about 0.76 ns a bit at
