@@ -36,14 +36,13 @@ set_output_delay -clock reference -max 3.0 $reference_outputs
 set_output_delay -clock reference -min 0.0 $reference_outputs
 
 # Modulus to the divider
-# The value after feedback edge k must be at the divider's input by its
-# load, 0.625 ns before edge k+1; the clock's period already takes that
-# lead off, and the lead holds the divider's own load timing. 0.15 ns is
-# left for the route there. The load before, 0.625 ns ahead of the edge
-# that launches the new value, sets the hold side: the value may change
-# from 0.5 ns before that edge.
-set_output_delay -clock feedback -max 0.15 [get_ports {modulus[*]}]
-set_output_delay -clock feedback -min 0.5  [get_ports {modulus[*]}]
+# The divider loads it 0.625 ns before the feedback edge that ends the next
+# cycle, which the clock's period already takes off; 0.4 ns is left for the
+# route there and its load flops' setup. The load before, 0.625 ns ahead of
+# the edge that launches the new value, sets the hold side: the value may
+# change from 0.5 ns before that edge.
+set_output_delay -clock feedback -max 0.4 [get_ports {modulus[*]}]
+set_output_delay -clock feedback -min 0.5 [get_ports {modulus[*]}]
 
 # Asynchronous inputs
 # reset_n is released through a synchroniser in each domain, and high from
