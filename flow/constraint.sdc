@@ -58,10 +58,10 @@ set_false_path -hold -from $asynchronous_inputs
 
 # Crossings between the clocks
 # The reference and its delayed copy are one clock, timed as such: the
-# divided feedback is sampled on the delayed falling edge, in the gap
-# between feedback edges, and read on the next reference rising edge. The
-# tap and the feedback are asynchronous to the reference and each other.
-# The divided feedback lands on that single sampling flop; the run, the
+# divided feedback is sampled on both delayed edges, in the gaps between
+# feedback edges, and read on the next reference rising edge. The tap and
+# the feedback are asynchronous to the reference and each other. The
+# divided feedback lands on those two sampling flops; the run, the
 # doubler and the feedback's reset release land on synchronisers; the
 # operating word, its spread step and the mode change only while the
 # modulator is held clear, never while it runs. Every other crossing lands
