@@ -96,47 +96,41 @@ def read_noise(path, figure="jitter_ps"):
             "total": table[:, 1], "sources": table[:, 2:]}
 
 
-def phase_noise(data, target):
-    """L(f) of each source and their total, from the model bench's data file."""
-    noise = read_noise(data)
+def _noise_plot(noise, target, title, labels=None, dashed=(), size=(5, 3.4), legend=7):
+    """L(f) of each source and their total, with the 10 kHz to 50 MHz span shaded."""
+    labels = labels or {}
     frequency = noise["frequency"]
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
+    figure, axes = plt.subplots(figsize=size, dpi=80)
     for name, density in zip(noise["names"], noise["sources"].T):
-        axes.semilogx(frequency, 10 * np.log10(density / 2), linewidth=1.0, label=name)
+        style = "--" if name in dashed else "-"
+        axes.semilogx(frequency, 10 * np.log10(density / 2), style, linewidth=1.0, label=labels.get(name, name))
     axes.semilogx(frequency, 10 * np.log10(noise["total"] / 2), "k", linewidth=1.2, label="total")
     axes.axvspan(10e3, 50e6, color="grey", alpha=0.08)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise by source (model)\n{noise['stamp']}, "
-                   f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz", fontsize=8)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=legend)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
+
+
+def phase_noise(data, target):
+    """L(f) of each source and their total, from the model bench's data file."""
+    noise = read_noise(data)
+    _noise_plot(noise, target, f"Phase noise by source (model)\n{noise['stamp']}, "
+                               f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz")
 
 
 def fractional_noise(data, target):
     """L(f) in fractional mode: the device sources, the RTL sequence's quantization through
     the linear loop, the edge model's quantization with folding, and the total."""
     noise = read_noise(data, "frac_jitter_ps")
-    frequency = noise["frequency"]
     labels = {"edge": "quantization and folding (edge model)", "quantization": "quantization (linear)"}
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=80)
-    for name, density in zip(noise["names"], noise["sources"].T):
-        style = "--" if name == "quantization" else "-"
-        axes.semilogx(frequency, 10 * np.log10(density / 2), style, linewidth=1.0, label=labels.get(name, name))
-    axes.semilogx(frequency, 10 * np.log10(noise["total"] / 2), "k", linewidth=1.2, label="total")
-    axes.axvspan(10e3, 50e6, color="grey", alpha=0.08)
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Fractional phase noise by source (model)\n{noise['stamp']}\n"
-                   f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz", fontsize=8)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    _noise_plot(noise, target, f"Fractional phase noise by source (model)\n{noise['stamp']}\n"
+                               f"{noise['jitter_ps']:.3f} ps from 10 kHz to 50 MHz",
+                labels=labels, dashed=("quantization",), size=(5.5, 3.8), legend=6)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # test_modulator.py  Modulator mirror's known answers, and the RTL against it
 # ============================================================================
 
+import pathlib
 import re
 import subprocess
 
@@ -191,40 +192,7 @@ def test_sequence_raises_on_bad_input(tmp_path):
         sequence.modulus_stream(tmp_path, 1 << 30, 0, 10)
 
 
-TARGET_BENCH = """
-module target_bench;
-    logic        reference = 1'b0;
-    logic        reset_n   = 1'b0;
-    logic [29:0] word;
-    logic [3:0]  mode;
-    logic [19:0] increment;
-    logic [10:0] trial_target;
-    logic [10:0] check_target;
-
-    channel_setup setup (
-        .reference    (reference),
-        .reset_n      (reset_n),
-        .start        (1'b0),
-        .word         (word),
-        .fractional   (mode[0]),
-        .doubler      (mode[1]),
-        .spread       (mode[2]),
-        .increment    (increment),
-        .trial_target (trial_target),
-        .check_target (check_target)
-    );
-
-    always #5 reference = ~reference;
-
-    initial begin
-        if (!$value$plusargs("word=%d", word) || !$value$plusargs("mode=%d", mode))
-            $fatal(1, "+word and +mode are needed");
-        #12 reset_n = 1'b1;
-        #600 $display("targets %0d %0d step %0d", trial_target, check_target, increment);
-        $finish;
-    end
-endmodule
-"""
+TARGET_BENCH = pathlib.Path(__file__).resolve().parent / "cases" / "target_bench.sv"
 
 
 @pytest.mark.parametrize("w0, mode", [
@@ -237,8 +205,7 @@ endmodule
     (modulator.word(63, 0xFFFFFF), FRACTIONAL | DOUBLER),
 ])
 def test_rtl_targets_and_step_equal_mirror(tmp_path, w0, mode):
-    bench = tmp_path / "target_bench.sv"
-    bench.write_text(TARGET_BENCH)
+    bench = TARGET_BENCH
     image = tmp_path / "target.vvp"
     build = subprocess.run([sequence.tool("iverilog"), "-g2012", "-o", str(image), str(bench),
                             str(sequence.ROOT / "rtl" / "channel_setup.sv")], capture_output=True, text=True)
