@@ -296,8 +296,9 @@ The landed integer loop was read again by reviewers who had no part in it,
 one each for the circuits, the model and its benches, and the logic, and
 the plan's next parts by a fourth. Each finding below was checked against
 the project's files or recomputed before its fix. R38 to R41 concern
-fractional mode, which is not built yet; their fixes are in the plan and
-their rows stand in the pending list.
+fractional mode, which runs on the model and in the logic; its transistor
+parts are not built yet. R43 was found by the logic bench while fractional
+mode was built.
 
 .. list-table::
    :header-rows: 1
@@ -436,31 +437,43 @@ their rows stand in the pending list.
        1.41 times low.
      - serious
      - A modulus step of one oscillator cycle (a CML 2/3 cell at 3.2 GHz)
-       and a third filter pole for fractional mode.
-     - Not built yet: rows frac_jitter, frac_bandwidth and
-       frac_phase_margin, listed in the pending list.
+       and a third filter pole in fractional mode, planned at 25 MHz
+       (21.2 kOhm, 0.3 pF) where the plan had 40 MHz. The model's
+       quantization density is the one-sided one.
+     - A known answer of the density at a sixth of the PFD rate, and the
+       classic MASH's own sequence against it within 5%
+       (``tests/test_fractional.py``); rows frac_jitter, frac_bandwidth
+       and frac_phase_margin, the jitter from the RTL's own sequence
+       through the edge model.
    * - R39
      - The doubler's duty error and the offset current reach the spur
        limit.
      - serious
-     - The third pole, an offset current sized for the one-cycle step,
-       both spurs counted.
-     - Not built yet: row frac_reference_spur at 45 and 55% duty,
-       listed.
+     - The third pole, and an offset of 5 uA at a 100 uA pump copied from
+       the pump's reference, sized on the model; both spurs counted.
+     - Row frac_reference_spur, the 100 and 200 MHz spurs of the
+       oscillator-side ripple at 45 and 55% duty.
    * - R40
      - The fractional feedback clock is 3.75 ns at its shortest, and the
        slip check never alternates in fractional mode.
      - serious
-     - The flow constrains the feedback clock at its shortest period less
-       the reload lead; the slip check alternates in both modes.
-     - Not built yet: the flow rows on the fractional logic and its logic
-       bench cases.
+     - The flow constrains the feedback at 3.125 ns (3.75 less the
+       0.625 ns reload lead) and the modulator is pipelined bit by bit.
+       The slip check alternates in both modes, sampled on the delayed
+       reference in the gaps between feedback edges; ``outside`` is
+       ignored in fractional mode.
+     - The flow rows; logic bench cases fractional_slip_45 and
+       fractional_slip_55; the RTL's stream against its mirror
+       (``tests/test_modulator.py``).
    * - R41
      - The spread and the target's rounding overflow the control window.
      - serious
-     - A window comparator on vctrl read after release, which steps the
-       band once and relocks.
-     - Not built yet: row frac_control_window, listed.
+     - Band search aims at 32 x N rounded (the spread's centre), and where
+       lock would be declared the window flags are read: one set steps
+       the band once toward the window, holds 20 cycles and relocks.
+     - Row frac_control_window (three channels, the spread's low end,
+       searched at the other temperature end); logic bench cases
+       window_integer and window_fractional.
    * - R42
      - A run from a stale preset hides its own step response (about 8% of
        a 50 ps step each 1 mV).
@@ -471,3 +484,13 @@ their rows stand in the pending list.
        run.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction,
        power and model_agreement at every corner.
+   * - R43
+     - With the doubler the slip check toggled on every second feedback
+       edge and sampled once a reference period, so one dropped feedback
+       pulse went unseen.
+     - serious
+     - The divided feedback toggles on every feedback edge and, with the
+       doubler, is sampled on both edges of the delayed reference, so
+       every two successive samples must differ.
+     - Check pulse_caught of logic bench cases fractional_slip_45 and
+       fractional_slip_55.

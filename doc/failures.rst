@@ -813,3 +813,73 @@ budget, once here, were met by this revision (1.15).
        cycles, not three; the whole loop replaces the ten cycles. Clean
        clone of cd23b38: 97.6 CPU minutes, the loop bench 10.8 minutes at
        tt, so 59.6 minutes.
+
+1.16 Fractional mode on the model and the logic
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The modulator's accumulators in 12-bit and then 4-bit slices missed
+       the feedback's 3.125 ns at the slow corner (-1.3 ns with 4-bit
+       slices, pre-layout timing runs by hand).
+     - A slice's carry chain and its flop overhead exceed the period at
+       ss, 100 C and 1.60 V.
+     - The modulator is pipelined bit by bit, each bit of every sum added
+       a cycle after the bit below it (latency 42 feedback cycles).
+   * - The flow on the first fractional logic ended at -4.5 ns of setup
+       slack at the slow corner.
+     - Search targets taken from the word put three 12-bit adders into one
+       reference cycle, and the spread's 41-bit constant multiplies took
+       over 10 ns.
+     - The spread's step and the targets are worked out one bit a
+       reference cycle after reset and each start (``channel_setup``);
+       the neighbour band is compared against bounds set during its
+       settling, and the check limit and COUNT's saturation are read off
+       the error's top bits.
+   * - The next flow run ended at -1.07 ns, the modulus output at
+       -0.33 ns.
+     - The flow mapped adders onto the kit's full-adder cells, which
+       ripple at 0.76 ns a bit at ss, and bit 5 of the modulus was a set
+       flop.
+     - Full-adder mapping is off (``ADDER_MAP_FILE`` empty), and the
+       modulus is held less 32 so every output flop resets to zero:
+       0.119 ns of setup slack at slow.
+   * - The KLayout deck flagged 36 m3.2 markers on the routed logic.
+     - Each routed wire into a met3 pin on the right edge stopped 0.07 um
+       short of it.
+     - No pins on the right edge.
+   * - The slip check did not see one dropped feedback pulse in fractional
+       mode (logic bench, pulse_caught at 45 and 55% duty).
+     - It toggled on every second feedback edge with the doubler and
+       sampled once a reference period, so one dropped pulse moved the
+       toggle by half a period between the same two samples.
+     - It toggles on every feedback edge and, with the doubler, samples on
+       both edges of the delayed reference, so every two successive
+       samples must differ: caught two cycles after one dropped pulse.
+   * - The logic bench's fractional loop tripped the window check at 3.15
+       and 3.25 GHz (lock at 0.26 and 1.255 V).
+     - The plant runs a comparison period ahead, so with two feedback
+       edges in one period it needed a modulus the logic had not made
+       yet, and the value then held (32 or INT) kicked the acquiring loop
+       by whole cycles.
+     - Such a load takes the mirror's value at the logic's place in its
+       stream, and the logic's own value is checked against it when it
+       comes (check modulus_followed in every fractional loop case).
+   * - Fractional jitter at ss was 1.62 to 1.70 ps with the planned 9 uA
+       offset and a 40 MHz third pole (model bench at ss, the RTL's
+       sequence).
+     - The pump conducts through the offset's lead and the offset current
+       adds noise of its own, which raises the device noise from integer
+       mode's 0.70 ps to 1.40 ps, and a 40 MHz pole passes 0.84 to
+       0.91 ps of quantization noise.
+     - Attempts: a 20 MHz pole with the offset tracking the pump (7.3 uA
+       at ss), 1.47 to 1.55 ps; 20 MHz with 5 uA, 1.26 to 1.30 ps at tt
+       but 55.7 deg of margin at ff. Kept: a 25 MHz pole (R3 21.2 kOhm,
+       C3 0.3 pF) and 5 uA at a 100 uA pump, copied from the pump's
+       reference: 1.27 to 1.39 ps at the three corners, margin at least
+       56.8 deg. The 1.2 ps stretch row is missed.
