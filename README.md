@@ -211,7 +211,7 @@ The tests (the drawn cell's GDS from its script, pytest on the measurements, the
 
     make check
 
-CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of revision c567177 (an empty HOME, beside the shared lock) on the 8-core machine, with nothing else running, took 21.9 minutes and 132.3 CPU minutes (GNU time, user and system). The drawn cell's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN, every row met but the four fractional rows of transistors, which are not built yet and stand in `signoff/pending`; the faults check caught all four planted faults in 2.9 minutes. The PLL's spec check took 17.9 minutes. Its longest bench was the loop bench, 14.4 minutes at ff, then the flow, 9.3 minutes, and the model bench, 7.1 to 7.9 minutes and 7.2 to 8.2 CPU minutes a corner, of which its fractional part took 2.4 to 2.8 CPU minutes against its own budget of 4 and the integer part 4.9 to 5.3, inside the 6 planned for it. The logic bench took 4.5 minutes. Half the CPU sum plus the longest bench is 80.6 minutes, inside the 100 that lets a 2-core machine finish within CI's 120. A clean-clone run of an earlier revision, 6bbed23, with the same circuits, logic and model, gave the same figures (22.3 minutes, 138.1 CPU minutes) and ended SIGNOFF FAIL only because ten fractional model rows it met still stood in the pending list.
+CI runs `.ci/run`, which installs the packages, checks the tools and calls `make check`, then prints the CPU time of everything it ran. A clean-clone run of revision c567177 (an empty HOME, beside the shared lock) on the 8-core machine, with nothing else running, took 21.9 minutes and 132.3 CPU minutes (GNU time, user and system). The drawn cell's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN, every row met but the four fractional rows of transistors, which are not built yet and stand in `signoff/pending`; the faults check caught all four planted faults in 2.9 minutes. The PLL's spec check took 17.9 minutes. Its longest bench was the loop bench, 14.4 minutes at ff, then the flow, 9.3 minutes, and the model bench, 7.1 to 7.9 minutes and 7.2 to 8.2 CPU minutes a corner, of which its fractional part took 2.4 to 2.8 CPU minutes against its own budget of 4 and the integer part 4.9 to 5.3, inside the 6 planned for it. The logic bench took 4.5 minutes. Half the CPU sum plus the longest bench is 80.6 minutes, inside the 100 that lets a 2-core machine finish within CI's 120. A second clean-clone run, of 577c528, which changed only the documents and plots after c567177, gave the same figures in 26.0 minutes and 161.8 CPU minutes, with every bench slower on the busier machine (the loop bench 17.8 minutes at ff, the whole loop 15.7 to 16.9), so the same sum came to 98.7 minutes, under 100 with little to spare. A clean-clone run of an earlier revision, 6bbed23, with the same circuits, logic and model, gave the same figures (22.3 minutes, 138.1 CPU minutes) and ended SIGNOFF FAIL only because ten fractional model rows it met still stood in the pending list.
 
 The main job runs the whole transistor loop from 20 mV above the preset for 1.0 us at one corner, records its figures in `runs/lock_CORNER.txt` and, at tt, draws `plots/lock_transient.png`:
 
