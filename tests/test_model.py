@@ -5,11 +5,14 @@
 import dataclasses
 import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from artoq import measure, model
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 PERIOD = 10e-9
 
@@ -363,7 +366,7 @@ def test_spur_of_a_known_ripple_at_the_model_gain(nominal):
 # ---------------------------------------------------------------- integer results kept
 
 def test_integer_step_response_unchanged(nominal):
-    saved = np.loadtxt("tests/cases/integer_step.txt")
+    saved = np.loadtxt(CASES / "integer_step.txt")
     voltage = model.lock_voltage(nominal, 3)
     for column, step in enumerate((50e-12, -50e-12)):
         response = model.step_response(nominal, 3, voltage, step=step, cycles=300)
@@ -371,7 +374,7 @@ def test_integer_step_response_unchanged(nominal):
 
 
 def test_integer_acquisition_unchanged(nominal):
-    saved = np.loadtxt("tests/cases/integer_acquire.txt")
+    saved = np.loadtxt(CASES / "integer_acquire.txt")
     plant = model.Plant(nominal, vctrl=model.lock_voltage(nominal, 3) + 0.05)
     plant.band = 3
     for k, row in enumerate(saved):
