@@ -114,10 +114,7 @@ def sequence_density(moduli, divide, pfd_hz=PFD_HZ, segment=1 << 14):
     moduli = np.asarray(moduli, dtype=float)
     if moduli.ndim != 1 or moduli.size < 2 * segment or not np.all(np.isfinite(moduli)):
         raise ValueError(f"a modulus sequence of at least {2 * segment} finite values is needed")
-    phase = 2 * np.pi * np.cumsum(moduli - divide)
-    frequencies, density = signal.welch(phase, fs=pfd_hz, window="hann", nperseg=segment,
-                                        detrend="linear", scaling="density")
-    return frequencies[1:], density[1:]
+    return phase_density(np.cumsum(moduli - divide), pfd_hz, segment)
 
 
 def phase_density(phase_cycles, pfd_hz=PFD_HZ, segment=1 << 14):

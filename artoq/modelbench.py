@@ -809,11 +809,7 @@ def held_voltage(parameters, band, row=None):
     if row is not None:
         parameters = dataclasses.replace(parameters, bands=np.where(
             np.arange(BANDS)[:, None] == band, row[None, :], parameters.bands))
-    voltage = model.lock_voltage(parameters, band)
-    if voltage is not None:
-        return voltage
-    rates = parameters.bands[band]
-    return PINNED[0] if np.all(rates > TARGET) else PINNED[1]
+    return fractional.held_voltage(parameters, band, TARGET, PINNED)
 
 
 def other_search(corner, temperature):
