@@ -8,13 +8,19 @@ current_design calibration
 # The feedback's shortest period is 3.75 ns (modulus 12 in fractional mode),
 # and the divider loads the next modulus one prescaler period, 0.625 ns,
 # before the edge that ends it, so the modulator closes at 3.125 ns. The
-# delayed reference is the doubler's delay line, 2.5 ns within about 0.5 ns.
+# delayed reference is the doubler's 2.5 ns line of kit delay cells, which
+# spread 0.74 to 1.63 times, so 1.85 to 4.1 ns. The reference's duty of 45
+# to 55% moves both clocks' falling edges by 0.5 ns.
 create_clock -name reference         -period 10.0  [get_ports reference]
 create_clock -name reference_delayed -period 10.0  -waveform {2.5 7.5} [get_ports reference_delayed]
 create_clock -name tap               -period 5.0   [get_ports tap]
 create_clock -name feedback          -period 3.125 [get_ports feedback]
-set_clock_latency -source -early -0.5 [get_clocks reference_delayed]
-set_clock_latency -source -late   0.5 [get_clocks reference_delayed]
+set_clock_latency -source -fall -early -0.5  [get_clocks reference]
+set_clock_latency -source -fall -late   0.5  [get_clocks reference]
+set_clock_latency -source -rise -early -0.65 [get_clocks reference_delayed]
+set_clock_latency -source -rise -late   1.6  [get_clocks reference_delayed]
+set_clock_latency -source -fall -early -1.15 [get_clocks reference_delayed]
+set_clock_latency -source -fall -late   2.1  [get_clocks reference_delayed]
 set_clock_uncertainty -setup 0.20 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 set_clock_transition 0.15 [all_clocks]
@@ -57,24 +63,32 @@ set_max_delay 5.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # Crossings between the clocks
-# The reference and its delayed copy are one clock, timed as such: the
-# divided feedback is sampled on both delayed edges, in the gaps between
-# feedback edges, and read on the next reference rising edge. The tap and
-# the feedback are asynchronous to the reference and each other. The
-# divided feedback lands on those two sampling flops; the run, the
-# doubler and the feedback's reset release land on synchronisers; the
-# operating word, its spread step and the mode change only while the
-# modulator is held clear, never while it runs. Every other crossing lands
-# on a synchroniser, except the two tap counts, which the reference
-# registers only after their acknowledge has passed its synchroniser, so a
-# count holds still for two reference cycles before it is used. Each
-# crossing keeps a bound of the capturing clock's period, and no hold check.
+# The tap, the feedback and the delayed reference are each a clock of
+# their own. The divided feedback is sampled on both delayed edges, in the
+# gaps between feedback edges, and the slip check compares the samples in
+# the delayed domain; only its result crosses to the reference, on one
+# flop, leaving on the delayed rising edge, so that bound is the period
+# less the line's longest delay. The doubler and the reference's reset
+# release reach the delayed flops only as the loop is released or held,
+# where the detector is cleared. The divided feedback lands on the two
+# sampling flops; the run, the doubler and the feedback's reset release
+# land on synchronisers; the operating word, its spread step and the mode
+# change only while the modulator is held clear, never while it runs.
+# Every other crossing lands on a synchroniser, except the two tap counts,
+# which the reference registers only after their acknowledge has passed its
+# synchroniser, so a count holds still for two reference cycles before it
+# is used. Each crossing keeps a bound of the capturing clock's period, and
+# no hold check.
 set periods {reference 10.0 reference_delayed 10.0 tap 5.0 feedback 3.125}
-set groups {reference reference tap tap feedback feedback reference_delayed reference}
-foreach launch {reference reference_delayed tap feedback} {
-    foreach capture {reference reference_delayed tap feedback} {
-        if {[dict get $groups $launch] ne [dict get $groups $capture]} {
-            set_max_delay [dict get $periods $capture] -ignore_clock_latency \
+set clocks  [dict keys $periods]
+foreach launch $clocks {
+    foreach capture $clocks {
+        if {$launch ne $capture} {
+            set bound [dict get $periods $capture]
+            if {$launch eq "reference_delayed" && $capture eq "reference"} {
+                set bound 5.9
+            }
+            set_max_delay $bound -ignore_clock_latency \
                 -from [get_clocks $launch] -to [get_clocks $capture]
             set_false_path -hold -from [get_clocks $launch] -to [get_clocks $capture]
         }

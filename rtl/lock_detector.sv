@@ -26,6 +26,7 @@ module lock_detector (
     logic        late_sample;
     logic        outside_sample;
     logic        late_last;
+    logic        slip_found;
     logic        outside_cycle;
     logic [6:0]  run;
     logic [15:0] history;
@@ -46,8 +47,9 @@ module lock_detector (
             half <= ~half;
     end
 
-    // Samples on both edges of the delayed reference, 2.5 and 7.5 ns into
-    // the cycle, in the gaps between feedback edges in both modes
+    // Samples on both edges of the delayed reference, 1.85 to 4.1 ns
+    // after each reference edge, in the gaps between feedback edges in
+    // both modes
     always_ff @(posedge reference_delayed or negedge reset_n) begin
         if (!reset_n)
             early_sample <= 1'b0;
@@ -62,6 +64,24 @@ module lock_detector (
             late_sample <= half;
     end
 
+    // A slip leaves two equal samples in a row. With the doubler the
+    // divided feedback toggles between every two samples, so one dropped
+    // pulse is seen; in integer mode it toggles once a cycle, and the late
+    // samples alone alternate. The samples are compared on the delayed
+    // rising edge, half a cycle after the late one, so no path depends on
+    // the line's length; doubler changes only as the loop is released or
+    // held, where a stray verdict costs nothing.
+    always_ff @(posedge reference_delayed or negedge reset_n) begin
+        if (!reset_n) begin
+            late_last  <= 1'b0;
+            slip_found <= 1'b0;
+        end else begin
+            late_last  <= late_sample;
+            slip_found <= doubler ? (early_sample == late_last || late_sample == early_sample)
+                                  : (late_sample == late_last);
+        end
+    end
+
     // The PFD's window flag on the reference's falling edge
     always_ff @(negedge reference or negedge reset_n) begin
         if (!reset_n)
@@ -70,19 +90,14 @@ module lock_detector (
             outside_sample <= outside;
     end
 
-    // A slip leaves two equal samples in a row. With the doubler the
-    // divided feedback toggles between every two samples, so one dropped
-    // pulse is seen; in integer mode it toggles once a cycle, and the late
-    // samples alone alternate.
+    // The result crosses on one flop: it leaves 5.9 ns or more before the
+    // next reference edge
     always_ff @(posedge reference or negedge reset_n) begin
         if (!reset_n) begin
-            late_last     <= 1'b0;
             slip          <= 1'b0;
             outside_cycle <= 1'b0;
         end else begin
-            late_last     <= late_sample;
-            slip          <= doubler ? (early_sample == late_last || late_sample == early_sample)
-                                     : (late_sample == late_last);
+            slip          <= slip_found;
             // The modulator's excursion reaches the 1 ns window
             outside_cycle <= outside_sample && !fractional;
         end

@@ -9,11 +9,11 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import spread
 from artoq import model, modulator
-from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, BIAS, CONTROL, COUNT, DITHER, DOUBLER, FRACTIONAL,
-                     IDENTITY, INPUTS_AT_REST, LOST, PARKED, PUMP, RELEASE, RELOCK, SEARCH,
-                     SPREAD, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE, TRIMMING, WINDOW, WINDOW_SPAN,
-                     Checks, Loop, calibrated_trim, closest_band, number, program, reference_clocks,
-                     shifted, signed8, word, write)
+from harness import (AMPLITUDE, BAND, BAND_OVERRIDE, BIAS, CONTROL, COUNT, DITHER, DOUBLER, DOUBLER_DELAY_PS,
+                     FRACTIONAL, IDENTITY, INPUTS_AT_REST, LINE_ENDS_PS, LOST, PARKED, PUMP, RELEASE, RELOCK,
+                     SEARCH, SPREAD, START, STATUS, STEP_NAMES, TRIM, TRIM_OVERRIDE, TRIMMING, WINDOW,
+                     WINDOW_SPAN, Checks, Crossings, Loop, calibrated_trim, closest_band, number, program,
+                     reference_clocks, shifted, signed8, word, write)
 
 LIMIT = 2500             # cycles to lock or park, 25 us
 HOLD_CYCLES = 200        # cycles watched after an outcome
@@ -24,7 +24,7 @@ CHECK_COUNT_HZ = 3.125e6
 FULL_SEQUENCE = ["bias", "start", "trim", "search", "release", "locked"]
 LOCK_VERDICTS = 64       # good cycles that declare lock
 FORCED_CYCLES = 300      # window flag forced after release
-SLIP_LAG = 2             # dropped pulse to its registered slip
+SLIP_LAG = 3             # dropped pulse to its registered slip
 TRIM_START = 8           # code the oscillator starts on
 TRIM_CYCLES = 30         # each trim window
 DECISION_LAG = 3         # detector flag driven to its use, through the synchroniser
@@ -332,14 +332,19 @@ async def half_rate_tap(dut):
 
 # ---------------------------------------------------------------- lock loss
 
-async def swallowed_pulse(dut, case, relock):
-    """One feedback pulse dropped on the logic's input, as a divider glitch would."""
+async def swallowed_pulse(dut, case, relock, duty=None, delay_ps=None):
+    """One feedback pulse dropped on the logic's input, as a divider glitch would; with
+    delay_ps, the doubler's line at that length and each crossing's settling checked."""
     names = ["locked_first", "held_before_slip", "loss_on_slip"]
     names += ["relocked", "loss_reported"] if relock else ["sticky", "restart_clears"]
+    names += ["crossing_settled"] if delay_ps is not None else []
     checks = Checks(case, names + ["outputs_known"])
     try:
-        loop = Loop(dut, nominal())
+        loop = Loop(dut, nominal(), duty=duty, delay_ps=delay_ps or DOUBLER_DELAY_PS)
+        crossings = Crossings(dut) if delay_ps is not None else None
         await loop.start()
+        if crossings:
+            crossings.start()
         if relock:
             await loop.write(CONTROL, RELOCK)
         locked = await lock(loop)
@@ -367,6 +372,8 @@ async def swallowed_pulse(dut, case, relock):
             again = await lock(loop)
             checks.check("restart_clears", again is not None and again["lock_lost"] == 0,
                          "CONTROL start, locked again with lock_lost clear" if again else "no lock after start")
+        if crossings:
+            crossings.check(checks)
         known(loop, checks)
     finally:
         checks.save()
@@ -387,7 +394,7 @@ async def slip_in_run(dut, case, verdict):
 
     The window flag is forced for the first 300 cycles of release, so the loop has
     settled when the run starts. The detector's run count is read once to place the
-    dropped pulse; a dropped pulse in cycle i is registered as a slip on edge i + 2.
+    dropped pulse; a dropped pulse in cycle i is registered as a slip on edge i + 3.
     Lock is due on the 64th good verdict, so a slip on the 63rd or 64th withholds it
     until 64 more, and one on the 65th is a loss.
     """
@@ -1111,14 +1118,19 @@ async def window_fractional(dut):
 
 # ---------------------------------------------------------------- fractional slip
 
-async def fractional_slip(dut, case, duty):
+async def fractional_slip(dut, case, duty, delay_ps=None):
     """Locked in fractional mode with an uneven reference: no false slip; then one feedback
-    pulse dropped on the logic's input, and later a whole reference period of them."""
-    checks = Checks(case, ["locked", "no_false_slip", "outside_ignored", "pulse_caught", "period_caught",
-                           "modulus_followed", "outputs_known"])
+    pulse dropped on the logic's input, and later a whole reference period of them; with
+    delay_ps, the doubler's line at that length and each crossing's settling checked."""
+    names = ["locked", "no_false_slip", "outside_ignored", "pulse_caught", "period_caught", "modulus_followed"]
+    names += ["crossing_settled"] if delay_ps is not None else []
+    checks = Checks(case, names + ["outputs_known"])
     try:
-        loop = Loop(dut, nominal(), duty=duty)
+        loop = Loop(dut, nominal(), duty=duty, delay_ps=delay_ps or DOUBLER_DELAY_PS)
+        crossings = Crossings(dut) if delay_ps is not None else None
         await loop.start()
+        if crossings:
+            crossings.start()
         await loop.write(CONTROL, RELOCK)
         locked = await fractional_lock(loop, 3.2e9)
         checks.check("locked", in_mode(locked, True),
@@ -1150,6 +1162,8 @@ async def fractional_slip(dut, case, duty):
                          and lost["lock_lost"] == 1,
                          f"lock fell {delay} cycles after {dropped}" if lost else f"lock kept after {dropped}")
         followed(loop, checks)
+        if crossings:
+            crossings.check(checks)
         known(loop, checks)
     finally:
         checks.save()
@@ -1163,6 +1177,30 @@ async def fractional_slip_45(dut):
 @cocotb.test()
 async def fractional_slip_55(dut):
     await fractional_slip(dut, "fractional_slip_55", 0.55)
+
+
+# ---------------------------------------------------------------- line ends
+
+# The doubler's line at each end of its range over the corners (1.85 and 4.1 ns)
+# with the reference's duty at 45 and 55%, in integer mode and in fractional mode
+# with the doubler: lock, then a dropped pulse caught as a slip
+for _end, _delay in zip(("short", "long"), LINE_ENDS_PS):
+    for _duty in (45, 55):
+        _name = f"slip_{_end}_line_{_duty}"
+
+        async def _integer(dut, name=_name, duty=_duty / 100, delay=_delay):
+            await swallowed_pulse(dut, name, False, duty, delay)
+
+        _integer.__name__ = _integer.__qualname__ = _name
+        globals()[_name] = cocotb.test()(_integer)
+
+        _name = f"fractional_slip_{_end}_line_{_duty}"
+
+        async def _fractional(dut, name=_name, duty=_duty / 100, delay=_delay):
+            await fractional_slip(dut, name, duty, delay)
+
+        _fractional.__name__ = _fractional.__qualname__ = _name
+        globals()[_name] = cocotb.test()(_fractional)
 
 
 # ---------------------------------------------------------------- mode change

@@ -19,6 +19,8 @@ PERIOD_PS = PERIOD_NS * 1000
 DETECTOR_CYCLES = 20          # peak detector settles in 200 ns
 OUTSIDE_DELAY_PS = 1000       # PFD window flop, about 1 ns after the edge
 DOUBLER_DELAY_PS = 2500       # doubler's delay line, a quarter period
+LINE_ENDS_PS = (1850, 4100)   # the same line over the corners, 0.74 to 1.63 times
+CROSSING_SETTLE_PS = 2000     # a routed flop and compare at slow, 1.65 ns, and setup
 COMPARATOR_DELAY_PS = 3000    # window comparators on vctrl
 WINDOW_SPAN = 0.3             # comparator thresholds from vmid, V
 INTEGER_MODULUS = 32
@@ -56,7 +58,7 @@ def signed8(value):
     return value - 256 if value >= 128 else value
 
 
-def reference_clocks(dut, duty=0.5):
+def reference_clocks(dut, duty=0.5, delay_ps=DOUBLER_DELAY_PS):
     """The reference and its copy through the doubler's delay line, with one duty."""
     high = {} if duty == 0.5 else {"period_high": duty * PERIOD_NS}
     reference = Clock(dut.reference, PERIOD_NS, unit="ns", **high)
@@ -64,7 +66,7 @@ def reference_clocks(dut, duty=0.5):
     reference.start()
 
     async def late():
-        await Timer(DOUBLER_DELAY_PS, unit="ps")
+        await Timer(delay_ps, unit="ps")
         delayed.start()
 
     cocotb.start_soon(late())
@@ -123,6 +125,65 @@ class Checks:
                 passed, detail = self.results.get(name, (False, "not reached"))
                 handle.write(json.dumps({"case": self.case, "check": name,
                                          "passed": passed, "detail": detail}) + "\n")
+
+
+# ---------------------------------------------------------------- crossings
+
+class Crossings:
+    """Settling of each signal that crosses from the delayed reference's domain
+    into the reference's, before the reference edge that reads it.
+
+    The simulation has no gate delays, so a crossing's path at the slow corner
+    is judged by the time from each change of its source flop to the next
+    reading edge, against CROSSING_SETTLE_PS. The sources come from Yosys's
+    netlist of the same logic (domains.py), listed by the runner.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        path = os.environ.get("LOGIC_CROSSINGS")
+        if not path:
+            raise RuntimeError("LOGIC_CROSSINGS is not set")
+        with open(path) as handle:
+            self.sources = [tuple(entry) for entry in json.load(handle)]
+        self.changed = {}
+        self.least = {}             # (signal, edge) -> least time from a change to its edge, ps
+
+    def start(self):
+        for name, edge in self.sources:
+            handle = self.dut
+            for part in name.split("."):
+                handle = getattr(handle, part)
+            cocotb.start_soon(self._changes(name, handle))
+            cocotb.start_soon(self._edges(name, edge))
+
+    async def _changes(self, name, handle):
+        while True:
+            await handle.value_change
+            self.changed[name] = int(get_sim_time(unit="ps"))
+
+    async def _edges(self, name, edge):
+        reference = self.dut.reference
+        last = None
+        while True:
+            await (RisingEdge(reference) if edge == "rising" else FallingEdge(reference))
+            now = int(get_sim_time(unit="ps"))
+            changed = self.changed.get(name)
+            if changed is not None and (last is None or changed > last):
+                key = (name, edge)
+                self.least[key] = min(self.least.get(key, now - changed), now - changed)
+            last = now
+
+    def check(self, checks):
+        """The crossing_settled check: every source seen to change, each settled in time."""
+        settled = bool(self.sources) and len(self.least) == len(self.sources) \
+            and all(margin >= CROSSING_SETTLE_PS for margin in self.least.values())
+        parts = [f"{name} {self.least[(name, edge)] / 1e3:.2f} ns before the {edge} edge"
+                 if (name, edge) in self.least else f"{name} never changed"
+                 for name, edge in self.sources]
+        checks.check("crossing_settled", settled,
+                     (", ".join(parts) if parts else "no crossing found")
+                     + f", {CROSSING_SETTLE_PS / 1e3:.1f} ns needed")
 
 
 # ---------------------------------------------------------------- modulus
@@ -202,10 +263,11 @@ class Loop:
     window comparators follow the Plant's vctrl at the end of each call, 3 ns late.
     """
 
-    def __init__(self, dut, parameters, tap_phase=0.0, tap_rate=1.0, duty=None):
+    def __init__(self, dut, parameters, tap_phase=0.0, tap_rate=1.0, duty=None, delay_ps=DOUBLER_DELAY_PS):
         self.dut = dut
         self.parameters = parameters
         self.duty = parameters.reference_duty if duty is None else duty
+        self.delay_ps = delay_ps
         self.high_ps = round(self.duty * PERIOD_PS)
         self.plant = model.Plant(parameters)
         self.plant.tap_phase = tap_phase
@@ -234,7 +296,7 @@ class Loop:
         dut = self.dut
         for name, value in INPUTS_AT_REST:
             getattr(dut, name).value = value
-        self.clocks = reference_clocks(dut, self.duty)
+        self.clocks = reference_clocks(dut, self.duty, self.delay_ps)
         cocotb.start_soon(self._drive())
         await self.reset()
 

@@ -34,6 +34,8 @@ LOGIC_CASES = [
     "modulator_words", "modulator_words_dither", "modulator_mean", "modulator_spread", "modulator_spread_single",
     "fractional_3150", "fractional_3200", "fractional_3250", "fractional_spread",
     "window_integer", "window_fractional", "fractional_slip_45", "fractional_slip_55", "mode_change",
+    *[f"{kind}_{end}_line_{duty}" for kind in ("slip", "fractional_slip") for end in ("short", "long")
+      for duty in (45, 55)],
 ]
 
 
@@ -99,11 +101,26 @@ def read_checks(path):
 
 # ---------------------------------------------------------------- logic bench
 
+def crossings(folder):
+    """The delayed reference's flops that the reference's read, listed for the cases."""
+    import domains
+    try:
+        found = domains.crossings(sorted((ROOT / "rtl").glob("*.sv")), TOP, "reference_delayed", "reference")
+    except domains.DomainError as error:
+        raise BenchError(f"crossings: {error}") from error
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "crossings.json"
+    with open(path, "w") as handle:
+        json.dump(found, handle)
+    return path
+
+
 def logic():
     folder = base_folder()
     checks = folder / "logic_checks.jsonl"
     checks.unlink(missing_ok=True)
-    results, _ = simulate(folder, "cases", LOGIC_CASES, {"LOGIC_RESULTS": str(checks)})
+    environment = {"LOGIC_RESULTS": str(checks), "LOGIC_CROSSINGS": str(crossings(folder))}
+    results, _ = simulate(folder, "cases", LOGIC_CASES, environment)
     ran, failed = failed_cases(results)
     if not ran:
         raise BenchError("no case ran; see cases.log")

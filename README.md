@@ -27,7 +27,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## 2. Calibration logic
 
-The logic in `rtl/` (top module `calibration`, one module a file) is clocked by the 100 MHz reference, and its fractional modulator by the feedback (section 2.1). After reset it enables the bias, starts the oscillator at trim 8 and band 4 with vctrl held at vmid, trims the tail against the peak detector, searches the band by counting both edges of the 200 MHz tap, releases the loop and declares lock after 64 good cycles. Each tap edge has its own counter and its own window synchroniser, so the sum of the two counts can be odd and a count is worth 6.25 MHz over 128 reference cycles. The chosen band is counted once more over 256 cycles (3.125 MHz a count), and the search fails when that count is 16 or more (50 MHz) from 3.2 GHz. A good cycle has no slip and `outside` low. Slips are seen on fb/2, sampled on the delayed reference (the doubler's delay line, about 2.5 ns late) in the gaps between feedback edges: on its falling edge in integer mode, and on both edges with the doubler, where successive samples must always differ. Lock is lost on the first slip or when `outside` is high in 4 of 16 cycles, and the loss is sticky unless relock is enabled. Every flop of the tap and feedback domains resets asynchronously and is released through a synchroniser of its own domain.
+The logic in `rtl/` (top module `calibration`, one module a file) is clocked by the 100 MHz reference, and its fractional modulator by the feedback (section 2.1). After reset it enables the bias, starts the oscillator at trim 8 and band 4 with vctrl held at vmid, trims the tail against the peak detector, searches the band by counting both edges of the 200 MHz tap, releases the loop and declares lock after 64 good cycles. Each tap edge has its own counter and its own window synchroniser, so the sum of the two counts can be odd and a count is worth 6.25 MHz over 128 reference cycles. The chosen band is counted once more over 256 cycles (3.125 MHz a count), and the search fails when that count is 16 or more (50 MHz) from 3.2 GHz. A good cycle has no slip and `outside` low. Slips are seen on fb/2, sampled on the delayed reference (the doubler's 2.5 ns delay line, 1.85 to 4.1 ns late over the corners) in the gaps between feedback edges: on its falling edge in integer mode, and on both edges with the doubler, where successive samples must always differ. The samples are compared on the delayed reference's rising edge, in its own domain, and only the result crosses to the reference's domain, through one flop, so no path depends on the line's length. Lock is lost on the first slip or when `outside` is high in 4 of 16 cycles, and the loss is sticky unless relock is enabled. Every flop of the tap and feedback domains resets asynchronously and is released through a synchroniser of its own domain.
 
 The sequence is given in the following table, in reference cycles of 10 ns.
 
@@ -60,7 +60,7 @@ The ports of `calibration` are listed in the following table.
 | feedback | in | 1 | | fb, 100 MHz in integer mode, 3.75 to 6.25 ns periods in fractional mode |
 | high | in | 1 | | peak detector, amplitude above the set point |
 | outside | in | 1 | | PFD phase window, sampled on the reference's falling edge; ignored in fractional mode |
-| reference_delayed | in | 1 | | the doubler's delay line, the reference about 2.5 ns late; the slip check samples on it |
+| reference_delayed | in | 1 | | the doubler's delay line, the reference 1.85 to 4.1 ns late; the slip check samples and compares on it |
 | window_high, window_low | in | 1 each | | comparators, vctrl above vmid + 0.3 V and below vmid - 0.3 V, each through a two-flop synchroniser |
 | addr, wdata, write | in | 4, 8, 1 | | register bus |
 | bias_enable | out | 1 | 0 | bias on |
@@ -97,7 +97,7 @@ The registers sit on a synchronous bus in the reference domain, as listed in the
 | 13 | WINDOW | 0 window_low seen, 1 window_high seen, 2 band stepped, 3 a flag still set when lock was declared | 0x00 | read only, from the window check; a start clears it |
 | 14, 15 | ID | 7:0 | 0x32 | read as ID |
 
-`flow/run.py` (`make flow`, and the sign-off's bench `flow`) takes `rtl/` through the stock OpenROAD flow under `$FLOW_HOME` for sky130hd, routed to the end, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), the Liberty views just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup and 0.15 ns for hold. The SDC derates cells and nets by 5%, early and late, and clocks the reference at 100 MHz with its delayed copy 2.5 ns later (within 0.5 ns) as the same clock, the tap at 200 MHz, whose falling edge clocks the second counter, and the feedback at 3.125 ns, its shortest fractional period of 3.75 ns less the divider's 0.625 ns reload lead. The modulus output keeps 0.4 ns after that period for its route and the divider's load flops. Full-adder mapping is off, since the kit's full-adder cells make ripple adders of 0.76 ns a bit at the slow corner, and no pin stands on the right edge, where routed wires stopped short of their met3 pins. The reference, the tap and the feedback are asynchronous to each other. Every crossing lands on a synchroniser, except the divided feedback, which lands on the two flops that sample it, the two tap counts, which the reference domain sums only after their acknowledge has passed its synchroniser, and the operating word, its spread step and the mode, which change only while the modulator is held clear. Each crossing keeps a bound of the capturing clock's period and no hold check, and reset_n, high, outside and the window comparators are bounded at 5 ns. The script then reads the routed design's worst slacks with one corner's Liberty loaded at a time, and counts the detailed router's markers, the antenna violations and the markers of the flow's KLayout DRC deck on the final GDS. The flow's own `make lvs` fails as installed and is not used.
+`flow/run.py` (`make flow`, and the sign-off's bench `flow`) takes `rtl/` through the stock OpenROAD flow under `$FLOW_HOME` for sky130hd, routed to the end, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. The flow repairs at a slow corner (ss, 100 C, 1.60 V) and a fast one (ff, -40 C, 1.95 V), the Liberty views just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup and 0.15 ns for hold. The SDC derates cells and nets by 5%, early and late, and clocks the reference at 100 MHz, its falling edge within 0.5 ns for a duty of 45 to 55%, its delayed copy as a clock of its own 1.85 to 4.1 ns later (the doubler's 2.5 ns line of kit delay cells, which spread 0.74 to 1.63 times), the tap at 200 MHz, whose falling edge clocks the second counter, and the feedback at 3.125 ns, its shortest fractional period of 3.75 ns less the divider's 0.625 ns reload lead. The modulus output keeps 0.4 ns after that period for its route and the divider's load flops. Full-adder mapping is off, since the kit's full-adder cells make ripple adders of 0.76 ns a bit at the slow corner, and no pin stands on the right edge, where routed wires stopped short of their met3 pins. The reference, the delayed reference, the tap and the feedback are separate clocks. Every crossing lands on a synchroniser, except the divided feedback, which lands on the two flops that sample it, the slip check's result, which leaves the delayed domain on its rising edge and crosses on one flop, the two tap counts, which the reference domain sums only after their acknowledge has passed its synchroniser, the operating word, its spread step and the mode, which change only while the modulator is held clear, and the doubler into the slip check, which changes only as the loop is released or held. Each crossing keeps a bound of the capturing clock's period (the slip check's result 5.9 ns, the period less the line's longest delay) and no hold check, and reset_n, high, outside and the window comparators are bounded at 5 ns. The script then reads the routed design's worst slacks with one corner's Liberty loaded at a time, and counts the detailed router's markers, the antenna violations and the markers of the flow's KLayout DRC deck on the final GDS. The flow's own `make lvs` fails as installed and is not used.
 
 The flow's figures are listed in the following table (the flow bench of the clean-clone CI run of revision c567177, 9.3 minutes with two threads).
 
