@@ -229,8 +229,8 @@ those parts.
      - in
      - 1
      -
-     - the doubler's delay line, the reference about 2.5 ns late; the slip
-       check samples on it
+     - the doubler's delay line, the reference 1.85 to 4.1 ns late; the
+       slip check samples and compares on it
    * - window_high, window_low
      - in
      - 1 each
@@ -790,9 +790,13 @@ count. With the trim overridden, bit 4 is set when ``high`` is low in the
 majority of the start step's last 7 cycles.
 
 A good cycle has no slip and ``outside`` low. Slips are seen on fb/2, sampled
-on the delayed reference (the doubler's delay line, about 2.5 ns late) in
-the gaps between feedback edges: on its falling edge in integer mode, and on
-both edges with the doubler, where successive samples must always differ.
+on the delayed reference (the doubler's 2.5 ns delay line, 1.85 to 4.1 ns
+late over the corners) in the gaps between feedback edges: on its falling
+edge in integer mode, and on both edges with the doubler, where successive
+samples must always differ. The samples are compared on the delayed
+reference's rising edge, in its own domain, and only the result crosses to
+the reference's domain, through one flop, so no path depends on the line's
+length.
 ``outside`` is ignored in fractional mode, since the modulator's excursion
 reaches its 1 ns window. Lock is lost on the first slip or when ``outside``
 is high in 4 of 16 cycles. The loss is sticky unless relock is enabled.
@@ -811,8 +815,10 @@ just outside the supply's 1.71 to 1.89 V, with margins of 0.1 ns for setup
 and 0.15 ns for hold.
 
 The SDC derates cells and nets by 5%, early and late, and clocks the
-reference at 100 MHz with its delayed copy 2.5 ns later (within 0.5 ns) as
-the same clock, the tap at 200 MHz, whose falling edge clocks the second
+reference at 100 MHz, its falling edge within 0.5 ns for a duty of 45 to
+55%, its delayed copy as a clock of its own 1.85 to 4.1 ns later (the
+doubler's 2.5 ns line of kit delay cells, which spread 0.74 to 1.63 times),
+the tap at 200 MHz, whose falling edge clocks the second
 counter, and the feedback at 3.125 ns, its shortest fractional period of
 3.75 ns less the divider's 0.625 ns reload lead. The modulus output keeps
 0.4 ns after that period for its route and the divider's load flops.
@@ -820,13 +826,17 @@ Full-adder mapping is off, since the kit's full-adder cells make ripple
 adders of 0.76 ns a bit at the slow corner, and no pin stands on the right
 edge, where routed wires stopped short of their met3 pins.
 
-The reference, the tap and the feedback are asynchronous to each
-other. Every crossing lands on a synchroniser, except the divided feedback,
-which lands on the two flops that sample it, the two tap counts, which the
-reference domain sums only after their acknowledge has passed its
-synchroniser, and the operating word, its spread step and the mode, which
-change only while the modulator is held clear. Each crossing keeps a bound
-of the capturing clock's period and no hold check, and reset_n, high,
+The reference, the delayed reference, the tap and the feedback are separate
+clocks. Every crossing lands on a synchroniser, except the divided feedback,
+which lands on the two flops that sample it, the slip check's result, which
+leaves the delayed domain on its rising edge and crosses on one flop, the
+two tap counts, which the reference domain sums only after their
+acknowledge has passed its synchroniser, the operating word, its spread
+step and the mode, which change only while the modulator is held clear, and
+the doubler into the slip check, which changes only as the loop is released
+or held. Each crossing keeps a bound of the capturing clock's period (the
+slip check's result 5.9 ns, the period less the line's longest delay) and
+no hold check, and reset_n, high,
 outside and the window comparators are bounded at 5 ns. The script then
 reads the routed design's worst slacks with one corner's Liberty loaded at a
 time, and counts the detailed router's markers, the antenna violations and
