@@ -61,8 +61,9 @@ def state_file(sequence):
 
 
 def duration(sequence):
-    """Transient stop: the sequence and one more cycle."""
-    return (sum(sequence) + sequence[-1]) / FOUT
+    """Transient stop: the sequence and 40 cycles more, since the first fb edge
+    comes up to one settling cycle and the delays after t = 0."""
+    return (sum(sequence) + 40) / FOUT
 
 
 def build(header, netlist, tank, stop):
