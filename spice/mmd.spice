@@ -6,8 +6,8 @@
 * the mod flop takes the cell's mod input on the edge that ends the count
 * flop's high cycle. While the mod flop is high with the cell's bit set,
 * the count flop stays low one clock more. The prescaler is cell 0, with
-* p0 and mod_in from flops clocked by its out. The whole chain divides
-* the oscillator by modulus[5:0] = 32 + 16 p4 + 8 p3 + 4 p2 + 2 p1 + p0.
+* mod_in from a flop clocked by its out and p0 from bit 0's load flop. The
+* whole chain divides the oscillator by modulus[5:0], 8 to 63.
 *
 * Range extension holds an unused top cell's count flop low and its mod
 * flop high (cell 4 below 32, cell 3 below 16). That is the state every
@@ -159,13 +159,15 @@ XMfour_mod_keep_p  four_mod_b       four_mod         vdd          vdd  sky130_fd
 
 * ---------------------------------------------------------------- load
 * The load flops take modulus[5:0] on two_mod's rising edge, which comes
-* at the out edge one before fb's (0.625 ns ahead of fb at 3.2 GHz), two
-* clock-to-outputs late. All bits of a cycle are read after it: the
-* prescaler's p0 in the out cycle that fb's edge begins, retimed on that
-* edge by the flop below, and cells 1 to 4 from the next out edge on, the
-* top cell last and at most 8 out cycles later, all before the next load.
-* A modulus written after fb's rising edge k is loaded before edge k+1
-* and sets the cycle from edge k+1 to edge k+2.
+* after the out edge one before fb's (about 0.3 ns ahead of that edge at
+* tt, 0.25 ns at ss). Cells 1 to 4 read their bits after it, the top cell
+* last and at most 8 out cycles later, all before the next load. The
+* prescaler's control flop reads p0 and mod_in on its sampling clock's
+* rise about 0.47 ns after the out edge that raises fb and mod_in; p0
+* settles 0.2 ns (tt) and 0.06 ns (ss) before that out edge and holds
+* until the next load, at least four out cycles on. A modulus written
+* after fb's rising edge k is loaded before edge k+1 and sets the cycle
+* from edge k+1 to edge k+2.
 XMload0_up         load0_up         modulus0         vdd          vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ minimum
 XMload0_clock1     load0_sample     two_mod          load0_up     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ minimum
 XMload0_down       load0_sample     modulus0         vss          vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ minimum
@@ -230,20 +232,11 @@ XMactive3_n        active3_b        active3          vss          vss  sky130_fd
 XMactive3_p        active3_b        active3          vdd          vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum
 
 * ---------------------------------------------------------------- p0
-* Bit 0 again, on the out edge that begins fb's edge, for the prescaler
-XMretime_up        retime_up        bit0_b           vdd          vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ settles within 0.25 ns at ss
-XMretime_clock1    retime_sample    clock            retime_up    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ stacked with the data pfet
-XMretime_down      retime_sample    bit0_b           vss          vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ settles within 0.25 ns at ss
-XMretime_charge    retime_evaluate  clock            vdd          vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ precharge
-XMretime_sample    retime_evaluate  retime_sample    retime_stack vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ stacked nfets
-XMretime_clock2    retime_stack     clock            vss          vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ stacked nfets
-XMretime_pull      retimed          retime_evaluate  vdd          vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ output up within 0.3 ns
-XMretime_clock3    retimed          clock            retime_tail  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ stacked nfets
-XMretime_drop      retime_tail      retime_evaluate  vss          vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ stacked nfets
-XMp0_b_n           p0_b             retimed          vss          vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ light load on the dynamic node
-XMp0_b_p           p0_b             retimed          vdd          vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on the dynamic node
-XMp0_n             p0               p0_b             vss          vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ prescaler's p and wire
-XMp0_p             p0               p0_b             vdd          vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  $ prescaler's p and wire
+* Bit 0 straight from its load flop, settled over 0.5 ns ahead of the
+* prescaler's read. A retime flop on fb's out edge leaves the path out
+* edge -> one -> two_mod -> load flop a single out cycle, which tt missed.
+XMp0_n             p0               bit0_b           vss          vss  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ prescaler's p and wire
+XMp0_p             p0               bit0_b           vdd          vdd  sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18  $ prescaler's p and wire
 
 * ---------------------------------------------------------------- fb
 * fb = one_mod's next value or one_mod, so fb rises on the same out edge as
