@@ -23,14 +23,28 @@ PILOT = 20e-9
 # its count, 0.19 V (full) and 0.095 V (half) a side at the nominal point.
 DRIVES = {"full": 0.45, "half": 0.225}
 
-# Sequences, one a drive: two cycles at 16 from the operating point, not
-# judged, since the chain starts from whatever state that left; then the
-# extremes and half of the moduli from 8 to 32 each, so the two drives
-# together visit every one once within the bench's CPU line.
+# Sequences, one a drive: two cycles at 8 from the operating point, not
+# judged, since the chain starts from whatever state that left; then steps
+# 8 -> 32 -> 8 and every modulus from 9 to 31 once, low and high in turn
+# (9, 31, 10, 30, ...), so each cycle changes the modulus and most cross a
+# range; the half drive takes them in the reverse order.
 SETTLE = 2
+
+
+def interleaved(low, high):
+    """low, high, low + 1, high - 1, ... until they meet."""
+    order = []
+    while low <= high:
+        order.append(low)
+        if high != low:
+            order.append(high)
+        low, high = low + 1, high - 1
+    return order
+
+
 SEQUENCES = {
-    "full": [16] * SETTLE + [8, 32, 8] + list(range(9, 25)) + [15, 32],
-    "half": [16] * SETTLE + [32, 8, 32] + list(range(25, 32)) + [32, 8],
+    "full": [8] * SETTLE + [8, 32, 8] + interleaved(9, 31) + [32],
+    "half": [8] * SETTLE + [32, 8, 32] + interleaved(9, 31)[::-1] + [8],
 }
 
 # Delays: cycles at 8, 16 and 32, each taken twice after a change
@@ -61,9 +75,9 @@ def state_file(sequence):
 
 
 def duration(sequence):
-    """Transient stop: the sequence and 40 cycles more, since the first fb edge
+    """Transient stop: the sequence and 24 cycles more, since the first fb edge
     comes up to one settling cycle and the delays after t = 0."""
-    return (sum(sequence) + 40) / FOUT
+    return (sum(sequence) + 24) / FOUT
 
 
 def build(header, netlist, tank, stop):
@@ -73,6 +87,7 @@ def build(header, netlist, tank, stop):
     if body.count("* transient\n") != 1:
         raise DividerError("no '* transient' line in the deck's control block")
     control = "\n".join([
+        "save " + " ".join(SAVED),
         f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
         "wrdata divider.txt " + " ".join(SAVED),
         "echo \"done divider\"",

@@ -112,3 +112,12 @@ def test_garbled_waveform_fails(tmp_path):
         bench.read(path)
     with pytest.raises(bench.DividerError):
         bench.read(tmp_path / "absent.txt")
+
+
+def test_each_drive_visits_every_modulus_and_steps_the_extremes():
+    for sequence in bench.SEQUENCES.values():
+        judged = sequence[bench.SETTLE:]
+        assert set(judged) == set(range(8, 33))
+        assert all(first != second for first, second in zip(judged, judged[1:]))
+        steps = list(zip(judged, judged[1:]))
+        assert (8, 32) in steps and (32, 8) in steps
