@@ -3,7 +3,6 @@
 # ============================================================================
 
 import numpy as np
-from scipy.signal import windows as signal_windows
 
 
 class WaveformError(ValueError):
@@ -238,7 +237,8 @@ def phase_spur(phase, rate_hz, lowest_hz=10e3):
         raise WaveformError("sample rate must be positive")
     index = np.arange(phase.size)
     residue = phase - np.polyval(np.polyfit(index, phase, 1), index)
-    window = signal_windows.flattop(phase.size, sym=False)
+    from scipy.signal import windows          # imported here, as in model.bandwidth_margin
+    window = windows.flattop(phase.size, sym=False)
     amplitude = 2 * np.abs(np.fft.rfft(residue * window)) / np.sum(window)
     frequency = np.fft.rfftfreq(phase.size, 1 / rate_hz)
     keep = (frequency >= lowest_hz) & (np.arange(frequency.size) >= 8)

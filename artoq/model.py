@@ -10,7 +10,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import optimize
 
 from artoq import measure
 
@@ -635,6 +634,10 @@ def _phase_deg(parameters, frequency_hz):
 
 def bandwidth_margin(parameters, gain, vctrl=None, scale=1.0):
     """(unity-gain frequency in Hz, phase margin in degrees) of the open loop."""
+    # Imported here: scipy is installed without compiled bytecode, and each cold
+    # start's two processes import this module, which cost them 5 s of CPU
+    from scipy import optimize
+
     def excess(log_f):
         return np.log(abs(open_loop(parameters, gain, 10.0 ** log_f, vctrl, scale)))
     log_f = optimize.brentq(excess, 2.0, 9.0, xtol=1e-10)

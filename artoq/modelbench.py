@@ -15,10 +15,15 @@ import subprocess
 import sys
 import time
 
-import numpy as np
-from scipy import optimize
+# One BLAS thread in this process and every one it starts: OpenBLAS threads
+# spin on other cores at import and after each call, a third more CPU here
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
-from artoq import fractional, measure, model, spice
+import numpy as np  # noqa: E402
+from scipy import optimize  # noqa: E402
+
+from artoq import fractional, measure, model, spice  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -936,10 +941,14 @@ def run(corner):
                 ("model_count_error", lock["count_error"])]
     figures += detail_figures(parameters, details)
     figures += fractional_figures(corner, lock, results, ends)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures += [("run_minutes", (time.time() - began) / 60),
-                ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
+    figures += [("run_minutes", (time.time() - began) / 60), ("cpu_minutes", cpu_seconds() / 60)]
     return figures
+
+
+def cpu_seconds():
+    """CPU of this process and of every process it has waited for, as GNU time counts it."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage)
 
 
 def prelude_runs(lock):
@@ -1587,9 +1596,7 @@ def gain_figures(corner, results):
 def gain_bench(corner):
     began = time.time()
     figures = gain_figures(corner, schedule(gain_tasks(corner), light=("band",)))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return figures + [("run_minutes", (time.time() - began) / 60),
-                      ("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)]
+    return figures + [("run_minutes", (time.time() - began) / 60), ("cpu_minutes", cpu_seconds() / 60)]
 
 
 def main(part="model"):
