@@ -73,16 +73,22 @@ def commands(fin, amp, chain):
     """One transient: settle, then save the counted window."""
     settle, window = (CHAIN_SETTLE, CHAIN_WINDOW) if chain else (SETTLE, WINDOW)
     start, stop = settle/fin, (settle + window)/fin
-    label = name(fin, amp, chain)
     saved = "v(half) v(tap) v(fb)"
     if chain:
         saved += " i(vdivide2) i(vdivide16) v(drive_p) v(in_p) i(vibias)"
+    return transient(name(fin, amp, chain), fin, amp, start, stop, saved)
+
+
+def transient(label, fin, amp, start, stop, saved, after=()):
+    """Control lines of one point: its input, a reset, the transient at 50 steps an
+    input cycle, its saved nets in LABEL.txt, then `after` and a done marker."""
     return "\n".join([
         f"alterparam fin = {fin:g}",
         f"alterparam amp = {amp:g}",
         "reset",
         f"tran 1p {stop:.6g} {start:.6g} {1/(50*fin):.4g}",
         f"wrdata {label}.txt {saved}",
+        *after,
         f"echo \"done {label}\"",
         "destroy all",
     ])

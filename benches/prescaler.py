@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from artoq import spice  # noqa: E402
-from dividers import NOMINAL, HALF, LARGEST, SETTINGS, TOLERANCE, load, rising  # noqa: E402
+from artoq.measure import crossings  # noqa: E402
+from dividers import NOMINAL, HALF, LARGEST, SETTINGS, TOLERANCE, load, rising, transient  # noqa: E402
 
 DECK = ROOT / "benches" / "prescaler.sp"
 RUNS = ROOT / "build" / "prescaler"
@@ -49,18 +50,9 @@ def commands(timing, fin, amp, stop=None):
     """One transient: settle, then save the counted window."""
     start = SETTLE/fin
     stop = stop or (SETTLE + WINDOW)/fin
-    label = name(timing, fin, amp)
     saved = "v(out) v(p) v(mod_in) v(in_p) v(in_n) i(vprescaler) i(vibias) i(vstimulus)"
-    return "\n".join([
-        f"alterparam fin = {fin:g}",
-        f"alterparam amp = {amp:g}",
-        "reset",
-        f"tran 1p {stop:.6g} {start:.6g} {1/(50*fin):.4g}",
-        f"wrdata {label}.txt {saved}",
-        "rusage trantime traniter tranpoints",
-        f"echo \"done {label}\"",
-        "destroy all",
-    ])
+    return transient(name(timing, fin, amp), fin, amp, start, stop, saved,
+                     after=["rusage trantime traniter tranpoints"])
 
 
 def build(setting, timing, points, stop=None):
@@ -85,15 +77,6 @@ def build(setting, timing, points, stop=None):
 
 
 # ---------------------------------------------------------------- measures
-
-def crossings(time, wave, level, direction):
-    """Times the wave crosses level, rising (+1) or falling (-1)."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[(above[index + 1] if direction > 0 else ~above[index + 1])]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0)*(t1 - t0)/(v1 - v0)
-
 
 def measure(folder, timing, fin, amp, vdd):
     """Counts of one point against its commands, delays and currents."""
@@ -120,13 +103,13 @@ def measure(folder, timing, fin, amp, vdd):
                   wrong=int(np.sum(counts[1:] != expected) + np.sum(np.abs(cycles - counts) > TOLERANCE)))
     # command changes after the output's rising edge
     changes = np.sort(np.concatenate([crossings(time, wave, vdd/2, direction)
-                                      for wave in (mod, p) for direction in (1, -1)]))
+                                      for wave in (mod, p) for direction in ("rise", "fall")]))
     after = [change - edges[edges <= change][-1] for change in changes if np.any(edges <= change)]
     if after:
         result["command_ns"] = (1e9*min(after), 1e9*max(after))
     # delay from the crossing where in_n rises above in_p to out's rising
     # edge, taken as 0.1 ns to 0.1 ns plus an input cycle
-    falls = crossings(time, clock, 0.0, -1)
+    falls = crossings(time, clock, 0.0, "fall")
     delays = [edge - falls[falls < edge - SHORTEST][-1] for edge in edges if np.any(falls < edge - SHORTEST)]
     if delays:
         result["delay_ps"] = (1e12*min(delays), 1e12*np.mean(delays), 1e12*max(delays))
