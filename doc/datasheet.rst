@@ -13,9 +13,11 @@ One LC oscillator with an all-PMOS cross-coupled pair, three series-capacitor
 varactor slices and a 3-bit MIM bank drives two source followers. These feed
 a passive three-stage RC polyphase network, whose outputs four AC-coupled
 self-biased buffers square into 20 fF each. The followers also feed the
-feedback divider: a CML 2/3 prescaler at 3.2 GHz (``prescaler``) and a
-multi-modulus divider of four 2/3 cells with range extension (``mmd``,
-moduli 8 to 63, 32 in integer mode), which gives fb and the 200 MHz tap. A
+feedback divider, which in the loop is still a CML divide-by-2 and a
+divide-by-16. Its replacement, a CML 2/3 prescaler at 3.2 GHz
+(``prescaler``) and a multi-modulus divider of four 2/3 cells with range
+extension (``mmd``, moduli 8 to 63, 32 in integer mode) that gives fb and
+the 200 MHz tap, is judged on the divider bench alone (section 2.4). A
 tri-state PFD, a cascoded charge pump and a second-order passive filter
 close the loop. The bias block holds vmid and the three varactor biases from
 a pnp bandgap, independent of the supply, feeds the oscillator's tail from a
@@ -68,9 +70,10 @@ together and is included by the decks; ``spice/phases.spice`` is the drawn
 cell's schematic, the network and four buffers, and ``layout/phases.py``
 draws it (section 8).
 
-The figures of this datasheet were made with the feedback divider that the
-prescaler and mmd replace, a CML divide-by-2 (``divide2``) and a
-divide-by-16 with a TSPC first stage (``divide16``), N = 32.
+The figures of this datasheet but those of section 2.4 were made with the
+feedback divider that the prescaler and mmd will replace, a CML divide-by-2
+(``divide2``) and a divide-by-16 with a TSPC first stage (``divide16``),
+N = 32, which ``spice/pll.spice`` still wires.
 
 2. Pins
 =======
@@ -385,6 +388,60 @@ listed in the following table.
      - vdd, vss
      - supply
      - supply and ground
+
+The mmd takes ``modulus[5:0]`` into its load flops on the rising edge of
+its second cell's mod output, one prescaler output cycle (0.625 ns) before
+the fb edge, and the prescaler reads bit 0 about 0.47 ns after the out edge
+that raises ``mod_in``. A modulus written after fb edge k sets the cycle from
+edge k+1 to edge k+2. The added input cycle of a prescaler swallow falls in
+the out cycle after the one in which ``mod_in`` and ``p`` are both high.
+
+The divider bench (``artoq/dividerbench.py``) drives the driver from the
+tank's level at half and full drive, with the phases cell's input as a load,
+and follows, at each drive, a modulus sequence that visits every modulus
+from 8 to 32 and steps between 8 and 32, changing every cycle. Its figures
+are listed in the following table (schematic, ``signoff sim signoff/pll.toml
+divider`` at each corner on revision cc29c28).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Cycles counted wrong, both drives (limit 0)
+     - 0
+     - 0
+     - 0
+   * - Followers' drive, full and half (mV peak)
+     - 193, 98
+     - 183, 93
+     - 193, 97
+   * - Delay to fb at moduli 8, 16 and 32 (ps)
+     - 290.5, 289.9, 290.2
+     - 417.0, 416.4, 417.3
+     - 188.5, 188.0, 188.4
+   * - Prescaler's share of the delay (ps)
+     - 103.7
+     - 175.3
+     - 40.3
+   * - Prescaler, mmd current (mA)
+     - 2.171, 0.165
+     - 1.982, 0.161
+     - 2.518, 0.170
+   * - Bench CPU, both drives (minutes)
+     - 2.3
+     - 1.9
+     - 2.6
+
+The prescaler's own bench (``benches/prescaler.py``, schematic, run on
+revision 4082f0d) divides as commanded at every corner and at ss cold, ff
+hot at 1.71 V and both unlike res and cap corners, at 95, 190 and 340 mV and
+2.8, 3.2 and 3.6 GHz. Its current exceeds the 2.5 mA budget at ff hot
+(2.70 mA) and ss with res and cap low (2.56 mA), and its output edge moves by
+18 to 49 ps peak to peak with the recent moduli.
 
 3. Electrical characteristics
 =============================

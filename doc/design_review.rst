@@ -494,3 +494,93 @@ mode was built.
        every two successive samples must differ.
      - Check pulse_caught of logic bench cases fractional_slip_45 and
        fractional_slip_55.
+
+5. Review before fractional mode in transistors
+===============================================
+
+One reviewer who had no part in the plan read the requirements, the
+fractional-N plan, the draft of the transistor work and the landed
+fractional model and logic, and worked each case by hand from the
+project's fitted values and the kit's Liberty tables. A second read the
+landed fractional logic and ran its own Icarus cases on a scratch copy.
+Each finding was checked against the project's files. R44, R46, R48 and
+R49 are repaired with the parts they concern, which are not built yet;
+their last column names the part and the row that will carry each. R50 to
+R52 concern the co-simulated fractional loop and are not yet listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The third pole's capacitor is the oscillator's own node: with a
+       0.3 pF capacitor added behind R3 at 21.2 kOhm the pole falls to 9
+       to 11 MHz and the margin to 47 to 51 deg.
+     - serious
+     - No capacitor drawn; R3 near 12 kOhm against the varactor gates, a
+       bypass switch under 1 kOhm, the model's node split as built and
+       fitted at each corner, R3's noise counted.
+     - Not built yet: the loop filter's R3 and switch. Rows
+       frac_phase_margin and frac_jitter on the fitted split, and a test
+       that reproduces the printed margin from the printed node values.
+   * - R45
+     - The doubler's delay line spreads 1.85 to 4.1 ns over the corners;
+       at ss with a 55% reference duty the delayed falling edge leaves the
+       slip compare 0.4 to 1.4 ns where it needs 1.3 to 1.6 ns, so a slip
+       is flagged every cycle and lock is never declared.
+     - serious
+     - The samples are compared on the delayed reference's rising edge in
+       its own domain, and only the result crosses to the reference's
+       domain, through one flop (5.9 ns before the reading edge on a
+       4.1 ns line). The SDC clocks the delayed reference on its own, 1.85
+       to 4.1 ns late, with the reference's duty at 45 to 55%.
+     - Logic bench cases slip_short_line_45, slip_short_line_55,
+       slip_long_line_45, slip_long_line_55 and their fractional twins,
+       with check crossing_settled (every delayed-domain flop read by the
+       reference domain settles 2.0 ns before the reading edge; the old
+       compare settled 0.40 and 1.40 ns before it on the long line); the
+       flow rows.
+   * - R46
+     - The co-simulated loop bench as drafted cannot measure the fractional
+       count or cycles: the bridges' default thresholds clock every
+       modulator flop twice, the 1 V modulus bits reach the divider about
+       3.1 ns after the edge, and the modulator starts out of its sequence.
+     - serious
+     - Both thresholds at vdd/2, the modulus at vdd with 0.1 ns edges and
+       the routed delay, the modulator pre-clocked by the bench's wrapper,
+       its clock edges counted against the feedback's.
+     - Not built yet: the fractional transistor loop bench. Rows
+       frac_count and frac_cycles, and the bench's edge-count check.
+   * - R47
+     - The CPU budget had no room for the transistor fractional loop, and
+       the new divider chain enlarges every whole-loop netlist.
+     - serious
+     - A line for each bench. The model bench's BLAS threads and cold-start
+       imports cut (figures equal). Not yet done: the settling run's
+       oscillator and dividers as one block emitting fb, and a whole loop
+       on the new divider chain within its 15-minute line (its 20 ns pilot
+       at ff ran 2.6 times slower than on divide2 and divide16).
+     - Open: the budget item in the pending list, until a clean clone
+       meets every line.
+   * - R48
+     - A window at vmid +- 0.3 V does not hold the control window against
+       drift and spread: searched hot at ff and cooled at the spread's low
+       end, vctrl reaches about 0.43 V.
+     - serious
+     - Thresholds at about 0.68 and 1.14 V, read at the spread's centre.
+     - Not built yet: the window comparators. Row frac_control_window with
+       a channel placed just inside each threshold by the model bench.
+   * - R49
+     - The pump sets most of the jitter in both modes (0.41 to 0.61 ps of
+       0.52 to 0.70 ps in integer mode); its in-band figure of merit is
+       about -217 dBc/Hz.
+     - moderate
+     - The pump's noise found by device at the pulse's bias points and
+       cut (gate-line filters, degeneration, a shorter reset overlap).
+     - Not built yet: the pump's noise cut. Rows jitter and frac_jitter
+       with their stretch rows, and the model's share by source.

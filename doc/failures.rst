@@ -883,3 +883,73 @@ budget, once here, were met by this revision (1.15).
        C3 0.3 pF) and 5 uA at a 100 uA pump, copied from the pump's
        reference: 1.27 to 1.39 ps at the three corners, margin at least
        56.8 deg. The 1.2 ps stretch row is missed.
+
+1.17 Feedback divider chain and the slip check's timing
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The prescaler's output edge after a three-cycle came 45 ps early at
+       tt (benches/prescaler.py).
+     - The 2/3 duty moved the operating point of divide2's self-biased
+       converter (51 kOhm).
+     - The self-bias resistor raised to 0.2 MOhm. A residual pattern
+       delay of 18 to 49 ps peak to peak remains (open).
+   * - A DC-coupled resistive-divider converter never toggled at ss, cold
+       and at ff, hot at 1.71 V; a replica-biased one stuck at ss, cold.
+     - The trip point did not track the CML level; at ss, cold the
+       inverter is starved (Vtn + \|Vtp\| near vdd).
+     - Both abandoned for the AC-coupled self-biased converter.
+   * - An xhigh_po bias resistor of 1 MOhm stopped ngspice at ff.
+     - Its voltage-dependent body term overflowed during gmin stepping.
+     - res_high_po in its place.
+   * - With the control flop clocked by out, ss at 95 mV gave 8 swallows
+       where 4 were commanded; clocked from the first converter inverter
+       it failed at ss, cold.
+     - The control reached the first master 0.43 to 0.51 ns after the
+       cycle began, while the master was already reading it.
+     - A sampling clock of its own, AC-coupled from the second master's
+       falling edge, 1.5 input cycles into each out cycle.
+   * - The sampling converter missed clock pulses, and the output chain
+       missed an edge, at ss, cold with 95 mV.
+     - Standard-threshold devices starve there.
+     - Low-threshold nfets and pfets (pfets at l = 0.35 um, where the
+       lvt pfet has a model bin) in both converters and the squaring
+       stages.
+   * - 19 fF latch loads in place of 35 fF divided at the input rate at ss
+       with res and cap low and 95 mV; a halved output converter missed
+       at ss and ss, cold with 95 mV.
+     - Too little latch memory, and too weak an output stage, at a weak
+       drive.
+     - Both reverted. The prescaler draws 2.70 mA at ff, hot and 2.56 mA
+       at ss with res and cap low, over its 2.5 mA budget (open).
+   * - The mmd's odd moduli landed their added cycle in the next feedback
+       cycle at tt, full drive (16 of the divider bench's cycles).
+     - Bit 0 was retimed for the prescaler on the out edge after the
+       load: out edge, cell 1, cell 2's mod flop, the load flop and the
+       retime flop had to fit one out cycle (0.625 ns) and missed once
+       wire estimates were added.
+     - p0 taken straight from bit 0's load flop; the prescaler reads it
+       0.47 ns after the out edge that raises mod_in, 0.66 ns after it
+       settles at tt and 0.53 ns at ss.
+   * - The slip check's input to the reference domain settled 0.40 ns
+       (55% duty) and 1.40 ns (45%) before the reading edge with a
+       4.1 ns delay line (logic bench, check crossing_settled on the old
+       logic).
+     - The samples were compared in the reference's domain right after
+       the delayed falling edge; the routed compare needs 1.65 ns plus
+       setup at slow.
+     - Compared in the delayed domain, one flop across: 5.90 ns before
+       the edge, 4.865 ns of flow slack.
+   * - The whole loop's 20 ns pilot at ff on the prescaler and mmd ran at
+       80.9 steps a second against 213 on divide2 and divide16 (run by
+       hand, schematic, the drawn cell extracted).
+     - Not yet known; the CML cell's four latches at 3.2 GHz and the
+       mmd's 200 devices add stiff nodes.
+     - Open: the loop stays on divide2 and divide16 until it fits its
+       15-minute line.

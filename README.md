@@ -1,6 +1,6 @@
 # Artoq
 
-Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer from a 100 MHz reference. An LC oscillator with a 3-bit bank drives, through two source followers, a passive RC polyphase network and four self-biased buffers, drawn as one cell, `phases`, and the feedback divider, a CML 2/3 prescaler and a multi-modulus divider (N = 32 in integer mode). A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop, a bias block holds the oscillator's biases and serves the other blocks, and a peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
+Artoq is a 3.2 GHz four-phase clock PLL on SKY130 at 1.8 V for the transmitter of a 12.8 Gb/s serial link. It delivers I, Q, Ib and Qb to the quarter-rate final multiplexer from a 100 MHz reference. An LC oscillator with a 3-bit bank drives, through two source followers, a passive RC polyphase network and four self-biased buffers, drawn as one cell, `phases`, and the feedback divider, N = 32 in integer mode. The loop still divides with a CML divide-by-2 and a divide-by-16; their replacement, a CML 2/3 prescaler and a multi-modulus divider, is built and judged on its own bench but not yet wired into the loop. A tri-state PFD, a cascoded charge pump and a second-order passive filter close the loop, a bias block holds the oscillator's biases and serves the other blocks, and a peak detector serves the calibration logic, which trims the tail, searches the band and reports lock.
 
 The same loop also runs fractional-N: a reference doubler, a MASH 1-1-1 modulator in the logic that sets the modulus each feedback cycle, the pump at half its current with an offset and a third filter pole place the output anywhere from 3.15 to 3.25 GHz in 11.9 Hz steps, with an optional 0.5% down-spread at 31.5 kHz. Fractional mode is built in the logic and on the model; its other analog parts (doubler, the pump's half-current bit and offset, the third pole and the window comparators) are not built in transistors yet, and the model carries them with planned values.
 
@@ -23,7 +23,7 @@ The quadrature technique is that of "A 3.2-GHz Quadrature Signal Generator Based
                  +---------------------+
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device; `spice/pll.spice` wires them together. The prescaler is a CML 2/3 cell at 3.2 GHz and the mmd four 2/3 cells with range extension (moduli 8 to 63, 32 in integer mode), which give fb and the 200 MHz tap.
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device; `spice/pll.spice` wires them together. The prescaler is a CML 2/3 cell at 3.2 GHz and the mmd four 2/3 cells with range extension (moduli 8 to 63, 32 in integer mode), which give fb and the 200 MHz tap; the diagram shows the chain they will form, while `spice/pll.spice` still wires `divide2` and `divide16`.
 
 - The blocks, pins and ports, the feedback divider's included: [datasheet, section 2](doc/datasheet.rst#pins).
 - The calibration logic's sequence and its place and route: [datasheet, section 4](doc/datasheet.rst#calibration-logic); its registers: [section 5](doc/datasheet.rst#registers); fractional mode's logic: [section 6.1](doc/datasheet.rst#operation).
